@@ -1,0 +1,125 @@
+namespace eval tiq {
+    variable max_fingers 24
+    variable max_total 25
+    # gap between the n and p finger tops, filled by the gate bar and the output strap
+    variable middle 0.6
+    # left end of the rails, past the input contact
+    variable rail_left -1.2
+}
+
+proc tiq::check_counts {np nn} {
+    variable max_fingers
+    variable max_total
+    foreach name {np nn} value [list $np $nn] {
+        if {![string is integer -strict $value]} {
+            error "tiq::inverter: $name = $value is not an integer"
+        }
+        if {$value < 1} {
+            error "tiq::inverter: $name = $value is below 1"
+        }
+        if {$value > $max_fingers} {
+            error "tiq::inverter: $name = $value is above $max_fingers"
+        }
+    }
+    set total [expr {$np + $nn}]
+    if {$total > $max_total} {
+        error "tiq::inverter: np + nn = $total is above $max_total"
+    }
+}
+
+proc tiq::inverter_height {} {
+    variable middle
+    expr {2 * [finger_top] + $middle}
+}
+
+# the leaf cells must be in memory; they are drawn on first use
+proc tiq::leaf_bbox {type} {
+    variable bbox
+    if {![info exists bbox($type)]} {
+        finger $type
+        select top cell
+        set bbox($type) [box values]
+    }
+    return $bbox($type)
+}
+
+# a row of fingers with the rail at y = 0, or mirrored with the rail at y = top
+proc tiq::place_row {type count top} {
+    variable pitch
+    lassign [leaf_bbox $type] x1 y1 x2 y2
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {round($i * $pitch * 200) + $x1}]
+        if {$top eq ""} {
+            set orient [expr {$i % 2 ? "h" : ""}]
+            box values $x $y1 $x $y1
+        } else {
+            set orient [expr {$i % 2 ? "180" : "v"}]
+            set y [expr {round($top * 200) - $y2}]
+            box values $x $y $x $y
+        }
+        getcell tiq_${type}finger {*}$orient
+    }
+}
+
+proc tiq::inverter {np nn} {
+    check_counts $np $nn
+    set cell tiq_inv_${np}_${nn}
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "tiq::inverter: cell $cell exists already"
+    }
+    leaf_bbox n
+    leaf_bbox p
+    if {[catch {draw_inverter $cell $np $nn} message options]} {
+        catch {load tiq_nfinger}
+        catch {cellname delete $cell}
+        return -options $options $message
+    }
+    return $cell
+}
+
+proc tiq::draw_inverter {cell np nn} {
+    variable pitch
+    variable width
+    variable gate
+    variable rail
+    variable middle
+    variable rail_left
+
+    load $cell -silent
+    set height [inverter_height]
+    set low [finger_top]
+    set high [expr {$low + $middle}]
+
+    place_row n $nn ""
+    place_row p $np $height
+
+    # gate bar joining every n and p gate, with the input contact at its left end
+    set fingers [expr {max($np, $nn)}]
+    set bar_right [expr {($fingers - 1) * $pitch + [lindex $gate 1]}]
+    paint_um poly -0.9 $low $bar_right $high
+    set mid [expr {($low + $high) / 2.0}]
+    paint_um pc -0.72 [expr {$mid - 0.085}] -0.55 [expr {$mid + 0.085}]
+    paint_um li -0.72 [expr {$mid - 0.165}] -0.55 [expr {$mid + 0.165}]
+    paint_um mcon -0.72 [expr {$mid - 0.085}] -0.55 [expr {$mid + 0.085}]
+    paint_um metal1 -0.78 [expr {$mid - 0.145}] -0.49 [expr {$mid + 0.145}]
+    label_um in metal1 -0.76 $mid
+
+    # output strap over the drain columns, which are the odd ones
+    set last [expr {$fingers % 2 ? $fingers : $fingers - 1}]
+    set strap_right [expr {$last * $pitch + 0.29}]
+    paint_um metal1 $pitch [expr {$low - 0.05}] $strap_right [expr {$high + 0.05}]
+    label_um out metal1 [expr {$pitch + 0.145}] $mid
+
+    # rails reach left to the supply straps of the level above
+    paint_um metal1 $rail_left 0 0 $rail
+    paint_um metal1 $rail_left [expr {$height - $rail}] 0 $height
+    label_um VSS metal1 [expr {$rail_left + 0.2}] [expr {$rail / 2.0}]
+    label_um VDD metal1 [expr {$rail_left + 0.2}] [expr {$height - $rail / 2.0}]
+}
+
+proc tiq::label_um {text layer x y} {
+    set gx [expr {round($x * 200)}]
+    set gy [expr {round($y * 200)}]
+    box values $gx $gy $gx $gy
+    label $text c $layer
+}

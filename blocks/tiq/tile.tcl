@@ -1,0 +1,98 @@
+set here [file dirname [info script]]
+source [file join $here leaf.tcl]
+source [file join $here inverter.tcl]
+source [file join $here fit.tcl]
+
+namespace eval tiq {
+    variable vss_bus {-3.2 -2.2}
+    variable vdd_bus {-4.6 -3.6}
+}
+
+# a supply strap joining the rails at y1..y2 to the bus of that net
+proc tiq::rail_tap {bus y1 y2} {
+    variable rail_left
+    lassign $bus x1 x2
+    paint_um metal1 $x1 $y1 $rail_left $y2
+    paint_um via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
+}
+
+proc tiq::tile {name pairs} {
+    variable rail
+    variable vss_bus
+    variable vdd_bus
+    variable middle
+    variable pitch
+
+    set cells {}
+    foreach pair $pairs {
+        lappend cells [inverter {*}$pair]
+    }
+    load $name -silent
+    set height [inverter_height]
+    set mid [expr {[finger_top] + $middle / 2.0}]
+
+    set i 0
+    foreach cell $cells pair $pairs {
+        load $cell
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        load $name
+        set base [expr {$i * $height}]
+        if {$i % 2} {
+            set y0 [expr {round(($base + $height) * 200) - $y2}]
+            box values $x1 $y0 $x1 $y0
+            getcell $cell v
+            set y [expr {$base + $height - $mid}]
+        } else {
+            set y0 [expr {round($base * 200) + $y1}]
+            box values $x1 $y0 $x1 $y0
+            getcell $cell
+            set y [expr {$base + $mid}]
+        }
+        lassign $pair np nn
+        # port shapes of the top cell over the input pad and the output strap
+        paint_um metal1 -0.78 [expr {$y - 0.145}] -0.49 [expr {$y + 0.145}]
+        label_um in_${np}_${nn} metal1 -0.76 $y
+        paint_um metal1 $pitch [expr {$y - 0.145}] [expr {$pitch + 0.29}] [expr {$y + 0.145}]
+        label_um out_${np}_${nn} metal1 [expr {$pitch + 0.145}] $y
+        incr i
+    }
+
+    # supply buses; rails of facing rows abut, so every other boundary carries one net
+    set count [llength $cells]
+    set top [expr {$count * $height}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set y [expr {$k * $height}]
+        set y1 [expr {$k == 0 ? $y : $y - $rail}]
+        set y2 [expr {$k == $count ? $y : $y + $rail}]
+        rail_tap [expr {$k % 2 ? $vdd_bus : $vss_bus}] $y1 $y2
+    }
+    foreach bus [list $vss_bus $vdd_bus] net {VSS VDD} {
+        lassign $bus x1 x2
+        paint_um metal2 $x1 0 $x2 $top
+        label_um $net metal2 [expr {($x1 + $x2) / 2.0}] [expr {$top / 2.0}]
+    }
+    return $name
+}
+
+proc tiq::write {name out} {
+    file mkdir $out
+    load $name
+    gds write [file join $out $name.gds]
+    foreach cell [cellname list allcells] {
+        if {[string match tiq* $cell]} {
+            cellname filepath $cell $out
+        }
+    }
+    writeall force
+}
+
+# magic keeps running after a script error, so the error is turned into an exit status
+if {[catch {
+    tiq::tile tiq $tiq::fit_ratios
+    tiq::write tiq build/tiq
+} message]} {
+    puts stderr "tile.tcl: $message"
+    exit 1
+}
+quit -noprompt

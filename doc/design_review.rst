@@ -1,0 +1,70 @@
+Design review findings
+======================
+
+The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Word lines decoded from the quantizer output ``t_k`` and the balancing output ``c_(k+1)`` switch at inputs up to 15 mV apart, so the decoder holds wrong codes over static windows of 3.7 mV to 15 mV and the code falls five times on a rising input.
+     - Blocks rows 1 to 3 at every corner.
+     - Every word line is decoded from balancing-stage outputs through restoring inverters, w_k = NOR2(r_k, c_(k+1)) and w_7 = NOT r_7. Codes are settled codes (held for 1 mV), and ``window_mv`` is held under 0.5 mV by a project goal.
+     - Not built yet. The ``ramp`` bench rows ``code_reversals``, ``missing_codes`` and the ``window_mv`` goal come with the converter, and the figure-script test on a recorded 3.7 mV window comes with the ``ramp`` figure script. Pending under ``flash3:*``.
+   * - R2
+     - A fault built with ``make`` signs off inside the copy that sign-off made for it, which recurses and ends in a failed build rather than a caught fault.
+     - Breaks sign-off.
+     - ``make build`` and the block targets (``make tiq-build``) build and sign off nothing. ``make signoff`` signs off, and ``make`` runs both.
+     - The ``faults`` check of ``signoff run signoff/tiq.toml``, whose poly-spacing fault is built with ``make tiq-build``.
+   * - R3
+     - A patch to ``fingers.csv`` doubles the pfet of both stages of comparator 4, where only the quantizer is meant, and T4 then does not exist, which voids the run instead of failing it.
+     - Breaks sign-off.
+     - Both stages are listed in ``blocks/flash3/comparators.csv`` and the patch doubles only the quantizer row. T_k is the first input at which the settled code is at least k, so a missing code gives a DNL of -1.
+     - Not built yet. The ``[[fault]]`` of ``signoff/flash3.toml`` and the figure-script test with a missing code come with the converter. Pending under ``flash3:*``.
+   * - R4
+     - Fixed stimulus ranges miss the top transitions (T7 is 2.18 V at ff, 3.6 V, -40 °C, and beyond 2.8 V at 5 V), so row 6 is read about 7% low and the 5 V code rows void.
+     - Wrong figures for row 6 and every 5 V stretch row.
+     - Every bench finds its own transitions first. The DC ramp runs from 0.1·VDD to 0.9·VDD, and the staircases from T1 - 1 LSB to T7 + 1 LSB of that run.
+     - Not built yet. Row 6 at ``fs_hot_high``, the 5 V stretch rows and a test of the range step with transitions above 2.8 V come with the converter. Pending under ``flash3:*``.
+   * - R5
+     - The sizing tool accepts any target between Vtn and VDD + Vtp, so a 2.10 V target snaps to (24, 1), simulates at 2.028 V and passes its own check while 72 mV off target.
+     - Wrong figure, a mis-sized comparator reported as good.
+     - A target outside the predicted thresholds of (1, 24) and (24, 1), or one whose snapped prediction misses it by more than 15 mV, is an error naming the target, the corner and the range. ``fingers.csv`` carries ``target_error_mv``.
+     - Not built yet. The unit tests with targets of 2.04 V, 0.93 V and 2.10 V come with the sizing tool. Pending as ``tiq:spec:sizing_even`` and ``tiq:spec:sizing_uneven``.
+   * - R6
+     - Sign-off with the 23 µs transient ramp needs 68 runs of 88 s to 113 s, which with the other benches is 76 minutes on two cores before DRC, LVS and extraction.
+     - Breaks sign-off.
+     - Sign-off uses the DC ``ramp`` bench. The transient ``slow_ramp`` runs once at tt in a comparison test and in the long runs outside CI.
+     - Partly. The ``tiq`` sign-off is timed in ``doc/tiq.md``. The converter and StrongARM runs are timed when those blocks are built. Pending under ``flash3:*`` and ``strongarm:*``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``delay_ns`` leaves out every bit that has no crossing in a level or has not reached its final value by the end of it. A bit that settles 120 ns after its step is then missed on its own level and counted on the next one as a short delay, so the row passes a true delay of 120 ns.
+     - Wrong figure for row 5, the delay passes while the code is wrong.
+     - At the end of every level the ``steps`` bench compares all three bits with the expected code. A wrong bit prints a failing ``delay_ns`` for that step. Otherwise the delay is the last crossing of VDD/2 by any bit within the level.
+     - Not built yet. A figure-script test of a bit that settles after the end of its level comes with the ``steps`` bench. Pending as ``flash3:spec:delay``.
+   * - S2
+     - A systematic offset of the extracted latch (40 mV from unequal output-node wiring, say) leaves ``offset_sigma``, ``offset_predicted`` and their ratio unchanged, so every binding row and goal passes while a 30 mV input is decided wrongly in most samples.
+     - Wrong decisions go unseen, the offset rows pass a latch that misjudges small inputs.
+     - A project goal holds the offset of the extracted latch without mismatch within 5 mV at every corner, from the six corner runs of the offset bench. The sigma rows stay as they are.
+     - Not built yet. The goal comes with the ``offset`` bench of the StrongARM block. Pending as ``strongarm:goals:systematic_offset_mv``.
