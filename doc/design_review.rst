@@ -44,7 +44,7 @@ First review
      - Sign-off with the 23 µs transient ramp needs 68 runs of 88 s to 113 s, which with the other benches is 76 minutes on two cores before DRC, LVS and extraction.
      - Breaks sign-off.
      - Sign-off uses the DC ``ramp`` bench. The transient ``slow_ramp`` runs once at tt in a comparison test and in the long runs outside CI.
-     - Partly. The ``tiq`` sign-off is timed in ``doc/tiq.md``. The converter and StrongARM runs are timed when those blocks are built. Pending under ``flash3:*`` and ``strongarm:*``.
+     - Partly. The ``tiq`` sign-off is timed in the tiq block description (Sign-off). The converter and StrongARM runs are timed when those blocks are built. Pending under ``flash3:*`` and ``strongarm:*``.
 
 Second review
 -------------

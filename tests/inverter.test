@@ -30,6 +30,9 @@ foreach {name arguments message} {
     fraction    {1.5 3}   {np = 1.5 is not an integer}
     text        {3 x}     {nn = x is not an integer}
     negative    {-1 3}    {np = -1 is below 1}
+    hex         {0x3 3}   {np = 0x3 is not an integer}
+    octal       {3 010}   {nn = 010 is not an integer}
+    blank       {{ 3} 3}  {np =  3 is not an integer}
 } {
     test counts-$name "tiq::check_counts refuses $arguments" -body {
         tiq::check_counts {*}$arguments

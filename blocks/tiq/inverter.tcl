@@ -11,7 +11,8 @@ proc tiq::check_counts {np nn} {
     variable max_fingers
     variable max_total
     foreach name {np nn} value [list $np $nn] {
-        if {![string is integer -strict $value]} {
+        # plain decimal only, since Tcl would read 0x3 as hex and 010 as octal
+        if {![regexp {^-?(0|[1-9][0-9]*)$} $value]} {
             error "tiq::inverter: $name = $value is not an integer"
         }
         if {$value < 1} {

@@ -8,7 +8,7 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | `flash3` | 3-bit TIQ flash converter with a NOR-ROM encoder | `signoff/flash3.toml` | not built |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
-The block descriptions are in `doc/`, starting with `doc/tiq.md`. What is not met or not built yet is listed in `signoff/pending`.
+The block descriptions are in `doc/`, one file a block, with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Tools
 
