@@ -5,6 +5,9 @@ namespace eval tiq {
     variable middle 0.6
     # left end of the rails, past the input contact
     variable rail_left -1.2
+    # metal 1 input pad, and the x of its label, clear of the via under it
+    variable input_pad {-0.78 -0.49}
+    variable input_label -0.76
 }
 
 proc tiq::check_counts {np nn} {
@@ -85,6 +88,7 @@ proc tiq::draw_inverter {cell np nn} {
     variable rail
     variable middle
     variable rail_left
+    variable input_label
 
     load $cell -silent
     set height [inverter_height]
@@ -102,8 +106,8 @@ proc tiq::draw_inverter {cell np nn} {
     paint_um pc -0.72 [expr {$mid - 0.085}] -0.55 [expr {$mid + 0.085}]
     paint_um li -0.72 [expr {$mid - 0.165}] -0.55 [expr {$mid + 0.165}]
     paint_um mcon -0.72 [expr {$mid - 0.085}] -0.55 [expr {$mid + 0.085}]
-    paint_um metal1 -0.78 [expr {$mid - 0.145}] -0.49 [expr {$mid + 0.145}]
-    label_um in metal1 -0.76 $mid
+    paint_um metal1 {*}[input_pad $mid]
+    label_um in metal1 $input_label $mid
 
     # output strap over the drain columns, which are the odd ones
     set last [expr {$fingers % 2 ? $fingers : $fingers - 1}]
@@ -116,6 +120,18 @@ proc tiq::draw_inverter {cell np nn} {
     paint_um metal1 $rail_left [expr {$height - $rail}] 0 $height
     label_um VSS metal1 [expr {$rail_left + 0.2}] [expr {$rail / 2.0}]
     label_um VDD metal1 [expr {$rail_left + 0.2}] [expr {$height - $rail / 2.0}]
+}
+
+# pad corners x1 y1 x2 y2 around height y; the output pad is the first drain column
+proc tiq::input_pad {y} {
+    variable input_pad
+    lassign $input_pad x1 x2
+    list $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+}
+
+proc tiq::output_pad {y} {
+    variable pitch
+    list $pitch [expr {$y - 0.145}] [expr {$pitch + 0.29}] [expr {$y + 0.145}]
 }
 
 proc tiq::label_um {text layer x y} {

@@ -1,5 +1,7 @@
 namespace eval tiq {
     # finger geometry in um; the cell is drawn with its rail at y = 0
+    # contact columns are 0.17 wide, 0.06 in from the cell edge and 0.165 from the gate,
+    # and neighbours overlap on one whole column of 0.29
     variable pitch 1.5
     variable width 1.79
     variable gate {0.395 1.395}

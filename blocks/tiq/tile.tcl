@@ -22,6 +22,7 @@ proc tiq::tile {name pairs} {
     variable vdd_bus
     variable middle
     variable pitch
+    variable input_label
 
     set cells {}
     foreach pair $pairs {
@@ -51,9 +52,9 @@ proc tiq::tile {name pairs} {
         }
         lassign $pair np nn
         # port shapes of the top cell over the input pad and the output strap
-        paint_um metal1 -0.78 [expr {$y - 0.145}] -0.49 [expr {$y + 0.145}]
-        label_um in_${np}_${nn} metal1 -0.76 $y
-        paint_um metal1 $pitch [expr {$y - 0.145}] [expr {$pitch + 0.29}] [expr {$y + 0.145}]
+        paint_um metal1 {*}[input_pad $y]
+        label_um in_${np}_${nn} metal1 $input_label $y
+        paint_um metal1 {*}[output_pad $y]
         label_um out_${np}_${nn} metal1 [expr {$pitch + 0.145}] $y
         incr i
     }
