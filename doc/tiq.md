@@ -75,4 +75,4 @@ At tt the fit inverters reach 0.944 V to 2.028 V, the range that the sizing tool
 
 The fault `tests/faults/poly_spacing.patch` moves the gate of `tiq_nfinger` 0.2 µm towards its drain, so that facing gates of a row are 0.1 µm apart, and is built with `make tiq-build`. The sizing rows and their stretch rows at the other corners have no bench until the sizing tool exists, and stay in `signoff/pending`.
 
-A whole `signoff run signoff/tiq.toml` at commit 11da6f8 took 6.3 s of wall time on 8 cores, and `.ci/run` on a clean clone with an empty HOME took 10.8 s.
+At commit a38353f, a whole `signoff run signoff/tiq.toml` took 7.4 s of wall time on two cores (`taskset -c 0,1` on an 8-core machine) and 8.6 s on all eight. `.ci/run` on a clean clone with an empty HOME took 12.4 s on the same two cores.
