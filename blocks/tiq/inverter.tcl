@@ -36,7 +36,7 @@ proc tiq::inverter_height {} {
     expr {2 * [finger_top] + $middle}
 }
 
-# the leaf cells must be in memory; they are drawn on first use
+# each leaf cell is drawn on first use, and its bounding box kept for placement
 proc tiq::leaf_bbox {type} {
     variable bbox
     if {![info exists bbox($type)]} {
