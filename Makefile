@@ -29,9 +29,12 @@ netlists:
 
 # thresholds of the fit inverters, schematic against extracted; simulates, signs off nothing
 FIT_CORNERS = tt ss_cold_low ff_cold_high
+comma = ,
+empty =
+space = $(empty) $(empty)
 fit-table: tiq-build
-	$(SIGNOFF) sim signoff/tiq.toml fit --schematic > build/tiq/fit_schematic.txt
-	$(SIGNOFF) sim signoff/tiq.toml fit > build/tiq/fit_extracted.txt
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) --schematic --out build/tiq/fit_schematic > build/tiq/fit_schematic.txt
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) --out build/tiq/fit_extracted > build/tiq/fit_extracted.txt
 	$(TCLSH) tools/fit_table/fit_table.tcl build/tiq/fit_schematic.txt build/tiq/fit_extracted.txt $(FIT_CORNERS)
 
 signoff:
