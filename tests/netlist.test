@@ -9,17 +9,20 @@ test netlist-committed "the committed tiq netlist is what netlist.tcl writes" -b
     string equal [fit_table::read_file $built] [fit_table::read_file blocks/tiq/tiq.spice]
 } -result 1
 
-test netlist-multipliers "only kit devices carry m, one device a side for each fit inverter" -body {
+test netlist-multipliers "every kit device carries mult equal to m, one a side for each of the 23 inverters" -body {
     set devices 0
-    set own 0
+    set unequal {}
     foreach line [split [fit_table::read_file blocks/tiq/tiq.spice] \n] {
-        if {[regexp {\mm=([0-9]+)} $line]} {
-            if {[string match "*sky130_fd_pr__*_g5v0d10v5 *" $line]} {
-                incr devices
-            } else {
-                incr own
+        if {![string match "*sky130_fd_pr__*_g5v0d10v5 *" $line]} {
+            if {[regexp {\mm=} $line]} {
+                lappend unequal $line
             }
+            continue
+        }
+        incr devices
+        if {!([regexp {\mmult=([0-9]+)} $line -> mult] && [regexp {\mm=([0-9]+)} $line -> m] && $mult == $m)} {
+            lappend unequal $line
         }
     }
-    list $devices $own
-} -result {18 0}
+    list $devices $unequal
+} -result {46 {}}

@@ -13,7 +13,11 @@ vin_6_1 in_6_1 sweep 0
 vin_12_1 in_12_1 sweep 0
 vin_24_1 in_24_1 sweep 0
 xdut in_1_24 out_1_24 in_1_12 out_1_12 in_1_6 out_1_6 in_1_3 out_1_3 in_1_1 out_1_1
-+ in_3_1 out_3_1 in_6_1 out_6_1 in_12_1 out_12_1 in_24_1 out_24_1 VDD VSS tiq
++ in_3_1 out_3_1 in_6_1 out_6_1 in_12_1 out_12_1 in_24_1 out_24_1
++ sweep out_even_1 sweep out_even_2 sweep out_even_3 sweep out_even_4
++ sweep out_even_5 sweep out_even_6 sweep out_even_7
++ sweep out_uneven_1 sweep out_uneven_2 sweep out_uneven_3 sweep out_uneven_4
++ sweep out_uneven_5 sweep out_uneven_6 sweep out_uneven_7 VDD VSS tiq
 
 .dc vsweep 0 {vdd} 1m
 .meas dc vm_1_24 when v(out_1_24)=v(sweep)

@@ -16,7 +16,16 @@ proc tiq::rail_tap {bus y1 y2} {
     paint_um via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
 }
 
-proc tiq::tile {name pairs} {
+# one cell for each finger pair, shared by every row that uses it
+proc tiq::inverter_cell {np nn} {
+    set cell tiq_inv_${np}_${nn}
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        return $cell
+    }
+    inverter $np $nn
+}
+
+proc tiq::tile {name inverters} {
     variable rail
     variable vss_bus
     variable vdd_bus
@@ -25,15 +34,16 @@ proc tiq::tile {name pairs} {
     variable input_label
 
     set cells {}
-    foreach pair $pairs {
-        lappend cells [inverter {*}$pair]
+    foreach inverter $inverters {
+        lassign $inverter tag np nn
+        lappend cells [inverter_cell $np $nn]
     }
     load $name -silent
     set height [inverter_height]
     set mid [expr {[finger_top] + $middle / 2.0}]
 
     set i 0
-    foreach cell $cells pair $pairs {
+    foreach cell $cells inverter $inverters {
         load $cell
         select top cell
         lassign [box values] x1 y1 x2 y2
@@ -50,12 +60,12 @@ proc tiq::tile {name pairs} {
             getcell $cell
             set y [expr {$base + $mid}]
         }
-        lassign $pair np nn
+        set tag [lindex $inverter 0]
         # port shapes of the top cell over the input pad and the output strap
         paint_um metal1 {*}[input_pad $y]
-        label_um in_${np}_${nn} metal1 $input_label $y
+        label_um in_$tag metal1 $input_label $y
         paint_um metal1 {*}[output_pad $y]
-        label_um out_${np}_${nn} metal1 [expr {$pitch + 0.145}] $y
+        label_um out_$tag metal1 [expr {$pitch + 0.145}] $y
         incr i
     }
 
@@ -90,7 +100,7 @@ proc tiq::write {name out} {
 
 # magic keeps running after a script error, so the error is turned into an exit status
 if {[catch {
-    tiq::tile tiq $tiq::fit_ratios
+    tiq::tile tiq [tiq::inverters]
     tiq::write tiq build/tiq
 } message]} {
     puts stderr "tile.tcl: $message"
