@@ -39,7 +39,7 @@ First review
      - The sizing tool accepts any target between Vtn and VDD + Vtp, so a 2.10 V target snaps to (24, 1), simulates at 2.028 V and passes its own check while 72 mV off target.
      - Wrong figure, a mis-sized comparator reported as good.
      - A target outside the predicted thresholds of (1, 24) and (24, 1), or one whose snapped prediction misses it by more than 15 mV, is an error naming the target, the corner and the range. ``fingers.csv`` carries ``target_error_mv``.
-     - Not built yet. The unit tests with targets of 2.04 V, 0.93 V and 2.10 V come with the sizing tool. Pending as ``tiq:spec:sizing_even`` and ``tiq:spec:sizing_uneven``.
+     - Unit tests ``tiqsize-range-2.04``, ``tiqsize-range-0.93`` and ``tiqsize-range-2.10``, which check the refusal against the tt fit, and ``tiqsize-cli-range``, which runs the tool on a 2.10 V target and finds no fingers file afterwards. ``fingers_even.csv`` and ``fingers_uneven.csv`` carry ``target_error_mv``.
    * - R6
      - Sign-off with the 23 µs transient ramp needs 68 runs of 88 s to 113 s, which with the other benches is 76 minutes on two cores before DRC, LVS and extraction.
      - Breaks sign-off.

@@ -220,3 +220,7 @@ test tiqsize-snap-fewest "the (1,1) threshold snaps to (1,1), not a larger pair 
     tiqsize::check_pair {*}$pair
     return $pair
 } -result {1 1}
+
+test tiqsize-fingers-repeated "a fingers file that repeats an index is refused at its line" -body {
+    tiqsize::read_fingers tests/cases/tiqsize_fingers_repeated.csv
+} -returnCodes error -result {tiqsize: tests/cases/tiqsize_fingers_repeated.csv line 3: index '1' is not a new whole number above 0}

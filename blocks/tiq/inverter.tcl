@@ -1,6 +1,7 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. tools tiqsize]
+package require tiqsize
+
 namespace eval tiq {
-    variable max_fingers 24
-    variable max_total 25
     # gap between the n and p finger tops, filled by the gate bar and the output strap
     variable middle 0.6
     # left end of the rails, past the input contact
@@ -10,24 +11,10 @@ namespace eval tiq {
     variable input_label -0.76
 }
 
+# the finger limits are the sizing tool's, so a row can hold any pair that the tool may choose
 proc tiq::check_counts {np nn} {
-    variable max_fingers
-    variable max_total
-    foreach name {np nn} value [list $np $nn] {
-        # plain decimal only, since Tcl would read 0x3 as hex and 010 as octal
-        if {![regexp {^-?(0|[1-9][0-9]*)$} $value]} {
-            error "tiq::inverter: $name = $value is not an integer"
-        }
-        if {$value < 1} {
-            error "tiq::inverter: $name = $value is below 1"
-        }
-        if {$value > $max_fingers} {
-            error "tiq::inverter: $name = $value is above $max_fingers"
-        }
-    }
-    set total [expr {$np + $nn}]
-    if {$total > $max_total} {
-        error "tiq::inverter: np + nn = $total is above $max_total"
+    if {[catch {tiqsize::check_pair $np $nn} message]} {
+        error [regsub {^tiqsize:} $message tiq::inverter:]
     }
 }
 

@@ -81,7 +81,13 @@ proc tiqsize::read_fingers {path} {
     if {[llength $rows] == 0} {
         error "tiqsize: $path lists no inverters"
     }
+    set indices {}
     foreach row $rows {
+        set index [dict get $row index]
+        if {![regexp {^[1-9][0-9]*$} $index] || $index in $indices} {
+            error "tiqsize: $path line [dict get $row line]: index '$index' is not a new whole number above 0"
+        }
+        lappend indices $index
         if {[catch {check_pair [dict get $row np] [dict get $row nn]} message]} {
             error "$message, in $path line [dict get $row line]"
         }

@@ -151,18 +151,18 @@ proc tiqsize::fit {corner vdd points} {
     }
     lassign $fit_start vtn vtp r
     set x [list [expr {log($vtn)}] [expr {log(-$vtp)}] [expr {log($r)}]]
-    set error Inf
+    set best Inf
     set settled 0
     for {set i 0} {$i < $fit_restarts} {incr i} {
         set result [math::optimize::nelderMead [list tiqsize::squared_error $points $vdd $corner] $x \
             -ftol 1e-12 -maxiter $fit_iterations -scale {0.1 0.1 0.1}]
         set x [dict get $result x]
         set next [dict get $result y]
-        if {$error - $next <= 1e-15} {
+        if {$best - $next <= 1e-15} {
             set settled 1
             break
         }
-        set error $next
+        set best $next
     }
     if {!$settled} {
         error "tiqsize: the fit at $corner did not settle in $fit_restarts restarts"

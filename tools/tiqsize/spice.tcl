@@ -1,11 +1,8 @@
 namespace eval tiqsize {
-    variable library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+    variable library {sky130A libs.tech combined sky130.lib.spice}
     variable step_v 0.001
-    variable spiceinit {
-        set ngbehavior=hsa
-        set ng_nomodcheck
-        set num_threads=1
-    }
+    # the kit's own ngspice settings, with one thread a run
+    variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
 # one kit device a side; mult carries the finger count to the kit's mismatch, which never reads m
@@ -19,7 +16,7 @@ proc tiqsize::library_path {} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "tiqsize: PDK_ROOT is not set"
     }
-    set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $library]
+    set path [file join $::env(PDK_ROOT) {*}$library]
     if {![file readable $path]} {
         error "tiqsize: cannot read the model library $path"
     }
@@ -33,8 +30,9 @@ proc tiqsize::sweep_control {start stop step tags data} {
         "dc vsweep $start $stop $step" "wrdata $data $vectors" .endc
 }
 
-# a deck of own inverters, each pair {tag np nn} on its own input source from one sweep
+# a deck of inverters {tag np nn}, each on its own input source from one sweep
 proc tiqsize::inverter_deck {title corner inverters data} {
+    variable step_v
     set vdd [dict get $corner vdd]
     set lines [list "tiqsize $title at [dict get $corner name]" \
         ".lib \"[library_path]\" [dict get $corner process]" \
@@ -44,7 +42,6 @@ proc tiqsize::inverter_deck {title corner inverters data} {
         lassign $inverter tag np nn
         lappend lines "vin_$tag in_$tag sweep 0" {*}[inverter_lines $tag $np $nn]
     }
-    variable step_v
     set tags [lmap inverter $inverters {lindex $inverter 0}]
     lappend lines {*}[sweep_control 0 $vdd $step_v $tags $data] .end
     return "[join $lines \n]\n"
@@ -55,7 +52,7 @@ proc tiqsize::prepare_run {folder deck} {
     variable spiceinit
     file delete -force $folder
     file mkdir $folder
-    foreach {name text} [list deck.sp $deck .spiceinit "[string trim [string map {"        " ""} $spiceinit]]\n"] {
+    foreach {name text} [list deck.sp $deck .spiceinit $spiceinit] {
         set channel [open [file join $folder $name] w]
         puts -nonewline $channel $text
         close $channel
@@ -170,7 +167,7 @@ proc tiqsize::read_sweep {path tags} {
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns || [lsearch -not -regexp $fields {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}] >= 0} {
+        if {[llength $fields] != $columns || [lsearch -not -regexp $fields {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}] >= 0} {
             error "tiqsize: $path line $number is unparsed: [string trim $line]"
         }
         dict lappend sweep input [lindex $fields 0]

@@ -4,11 +4,15 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 
 | Block | Contents | Configuration | State |
 |---|---|---|---|
-| `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1 | `signoff/tiq.toml` | laid out; sizing tool not built |
+| `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
 | `flash3` | 3-bit TIQ flash converter with a NOR-ROM encoder | `signoff/flash3.toml` | not built |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
 The block descriptions are in `doc/`, one file a block, with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
+
+The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger counts (Np, Nn). It fits a square-law threshold model to the fit inverters at every corner, snaps each target to whole fingers at tt, and checks the chosen inverters in ngspice. Its use and outputs are described in `doc/tiq.md` (Sizing tool).
+
+    tclsh tools/tiqsize/tiqsize.tcl --out build/tiqsize blocks/tiq/targets_even.csv
 
 ## Tools
 
@@ -31,7 +35,15 @@ On a fresh machine two commands do all the set-up and the work:
     make          # builds every block (make build), then signs each one off (make signoff)
     make test     # the unit tests: tclsh tests/all.tcl
 
-`make build` and its block targets (`make tiq-build`) build layouts and netlists and sign off nothing, so planted faults and CI build with them. `make fit-table` prints the fit-inverter thresholds, schematic against extracted. `make lock` copies the locked specification into `signoff/`.
+`make build` and its block targets (`make tiq-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layout and netlist are drawn from the committed fingers files, and `make tiq-build` sizes the proof inverters afresh under `build/tiq/sizing/` for sign-off to compare.
+
+| Target | What it does |
+|---|---|
+| `make fingers` | rewrites the committed fingers files and the netlist from a fresh sizing |
+| `make fit-table` | prints the fit-inverter thresholds, schematic against extracted |
+| `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
+| `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |
+| `make lock` | copies the locked specification into `signoff/` |
 
 ## Sign-off
 

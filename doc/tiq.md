@@ -1,6 +1,6 @@
 # tiq block
 
-The `tiq` block holds the leaf fingers from which every radixquant transistor is built, and the nine fit inverters whose switching thresholds calibrate the sizing tool. Every device is a `nfet_g5v0d10v5` or `pfet_g5v0d10v5` finger with W = 1 µm and L = 1 µm. An inverter with Np p fingers and Nn n fingers is two rows of abutting fingers that share source and drain, so its threshold is set by the ratio Nn/Np.
+The `tiq` block holds the leaf fingers from which every radixquant transistor is built, the nine fit inverters whose switching thresholds calibrate the sizing tool, and 14 proof inverters that the tool has sized. Every device is a `nfet_g5v0d10v5` or `pfet_g5v0d10v5` finger with W = 1 µm and L = 1 µm. An inverter with Np p fingers and Nn n fingers is two rows of abutting fingers that share source and drain, so its threshold is set by the ratio Nn/Np.
 
 ## Leaf fingers
 
@@ -28,51 +28,173 @@ The finger counts must be whole numbers from 1 to 24 with Np + Nn at most 25. An
 
 ## Layout
 
-`blocks/tiq/tile.tcl` stacks the nine fit inverters (1:24, 1:12, 1:6, 1:3, 1:1, 3:1, 6:1, 12:1 and 24:1), every second one mirrored, so that facing rows share a rail and an n-well. Metal 2 buses on the left join the VSS and VDD rails. `make tiq-build` writes `build/tiq/tiq.gds` and its Magic cells, and `blocks/tiq/netlist.tcl` writes the schematic netlist `blocks/tiq/tiq.spice` (one kit device a side with `m` set to the finger count). The netlist is committed, and sign-off compares it with the one rebuilt in `build/tiq/`.
+`blocks/tiq/tile.tcl` stacks 23 inverters, every second one mirrored, so that facing rows share a rail and an n-well. The nine fit inverters (1:24, 1:12, 1:6, 1:3, 1:1, 3:1, 6:1, 12:1 and 24:1) come first, then the seven even and the seven uneven proof inverters in the order of their fingers files. A finger pair that appears more than once is drawn as one cell and placed again. Metal 2 buses on the left join the VSS and VDD rails. `make tiq-build` writes `build/tiq/tiq.gds` and its Magic cells.
+
+`blocks/tiq/netlist.tcl` writes the schematic netlist `blocks/tiq/tiq.spice` from the same lists, with one kit device a side and both `mult` and `m` set to the finger count. The kit's mismatch model reads `mult` only, so `m` alone would give a multi-finger device the mismatch of one finger. The netlist is committed, and sign-off compares it with the one rebuilt in `build/tiq/`.
 
 | Port | Direction | Description |
 |---|---|---|
 | `in_<np>_<nn>` | input | gate of fit inverter Np:Nn, metal 1 |
 | `out_<np>_<nn>` | output | drain of fit inverter Np:Nn, metal 1 |
+| `in_even_<k>`, `in_uneven_<k>` | input | gate of proof inverter k of each set, metal 1 |
+| `out_even_<k>`, `out_uneven_<k>` | output | drain of proof inverter k of each set, metal 1 |
 | VDD | supply | 3.3 V nominal, metal 2 bus |
 | VSS | supply | ground and substrate, metal 2 bus |
 
-The layout is 1787.1 µm² (figure `tiq.area_um2` of `signoff run signoff/tiq.toml`).
+The layout is 4534.0 µm² with 356.7 fF of extracted wiring (figures `tiq.area_um2` and `tiq.wiring_fF` of `signoff run signoff/tiq.toml` in `.ci/run` at commit 12ec141).
 
 ## Fit thresholds
 
-`benches/tiq/fit.sp` ties the nine inputs to one swept source, each through its own source, and runs one DC sweep from 0 V to VDD in 1 mV steps. The threshold `vm_<np>_<nn>` is the input at which the output equals the input, interpolated linearly by `.meas`. The table was made by `make fit-table` at commit 11da6f8. The extracted netlist uses `parasitics = "rc"`, and the shift is extracted less schematic. Figures are printed to five significant digits, so the shift resolves 0.1 mV.
+`benches/tiq/fit.sp` ties the nine fit inputs to one swept source, each through its own source, and runs one DC sweep from 0 V to VDD in 1 mV steps. The proof inverters ride on the same sweep and are not measured there. The threshold `vm_<np>_<nn>` is the input at which the output equals the input, interpolated linearly by `.meas`. The table was made by `make fit-table` at commit 12ec141. The extracted netlist uses `parasitics = "rc"`, and the shift is extracted less schematic. Figures are printed to five significant digits, so the shift resolves 0.1 mV.
 
 | Np:Nn | tt schematic (V) | tt extracted (V) | shift (mV) | ss_cold_low schematic (V) | ss_cold_low extracted (V) | shift (mV) | ff_cold_high schematic (V) | ff_cold_high extracted (V) | shift (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1:24 | 0.9442 | 0.9435 | -0.79 | 1.0120 | 1.0116 | -0.40 | 0.9996 | 0.9987 | -0.92 |
-| 1:12 | 1.0062 | 1.0053 | -0.90 | 1.0526 | 1.0520 | -0.60 | 1.0627 | 1.0614 | -1.30 |
-| 1:6 | 1.0844 | 1.0835 | -0.90 | 1.1020 | 1.1014 | -0.60 | 1.1455 | 1.1442 | -1.30 |
-| 1:3 | 1.1828 | 1.1819 | -0.90 | 1.1629 | 1.1624 | -0.50 | 1.2528 | 1.2515 | -1.30 |
-| 1:1 | 1.3828 | 1.3818 | -1.00 | 1.2852 | 1.2848 | -0.40 | 1.4764 | 1.4749 | -1.50 |
-| 3:1 | 1.6203 | 1.6190 | -1.30 | 1.4304 | 1.4297 | -0.70 | 1.7470 | 1.7446 | -2.40 |
+| 1:24 | 0.9442 | 0.9437 | -0.53 | 1.0120 | 1.0117 | -0.30 | 0.9996 | 0.9991 | -0.49 |
+| 1:12 | 1.0062 | 1.0056 | -0.60 | 1.0526 | 1.0522 | -0.40 | 1.0627 | 1.0620 | -0.70 |
+| 1:6 | 1.0844 | 1.0838 | -0.60 | 1.1020 | 1.1017 | -0.30 | 1.1455 | 1.1448 | -0.70 |
+| 1:3 | 1.1828 | 1.1823 | -0.50 | 1.1629 | 1.1626 | -0.30 | 1.2528 | 1.2521 | -0.70 |
+| 1:1 | 1.3828 | 1.3820 | -0.80 | 1.2852 | 1.2849 | -0.30 | 1.4764 | 1.4753 | -1.10 |
+| 3:1 | 1.6203 | 1.6189 | -1.40 | 1.4304 | 1.4297 | -0.70 | 1.7470 | 1.7445 | -2.50 |
 | 6:1 | 1.7716 | 1.7710 | -0.60 | 1.5232 | 1.5230 | -0.20 | 1.9194 | 1.9181 | -1.30 |
-| 12:1 | 1.9103 | 1.9102 | -0.10 | 1.6090 | 1.6090 | +0.00 | 2.0764 | 2.0760 | -0.40 |
-| 24:1 | 2.0279 | 2.0280 | +0.10 | 1.6828 | 1.6830 | +0.20 | 2.2092 | 2.2090 | -0.20 |
+| 12:1 | 1.9103 | 1.9101 | -0.20 | 1.6090 | 1.6090 | +0.00 | 2.0764 | 2.0758 | -0.60 |
+| 24:1 | 2.0279 | 2.0281 | +0.20 | 1.6828 | 1.6830 | +0.20 | 2.2092 | 2.2092 | +0.00 |
 
-The largest shift is -2.4 mV, for 3:1 at `ff_cold_high`. The shift comes from the wire and contact resistance of the paths that carry the crowbar current at the threshold (supply buses, rails, contacts and the drain strap). An extraction of the same layout with capacitance only (`parasitics = "c"`, one `signoff sim signoff/tiq.toml fit --corner tt` run before the configuration was committed with `"rc"`) gave the schematic thresholds to all five printed digits, as a DC sweep should.
+The largest shift is -2.5 mV, for 3:1 at `ff_cold_high`. The shift comes from the wire and contact resistance of the paths that carry the crowbar current at the threshold (supply buses, rails, contacts and the drain strap). An extraction of the nine-inverter layout with capacitance only (`parasitics = "c"`, one `signoff sim signoff/tiq.toml fit --corner tt` run before the configuration was committed with `"rc"`) gave the schematic thresholds to all five printed digits, as a DC sweep should.
 
-At tt the fit inverters reach 0.944 V to 2.028 V, the range that the sizing tool may assign. At `ss_cold_low` the same ratios reach only 1.012 V to 1.683 V.
+## Sizing tool
+
+`tools/tiqsize/` is a Tcl package (`package require tiqsize`, with the folder on `auto_path`) with a command-line entry. It reads a target file (a `target_v` column, one row per comparator) and writes the finger counts that put each inverter's threshold on its target at tt.
+
+    tclsh tools/tiqsize/tiqsize.tcl ?--out DIR? ?--limits FILE? ?--corners NAME,...? ?--jobs N? ?TARGETS.csv ...?
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--out` | `build/tiqsize` | folder of the outputs and of one run folder per ngspice run |
+| `--limits` | `signoff/tiq.limits.toml` | limits file whose `[[corner]]` tables give process, VDD and temperature |
+| `--corners` | every corner of the limits file | the corners to fit and check; tt must be among them when targets are given |
+| `--jobs` | the core count from `nproc` | ngspice processes at once |
+
+Every deck loads `libs.tech/combined/sky130.lib.spice` at the corner's process section and runs in batch mode with `set num_threads=1` and the kit's `ngbehavior=hsa`. The resistor and capacitor corners do not apply, because the decks hold transistors only. An inverter is one kit device a side with `w=1 l=1 mult=N m=N`, on its own 0 V source from one swept source.
+
+1. **Fit.** At each corner one deck sweeps the nine fit inverters from 0 V to VDD in 1 mV steps. Vm is the first input at which the output falls through the input, interpolated linearly between sweep points. Vtn, Vtp and the ratio r = βn/βp of one finger are fitted by least squares to the square-law threshold Vm = (Vtn + (VDD + Vtp)/sqrt(Kr)) / (1 + 1/sqrt(Kr)), with Kr = r·Nn/Np. The search is `math::optimize::nelderMead` over log(Vtn), log(-Vtp) and log(r), so Vtn > 0, Vtp < 0 and r > 0 hold for every trial point. It is restarted from its own result until the squared error stops falling, and a fit that has not settled after eight restarts is an error.
+2. **Invert.** The tt fit gives sqrt(Kr) = (VDD + Vtp - Vth)/(Vth - Vtn). A target outside the predicted thresholds of (1, 24) and (24, 1) is refused.
+3. **Snap.** Among the 300 legal pairs (Np and Nn from 1 to 24, Np + Nn at most 25) the pair nearest Kr/r in log(Nn/Np) is found. The pair with the fewest fingers whose predicted threshold lies within 1 mV of that pair's is chosen. A target whose chosen pair is predicted more than 15 mV away is refused.
+4. **Check.** At each corner one deck sweeps every chosen inverter, and its threshold is compared with the prediction of that corner's fit.
+
+| Output | Contents |
+|---|---|
+| `fit.csv` | `corner,vdd_v,temp_c,vtn_v,vtp_v,r,residual_mv`, with the worst fit residual of each corner |
+| `fingers_<set>.csv` | `index,target_v,np,nn,predicted_v,simulated_v,error_mv,target_error_mv` at tt, one file for each target file (`targets_even.csv` gives `fingers_even.csv`, `targets.csv` gives `fingers.csv`) |
+| `check.csv` | `set,corner,index,np,nn,predicted_v,simulated_v,error_mv` at every corner |
+| `runs/fit_<corner>/`, `runs/check_<corner>/` | `deck.sp`, `.spiceinit`, `ngspice.log` and `sweep.dat` of each run |
+
+`error_mv` is the simulated threshold less the predicted one, and `target_error_mv` is the predicted threshold less the target. The tool removes the outputs of an earlier run before it reads anything, and writes new ones only after every step has passed. A run that stops for any reason therefore leaves no `fit.csv`, `check.csv` or fingers file. It stops with one line on standard error and exit status 1 in these cases:
+
+| Case | Message |
+|---|---|
+| target outside the reach | `tiqsize: target 2.10 V at tt is outside the reachable range 0.9409 V to 2.0333 V` |
+| snapped pair too far from the target | `tiqsize: target <V> V at tt snaps to (<np>, <nn>) at <V> V, <mV> mV away, more than 15 mV (reachable range ...)` |
+| target file missing, garbled, empty or not a number | the file, the line and the fault |
+| ngspice not on `PATH` | `tiqsize: ngspice is not on PATH` |
+| ngspice error, non-zero exit or no sweep written | `tiqsize: ngspice failed in <run folder>: <first error line>` |
+| sweep without a crossing or with an unparsed line | the sweep file, the output and the line |
+
+The two target sets of the block are `blocks/tiq/targets_even.csv` (1.00 V to 1.90 V in 0.15 V steps) and `blocks/tiq/targets_uneven.csv` (0.97, 1.04, 1.30, 1.42, 1.71, 1.88 and 1.98 V). Their fingers files are committed in `blocks/tiq/` and listed as `[[rebuilt]]` views, so a change in the models or the tool that moves a finger count fails sign-off until `make fingers` has been run.
+
+### Fit and check over corners
+
+The fit of each corner and the worst gap between the checked and the predicted threshold of each set were made by `make sizing-table` at commit 12ec141 on the schematic decks of the tool.
+
+| Corner | VDD (V) | T (°C) | Vtn (V) | Vtp (V) | r | Worst residual (mV) |
+|---|---|---|---|---|---|---|
+| tt | 3.3 | 27 | 0.7621 | -0.8069 | 3.1404 | 5.34 |
+| ss_cold_low | 3.0 | -40 | 0.9010 | -1.0339 | 3.0888 | 2.09 |
+| ss_hot_low | 3.0 | 125 | 0.6666 | -0.7053 | 2.5650 | 4.24 |
+| ff_cold_high | 3.6 | -40 | 0.7985 | -0.8409 | 3.4895 | 8.66 |
+| sf_cold_low | 3.0 | -40 | 0.7661 | -1.0734 | 3.1984 | 2.70 |
+| fs_hot_high | 3.6 | 125 | 0.7123 | -0.4809 | 2.9079 | 8.61 |
+
+| Corner | fingers_even (mV) | fingers_uneven (mV) |
+|---|---|---|
+| tt | 5.07 | 5.07 |
+| ss_cold_low | 2.31 | 2.31 |
+| ss_hot_low | 4.28 | 4.28 |
+| ff_cold_high | 8.53 | 8.43 |
+| sf_cold_low | 2.82 | 2.82 |
+| fs_hot_high | 7.88 | 7.67 |
+
+The fit is poorest at the two 3.6 V corners, and the check gaps follow the fit residuals.
+
+### Second methods
+
+The tool's 1 mV sweep with its own interpolation gave 1.62026 V for 3:1 at tt, against 1.62027 V from ngspice's own `meas` on a 0.1 mV sweep of the same inverter (test `tiqsize-vm-sweep`, limit 0.5 mV). One inversion is compared with a hand calculation in test `tiqsize-invert-hand`. With Vtn = 0.75 V, Vtp = -0.85 V, r = 3.0 and VDD = 3.3 V, a 1.40 V target needs Kr = 2.6095, the nearest legal ratio is (8, 7), and that pair is predicted at 1.3988 V.
+
+The snap step was also compared with a sweep of every legal pair at tt (`make sizing-runs` at commit 12ec141, thresholds from the grid sweep).
+
+| Target (V) | Tool Np, Nn | Tool Vm (V) | Tool gap (mV) | Grid Np, Nn | Grid Vm (V) | Grid gap (mV) |
+|---|---|---|---|---|---|---|
+| 1.00 | (1, 13) | 0.9983 | -1.67 | (1, 13) | 0.9983 | -1.67 |
+| 1.15 | (5, 19) | 1.1468 | -3.17 | (4, 15) | 1.1488 | -1.22 |
+| 1.30 | (7, 11) | 1.2944 | -5.62 | (2, 3) | 1.3031 | +3.11 |
+| 1.45 | (11, 8) | 1.4492 | -0.81 | (11, 8) | 1.4492 | -0.81 |
+| 1.60 | (11, 4) | 1.6009 | +0.94 | (11, 4) | 1.6009 | +0.94 |
+| 1.75 | (11, 2) | 1.7531 | +3.06 | (11, 2) | 1.7531 | +3.06 |
+| 1.90 | (23, 2) | 1.9023 | +2.31 | (23, 2) | 1.9023 | +2.31 |
+
+For five of the seven even targets the tool picks the pair that the grid finds nearest. At 1.15 V and 1.30 V the square-law fit ranks a neighbouring ratio first, and the tool's pair lands 3.2 mV and 5.6 mV from the target where the grid's best lands 1.2 mV and 3.1 mV away. Both are well inside 15 mV, and the difference is the fit's own residual (5.3 mV at tt), not a fault in the snap step.
+
+### Run count
+
+`make sizing-runs` (`tools/tiqsize/count_runs.tcl`) counts every ngspice start through a shim placed first on `PATH`. It sizes the seven even targets at all six corners with the tool, then sweeps all 300 legal pairs at every corner, one deck a corner. The figures below are from that run at commit 12ec141 on 6 cores (`taskset -c 2-7`).
+
+| Approach | ngspice runs | Inverters swept | Wall time (s) | Jobs | Cores |
+|---|---|---|---|---|---|
+| tiqsize (fit and check) | 12 | 96 | 12.8 | 6 | 6 |
+| Finger grid (one deck a corner) | 6 | 1800 | 94.0 | 6 | 6 |
+
+The tool needs 12 runs, the goal, and sweeps 16 inverters a corner. The grid needs fewer runs because each corner is one large deck, but it sweeps 19 times as many inverters and took 7 times as long. With one pair to a deck it would be 1800 runs.
+
+## Proof
+
+`tools/tiqsize/prove.tcl` is the `sizing` bench of `signoff/tiq.toml`, a command bench that `signoff` runs on the extracted `tiq` netlist at every corner. Its deck includes the header and netlist that `signoff` supplies, ties all 23 inputs to one swept source, and sweeps from 0.2·VDD to 0.8·VDD in 2 mV steps. It fits Vtn, Vtp and r to the nine extracted fit inverters with the tool's own fit, predicts each proof inverter from the finger counts of the committed fingers files (the counts that the layout is drawn from and that lvs holds to the netlist), and compares the prediction with the simulated threshold.
+
+A 1 mV sweep of the extracted netlist from 0 V to VDD took about 4 min at tt. Keeping every second point of that sweep moved no threshold by more than 0.013 mV. The window holds every threshold of every corner, which the schematic checks of `make sizing-table` put between 0.88 V and 2.43 V.
+
+| Figure | Meaning |
+|---|---|
+| `vtn_v`, `vtp_v`, `r`, `fit_residual_mv` | the fit of the corner on the extracted fit inverters |
+| `even_error_mv` | worst absolute gap between simulated and predicted threshold of the seven even proof inverters |
+| `uneven_error_mv` | the same for the seven uneven proof inverters |
+
+The bench also writes `proof/proof.csv` (`inverter,np,nn,predicted_v,simulated_v,error_mv`) in its run folder. It exits non-zero when ngspice fails, when a sweep line cannot be parsed or when a port of the cell is no known inverter. The rows `sizing_even` and `sizing_uneven` bind at tt, and the same figures at every corner are stretch rows. The table is from `signoff run signoff/tiq.toml` in `.ci/run` at commit 12ec141.
+
+| Corner | Vtn (V) | Vtp (V) | r | Fit residual (mV) | even_error_mv | uneven_error_mv |
+|---|---|---|---|---|---|---|
+| tt | 0.7623 | -0.8046 | 3.1706 | 5.26 | 5.95 | 5.52 |
+| ss_cold_low | 0.9011 | -1.0326 | 3.1129 | 2.07 | 2.76 | 2.53 |
+| ss_hot_low | 0.6665 | -0.7041 | 2.5792 | 4.17 | 4.88 | 4.63 |
+| ff_cold_high | 0.7994 | -0.8374 | 3.5430 | 8.54 | 9.74 | 8.95 |
+| sf_cold_low | 0.7662 | -1.0718 | 3.2273 | 2.64 | 3.37 | 3.08 |
+| fs_hot_high | 0.7126 | -0.4781 | 2.9351 | 8.50 | 8.96 | 8.44 |
+
+Both binding rows are met at tt with 9 mV or more to spare, and both stretch rows are met at every corner (worst 9.74 mV at `ff_cold_high`).
+
+The fault `tests/faults/vtp_sign.patch` flips the sign of the Vtp term in the threshold equation of the tool. The fit then drives Vtp to its bound at 0 V, the worst fit residual at tt grows to 104 mV, and `sizing_even` fails with 70.07 mV at tt.
 
 ## Sign-off
 
-`signoff/tiq.toml` includes the locked limits and configures drc, lvs, pex (with wire resistance), the `fit` bench, the rebuilt netlist and one planted fault.
+`signoff/tiq.toml` includes the locked limits and configures drc, lvs, pex (with wire resistance), the `fit` and `sizing` benches, three rebuilt views and two planted faults.
 
 | Check | State |
 |---|---|
 | lock | pass |
 | drc | pass, KLayout deck and Magic's full rules |
-| lvs | pass, 18 devices and 20 ports |
-| pex | pass, 106.6 fF of wiring |
-| rebuilt | pass, `blocks/tiq/tiq.spice` |
-| faults | pass, `poly_spacing` caught by drc (poly.2) |
-| spec | open, `sizing_even` and `sizing_uneven` wait for the sizing tool |
+| lvs | pass, 46 devices and 48 ports |
+| pex | pass, 356.7 fF and 5644 resistors of wiring |
+| spec | pass, `sizing_even` 5.95 mV and `sizing_uneven` 5.52 mV at tt |
+| rebuilt | pass, `blocks/tiq/tiq.spice`, `fingers_even.csv` and `fingers_uneven.csv` |
+| faults | pass, `poly_spacing` caught by drc (poly.2) and `vtp_sign` caught by `spec:sizing_even` |
 
-The fault `tests/faults/poly_spacing.patch` moves the gate of `tiq_nfinger` 0.2 µm towards its drain, so that facing gates of a row are 0.1 µm apart, and is built with `make tiq-build`. The sizing rows and their stretch rows at the other corners have no bench until the sizing tool exists, and stay in `signoff/pending`.
+The run ends in `SIGNOFF PASS`. The `fit` bench is not run by sign-off, because no row uses it, and `make fit-table` runs it. The fault `tests/faults/poly_spacing.patch` moves the gate of `tiq_nfinger` 0.2 µm towards its drain, so that facing gates of a row are 0.1 µm apart, and is built with `make tiq-build`. The fault `vtp_sign` needs no build, because the proof bench reads the tool's source.
 
-At commit a38353f, a whole `signoff run signoff/tiq.toml` took 7.4 s of wall time on two cores (`taskset -c 0,1` on an 8-core machine) and 8.6 s on all eight. `.ci/run` on a clean clone with an empty HOME took 12.4 s on the same two cores.
+`.ci/run` on a clean clone with an empty HOME took 5 min 21 s of wall time on two cores (`taskset -c 0,1` on an 8-core machine, commit 12ec141), of which the spec check (the sizing bench at six corners) took 217 s and the faults 70 s.
