@@ -5,10 +5,11 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/tiq.toml
 
 TIQSIZE = $(TCLSH) tools/tiqsize/tiqsize.tcl
-TIQSIZE_SOURCES = $(addprefix tools/tiqsize/,pkgIndex.tcl model.tcl files.tcl spice.tcl tiqsize.tcl)
+TIQSIZE_PACKAGE = $(addprefix tools/tiqsize/,pkgIndex.tcl model.tcl files.tcl spice.tcl)
+TIQSIZE_SOURCES = $(TIQSIZE_PACKAGE) tools/tiqsize/tiqsize.tcl
 TIQ_FINGERS = blocks/tiq/fingers_even.csv blocks/tiq/fingers_uneven.csv
 TIQ_TARGETS = blocks/tiq/targets_even.csv blocks/tiq/targets_uneven.csv
-TIQ_SOURCES = blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl blocks/tiq/fit.tcl blocks/tiq/tile.tcl $(TIQ_FINGERS) $(TIQSIZE_SOURCES)
+TIQ_SOURCES = blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl blocks/tiq/fit.tcl blocks/tiq/tile.tcl $(TIQ_FINGERS) $(TIQSIZE_PACKAGE)
 
 .PHONY: all build tiq-build signoff test lock netlists fingers fit-table sizing-table sizing-runs clean
 
@@ -24,7 +25,7 @@ build/tiq/tiq.gds: $(TIQ_SOURCES) blocks/sky130.magicrc
 	$(MAGIC_BATCH) blocks/tiq/tile.tcl > build/tiq-layout.log 2>&1 || { tail -20 build/tiq-layout.log; exit 1; }
 	test -s $@
 
-build/tiq/tiq.spice: blocks/tiq/netlist.tcl blocks/tiq/fit.tcl $(TIQ_FINGERS) $(TIQSIZE_SOURCES)
+build/tiq/tiq.spice: blocks/tiq/netlist.tcl blocks/tiq/fit.tcl $(TIQ_FINGERS) $(TIQSIZE_PACKAGE)
 	$(TCLSH) blocks/tiq/netlist.tcl $@
 
 # proof inverters sized at tt; sign-off compares them with the committed fingers files

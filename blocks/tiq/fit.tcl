@@ -11,13 +11,8 @@ namespace eval tiq {
 # {tag np nn} of every inverter in layout order: the fit inverters, then each proof set
 proc tiq::inverters {} {
     variable here
-    variable fit_ratios
     variable proof_sets
-    set result {}
-    foreach pair $fit_ratios {
-        lassign $pair np nn
-        lappend result [list ${np}_$nn $np $nn]
-    }
+    set result [tiqsize::fit_inverters]
     foreach set $proof_sets {
         foreach row [tiqsize::read_fingers [file join $here fingers_$set.csv]] {
             lappend result [list ${set}_[dict get $row index] [dict get $row np] [dict get $row nn]]

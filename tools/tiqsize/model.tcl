@@ -184,3 +184,12 @@ namespace eval tiqsize {
         {1 24} {1 12} {1 6} {1 3} {1 1} {3 1} {6 1} {12 1} {24 1}
     }
 }
+
+# {tag np nn} of each fit inverter, tagged np_nn
+proc tiqsize::fit_inverters {} {
+    variable fit_pairs
+    lmap pair $fit_pairs {
+        lassign $pair np nn
+        list ${np}_$nn $np $nn
+    }
+}

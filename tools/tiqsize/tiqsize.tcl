@@ -6,14 +6,6 @@ namespace eval tiqsize {
     variable sizing_corner tt
 }
 
-proc tiqsize::fit_inverters {} {
-    variable fit_pairs
-    lmap pair $fit_pairs {
-        lassign $pair np nn
-        list ${np}_$nn $np $nn
-    }
-}
-
 # one sweep per corner, run side by side; returns {corner name ...} -> thresholds by tag
 proc tiqsize::sweep_corners {out stage corners inverters jobs} {
     set folders {}
