@@ -2,7 +2,7 @@ MAGIC ?= magic
 TCLSH ?= tclsh
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile blocks/sky130.magicrc
 SIGNOFF ?= signoff
-CONFIGS = signoff/tiq.toml
+CONFIGS = signoff/tiq.toml signoff/flash3.toml
 
 TIQSIZE = $(TCLSH) tools/tiqsize/tiqsize.tcl
 TIQSIZE_PACKAGE = $(addprefix tools/tiqsize/,pkgIndex.tcl model.tcl files.tcl spice.tcl)
@@ -11,11 +11,15 @@ TIQ_FINGERS = blocks/tiq/fingers_even.csv blocks/tiq/fingers_uneven.csv
 TIQ_TARGETS = blocks/tiq/targets_even.csv blocks/tiq/targets_uneven.csv
 TIQ_SOURCES = blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl blocks/tiq/fit.tcl blocks/tiq/tile.tcl $(TIQ_FINGERS) $(TIQSIZE_PACKAGE)
 
-.PHONY: all build tiq-build signoff test lock netlists fingers fit-table sizing-table sizing-runs clean
+FLASH3_TABLE = tests/fixtures/thermometer_table.tsv
+FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABLE) $(TIQSIZE_PACKAGE)
+FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
+
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table sizing-table sizing-runs clean
 
 all: build signoff
 
-build: tiq-build
+build: tiq-build flash3-build
 
 tiq-build: build/tiq/tiq.gds build/tiq/tiq.spice build/tiq/sizing/fingers_even.csv
 
@@ -28,6 +32,17 @@ build/tiq/tiq.gds: $(TIQ_SOURCES) blocks/sky130.magicrc
 build/tiq/tiq.spice: blocks/tiq/netlist.tcl blocks/tiq/fit.tcl $(TIQ_FINGERS) $(TIQSIZE_PACKAGE)
 	$(TCLSH) blocks/tiq/netlist.tcl $@
 
+flash3-build: build/flash3/flash3_encoder.gds build/flash3/flash3_encoder.spice
+
+build/flash3/flash3_encoder.gds: $(FLASH3_LAYOUT) blocks/sky130.magicrc
+	mkdir -p build/flash3
+	rm -f build/flash3/*.mag build/flash3/flash3_encoder.gds
+	$(MAGIC_BATCH) blocks/flash3/encoder_tile.tcl > build/flash3-layout.log 2>&1 || { tail -20 build/flash3-layout.log; exit 1; }
+	test -s $@
+
+build/flash3/flash3_encoder.spice: blocks/flash3/netlist.tcl $(FLASH3_ENCODER)
+	$(TCLSH) blocks/flash3/netlist.tcl build/flash3
+
 # proof inverters sized at tt; sign-off compares them with the committed fingers files
 build/tiq/sizing/fingers_even.csv build/tiq/sizing/fingers_uneven.csv &: $(TIQ_TARGETS) $(TIQSIZE_SOURCES) signoff/tiq.limits.toml
 	$(TIQSIZE) --out build/tiq/sizing --corners tt $(TIQ_TARGETS)
@@ -35,6 +50,7 @@ build/tiq/sizing/fingers_even.csv build/tiq/sizing/fingers_uneven.csv &: $(TIQ_T
 # rewrites the committed netlists from their scripts
 netlists:
 	$(TCLSH) blocks/tiq/netlist.tcl
+	$(TCLSH) blocks/flash3/netlist.tcl
 
 # rewrites the committed fingers files from a fresh sizing, then the netlist that reads them
 fingers: build/tiq/sizing/fingers_even.csv

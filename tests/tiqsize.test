@@ -224,3 +224,15 @@ test tiqsize-snap-fewest "the (1,1) threshold snaps to (1,1), not a larger pair 
 test tiqsize-fingers-repeated "a fingers file that repeats an index is refused at its line" -body {
     tiqsize::read_fingers tests/cases/tiqsize_fingers_repeated.csv
 } -returnCodes error -result {tiqsize: tests/cases/tiqsize_fingers_repeated.csv line 3: index '1' is not a new whole number above 0}
+
+test tiqsize-device-line "a kit device line carries the finger count as both mult and m" -body {
+    tiqsize::device_line xpu0_1 b0_1 VSS VDD VDD pfet 3
+} -result {xpu0_1 b0_1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 mult=3 m=3}
+
+test tiqsize-device-line-type "a device type other than nfet or pfet fails" -body {
+    tiqsize::device_line xa a b c d nokit 1
+} -returnCodes error -match glob -result {*type nokit is neither nfet nor pfet}
+
+test tiqsize-device-line-count "a finger count of zero or a fraction fails" -body {
+    list [catch {tiqsize::device_line xa a b c d nfet 0}] [catch {tiqsize::device_line xa a b c d nfet 1.5}]
+} -result {1 1}

@@ -127,3 +127,20 @@ proc tiq::label_um {text layer x y} {
     box values $gx $gy $gx $gy
     label $text c $layer
 }
+
+# a supply strap joining the rails at y1..y2 to the bus of that net
+proc tiq::rail_tap {bus y1 y2} {
+    variable rail_left
+    lassign $bus x1 x2
+    paint_um metal1 $x1 $y1 $rail_left $y2
+    paint_um via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
+}
+
+# one cell for each finger pair, shared by every row that uses it
+proc tiq::inverter_cell {np nn} {
+    set cell tiq_inv_${np}_${nn}
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        return $cell
+    }
+    inverter $np $nn
+}

@@ -33,7 +33,8 @@ proc tiq::finger_top {} {
     expr {[diff_bottom] + $diff_w + $reach}
 }
 
-proc tiq::finger {type} {
+# a free finger leaves its source off the rail, for the upper devices of a series stack
+proc tiq::finger {type {source rail}} {
     variable width
     variable gate
     variable rail
@@ -45,8 +46,11 @@ proc tiq::finger {type} {
         p { set layers {mvpdiff mvpfet mvpdc mvnsd mvnsc} }
         default { error "tiq::finger: type $type is neither n nor p" }
     }
+    if {$source ni {rail free}} {
+        error "tiq::finger: source $source is neither rail nor free"
+    }
     lassign $layers diff fet diffc tap tapc
-    set cell tiq_${type}finger
+    set cell tiq_${type}finger[expr {$source eq "free" ? "_free" : ""}]
     load $cell -silent
     select top cell
     erase *
@@ -75,7 +79,11 @@ proc tiq::finger {type} {
         paint_um li $x1 [expr {$yb + 0.04}] $x2 [expr {$yt - 0.04}]
         paint_um mcon $x1 [expr {$yb + 0.12}] $x2 [expr {$yt - 0.12}]
     }
-    paint_um metal1 0 0 0.29 [expr {$yt - 0.04}]
+    if {$source eq "rail"} {
+        paint_um metal1 0 0 0.29 [expr {$yt - 0.04}]
+    } else {
+        paint_um metal1 0 [expr {$yb + 0.04}] 0.29 [expr {$yt - 0.04}]
+    }
     paint_um metal1 [expr {$width - 0.29}] [expr {$yb + 0.04}] $width $top
 
     if {$type eq "p"} {

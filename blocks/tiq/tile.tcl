@@ -8,23 +8,6 @@ namespace eval tiq {
     variable vdd_bus {-4.6 -3.6}
 }
 
-# a supply strap joining the rails at y1..y2 to the bus of that net
-proc tiq::rail_tap {bus y1 y2} {
-    variable rail_left
-    lassign $bus x1 x2
-    paint_um metal1 $x1 $y1 $rail_left $y2
-    paint_um via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.06}] [expr {$x2 - 0.1}] [expr {$y2 - 0.06}]
-}
-
-# one cell for each finger pair, shared by every row that uses it
-proc tiq::inverter_cell {np nn} {
-    set cell tiq_inv_${np}_${nn}
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        return $cell
-    }
-    inverter $np $nn
-}
-
 proc tiq::tile {name inverters} {
     variable rail
     variable vss_bus

@@ -5,10 +5,21 @@ namespace eval tiqsize {
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
-# one kit device a side; mult carries the finger count to the kit's mismatch, which never reads m
+# one kit device line; mult carries the finger count to the kit's mismatch, which never reads m
+proc tiqsize::device_line {name drain gate source bulk type fingers} {
+    if {$type ni {nfet pfet}} {
+        error "tiqsize::device_line: $name: type $type is neither nfet nor pfet"
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "tiqsize::device_line: $name: finger count '$fingers' is not a whole number of one or more"
+    }
+    return "$name $drain $gate $source $bulk sky130_fd_pr__${type}_g5v0d10v5 w=1 l=1 mult=$fingers m=$fingers"
+}
+
+# one kit device a side
 proc tiqsize::inverter_lines {tag np nn} {
-    list "xp_$tag out_$tag in_$tag VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 mult=$np m=$np" \
-        "xn_$tag out_$tag in_$tag VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 mult=$nn m=$nn"
+    list [device_line xp_$tag out_$tag in_$tag VDD VDD pfet $np] \
+        [device_line xn_$tag out_$tag in_$tag VSS VSS nfet $nn]
 }
 
 proc tiqsize::library_path {} {

@@ -1,0 +1,203 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here cells.tcl]
+source [file join $here rom.tcl]
+
+namespace eval flash3 {
+    variable nor2_x 2.99
+    # c_k tracks on metal 2 left of the rails, c1 outermost, then the supply buses
+    variable track_right -2.0
+    variable track_pitch 0.8
+    variable encoder_vss_bus {-9.0 -8.0}
+    variable encoder_vdd_bus {-10.4 -9.4}
+}
+
+proc flash3::slice_right {} {
+    expr {[bit_origin 0] + $flash3::pullup_fingers * $tiq::pitch + 0.29 + $flash3::margin + $tiq::width}
+}
+
+# word slice k: restoring inverter, NOR2 (or the w7 inverter), ROM row
+proc flash3::word_slice {word} {
+    variable nor2_x
+    variable word_contact
+    variable pad
+    set cell flash3_word$word
+    set inverter [tiq::inverter_cell 1 1]
+    if {$word < 7} {
+        set gate [nor2]
+    } else {
+        set gate $inverter
+    }
+    load $cell -silent
+    set mid [mid]
+    place_cell $cell $inverter 0
+    place_cell $cell $gate $nor2_x
+
+    # r_k into the gate's input a, from the restoring inverter's output strap
+    tiq::paint_um metal1 $tiq::pitch [expr {$mid - 0.145}] [expr {$nor2_x - 0.49}] [expr {$mid + 0.145}]
+
+    set contact [expr {$word_contact + 0.085}]
+    if {$word < 7} {
+        # input b lands on a via; the word line leaves the NOR2 over the p row on metal 2
+        set right [expr {$nor2_x + $tiq::pitch + $tiq::width}]
+        via_pad [expr {$right + 0.635}] $mid
+        set drain [expr {$nor2_x + 2 * $tiq::pitch + 0.145}]
+        set jump [p_contact_y]
+        via_pad $drain $jump
+        set half [expr {$pad / 2.0}]
+        tiq::paint_um metal2 [expr {$drain - $half}] [expr {$jump - $half}] [expr {$contact + $half}] [expr {$jump + $half}]
+        tiq::paint_um metal2 [expr {$contact - $half}] [expr {$mid - $half}] [expr {$contact + $half}] [expr {$jump + $half}]
+    } else {
+        tiq::paint_um metal1 [expr {$nor2_x + $tiq::pitch}] [expr {$mid - 0.145}] $contact [expr {$mid + 0.145}]
+    }
+
+    rom_row $word
+    set right [slice_right]
+    rails -$flash3::margin $right
+    well -$flash3::margin $right
+    return $cell
+}
+
+# top slice: each bit's pull-up and output inverter, with the via that ends its bit line
+proc flash3::bit_slice {} {
+    set cell flash3_bits
+    set pullup [pullup]
+    set inverter [tiq::inverter_cell 1 1]
+    load $cell -silent
+    set mid [mid]
+    foreach bit {2 1 0} {
+        set x [bit_origin $bit]
+        set drain [expr {$x + $flash3::pullup_fingers * $tiq::pitch}]
+        set inverter_x [expr {$drain + 0.29 + $flash3::margin}]
+        place_cell $cell $pullup $x
+        place_cell $cell $inverter $inverter_x
+        tiq::paint_um metal1 $drain [expr {$mid - 0.145}] [expr {$inverter_x - 0.49}] [expr {$mid + 0.145}]
+        via_pad [bit_line_x $bit] [p_contact_y]
+    }
+    set right [slice_right]
+    rails -$flash3::margin $right
+    well -$flash3::margin $right
+    return $cell
+}
+
+proc flash3::track_x {k} {
+    variable track_right
+    variable track_pitch
+    expr {$track_right - (7 - $k) * $track_pitch}
+}
+
+# y of a local height in slice i; odd slices are flipped so that facing rails share a net
+proc flash3::slice_y {i y} {
+    set height [tiq::inverter_height]
+    expr {$i % 2 ? ($i + 1) * $height - $y : $i * $height + $y}
+}
+
+proc flash3::encoder {} {
+    variable pad
+    variable encoder_vss_bus
+    variable encoder_vdd_bus
+    leaves
+    set slices {}
+    for {set word 1} {$word <= 7} {incr word} {
+        lappend slices [word_slice $word]
+    }
+    lappend slices [bit_slice]
+
+    set cell flash3_encoder
+    load $cell -silent
+    set height [tiq::inverter_height]
+    set mid [mid]
+    set half [expr {$pad / 2.0}]
+    set i 0
+    foreach slice $slices {
+        load $slice
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        load $cell
+        if {$i % 2} {
+            set gy [expr {round(($i + 1) * $height * 200) - $y2}]
+            box values $x1 $gy $x1 $gy
+            getcell $slice v
+        } else {
+            set gy [expr {round($i * $height * 200) + $y1}]
+            box values $x1 $gy $x1 $gy
+            getcell $slice
+        }
+        incr i
+    }
+
+    # c_k: a track from slice k down to slice k-1, into the restoring inverter of k
+    # and the NOR2 input b of k-1
+    set b_x [expr {$flash3::nor2_x + $tiq::pitch + $tiq::width + 0.635}]
+    for {set k 1} {$k <= 7} {incr k} {
+        set x [track_x $k]
+        set top [slice_y [expr {$k - 1}] $mid]
+        set bottom [expr {$k > 1 ? [slice_y [expr {$k - 2}] $mid] : $top - 1.0}]
+        tiq::paint_um metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+        via_pad $x $top
+        tiq::paint_um metal1 $x [expr {$top - 0.145}] -0.49 [expr {$top + 0.145}]
+        if {$k > 1} {
+            tiq::paint_um metal2 $x [expr {$bottom - $half}] $b_x [expr {$bottom + $half}]
+        }
+        tiq::label_um c$k metal2 $x [expr {($top + $bottom) / 2.0}]
+    }
+
+    # bit lines, from the lowest ROM finger of each bit to its pull-up
+    set rows [read_table $flash3::fixture]
+    foreach bit {2 1 0} {
+        set words [lmap device [rom_devices $rows] {
+            if {[lindex $device 1] != $bit} continue
+            lindex $device 0
+        }]
+        set low [slice_y [expr {[tcl::mathfunc::min {*}$words] - 1}] [n_contact_y]]
+        set high [slice_y 7 [p_contact_y]]
+        set x [bit_line_x $bit]
+        tiq::paint_um metal2 [expr {$x - $half}] [expr {min($low, $high) - $half}] [expr {$x + $half}] [expr {max($low, $high) + $half}]
+        tiq::label_um b$bit metal2 $x [expr {($low + $high) / 2.0}]
+    }
+
+    # output ports over the output inverters' straps
+    set y [slice_y 7 $mid]
+    foreach bit {2 1 0} {
+        set x [expr {[bit_origin $bit] + $flash3::pullup_fingers * $tiq::pitch + 0.29 + $flash3::margin + $tiq::pitch}]
+        tiq::paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]
+        tiq::label_um D$bit metal1 [expr {$x + 0.145}] $y
+    }
+
+    # supply buses with a tap on every rail boundary
+    set count [llength $slices]
+    set top [expr {$count * $height}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set y [expr {$k * $height}]
+        set y1 [expr {$k == 0 ? $y : $y - $tiq::rail}]
+        set y2 [expr {$k == $count ? $y : $y + $tiq::rail}]
+        tiq::rail_tap [expr {$k % 2 ? $encoder_vdd_bus : $encoder_vss_bus}] $y1 $y2
+    }
+    foreach bus [list $encoder_vss_bus $encoder_vdd_bus] net {VSS VDD} {
+        lassign $bus x1 x2
+        tiq::paint_um metal2 $x1 0 $x2 $top
+        tiq::label_um $net metal2 [expr {($x1 + $x2) / 2.0}] [expr {$top / 2.0}]
+    }
+    return $cell
+}
+
+proc flash3::write {name out} {
+    file mkdir $out
+    load $name
+    gds write [file join $out $name.gds]
+    foreach cell [cellname list allcells] {
+        if {[string match tiq* $cell] || [string match flash3* $cell]} {
+            cellname filepath $cell $out
+        }
+    }
+    writeall force
+}
+
+# magic keeps running after a script error, so the error is turned into an exit status
+if {[catch {
+    flash3::encoder
+    flash3::write flash3_encoder build/flash3
+} message]} {
+    puts stderr "encoder_tile.tcl: $message"
+    exit 1
+}
+quit -noprompt
