@@ -15,7 +15,7 @@ FLASH3_TABLE = tests/fixtures/thermometer_table.tsv
 FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABLE) $(TIQSIZE_PACKAGE)
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table encoder-table sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -75,6 +75,13 @@ fit-table: tiq-build
 	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) --schematic --out build/tiq/fit_schematic > build/tiq/fit_schematic.txt
 	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) --out build/tiq/fit_extracted > build/tiq/fit_extracted.txt
 	$(TCLSH) tools/fit_table/fit_table.tcl build/tiq/fit_schematic.txt build/tiq/fit_extracted.txt $(FIT_CORNERS)
+
+# encoder codes, bit-line low level and bubble codes on the extracted encoder at every corner
+ENCODER_CORNERS = tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high
+encoder-table: flash3-build
+	rm -rf build/flash3/encoder_extracted
+	$(SIGNOFF) sim signoff/flash3.toml encoder --corner $(subst $(space),$(comma),$(ENCODER_CORNERS)) --out build/flash3/encoder_extracted > build/flash3/encoder_extracted.txt
+	$(TCLSH) benches/flash3/encoder_table.tcl build/flash3/encoder_extracted $(ENCODER_CORNERS)
 
 signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
