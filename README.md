@@ -5,10 +5,10 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter with a NOR-ROM encoder | `signoff/flash3.toml` | not built |
+| `flash3` | 3-bit TIQ flash converter with a NOR-ROM encoder | `signoff/flash3.toml` | encoder cell `flash3_encoder` laid out, clean in drc, lvs and pex, and holding its codes at every corner; comparator bank and converter not built, so sign-off ends open |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
-The block descriptions are in `doc/`, one file a block, with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
+The block descriptions are in `doc/`, one file a block and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
 
 The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger counts (Np, Nn). It fits a square-law threshold model to the fit inverters at every corner, snaps each target to whole fingers at tt, and checks the chosen inverters in ngspice. Its use and outputs are described in `doc/tiq.md` (Sizing tool).
 
@@ -35,12 +35,14 @@ On a fresh machine two commands do all the set-up and the work:
     make          # builds every block (make build), then signs each one off (make signoff)
     make test     # the unit tests: tclsh tests/all.tcl
 
-`make build` and its block targets (`make tiq-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layout and netlist are drawn from the committed fingers files, and `make tiq-build` sizes the proof inverters afresh under `build/tiq/sizing/` for sign-off to compare.
+`make build` and its block targets (`make tiq-build`, `make flash3-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layout and netlist are drawn from the committed fingers files, and `make tiq-build` sizes the proof inverters afresh under `build/tiq/sizing/` for sign-off to compare.
 
 | Target | What it does |
 |---|---|
-| `make fingers` | rewrites the committed fingers files and the netlist from a fresh sizing |
+| `make fingers` | rewrites the committed fingers files and the tiq netlist from a fresh sizing |
+| `make netlists` | rewrites the committed netlists (`tiq.spice`, `flash3_encoder.spice`) from their scripts |
 | `make fit-table` | prints the fit-inverter thresholds, schematic against extracted |
+| `make encoder-table` | prints the encoder codes, bit-line low levels and bubble codes of the extracted encoder at every corner |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
 | `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |
 | `make lock` | copies the locked specification into `signoff/` |

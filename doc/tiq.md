@@ -10,8 +10,9 @@ Both fingers are painted by `blocks/tiq/leaf.tcl` (diffusion, poly, contacts, lo
 |---|---|---|---|
 | `tiq_nfinger` | `nfet_g5v0d10v5`, W = 1, L = 1 | p tap under the VSS rail | 1.79 × 2.08 |
 | `tiq_pfinger` | `pfet_g5v0d10v5`, W = 1, L = 1 | n tap under the VDD rail, in its own n-well | 1.79 × 2.08, n-well 0.33 beyond |
+| `tiq_pfinger_free` | as `tiq_pfinger`, with the source column left off the rail | as `tiq_pfinger` | as `tiq_pfinger` |
 
-Each finger carries its source contact column on the left and its drain column on the right, both on metal 1. The source metal runs into the rail, and the drain metal and the gate poly run to the top edge of the cell, where the inverter joins them. The tap is 0.37 µm from the channel diffusion (diff/tap.15b) and sits under the rail along the whole finger, so every finger is tapped.
+Each finger carries its source contact column on the left and its drain column on the right, both on metal 1. The source metal runs into the rail (except in `tiq_pfinger_free`, which the series stacks of the flash3 encoder use), and the drain metal and the gate poly run to the top edge of the cell, where the inverter joins them. The tap is 0.37 µm from the channel diffusion (diff/tap.15b) and sits under the rail along the whole finger, so every finger is tapped.
 
 ## Inverter rows
 

@@ -1,0 +1,156 @@
+# flash3 encoder
+
+The cell `flash3_encoder` turns the seven balancing-stage outputs c1..c7 of the converter's comparators into the 3-bit code D2 D1 D0. Each c_k is high when the input is above threshold k. A restoring inverter gives r_k = NOT c_k, and word line k is w_k = NOR2(r_k, c_(k+1)) for k = 1 to 6 and w_7 = NOT r_7, so w_k is high only when threshold k is passed and threshold k + 1 is not. The quantizer outputs t_k never reach the decoder, because both edges of every word line must follow the steep c nodes (Design review of the radixquant plan, R1). The word lines drive a NOR ROM of three active-low bit lines with pseudo-NMOS pull-ups, and three output inverters restore D2, D1 and D0 to full CMOS levels.
+
+Every device is a leaf finger of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm), and the cell holds 70 of them.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| c1..c7 | input | balancing-stage outputs, high above threshold k, metal 2 |
+| D2, D1, D0 | output | binary code, CMOS levels on VDD, metal 1 |
+| VDD | supply | 3.3 V nominal, metal 2 bus |
+| VSS | supply | ground and substrate, metal 2 bus |
+
+## Truth table and ROM
+
+The ROM is programmed from the thermometer truth table of the reference (Kamate, Rajani and Mallaraddi, "Efficient Design Techniques of Flash ADC for High Speed and Ultra Low Power Applications", Design of Encoder, Table 2), not from its printed equations, which disagree with the table. `tools/fixtures/thermometer_table.tcl` copies the table from the text copy of the reference into `tests/fixtures/thermometer_table.tsv`, and the fixture's first line names that script. The script is run by hand and never in CI.
+
+The table lists t7 first, and a 1 means the input is below that threshold. A row at level k (k zeros) is read as word line k, and bit j of its code places an n finger between bit line b_j and VSS with its gate on w_k. `flash3::read_table` in `blocks/flash3/table.tcl` refuses a fixture that does not hold exactly the eight thermometer codes with codes 0 to 7 once each, three output bits of 0 or 1, and each code equal to its level.
+
+| Word line | Thermometer (t7..t1) | D2 D1 D0 | ROM fingers on |
+|---|---|---|---|
+| none | 1111111 | 000 | none |
+| w1 | 1111110 | 001 | b0 |
+| w2 | 1111100 | 010 | b1 |
+| w3 | 1111000 | 011 | b1, b0 |
+| w4 | 1110000 | 100 | b2 |
+| w5 | 1100000 | 101 | b2, b0 |
+| w6 | 1000000 | 110 | b2, b1 |
+| w7 | 0000000 | 111 | b2, b1, b0 |
+
+## Devices
+
+| Stage | Devices | Fingers |
+|---|---|---|
+| restoring inverters r1..r7 | one p and one n finger each | 1:1 |
+| NOR2 w1..w6 | two parallel n fingers, two series p fingers | 1 each |
+| inverter w7 | one p and one n finger | 1:1 |
+| ROM | one n finger for every 1 of the table, source on VSS | 12 |
+| pull-ups | four series p fingers a bit line, gates on VSS | 4 in series |
+| output inverters D2..D0 | one p and one n finger each | 1:1 |
+
+The input r_k of each NOR2 drives the p finger on VDD and c_(k+1) the p finger on the output.
+
+The pull-up is four series fingers with their gates on VSS. It holds every low level under a twelfth of the output inverter's threshold, and the three pull-ups together draw at most 86.7 µA (Results).
+
+## Layout
+
+`blocks/flash3/encoder_tile.tcl`, run in Magic by `make flash3-build`, writes `build/flash3/flash3_encoder.gds` and its Magic cells. The cell is eight slices of the tiq inverter height (4.76 µm), stacked with every second slice mirrored so that facing rows share a rail and an n-well.
+
+| Slice | Contents |
+|---|---|
+| 1 to 6 | restoring inverter r_k, NOR2 `flash3_nor2`, ROM row of word line k |
+| 7 | restoring inverter r_7, inverter w_7, ROM row of word line 7 |
+| 8 | for each bit, the pull-up `flash3_pullup` and its output inverter |
+
+The restoring and output inverters are the tiq cell `tiq_inv_1_1`. `flash3_nor2` and `flash3_pullup` are drawn by `blocks/flash3/cells.tcl` from the leaf fingers. The upper fingers of a series stack are `tiq_pfinger_free`, a p finger whose source column is left off the rail, and each overlaps the drain column of the finger below it. `blocks/flash3/rom.tcl` places each ROM row from the fixture: a poly word line under the slice's middle runs past all three bit columns, and an n finger with a via to its bit line is placed wherever the fixture sets that bit. The ROM finger of a bit sits under the last pull-up finger, so one straight metal 2 bit line joins all the ROM drains of that bit to the pull-up output in slice 8.
+
+The inputs run on metal 2 tracks left of the slices. Track c_k runs from slice k, where it feeds the restoring inverter on metal 1, down to slice k - 1, where a metal 2 branch reaches the NOR2 input b. Each word line leaves its NOR2 on metal 2 over the p row, because input b sits between the NOR2 output and the ROM. Metal 2 buses at the far left join the VSS and VDD rails.
+
+`blocks/flash3/netlist.tcl` writes the schematic netlist `blocks/flash3/flash3_encoder.spice` from the same fixture, with every kit device as `mult=1 m=1`. The netlist is committed, and sign-off compares it with the one rebuilt in `build/flash3/`. The bit lines are labelled `b2`, `b1` and `b0` in the top cell, so benches can probe them as `v(xdut.b0)` on both netlists.
+
+The cell is 1730.6 µm² with 186.5 fF of extracted wiring and 823 wiring resistors (figures `flash3_encoder.area_um2` and `flash3_encoder.wiring_fF` of `signoff run signoff/flash3.toml`, commit ec63231).
+
+## Encoder bench
+
+`benches/flash3/encoder.sp` sweeps a source from 0 to 127 in one DC sweep and drives c_k from bit k - 1 of it, so every word of the seven inputs is applied, with each output loaded by 20 fF. It writes the outputs, the three bit lines, the supply current and VDD to `encoder.dat`. The figure script `benches/flash3/encoder_codes.tcl` runs after the deck. An output above VDD/2 is a 1, below it a 0, and one within 1 µV of VDD/2 is an error. A missing column, an unparsed line, a missing word or an empty file is an error too, and then no figure is printed.
+
+| Figure | Meaning |
+|---|---|
+| `code_0` .. `code_7` | code at each valid thermometer code |
+| `code_errors` | valid codes whose output differs from the fixture |
+| `bubble_<t7..t1>` | code at each of the 36 words one bit from a valid code that are not valid themselves |
+| `bitline_low_v` | highest level of any bit line that the fixture holds low, over the valid codes |
+| `rom_current_ua` | largest supply current over the valid codes |
+| `output_margin_v` | smallest distance of any output from VDD/2 over the valid codes |
+
+Two project rows in `signoff/flash3.toml` hold the extracted encoder at every corner: `encoder_codes` (`code_errors` at most 0) and `encoder_bitline_low` (`bitline_low_v` at most 0.3 V, a quarter of the lowest threshold of the output inverter). The bubble figures gate nothing.
+
+## Results
+
+The table was made by `make encoder-table` at commit c2c3c83, which runs `signoff sim signoff/flash3.toml encoder` on the extracted netlist at every corner. The eight valid codes match the fixture at every corner.
+
+| Corner | Codes 0 to 7 | code_errors | bitline_low_v (V) | rom_current_ua (µA) | output_margin_v (V) |
+|---|---|---|---|---|---|
+| tt | 01234567 | 0 | 0.0827 | 54.2 | 1.650 |
+| ss_cold_low | 01234567 | 0 | 0.0612 | 45.1 | 1.500 |
+| ss_hot_low | 01234567 | 0 | 0.0827 | 33.4 | 1.500 |
+| ff_cold_high | 01234567 | 0 | 0.0902 | 86.7 | 1.799 |
+| sf_cold_low | 01234567 | 0 | 0.0551 | 45.1 | 1.500 |
+| fs_hot_high | 01234567 | 0 | 0.1228 | 60.0 | 1.800 |
+
+The ROM current is largest at code 7, where all three bit lines are low, so it is about three times the current of one pull-up.
+
+### Bit-line low level
+
+The worst low level is 0.1228 V at fs_hot_high. The output inverter is the tiq cell `tiq_inv_1_1`, whose extracted threshold `vm_1_1` lies between 1.1795 V (sf_cold_low) and 1.5954 V (fs_hot_high) (`signoff sim signoff/tiq.toml fit`, extracted, every corner, commit ec63231). At every corner the low level is under a twelfth of that threshold.
+
+| Corner | bitline_low_v (V) | `vm_1_1` (V) | Ratio |
+|---|---|---|---|
+| tt | 0.0827 | 1.3820 | 16.7 |
+| ss_cold_low | 0.0612 | 1.2849 | 21.0 |
+| ss_hot_low | 0.0827 | 1.2880 | 15.6 |
+| ff_cold_high | 0.0902 | 1.4753 | 16.4 |
+| sf_cold_low | 0.0551 | 1.1795 | 21.4 |
+| fs_hot_high | 0.1228 | 1.5954 | 13.0 |
+
+A hand calculation at tt treats the ROM finger as a square-law device in triode and the four-finger stack as one p device of W/L = 1/4 in saturation, with the sizing tool's tt fit (Vtn = 0.7621 V, Vtp = -0.8069 V, r = kn/kp = 3.1404, from the tiq block description, Sizing tool). Setting the two currents equal gives
+
+V_low = (VDD - Vtn) - sqrt((VDD - Vtn)² - (VDD + Vtp)²/(4r)) = 2.5379 - sqrt(6.4409 - 0.4948) = 0.0994 V.
+
+The extracted bench gives 0.0827 V at tt, so the hand calculation is 20% high, inside the 30% allowed. Its parameters were fitted near the switching threshold, where both devices are in saturation, and the calculation was not refined further. The tests `encoder-bench-hand-low` and `encoder-bench-hand-against-extracted` repeat the calculation and the comparison against a recorded extracted tt run.
+
+### Single bubbles
+
+A single bubble turns on one word line or two at once, not always that of the nearest valid code, and the NOR ROM then gives the OR of their codes. The bubble-tolerant encoder of later work will use a Gray-coded ROM. The codes below are reported and gate nothing. They are the same at every corner.
+
+| Word (t7..t1) | One bit from | tt | ss_cold_low | ss_hot_low | ff_cold_high | sf_cold_low | fs_hot_high |
+|---|---|---|---|---|---|---|---|
+| 1111101 | 0, 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| 1111011 | 0 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 1111010 | 1, 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 1111001 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| 1110111 | 0 | 4 | 4 | 4 | 4 | 4 | 4 |
+| 1110110 | 1 | 5 | 5 | 5 | 5 | 5 | 5 |
+| 1110100 | 2, 4 | 6 | 6 | 6 | 6 | 6 | 6 |
+| 1110010 | 4 | 5 | 5 | 5 | 5 | 5 | 5 |
+| 1110001 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| 1101111 | 0 | 5 | 5 | 5 | 5 | 5 | 5 |
+| 1101110 | 1 | 5 | 5 | 5 | 5 | 5 | 5 |
+| 1101100 | 2 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1101000 | 3, 5 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1100100 | 5 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1100010 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
+| 1100001 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
+| 1011111 | 0 | 6 | 6 | 6 | 6 | 6 | 6 |
+| 1011110 | 1 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1011100 | 2 | 6 | 6 | 6 | 6 | 6 | 6 |
+| 1011000 | 3 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1010000 | 4, 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| 1001000 | 6 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1000100 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| 1000010 | 6 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1000001 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| 0111111 | 0 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0111110 | 1 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0111100 | 2 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0111000 | 3 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0110000 | 4 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0100000 | 5, 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0010000 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0001000 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0000100 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0000010 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 0000001 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
