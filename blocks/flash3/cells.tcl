@@ -14,6 +14,12 @@ proc flash3::mid {} {
     expr {[tiq::finger_top] + $tiq::middle / 2.0}
 }
 
+# bottom, top and centre of the gap between the n and p rows
+proc flash3::middle {} {
+    set low [tiq::finger_top]
+    list $low [expr {$low + $tiq::middle}] [mid]
+}
+
 proc flash3::leaf_bbox {type source} {
     variable bbox
     if {![info exists bbox($type,$source)]} {
@@ -96,10 +102,8 @@ proc flash3::nor2 {} {
     load $cell -silent
     set pitch $tiq::pitch
     set width $tiq::width
-    lassign $tiq::gate gate_left gate_right
-    set low [tiq::finger_top]
-    set high [expr {$low + $tiq::middle}]
-    set mid [mid]
+    set gate_right [lindex $tiq::gate 1]
+    lassign [middle] low high mid
 
     finger_at n rail 0 0
     finger_at n rail $pitch 1
@@ -136,10 +140,8 @@ proc flash3::pullup {} {
     load $cell -silent
     set pitch $tiq::pitch
     set fingers $flash3::pullup_fingers
-    lassign $tiq::gate gate_left gate_right
-    set low [tiq::finger_top]
-    set high [expr {$low + $tiq::middle}]
-    set mid [mid]
+    set gate_right [lindex $tiq::gate 1]
+    lassign [middle] low high mid
 
     for {set i 0} {$i < $fingers} {incr i} {
         finger_at p [expr {$i ? "free" : "rail"}] [expr {$i * $pitch}] 0

@@ -164,38 +164,14 @@ proc flash3::encoder {} {
     }
 
     # supply buses with a tap on every rail boundary
-    set count [llength $slices]
-    set top [expr {$count * $height}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set y [expr {$k * $height}]
-        set y1 [expr {$k == 0 ? $y : $y - $tiq::rail}]
-        set y2 [expr {$k == $count ? $y : $y + $tiq::rail}]
-        tiq::rail_tap [expr {$k % 2 ? $encoder_vdd_bus : $encoder_vss_bus}] $y1 $y2
-    }
-    foreach bus [list $encoder_vss_bus $encoder_vdd_bus] net {VSS VDD} {
-        lassign $bus x1 x2
-        tiq::paint_um metal2 $x1 0 $x2 $top
-        tiq::label_um $net metal2 [expr {($x1 + $x2) / 2.0}] [expr {$top / 2.0}]
-    }
+    tiq::supply_buses [llength $slices] $encoder_vss_bus $encoder_vdd_bus
     return $cell
-}
-
-proc flash3::write {name out} {
-    file mkdir $out
-    load $name
-    gds write [file join $out $name.gds]
-    foreach cell [cellname list allcells] {
-        if {[string match tiq* $cell] || [string match flash3* $cell]} {
-            cellname filepath $cell $out
-        }
-    }
-    writeall force
 }
 
 # magic keeps running after a script error, so the error is turned into an exit status
 if {[catch {
     flash3::encoder
-    flash3::write flash3_encoder build/flash3
+    tiq::write flash3_encoder build/flash3 {tiq* flash3*}
 } message]} {
     puts stderr "encoder_tile.tcl: $message"
     exit 1

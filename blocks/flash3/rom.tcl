@@ -45,10 +45,8 @@ proc flash3::word_bits {word} {
 # and an n finger with a via to its bit line wherever the fixture sets that bit
 proc flash3::rom_row {word} {
     variable word_contact
-    lassign $tiq::gate gate_left gate_right
-    set low [tiq::finger_top]
-    set high [expr {$low + $tiq::middle}]
-    set mid [mid]
+    set gate_right [lindex $tiq::gate 1]
+    lassign [middle] low high mid
 
     set last [rom_finger_x 0]
     tiq::paint_um poly [expr {$word_contact - 0.18}] $low [expr {$last + $gate_right}] $high

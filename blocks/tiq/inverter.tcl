@@ -144,3 +144,37 @@ proc tiq::inverter_cell {np nn} {
     }
     inverter $np $nn
 }
+
+# metal 2 buses left of a stack of count rows, tapped at every rail boundary
+proc tiq::supply_buses {count vss_bus vdd_bus} {
+    variable rail
+    set height [inverter_height]
+    set top [expr {$count * $height}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set y [expr {$k * $height}]
+        set y1 [expr {$k == 0 ? $y : $y - $rail}]
+        set y2 [expr {$k == $count ? $y : $y + $rail}]
+        rail_tap [expr {$k % 2 ? $vdd_bus : $vss_bus}] $y1 $y2
+    }
+    foreach bus [list $vss_bus $vdd_bus] net {VSS VDD} {
+        lassign $bus x1 x2
+        paint_um metal2 $x1 0 $x2 $top
+        label_um $net metal2 [expr {($x1 + $x2) / 2.0}] [expr {$top / 2.0}]
+    }
+}
+
+# the top cell as GDS, and every cell of the given name patterns as Magic files
+proc tiq::write {name out {patterns tiq*}} {
+    file mkdir $out
+    load $name
+    gds write [file join $out $name.gds]
+    foreach cell [cellname list allcells] {
+        foreach pattern $patterns {
+            if {[string match $pattern $cell]} {
+                cellname filepath $cell $out
+                break
+            }
+        }
+    }
+    writeall force
+}

@@ -9,7 +9,6 @@ namespace eval tiq {
 }
 
 proc tiq::tile {name inverters} {
-    variable rail
     variable vss_bus
     variable vdd_bus
     variable middle
@@ -53,32 +52,8 @@ proc tiq::tile {name inverters} {
     }
 
     # supply buses; rails of facing rows abut, so every other boundary carries one net
-    set count [llength $cells]
-    set top [expr {$count * $height}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set y [expr {$k * $height}]
-        set y1 [expr {$k == 0 ? $y : $y - $rail}]
-        set y2 [expr {$k == $count ? $y : $y + $rail}]
-        rail_tap [expr {$k % 2 ? $vdd_bus : $vss_bus}] $y1 $y2
-    }
-    foreach bus [list $vss_bus $vdd_bus] net {VSS VDD} {
-        lassign $bus x1 x2
-        paint_um metal2 $x1 0 $x2 $top
-        label_um $net metal2 [expr {($x1 + $x2) / 2.0}] [expr {$top / 2.0}]
-    }
+    supply_buses [llength $cells] $vss_bus $vdd_bus
     return $name
-}
-
-proc tiq::write {name out} {
-    file mkdir $out
-    load $name
-    gds write [file join $out $name.gds]
-    foreach cell [cellname list allcells] {
-        if {[string match tiq* $cell]} {
-            cellname filepath $cell $out
-        }
-    }
-    writeall force
 }
 
 # magic keeps running after a script error, so the error is turned into an exit status
