@@ -34,6 +34,10 @@ test thermometer-repeated-code "a repeated code fails" -body {
     table_error tests/cases/thermometer_repeated_code.tsv
 } -match glob -result {1 {*'1110000' is level 4 but gives code 5}}
 
+test thermometer-repeated-row "a row given twice fails as a repeated code" -body {
+    table_error tests/cases/thermometer_repeated_row.tsv
+} -match glob -result {1 {*repeats a code (0, 1, 2, 3, 4, 4, 6, 7)}}
+
 test thermometer-bubble-row "a row that is not a thermometer code fails" -body {
     table_error tests/cases/thermometer_bubble.tsv
 } -match glob -result {1 {*line 7: '1110100' is not a thermometer code}}

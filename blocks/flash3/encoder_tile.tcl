@@ -12,11 +12,11 @@ namespace eval flash3 {
 }
 
 proc flash3::slice_right {} {
-    expr {[bit_origin 0] + $flash3::pullup_fingers * $tiq::pitch + 0.29 + $flash3::margin + $tiq::width}
+    expr {[output_x 0] + $tiq::width}
 }
 
 # word slice k: restoring inverter, NOR2 (or the w7 inverter), ROM row
-proc flash3::word_slice {word} {
+proc flash3::word_slice {devices word} {
     variable nor2_x
     variable word_contact
     variable pad
@@ -50,7 +50,7 @@ proc flash3::word_slice {word} {
         tiq::paint_um metal1 [expr {$nor2_x + $tiq::pitch}] [expr {$mid - 0.145}] $contact [expr {$mid + 0.145}]
     }
 
-    rom_row $word
+    rom_row $devices $word
     set right [slice_right]
     rails -$flash3::margin $right
     well -$flash3::margin $right
@@ -67,7 +67,7 @@ proc flash3::bit_slice {} {
     foreach bit {2 1 0} {
         set x [bit_origin $bit]
         set drain [expr {$x + $flash3::pullup_fingers * $tiq::pitch}]
-        set inverter_x [expr {$drain + 0.29 + $flash3::margin}]
+        set inverter_x [output_x $bit]
         place_cell $cell $pullup $x
         place_cell $cell $inverter $inverter_x
         tiq::paint_um metal1 $drain [expr {$mid - 0.145}] [expr {$inverter_x - 0.49}] [expr {$mid + 0.145}]
@@ -96,9 +96,10 @@ proc flash3::encoder {} {
     variable encoder_vss_bus
     variable encoder_vdd_bus
     leaves
+    set devices [rom_devices [read_table $flash3::fixture]]
     set slices {}
     for {set word 1} {$word <= 7} {incr word} {
-        lappend slices [word_slice $word]
+        lappend slices [word_slice $devices $word]
     }
     lappend slices [bit_slice]
 
@@ -142,9 +143,8 @@ proc flash3::encoder {} {
     }
 
     # bit lines, from the lowest ROM finger of each bit to its pull-up
-    set rows [read_table $flash3::fixture]
     foreach bit {2 1 0} {
-        set words [lmap device [rom_devices $rows] {
+        set words [lmap device $devices {
             if {[lindex $device 1] != $bit} continue
             lindex $device 0
         }]
@@ -158,7 +158,7 @@ proc flash3::encoder {} {
     # output ports over the output inverters' straps
     set y [slice_y 7 $mid]
     foreach bit {2 1 0} {
-        set x [expr {[bit_origin $bit] + $flash3::pullup_fingers * $tiq::pitch + 0.29 + $flash3::margin + $tiq::pitch}]
+        set x [expr {[output_x $bit] + $tiq::pitch}]
         tiq::paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]
         tiq::label_um D$bit metal1 [expr {$x + 0.145}] $y
     }

@@ -28,11 +28,15 @@ proc flash3::p_contact_y {} {
     expr {[tiq::inverter_height] - [n_contact_y]}
 }
 
-# bits of a word line, read from the fixture
-proc flash3::word_bits {word} {
-    variable fixture
+# output inverter of a bit, right of its pull-up
+proc flash3::output_x {bit} {
+    expr {[bit_origin $bit] + $flash3::pullup_fingers * $tiq::pitch + 0.29 + $flash3::margin}
+}
+
+# bits of a word line among the ROM devices {word bit}
+proc flash3::word_bits {devices word} {
     set bits {}
-    foreach device [rom_devices [read_table $fixture]] {
+    foreach device $devices {
         lassign $device device_word bit
         if {$device_word == $word} {
             lappend bits $bit
@@ -43,7 +47,7 @@ proc flash3::word_bits {word} {
 
 # ROM row of one word line: a poly word line from its contact across every bit column,
 # and an n finger with a via to its bit line wherever the fixture sets that bit
-proc flash3::rom_row {word} {
+proc flash3::rom_row {devices word} {
     variable word_contact
     set gate_right [lindex $tiq::gate 1]
     lassign [middle] low high mid
@@ -53,7 +57,7 @@ proc flash3::rom_row {word} {
     poly_contact $word_contact $mid
     via_pad [expr {$word_contact + 0.085}] $mid
 
-    foreach bit [word_bits $word] {
+    foreach bit [word_bits $devices $word] {
         finger_at n rail [rom_finger_x $bit] 0
         via_pad [bit_line_x $bit] [n_contact_y]
     }
