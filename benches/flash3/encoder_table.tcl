@@ -30,7 +30,7 @@ proc encoder_table::summary {figures corners} {
 proc encoder_table::neighbours {word} {
     set result {}
     for {set level 0} {$level <= 7} {incr level} {
-        set code [string repeat 1 [expr {7 - $level}]][string repeat 0 $level]
+        set code [flash3::code_word $level]
         set distance 0
         foreach a [split $word ""] b [split $code ""] {
             incr distance [expr {$a ne $b}]

@@ -28,7 +28,7 @@ proc flash3::word_slice {devices word} {
         set gate $inverter
     }
     load $cell -silent
-    set mid [mid]
+    set mid [lindex [tiq::gap] 2]
     place_cell $cell $inverter 0
     place_cell $cell $gate $nor2_x
 
@@ -63,7 +63,7 @@ proc flash3::bit_slice {} {
     set pullup [pullup]
     set inverter [tiq::inverter_cell 1 1]
     load $cell -silent
-    set mid [mid]
+    set mid [lindex [tiq::gap] 2]
     foreach bit {2 1 0} {
         set x [bit_origin $bit]
         set drain [expr {$x + $flash3::pullup_fingers * $tiq::pitch}]
@@ -85,17 +85,13 @@ proc flash3::track_x {k} {
     expr {$track_right - (7 - $k) * $track_pitch}
 }
 
-# y of a local height in slice i; odd slices are flipped so that facing rails share a net
-proc flash3::slice_y {i y} {
-    set height [tiq::inverter_height]
-    expr {$i % 2 ? ($i + 1) * $height - $y : $i * $height + $y}
-}
-
 proc flash3::encoder {} {
     variable pad
     variable encoder_vss_bus
     variable encoder_vdd_bus
-    leaves
+    foreach {type source} {n rail p rail p free} {
+        tiq::leaf_bbox $type $source
+    }
     set devices [rom_devices [read_table $flash3::fixture]]
     set slices {}
     for {set word 1} {$word <= 7} {incr word} {
@@ -105,24 +101,11 @@ proc flash3::encoder {} {
 
     set cell flash3_encoder
     load $cell -silent
-    set height [tiq::inverter_height]
-    set mid [mid]
+    set mid [lindex [tiq::gap] 2]
     set half [expr {$pad / 2.0}]
     set i 0
     foreach slice $slices {
-        load $slice
-        select top cell
-        lassign [box values] x1 y1 x2 y2
-        load $cell
-        if {$i % 2} {
-            set gy [expr {round(($i + 1) * $height * 200) - $y2}]
-            box values $x1 $gy $x1 $gy
-            getcell $slice v
-        } else {
-            set gy [expr {round($i * $height * 200) + $y1}]
-            box values $x1 $gy $x1 $gy
-            getcell $slice
-        }
+        tiq::place_in_stack $cell $slice $i
         incr i
     }
 
@@ -131,8 +114,8 @@ proc flash3::encoder {} {
     set b_x [expr {$flash3::nor2_x + $tiq::pitch + $tiq::width + 0.635}]
     for {set k 1} {$k <= 7} {incr k} {
         set x [track_x $k]
-        set top [slice_y [expr {$k - 1}] $mid]
-        set bottom [expr {$k > 1 ? [slice_y [expr {$k - 2}] $mid] : $top - 1.0}]
+        set top [tiq::stack_y [expr {$k - 1}] $mid]
+        set bottom [expr {$k > 1 ? [tiq::stack_y [expr {$k - 2}] $mid] : $top - 1.0}]
         tiq::paint_um metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
         via_pad $x $top
         tiq::paint_um metal1 $x [expr {$top - 0.145}] -0.49 [expr {$top + 0.145}]
@@ -148,15 +131,15 @@ proc flash3::encoder {} {
             if {[lindex $device 1] != $bit} continue
             lindex $device 0
         }]
-        set low [slice_y [expr {[tcl::mathfunc::min {*}$words] - 1}] [n_contact_y]]
-        set high [slice_y 7 [p_contact_y]]
+        set low [tiq::stack_y [expr {[tcl::mathfunc::min {*}$words] - 1}] [n_contact_y]]
+        set high [tiq::stack_y 7 [p_contact_y]]
         set x [bit_line_x $bit]
         tiq::paint_um metal2 [expr {$x - $half}] [expr {min($low, $high) - $half}] [expr {$x + $half}] [expr {max($low, $high) + $half}]
         tiq::label_um b$bit metal2 $x [expr {($low + $high) / 2.0}]
     }
 
     # output ports over the output inverters' straps
-    set y [slice_y 7 $mid]
+    set y [tiq::stack_y 7 $mid]
     foreach bit {2 1 0} {
         set x [expr {[output_x $bit] + $tiq::pitch}]
         tiq::paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]

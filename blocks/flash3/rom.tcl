@@ -50,15 +50,15 @@ proc flash3::word_bits {devices word} {
 proc flash3::rom_row {devices word} {
     variable word_contact
     set gate_right [lindex $tiq::gate 1]
-    lassign [middle] low high mid
+    lassign [tiq::gap] low high mid
 
     set last [rom_finger_x 0]
     tiq::paint_um poly [expr {$word_contact - 0.18}] $low [expr {$last + $gate_right}] $high
-    poly_contact $word_contact $mid
+    tiq::poly_contact $word_contact $mid
     via_pad [expr {$word_contact + 0.085}] $mid
 
     foreach bit [word_bits $devices $word] {
-        finger_at n rail [rom_finger_x $bit] 0
+        tiq::place_finger n rail [rom_finger_x $bit] 0 ""
         via_pad [bit_line_x $bit] [n_contact_y]
     }
 }

@@ -72,6 +72,12 @@ proc flash3::level {thermometer} {
     expr {[string length $thermometer] - [string length [string trimright $thermometer 0]]}
 }
 
+# the valid thermometer code of a level
+proc flash3::code_word {level} {
+    variable bits
+    string cat [string repeat 1 [expr {$bits - $level}]] [string repeat 0 $level]
+}
+
 # c_k, the balancing-stage output, is the complement of t_k
 proc flash3::comparator_outputs {thermometer} {
     variable bits
@@ -104,7 +110,7 @@ proc flash3::bubble_words {} {
     variable bits
     set words {}
     for {set level 0} {$level <= $bits} {incr level} {
-        set code [string repeat 1 [expr {$bits - $level}]][string repeat 0 $level]
+        set code [code_word $level]
         for {set i 0} {$i < $bits} {incr i} {
             set flipped [string replace $code $i $i [expr {1 - [string index $code $i]}]]
             if {![valid $flipped] && $flipped ni $words} {

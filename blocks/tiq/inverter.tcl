@@ -23,33 +23,55 @@ proc tiq::inverter_height {} {
     expr {2 * [finger_top] + $middle}
 }
 
-# each leaf cell is drawn on first use, and its bounding box kept for placement
-proc tiq::leaf_bbox {type} {
+# each leaf cell is drawn on first use, and its bounding box kept for placement;
+# drawing one changes the edit cell, so leaves are drawn before the cell that uses them is loaded
+proc tiq::leaf_bbox {type {source rail}} {
     variable bbox
-    if {![info exists bbox($type)]} {
-        finger $type
+    if {![info exists bbox($type,$source)]} {
+        set cell [finger $type $source]
+        load $cell
         select top cell
-        set bbox($type) [box values]
+        set bbox($type,$source) [box values]
     }
-    return $bbox($type)
+    return $bbox($type,$source)
 }
 
-# a row of fingers with the rail at y = 0, or mirrored with the rail at y = top
+# one finger with its left edge at x: n on the rail at y = 0, p mirrored onto the rail at y = top
+proc tiq::place_finger {type source x mirrored top} {
+    lassign [leaf_bbox $type $source] x1 y1 x2 y2
+    set gx [expr {round($x * 200) + $x1}]
+    if {$type eq "n"} {
+        set orient [expr {$mirrored ? "h" : ""}]
+        set gy $y1
+    } else {
+        set orient [expr {$mirrored ? "180" : "v"}]
+        set gy [expr {round($top * 200) - $y2}]
+    }
+    box values $gx $gy $gx $gy
+    getcell tiq_${type}finger[expr {$source eq "free" ? "_free" : ""}] {*}$orient
+}
+
+# a row of fingers, every second one mirrored so that neighbours share a column
 proc tiq::place_row {type count top} {
     variable pitch
-    lassign [leaf_bbox $type] x1 y1 x2 y2
     for {set i 0} {$i < $count} {incr i} {
-        set x [expr {round($i * $pitch * 200) + $x1}]
-        if {$top eq ""} {
-            set orient [expr {$i % 2 ? "h" : ""}]
-            box values $x $y1 $x $y1
-        } else {
-            set orient [expr {$i % 2 ? "180" : "v"}]
-            set y [expr {round($top * 200) - $y2}]
-            box values $x $y $x $y
-        }
-        getcell tiq_${type}finger {*}$orient
+        place_finger $type rail [expr {$i * $pitch}] [expr {$i % 2}] $top
     }
+}
+
+# bottom, top and centre of the gap between the n and p rows
+proc tiq::gap {} {
+    variable middle
+    set low [finger_top]
+    list $low [expr {$low + $middle}] [expr {$low + $middle / 2.0}]
+}
+
+# poly contact with its lower-left corner at x and centred on y, under a metal 1 pad
+proc tiq::poly_contact {x y} {
+    paint_um pc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    paint_um li $x [expr {$y - 0.165}] [expr {$x + 0.17}] [expr {$y + 0.165}]
+    paint_um mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    paint_um metal1 [expr {$x - 0.06}] [expr {$y - 0.145}] [expr {$x + 0.23}] [expr {$y + 0.145}]
 }
 
 proc tiq::inverter {np nn} {
@@ -73,14 +95,12 @@ proc tiq::draw_inverter {cell np nn} {
     variable width
     variable gate
     variable rail
-    variable middle
     variable rail_left
     variable input_label
 
     load $cell -silent
     set height [inverter_height]
-    set low [finger_top]
-    set high [expr {$low + $middle}]
+    lassign [gap] low high mid
 
     place_row n $nn ""
     place_row p $np $height
@@ -89,11 +109,7 @@ proc tiq::draw_inverter {cell np nn} {
     set fingers [expr {max($np, $nn)}]
     set bar_right [expr {($fingers - 1) * $pitch + [lindex $gate 1]}]
     paint_um poly -0.9 $low $bar_right $high
-    set mid [expr {($low + $high) / 2.0}]
-    paint_um pc -0.72 [expr {$mid - 0.085}] -0.55 [expr {$mid + 0.085}]
-    paint_um li -0.72 [expr {$mid - 0.165}] -0.55 [expr {$mid + 0.165}]
-    paint_um mcon -0.72 [expr {$mid - 0.085}] -0.55 [expr {$mid + 0.085}]
-    paint_um metal1 {*}[input_pad $mid]
+    poly_contact -0.72 $mid
     label_um in metal1 $input_label $mid
 
     # output strap over the drain columns, which are the odd ones
@@ -143,6 +159,30 @@ proc tiq::inverter_cell {np nn} {
         return $cell
     }
     inverter $np $nn
+}
+
+# row i of a stack in the parent cell; odd rows are mirrored so that facing rails share a net
+proc tiq::place_in_stack {parent cell i} {
+    set height [inverter_height]
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load $parent
+    if {$i % 2} {
+        set y0 [expr {round(($i + 1) * $height * 200) - $y2}]
+        box values $x1 $y0 $x1 $y0
+        getcell $cell v
+    } else {
+        set y0 [expr {round($i * $height * 200) + $y1}]
+        box values $x1 $y0 $x1 $y0
+        getcell $cell
+    }
+}
+
+# height in the stack of a height y inside row i
+proc tiq::stack_y {i y} {
+    set height [inverter_height]
+    expr {$i % 2 ? ($i + 1) * $height - $y : $i * $height + $y}
 }
 
 # metal 2 buses left of a stack of count rows, tapped at every rail boundary

@@ -11,7 +11,6 @@ namespace eval tiq {
 proc tiq::tile {name inverters} {
     variable vss_bus
     variable vdd_bus
-    variable middle
     variable pitch
     variable input_label
 
@@ -21,27 +20,12 @@ proc tiq::tile {name inverters} {
         lappend cells [inverter_cell $np $nn]
     }
     load $name -silent
-    set height [inverter_height]
-    set mid [expr {[finger_top] + $middle / 2.0}]
+    set mid [lindex [gap] 2]
 
     set i 0
     foreach cell $cells inverter $inverters {
-        load $cell
-        select top cell
-        lassign [box values] x1 y1 x2 y2
-        load $name
-        set base [expr {$i * $height}]
-        if {$i % 2} {
-            set y0 [expr {round(($base + $height) * 200) - $y2}]
-            box values $x1 $y0 $x1 $y0
-            getcell $cell v
-            set y [expr {$base + $height - $mid}]
-        } else {
-            set y0 [expr {round($base * 200) + $y1}]
-            box values $x1 $y0 $x1 $y0
-            getcell $cell
-            set y [expr {$base + $mid}]
-        }
+        place_in_stack $name $cell $i
+        set y [stack_y $i $mid]
         set tag [lindex $inverter 0]
         # port shapes of the top cell over the input pad and the output strap
         paint_um metal1 {*}[input_pad $y]
