@@ -14,8 +14,9 @@ TIQ_SOURCES = blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl blocks/tiq/fit.tcl blo
 FLASH3_TABLE = tests/fixtures/thermometer_table.tsv
 FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABLE) $(TIQSIZE_PACKAGE)
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
+FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table encoder-table sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table encoder-table ramp-table sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -32,16 +33,27 @@ build/tiq/tiq.gds: $(TIQ_SOURCES) blocks/sky130.magicrc
 build/tiq/tiq.spice: blocks/tiq/netlist.tcl blocks/tiq/fit.tcl $(TIQ_FINGERS) $(TIQSIZE_PACKAGE)
 	$(TCLSH) blocks/tiq/netlist.tcl $@
 
-flash3-build: build/flash3/flash3_encoder.gds build/flash3/flash3_encoder.spice
+flash3-build: build/flash3/flash3_encoder.gds build/flash3/flash3.gds build/flash3/flash3.spice \
+	build/flash3/sizing/fingers.csv build/flash3/comparators.csv
 
-build/flash3/flash3_encoder.gds: $(FLASH3_LAYOUT) blocks/sky130.magicrc
+# one Magic run draws the encoder cell and the converter that holds it
+build/flash3/flash3.gds build/flash3/flash3_encoder.gds &: $(FLASH3_CONVERTER) blocks/sky130.magicrc
 	mkdir -p build/flash3
-	rm -f build/flash3/*.mag build/flash3/flash3_encoder.gds
-	$(MAGIC_BATCH) blocks/flash3/encoder_tile.tcl > build/flash3-layout.log 2>&1 || { tail -20 build/flash3-layout.log; exit 1; }
-	test -s $@
+	rm -f build/flash3/*.mag build/flash3/flash3.gds build/flash3/flash3_encoder.gds
+	$(MAGIC_BATCH) blocks/flash3/tile.tcl > build/flash3-layout.log 2>&1 || { tail -20 build/flash3-layout.log; exit 1; }
+	test -s build/flash3/flash3.gds
+	test -s build/flash3/flash3_encoder.gds
 
-build/flash3/flash3_encoder.spice: blocks/flash3/netlist.tcl $(FLASH3_ENCODER)
+build/flash3/flash3.spice build/flash3/flash3_encoder.spice &: blocks/flash3/netlist.tcl blocks/flash3/comparators.tcl blocks/flash3/comparators.csv $(FLASH3_ENCODER)
 	$(TCLSH) blocks/flash3/netlist.tcl build/flash3
+
+# comparator fingers sized at tt, and both stages of each comparator from them;
+# sign-off compares them with the committed files
+build/flash3/sizing/fingers.csv: blocks/flash3/targets.csv $(TIQSIZE_SOURCES) signoff/tiq.limits.toml
+	$(TIQSIZE) --out build/flash3/sizing --corners tt blocks/flash3/targets.csv
+
+build/flash3/comparators.csv: build/flash3/sizing/fingers.csv blocks/flash3/comparators.tcl $(TIQSIZE_PACKAGE)
+	$(TCLSH) blocks/flash3/comparators.tcl build/flash3/sizing/fingers.csv $@
 
 # proof inverters sized at tt; sign-off compares them with the committed fingers files
 build/tiq/sizing/fingers_even.csv build/tiq/sizing/fingers_uneven.csv &: $(TIQ_TARGETS) $(TIQSIZE_SOURCES) signoff/tiq.limits.toml
@@ -52,10 +64,13 @@ netlists:
 	$(TCLSH) blocks/tiq/netlist.tcl
 	$(TCLSH) blocks/flash3/netlist.tcl
 
-# rewrites the committed fingers files from a fresh sizing, then the netlist that reads them
-fingers: build/tiq/sizing/fingers_even.csv
+# rewrites the committed fingers and comparator files from a fresh sizing, then the netlists that read them
+fingers: build/tiq/sizing/fingers_even.csv build/flash3/comparators.csv
 	cp build/tiq/sizing/fingers_even.csv build/tiq/sizing/fingers_uneven.csv blocks/tiq/
+	cp build/flash3/sizing/fingers.csv blocks/flash3/
+	$(TCLSH) blocks/flash3/comparators.tcl
 	$(TCLSH) blocks/tiq/netlist.tcl
+	$(TCLSH) blocks/flash3/netlist.tcl
 
 # fit and check tables of the sizing tool at every corner; simulates, signs off nothing
 sizing-table:
@@ -82,6 +97,10 @@ encoder-table: flash3-build
 	rm -rf build/flash3/encoder_extracted
 	$(SIGNOFF) sim signoff/flash3.toml encoder --corner $(subst $(space),$(comma),$(ENCODER_CORNERS)) --out build/flash3/encoder_extracted > build/flash3/encoder_extracted.txt
 	$(TCLSH) benches/flash3/encoder_table.tcl build/flash3/encoder_extracted $(ENCODER_CORNERS)
+
+# ramp figures of every corner and mismatch group of the last flash3 sign-off run; simulates nothing
+ramp-table:
+	$(TCLSH) benches/flash3/ramp_table.tcl build/signoff/flash3
 
 signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

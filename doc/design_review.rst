@@ -19,7 +19,7 @@ First review
      - Word lines decoded from the quantizer output ``t_k`` and the balancing output ``c_(k+1)`` switch at inputs up to 15 mV apart, so the decoder holds wrong codes over static windows of 3.7 mV to 15 mV and the code falls five times on a rising input.
      - Blocks rows 1 to 3 at every corner.
      - Every word line is decoded from balancing-stage outputs through restoring inverters, w_k = NOR2(r_k, c_(k+1)) and w_7 = NOT r_7. Codes are settled codes (held for 1 mV), and ``window_mv`` is held under 0.5 mV by a project goal.
-     - Partly. The encoder cell ``flash3_encoder`` decodes every word line from restoring inverters and balancing-stage inputs (flash3 encoder description), and its encoder bench holds the eight codes at every corner on the extracted netlist. The ``ramp`` bench rows ``code_reversals``, ``missing_codes`` and the ``window_mv`` goal come with the converter, and the figure-script test on a recorded 3.7 mV window comes with the ``ramp`` figure script. Pending as ``flash3:spec:code_reversals``, ``flash3:spec:missing_codes`` and ``flash3:goals:ramp.window_mv``.
+     - The encoder cell ``flash3_encoder`` decodes every word line from restoring inverters and balancing-stage inputs, and its encoder bench holds the eight codes at every corner on the extracted netlist. The ``ramp`` rows ``missing_codes`` and ``code_reversals`` and the goals on ``window_mv`` hold the extracted converter at every corner and in 40 mismatch samples (flash3 converter description, Results). The test ``ramp-figures-old-decoder-window`` runs the figure script on a recorded sweep of the rejected decoder, which gives five reversals and a 12.54 mV window.
    * - R2
      - A fault built with ``make`` signs off inside the copy that sign-off made for it, which recurses and ends in a failed build rather than a caught fault.
      - Breaks sign-off.
@@ -29,12 +29,12 @@ First review
      - A patch to ``fingers.csv`` doubles the pfet of both stages of comparator 4, where only the quantizer is meant, and T4 then does not exist, which voids the run instead of failing it.
      - Breaks sign-off.
      - Both stages are listed in ``blocks/flash3/comparators.csv`` and the patch doubles only the quantizer row. T_k is the first input at which the settled code is at least k, so a missing code gives a DNL of -1.
-     - Not built yet. The ``[[fault]]`` entry is listed in ``signoff/flash3.toml`` and pending as ``flash3:faults:comparator4_quantizer_pfet`` until its patch and the converter exist. The figure-script test with a missing code comes with the converter.
+     - The fault ``comparator4_quantizer_pfet`` of ``signoff/flash3.toml``, which patches only the quantizer row and is caught by ``spec:missing_codes``, and the figure-script test ``ramp-figures-missing-code``, in which a missing code gives a DNL of -1.
    * - R4
      - Fixed stimulus ranges miss the top transitions (T7 is 2.18 V at ff, 3.6 V, -40 °C, and beyond 2.8 V at 5 V), so row 6 is read about 7% low and the 5 V code rows void.
      - Wrong figures for row 6 and every 5 V stretch row.
      - Every bench finds its own transitions first. The DC ramp runs from 0.1·VDD to 0.9·VDD, and the staircases from T1 - 1 LSB to T7 + 1 LSB of that run.
-     - Not built yet. Row 6 at ``fs_hot_high``, the 5 V stretch rows and a test of the range step with transitions above 2.8 V come with the converter. Pending as ``flash3:spec:supply_current``.
+     - Partly. The ``ramp`` bench sweeps 0.1·VDD to 0.9·VDD of its own run, the 5 V stretch rows find all seven transitions at every corner (T7 up to 3.55 V), and the test ``ramp-figures-five-volt`` finds transitions above 2.8 V. Row 6 at ``fs_hot_high`` comes with the ``supply`` bench and is pending as ``flash3:spec:supply_current``.
    * - R5
      - The sizing tool accepts any target between Vtn and VDD + Vtp, so a 2.10 V target snaps to (24, 1), simulates at 2.028 V and passes its own check while 72 mV off target.
      - Wrong figure, a mis-sized comparator reported as good.
@@ -44,7 +44,7 @@ First review
      - Sign-off with the 23 µs transient ramp needs 68 runs of 88 s to 113 s, which with the other benches is 76 minutes on two cores before DRC, LVS and extraction.
      - Breaks sign-off.
      - Sign-off uses the DC ``ramp`` bench. The transient ``slow_ramp`` runs once at tt in a comparison test and in the long runs outside CI.
-     - Partly. The ``tiq`` sign-off is timed in the tiq block description (Sign-off). The converter and StrongARM runs are timed when those blocks are built. Pending as the ``flash3:spec`` rows and under ``strongarm:*``.
+     - Partly. The ``tiq`` and ``flash3`` sign-offs are timed in their block descriptions (Sign-off, Sign-off time). The StrongARM runs are timed when that block is built, under ``strongarm:*``.
 
 Second review
 -------------

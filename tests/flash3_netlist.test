@@ -34,3 +34,32 @@ test flash3-netlist-rom "ROM fingers of the netlist are those of the fixture" -b
     }
     expr {$found eq [flash3::rom_devices [flash3::read_table tests/fixtures/thermometer_table.tsv]]}
 } -result 1
+
+test flash3-netlist-converter-committed "the committed converter netlist is what netlist.tcl writes" -body {
+    exec tclsh blocks/flash3/netlist.tcl build/tests/flash3
+    string equal [fit_table::read_file build/tests/flash3/flash3.spice] \
+        [fit_table::read_file blocks/flash3/flash3.spice]
+} -result 1
+
+test flash3-netlist-converter-ports "the converter's ports" -body {
+    regexp -inline -line {^\.subckt flash3 .*$} [fit_table::read_file blocks/flash3/flash3.spice]
+} -result {{.subckt flash3 VDD VSS VIN D2 D1 D0}}
+
+test flash3-netlist-converter-devices "28 comparator and 70 encoder devices, each with mult equal to m" -body {
+    set devices 0
+    set unequal {}
+    foreach line [split [fit_table::read_file blocks/flash3/flash3.spice] \n] {
+        if {![string match "x*" $line]} {
+            continue
+        }
+        incr devices
+        if {!([regexp {\mmult=([0-9]+)} $line -> mult] && [regexp {\mm=([0-9]+)} $line -> m] && $mult == $m)} {
+            lappend unequal $line
+        }
+    }
+    list $devices $unequal
+} -result {98 {}}
+
+test flash3-netlist-comparator4 "comparator 4: quantizer VIN to t4 and balancing stage t4 to c4, two p fingers and one n finger each" -body {
+    regexp -all -inline -line {^x\S+(q|bal)4 .*$} [fit_table::read_file blocks/flash3/flash3.spice]
+} -result {{xpq4 t4 VIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 mult=2 m=2} q {xnq4 t4 VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 mult=1 m=1} q {xpbal4 c4 t4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 mult=2 m=2} bal {xnbal4 c4 t4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 mult=1 m=1} bal}

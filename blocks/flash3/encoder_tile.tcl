@@ -150,13 +150,3 @@ proc flash3::encoder {} {
     tiq::supply_buses [llength $slices] $encoder_vss_bus $encoder_vdd_bus
     return $cell
 }
-
-# magic keeps running after a script error, so the error is turned into an exit status
-if {[catch {
-    flash3::encoder
-    tiq::write flash3_encoder build/flash3 {tiq* flash3*}
-} message]} {
-    puts stderr "encoder_tile.tcl: $message"
-    exit 1
-}
-quit -noprompt

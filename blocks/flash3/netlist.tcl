@@ -1,5 +1,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here encoder.tcl]
+source [file join $here comparators.tcl]
+
+namespace eval flash3 {
+    variable converter_ports {VDD VSS VIN D2 D1 D0}
+}
 
 proc flash3::netlist {rows} {
     variable encoder_ports
@@ -8,8 +13,42 @@ proc flash3::netlist {rows} {
     return "[join $lines \n]\n"
 }
 
-set folder [expr {$argc ? [lindex $argv 0] : $here}]
-file mkdir $folder
-set channel [open [file join $folder flash3_encoder.spice] w]
-puts -nonewline $channel [flash3::netlist [flash3::read_table $flash3::fixture]]
-close $channel
+# comparator k: the quantizer drives t_k, and the balancing stage turns it into c_k
+proc flash3::comparator_lines {comparators} {
+    set lines {}
+    foreach comparator $comparators {
+        lassign $comparator k qp qn bp bn
+        lappend lines [tiqsize::device_line xpq$k t$k VIN VDD VDD pfet $qp] \
+            [tiqsize::device_line xnq$k t$k VIN VSS VSS nfet $qn] \
+            [tiqsize::device_line xpbal$k c$k t$k VDD VDD pfet $bp] \
+            [tiqsize::device_line xnbal$k c$k t$k VSS VSS nfet $bn]
+    }
+    return $lines
+}
+
+# the converter, flat: the comparator bank, then the encoder's devices on the nets c1..c7
+proc flash3::converter_netlist {comparators rows} {
+    variable converter_ports
+    set lines [list "* written by blocks/flash3/netlist.tcl from comparators.csv and tests/fixtures/thermometer_table.tsv" \
+        ".subckt flash3 $converter_ports" {*}[comparator_lines $comparators] {*}[encoder_lines $rows] ".ends flash3"]
+    return "[join $lines \n]\n"
+}
+
+proc flash3::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# tclsh netlist.tcl ?FOLDER?: both netlists into FOLDER, or beside this script
+if {[catch {
+    set folder [expr {$argc ? [lindex $argv 0] : $here}]
+    file mkdir $folder
+    set rows [flash3::read_table $flash3::fixture]
+    flash3::write_text [file join $folder flash3_encoder.spice] [flash3::netlist $rows]
+    set comparators [flash3::read_comparators [file join $here comparators.csv]]
+    flash3::write_text [file join $folder flash3.spice] [flash3::converter_netlist $comparators $rows]
+} message]} {
+    puts stderr "netlist.tcl: $message"
+    exit 1
+}

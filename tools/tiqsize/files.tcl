@@ -15,13 +15,13 @@ proc tiqsize::read_text {path} {
     return $text
 }
 
-# rows of a CSV file as dicts keyed by the header, with blank lines dropped
+# rows of a CSV file as dicts keyed by the header, with blank lines and # lines dropped
 proc tiqsize::read_csv {path required} {
     set lines {}
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
-        if {[string trim $line] ne ""} {
+        if {[string trim $line] ne "" && [string index [string trim $line] 0] ne "#"} {
             lappend lines [list $number [string trim $line]]
         }
     }
@@ -98,8 +98,13 @@ proc tiqsize::read_fingers {path} {
     return $rows
 }
 
-proc tiqsize::write_csv {path columns rows} {
-    set lines [list [join $columns ,]]
+# a note, where given, becomes a first line that starts with #
+proc tiqsize::write_csv {path columns rows {note ""}} {
+    set lines {}
+    if {$note ne ""} {
+        lappend lines "# $note"
+    }
+    lappend lines [join $columns ,]
     foreach row $rows {
         lappend lines [join $row ,]
     }

@@ -108,12 +108,14 @@ proc tiqsize::main {argv} {
 
     # every input is read before the first run
     set sets {}
+    set target_files {}
     foreach path [dict get $options targets] {
         set name [fingers_name $path]
         if {[dict exists $sets $name]} {
             error "tiqsize: two target files would both write $name.csv"
         }
         dict set sets $name [read_targets $path]
+        dict set target_files $name [file tail $path]
     }
     if {[dict size $sets] > 0 && $sizing_corner ni $corner_names} {
         error "tiqsize: sizing needs the corner $sizing_corner among the corners ([join $corner_names ,])"
@@ -176,7 +178,8 @@ proc tiqsize::main {argv} {
     write_csv [file join $out check.csv] {set corner index np nn predicted_v simulated_v error_mv} $check_rows
     variable fingers_columns
     dict for {name rows} $fingers {
-        write_csv [file join $out $name.csv] $fingers_columns $rows
+        write_csv [file join $out $name.csv] $fingers_columns $rows \
+            "written by tools/tiqsize/tiqsize.tcl from [dict get $target_files $name]"
     }
 }
 

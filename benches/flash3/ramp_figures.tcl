@@ -1,0 +1,331 @@
+namespace eval ramp_figures {
+    variable modes {
+        dc {
+            columns {v-sweep vin d2 d1 d0 vdd}
+            axis vin
+            hold 1e-3
+            tolerance 1e-9
+            coarse ramp.dat
+            fine {ramp_1.dat ramp_2.dat ramp_3.dat ramp_4.dat ramp_5.dat ramp_6.dat ramp_7.dat}
+        }
+        transient {
+            columns {time vin d2 d1 d0 vdd}
+            axis time
+            hold 10e-9
+            tolerance 1e-14
+            coarse slow_ramp.dat
+            fine {}
+        }
+    }
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # printed for DNL and INL when a transition is absent or the fit has no slope
+    variable failing 99
+}
+
+proc ramp_figures::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "ramp_figures: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# points of a wrdata file as {axis vin code}, in file order
+proc ramp_figures::read_data {path columns axis} {
+    variable number_pattern
+    set text [string trimright [read_text $path]]
+    if {$text eq ""} {
+        error "ramp_figures: $path is empty"
+    }
+    set lines [split $text \n]
+
+    # header
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set seen {}
+    foreach name $header {
+        if {$name ni $columns} {
+            error "ramp_figures: $path line 1: unexpected column '$name'"
+        }
+        if {$name in $seen} {
+            error "ramp_figures: $path line 1: column $name appears twice"
+        }
+        lappend seen $name
+    }
+    foreach name $columns {
+        if {$name ni $header} {
+            error "ramp_figures: $path line 1: no $name column (header is '$header')"
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "ramp_figures: $path has a header and no rows"
+    }
+
+    # rows
+    set points {}
+    set previous ""
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "ramp_figures: $path line $line_number has [llength $fields] fields, not [llength $header]: [string trim $line]"
+        }
+        foreach field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "ramp_figures: $path line $line_number: '$field' is not a number"
+            }
+        }
+        set row [dict create]
+        foreach name $header field $fields {
+            dict set row $name [expr {double($field)}]
+        }
+        set supply [dict get $row vdd]
+        if {$supply <= 0} {
+            error "ramp_figures: $path line $line_number: vdd is $supply V"
+        }
+        set position [dict get $row $axis]
+        if {$previous ne "" && $position <= $previous} {
+            error "ramp_figures: $path line $line_number: $axis $position does not rise from $previous on line [expr {$line_number - 1}]"
+        }
+        set previous $position
+        set half [expr {$supply / 2.0}]
+        set code [expr {4 * ([dict get $row d2] > $half) + 2 * ([dict get $row d1] > $half) + ([dict get $row d0] > $half)}]
+        lappend points [list $position [dict get $row vin] $code]
+    }
+    return $points
+}
+
+# the coarse points that no fine sweep covers, with every fine point, in rising order
+proc ramp_figures::merge {coarse fines} {
+    set spans {}
+    foreach fine $fines {
+        set inputs [lmap point $fine {lindex $point 1}]
+        lappend spans [list [tcl::mathfunc::min {*}$inputs] [tcl::mathfunc::max {*}$inputs]]
+    }
+    set kept {}
+    foreach point $coarse {
+        set vin [lindex $point 1]
+        set covered 0
+        foreach span $spans {
+            lassign $span low high
+            if {$vin >= $low && $vin <= $high} {
+                set covered 1
+                break
+            }
+        }
+        if {!$covered} {
+            lappend kept $point
+        }
+    }
+    foreach fine $fines {
+        lappend kept {*}$fine
+    }
+    lsort -real -index 0 $kept
+}
+
+# runs of one code, each with its width along the axis and its input span in volts
+proc ramp_figures::segments {points} {
+    set segments {}
+    set count [llength $points]
+    set first 0
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i < $count && [lindex $points $i 2] == [lindex $points $first 2]} {
+            continue
+        }
+        set next [expr {min($i, $count - 1)}]
+        lassign [lindex $points $first] start from code
+        lassign [lindex $points $next] stop to
+        lappend segments [dict create code $code width [expr {$stop - $start}] from $from to $to]
+        set first $i
+    }
+    return $segments
+}
+
+proc ramp_figures::settles {code settled} {
+    foreach segment $settled {
+        if {[dict get $segment code] == $code} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# unformatted figures in print order, with the reasons for failing values under notes
+proc ramp_figures::figures {segments hold tolerance} {
+    variable failing
+    set notes {}
+
+    # settled codes
+    set settled {}
+    foreach segment $segments {
+        if {[dict get $segment width] >= $hold - $tolerance} {
+            lappend settled $segment
+        }
+    }
+    set missing 0
+    foreach code {0 1 2 3 4 5 6 7} {
+        if {![settles $code $settled]} {
+            incr missing
+        }
+    }
+    set reversals 0
+    set previous ""
+    foreach segment $settled {
+        set code [dict get $segment code]
+        if {$previous ne "" && $code < $previous} {
+            incr reversals
+        }
+        set previous $code
+    }
+
+    # transitions
+    set transitions [dict create]
+    foreach k {1 2 3 4 5 6 7} {
+        foreach segment $settled {
+            if {[dict get $segment code] >= $k} {
+                dict set transitions $k [dict get $segment from]
+                break
+            }
+        }
+    }
+
+    # wrong codes around each transition, out to the midpoints with its neighbours
+    set window 0.0
+    set first_input [dict get [lindex $segments 0] from]
+    set last_input [dict get [lindex $segments end] to]
+    dict for {k transition} $transitions {
+        set below [expr {$k - 1}]
+        set above [expr {$k + 1}]
+        set low [expr {[dict exists $transitions $below] ? ([dict get $transitions $below] + $transition) / 2.0 : $first_input}]
+        set high [expr {[dict exists $transitions $above] ? ([dict get $transitions $above] + $transition) / 2.0 : $last_input}]
+        foreach segment $segments {
+            if {[dict get $segment code] in [list $below $k]} {
+                continue
+            }
+            set overlap [expr {min([dict get $segment to], $high) - max([dict get $segment from], $low)}]
+            set window [expr {max($window, $overlap)}]
+        }
+    }
+
+    # best-fit line
+    set slope 0.0
+    if {[dict size $transitions] < 7} {
+        set absent [expr {[dict size $transitions] + 1}]
+        if {$absent == 7} {
+            lappend notes [format "code 7 never settles up to %.3f V" $last_input]
+        } else {
+            lappend notes [format "codes %d to 7 never settle up to %.3f V" $absent $last_input]
+        }
+    } else {
+        # offsets from T_1 give a slope of exactly 0 when all seven are equal
+        set first [dict get $transitions 1]
+        set offset 0.0
+        set moment 0.0
+        dict for {k transition} $transitions {
+            set offset [expr {$offset + ($transition - $first) / 7.0}]
+            set moment [expr {$moment + ($k - 4) * ($transition - $first)}]
+        }
+        set slope [expr {$moment / 28.0}]
+        set intercept [expr {$first + $offset - 4 * $slope}]
+        if {$slope <= 0} {
+            lappend notes [format "all seven transitions are at %.3f V, which leaves no slope to fit" $first]
+        }
+    }
+
+    set figures [dict create missing_codes $missing code_reversals $reversals \
+        dnl_lsb $failing inl_lsb $failing span_v 0 window_mv [expr {$window * 1e3}]]
+    if {$slope > 0} {
+        set dnl [lmap k {1 2 3 4 5 6} {
+            expr {([dict get $transitions [expr {$k + 1}]] - [dict get $transitions $k]) / $slope - 1}
+        }]
+        set inl [lmap k {1 2 3 4 5 6 7} {
+            expr {([dict get $transitions $k] - $intercept - $slope * $k) / $slope}
+        }]
+        dict set figures dnl_lsb [tcl::mathfunc::max {*}[lmap value $dnl {expr {abs($value)}}]]
+        dict set figures inl_lsb [tcl::mathfunc::max {*}[lmap value $inl {expr {abs($value)}}]]
+        dict set figures span_v [expr {[dict get $transitions 7] - [dict get $transitions 1]}]
+        dict set figures lsb_mv [expr {$slope * 1e3}]
+    }
+    dict for {k transition} $transitions {
+        dict set figures t${k}_v $transition
+    }
+    if {$slope > 0} {
+        set worst_step 1
+        foreach value $dnl k {1 2 3 4 5 6} {
+            if {abs($value) > abs([lindex $dnl $worst_step-1])} {
+                set worst_step $k
+            }
+        }
+        dict set figures dnl_worst_step $worst_step
+        foreach value $dnl k {1 2 3 4 5 6} {
+            dict set figures dnl_$k $value
+        }
+        foreach value $inl k {1 2 3 4 5 6 7} {
+            dict set figures inl_$k $value
+        }
+    }
+    dict set figures notes $notes
+    return $figures
+}
+
+# figures of the run in one folder
+proc ramp_figures::measure {folder mode} {
+    variable modes
+    set settings [dict get $modes $mode]
+    set columns [dict get $settings columns]
+    set axis [dict get $settings axis]
+    set coarse [read_data [file join $folder [dict get $settings coarse]] $columns $axis]
+    set fines [lmap name [dict get $settings fine] {
+        read_data [file join $folder $name] $columns $axis
+    }]
+    figures [segments [merge $coarse $fines]] [dict get $settings hold] [dict get $settings tolerance]
+}
+
+# signoff reads only the name = number lines, so a note stays in the post log
+proc ramp_figures::report {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {$name eq "notes"} {
+            continue
+        }
+        if {[string is integer -strict $value]} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%s = %.6g" $name $value]
+        }
+    }
+    foreach note [dict get $figures notes] {
+        lappend lines "note: $note"
+    }
+    join $lines \n
+}
+
+proc ramp_figures::main {argv} {
+    set mode dc
+    if {[lindex $argv 0] eq "--transient"} {
+        set mode transient
+        set argv [lrange $argv 1 end]
+    }
+    if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
+        error "usage: ramp_figures.tcl ?--transient? ?FOLDER?"
+    }
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "ramp_figures: no folder given and SIGNOFF_DIR is not set"
+    }
+    report [measure $folder $mode]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ramp_figures::main $argv} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
+}

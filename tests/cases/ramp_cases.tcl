@@ -1,0 +1,153 @@
+# writes the ramp and slow-ramp case folders beside this file, each from its
+# transitions and the fine points that differ from a clean converter's
+set here [file dirname [file normalize [info script]]]
+set columns {v-sweep vin d2 d1 d0 vdd}
+set low 1.381417517e-08
+
+proc line {fields} {
+    join [lmap field $fields {format " %-16s" $field}] ""
+}
+
+proc row {scale vin code vdd} {
+    set outputs [lmap weight {4 2 1} {expr {$code & $weight ? $vdd : $::low}}]
+    line [lmap value [list $scale $vin {*}$outputs $vdd] {format %.9e $value}]
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# the data files take no comment line, so each folder names its generator in a note
+proc write_note {folder} {
+    write_lines [file join $folder README] [list \
+        "Written by tests/cases/ramp_cases.tcl, run from the repository root with" \
+        "`tclsh tests/cases/ramp_cases.tcl`. The data files are made up, not simulated."]
+}
+
+proc write_file {path points vdd} {
+    set lines [list [line $::columns]]
+    foreach {vin code} $points {
+        lappend lines [row $vin $vin $code $vdd]
+    }
+    write_lines $path $lines
+}
+
+# a clean converter: coarse points between the fine sweeps and three fine points
+# across each centre, with the code given by the transitions below each point
+proc code {vin transitions} {
+    set code 0
+    foreach transition $transitions {
+        if {$transition <= $vin} {
+            incr code
+        }
+    }
+    return $code
+}
+
+proc clean {transitions centres vdd} {
+    set start [expr {0.1 * $vdd}]
+    set stop [expr {0.9 * $vdd}]
+    set inputs [list $start [expr {($start + [lindex $centres 0]) / 2}]]
+    foreach centre [lrange $centres 0 end-1] next [lrange $centres 1 end] {
+        lappend inputs [expr {($centre + $next) / 2}]
+    }
+    lappend inputs [expr {([lindex $centres end] + $stop) / 2}] $stop
+    set coarse {}
+    foreach vin $inputs {
+        lappend coarse $vin [code $vin $transitions]
+    }
+    set fines {}
+    foreach centre $centres {
+        set points {}
+        foreach vin [list [expr {$centre - 2e-3}] $centre [expr {$centre + 2e-3}]] {
+            lappend points $vin [code $vin $transitions]
+        }
+        lappend fines $points
+    }
+    list $coarse $fines
+}
+
+# a case: name, supply, transitions, {k points ...} fine sweeps that replace the clean
+# ones, and the fine-sweep centres where they are not the transitions
+proc write_case {name vdd transitions {changes {}} {centres {}}} {
+    if {$centres eq ""} {
+        set centres $transitions
+    }
+    lassign [clean $transitions $centres $vdd] coarse fines
+    foreach {k points} $changes {
+        lset fines $k-1 $points
+    }
+    set folder [file join $::here ramp_$name]
+    file delete -force $folder
+    file mkdir $folder
+    write_note $folder
+    write_file [file join $folder ramp.dat] $coarse $vdd
+    foreach points $fines k {1 2 3 4 5 6 7} {
+        write_file [file join $folder ramp_$k.dat] $points $vdd
+    }
+    return $folder
+}
+
+# a slow ramp at 0.1 V/us from 1 V, from the same points in rising order
+proc write_transient {name transitions {changes {}}} {
+    lassign [clean $transitions $transitions 3.3] coarse fines
+    foreach {k points} $changes {
+        lset fines $k-1 $points
+    }
+    set points {}
+    foreach {vin code} [concat {*}$fines] {
+        lappend points [list $vin $code]
+    }
+    set lines [list [line {time vin d2 d1 d0 vdd}]]
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point vin code
+        lappend lines [row [expr {($vin - 1.0) / 0.1e6}] $vin $code 3.3]
+    }
+    set folder [file join $::here slow_ramp_$name]
+    file delete -force $folder
+    file mkdir $folder
+    write_note $folder
+    write_lines [file join $folder slow_ramp.dat] $lines
+}
+
+set even {1.05 1.21 1.37 1.53 1.69 1.85 2.01}
+
+# codes
+write_case missing_code 3.3 {1.05 1.21 1.45 1.45 1.69 1.85 2.01} {
+    3 {1.448 2 1.45 4 1.452 4}
+    4 {1.4485 2 1.4505 4 1.4525 4}
+}
+write_case reversal 3.3 $even {
+    4 {1.528 3 1.53 4 1.5315 3 1.533 4 1.535 4}
+}
+write_case window_1.1 3.3 $even {
+    3 {1.368 2 1.3689 5 1.37 3 1.372 3}
+}
+write_case window_0.9 3.3 $even {
+    3 {1.368 2 1.3691 5 1.37 3 1.372 3}
+}
+write_case no_code7 3.3 {1.05 1.21 1.37 1.53 1.69 1.85} {} $even
+write_case five_volt 5.0 {1.29 1.60 1.95 2.32 2.65 3.00 3.33}
+
+write_transient window_9ns $even {
+    3 {1.368 2 1.3691 5 1.37 3 1.372 3}
+}
+
+# worst step
+write_case dnl_first 3.3 {1.05 1.29 1.45 1.61 1.77 1.93 2.13}
+write_case dnl_last 3.3 {1.05 1.25 1.41 1.57 1.73 1.89 2.13}
+
+# garbled folders
+set folder [write_case missing_column 3.3 $even]
+write_lines [file join $folder ramp_3.dat] [list [line {v-sweep vin d2 d0 vdd}] \
+    [line {1.368000000e+00 1.368000000e+00 1.381417517e-08 1.381417517e-08 3.300000000e+00}]]
+
+set folder [write_case unparsed_line 3.3 $even]
+set channel [open [file join $folder ramp.dat] a]
+puts $channel "Warning: singular matrix"
+close $channel
+
+set folder [write_case missing_fine 3.3 $even]
+file delete [file join $folder ramp_5.dat]

@@ -5,10 +5,10 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter with a NOR-ROM encoder | `signoff/flash3.toml` | encoder cell `flash3_encoder` laid out, clean in drc, lvs and pex, and holding its codes at every corner; comparator bank and converter not built, so sign-off ends open |
+| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | laid out and clean in drc, lvs and pex; rows 1 to 4 met at every corner and in 40 mismatch samples on the extracted netlist; rows 5 and 6 wait for their benches, so sign-off ends open |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
-The block descriptions are in `doc/`, one file a block and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
+The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
 
 The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger counts (Np, Nn). It fits a square-law threshold model to the fit inverters at every corner, snaps each target to whole fingers at tt, and checks the chosen inverters in ngspice. Its use and outputs are described in `doc/tiq.md` (Sizing tool).
 
@@ -35,14 +35,15 @@ On a fresh machine two commands do all the set-up and the work:
     make          # builds every block (make build), then signs each one off (make signoff)
     make test     # the unit tests: tclsh tests/all.tcl
 
-`make build` and its block targets (`make tiq-build`, `make flash3-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layout and netlist are drawn from the committed fingers files, and `make tiq-build` sizes the proof inverters afresh under `build/tiq/sizing/` for sign-off to compare.
+`make build` and its block targets (`make tiq-build`, `make flash3-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layouts and netlists are drawn from the committed fingers and comparator files. `make tiq-build` sizes the proof inverters afresh under `build/tiq/sizing/`, and `make flash3-build` sizes the seven comparators under `build/flash3/sizing/`, for sign-off to compare with the committed files.
 
 | Target | What it does |
 |---|---|
-| `make fingers` | rewrites the committed fingers files and the tiq netlist from a fresh sizing |
-| `make netlists` | rewrites the committed netlists (`tiq.spice`, `flash3_encoder.spice`) from their scripts |
+| `make fingers` | rewrites the committed fingers files, `blocks/flash3/comparators.csv` and the netlists from a fresh sizing |
+| `make netlists` | rewrites the committed netlists (`tiq.spice`, `flash3_encoder.spice`, `flash3.spice`) from their scripts |
 | `make fit-table` | prints the fit-inverter thresholds, schematic against extracted |
 | `make encoder-table` | prints the encoder codes, bit-line low levels and bubble codes of the extracted encoder at every corner |
+| `make ramp-table` | prints the ramp figures of every corner and mismatch group of the last `signoff run signoff/flash3.toml` |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
 | `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |
 | `make lock` | copies the locked specification into `signoff/` |

@@ -47,7 +47,7 @@ The pull-up is four series fingers with their gates on VSS. It holds every low l
 
 ## Layout
 
-`blocks/flash3/encoder_tile.tcl`, run in Magic by `make flash3-build`, writes `build/flash3/flash3_encoder.gds` and its Magic cells. The cell is eight slices of the tiq inverter height (4.76 µm), stacked with every second slice mirrored so that facing rows share a rail and an n-well.
+`blocks/flash3/encoder_tile.tcl` holds the procedures that draw the cell. `blocks/flash3/tile.tcl`, run in Magic by `make flash3-build`, draws it together with the converter that holds it and writes `build/flash3/flash3_encoder.gds`, `build/flash3/flash3.gds` and their Magic cells. The cell is eight slices of the tiq inverter height (4.76 µm), stacked with every second slice mirrored so that facing rows share a rail and an n-well.
 
 | Slice | Contents |
 |---|---|
