@@ -15,7 +15,7 @@ proc encoder_figures {path} {
 # edited cases are written into build/tests/ at run time from the recorded run.
 # An edit is {word column value}, or {word} alone to drop that row.
 proc encoder_case {name edits} {
-    set lines [split [string trimright [encoder_codes::read_text $::encoder_recorded]] \n]
+    set lines [split [string trimright [bench_files::read_text encoder_codes $::encoder_recorded]] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set rows [dict create]
     foreach line [lrange $lines 1 end] {
@@ -55,7 +55,7 @@ proc encoder_script {args} {
             return -options $options $message
         }
     }
-    list $status [string trim [encoder_codes::read_text $output]] [string trim [encoder_codes::read_text $errors]]
+    list $status [string trim [bench_files::read_text encoder_codes $output]] [string trim [bench_files::read_text encoder_codes $errors]]
 }
 
 # recorded run

@@ -58,7 +58,7 @@ proc ramp_script {args} {
             return -options $options $message
         }
     }
-    list $status [string trim [ramp_figures::read_text $output]] [string trim [ramp_figures::read_text $errors]]
+    list $status [string trim [bench_files::read_text ramp_figures $output]] [string trim [bench_files::read_text ramp_figures $errors]]
 }
 
 # recorded run

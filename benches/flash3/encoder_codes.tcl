@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
 namespace eval encoder_codes {
     variable here [file dirname [file normalize [info script]]]
     variable table_path [file join $here .. .. tests fixtures thermometer_table.tsv]
@@ -5,69 +6,30 @@ namespace eval encoder_codes {
     variable words 128
     variable word_tolerance 1e-6
     variable undecided 1e-6
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 source [file join $encoder_codes::here .. .. blocks flash3 table.tcl]
-
-proc encoder_codes::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "encoder_codes: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # rows of a wrdata file by word, each a dict of its columns and its line number
 proc encoder_codes::read_data {path} {
     variable columns
     variable words
     variable word_tolerance
-    variable number_pattern
-    set text [string trimright [read_text $path]]
+    set text [string trimright [bench_files::read_text encoder_codes $path]]
     if {$text eq ""} {
         error "encoder_codes: $path is empty"
     }
     set lines [split $text \n]
 
-    # header
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set seen {}
-    foreach name $header {
-        if {$name ni $columns} {
-            error "encoder_codes: $path line 1: unexpected column '$name'"
-        }
-        if {$name in $seen} {
-            error "encoder_codes: $path line 1: column $name appears twice"
-        }
-        lappend seen $name
-    }
-    foreach name $columns {
-        if {$name ni $header} {
-            error "encoder_codes: $path line 1: no $name column (header is '$header')"
-        }
-    }
+    set header [bench_files::header encoder_codes $path [lindex $lines 0] $columns]
 
     # rows
     set rows [dict create]
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "encoder_codes: $path line $line_number has [llength $fields] fields, not [llength $header]: [string trim $line]"
-        }
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                error "encoder_codes: $path line $line_number: '$field' is not a number"
-            }
-        }
-        set row [dict create line $line_number]
-        foreach name $header field $fields {
-            dict set row $name $field
-        }
+        set row [bench_files::row encoder_codes $path $line_number $line $header]
+        dict set row line $line_number
         set value [dict get $row v-sweep]
         set word [expr {$value > -1 && $value < $words ? round($value) : -1}]
         if {$word < 0 || abs($value - $word) > $word_tolerance} {

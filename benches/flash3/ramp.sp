@@ -29,8 +29,9 @@ let d0 = v(D0)
 let vdd = v(VDD)
 wrdata ramp.dat vin d2 d1 d0 vdd
 
-* each fine sweep is centred where r_k, the restoring inverter's output that starts
-* word line k, crosses half the supply; c_k itself crosses up to 0.7 mV away at 5 V
+* each fine sweep is centred on the 1 mV step in which r_k, the restoring inverter's
+* output that starts word line k, crosses half the supply, because the code changes
+* there; c_k crosses up to 0.7 mV past the transition at 5 V
 foreach k 1 2 3 4 5 6 7
   setplot dc1
   let r = v(xdut.r$k)

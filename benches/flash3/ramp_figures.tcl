@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
 namespace eval ramp_figures {
     variable modes {
         dc {
@@ -17,48 +18,20 @@ namespace eval ramp_figures {
             fine {}
         }
     }
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # printed for DNL and INL when a transition is absent or the fit has no slope
     variable failing 99
 }
 
-proc ramp_figures::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "ramp_figures: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # points of a wrdata file as {axis vin code}, in file order
 proc ramp_figures::read_data {path columns axis} {
-    variable number_pattern
-    set text [string trimright [read_text $path]]
+    set text [string trimright [bench_files::read_text ramp_figures $path]]
     if {$text eq ""} {
         error "ramp_figures: $path is empty"
     }
     set lines [split $text \n]
 
-    # header
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set seen {}
-    foreach name $header {
-        if {$name ni $columns} {
-            error "ramp_figures: $path line 1: unexpected column '$name'"
-        }
-        if {$name in $seen} {
-            error "ramp_figures: $path line 1: column $name appears twice"
-        }
-        lappend seen $name
-    }
-    foreach name $columns {
-        if {$name ni $header} {
-            error "ramp_figures: $path line 1: no $name column (header is '$header')"
-        }
-    }
+    set header [bench_files::header ramp_figures $path [lindex $lines 0] $columns]
     if {[llength $lines] < 2} {
         error "ramp_figures: $path has a header and no rows"
     }
@@ -69,19 +42,9 @@ proc ramp_figures::read_data {path columns axis} {
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "ramp_figures: $path line $line_number has [llength $fields] fields, not [llength $header]: [string trim $line]"
-        }
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                error "ramp_figures: $path line $line_number: '$field' is not a number"
-            }
-        }
-        set row [dict create]
-        foreach name $header field $fields {
-            dict set row $name [expr {double($field)}]
-        }
+        set row [dict map {name field} [bench_files::row ramp_figures $path $line_number $line $header] {
+            expr {double($field)}
+        }]
         set supply [dict get $row vdd]
         if {$supply <= 0} {
             error "ramp_figures: $path line $line_number: vdd is $supply V"

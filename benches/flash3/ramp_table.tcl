@@ -1,33 +1,21 @@
+source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
 namespace eval ramp_table {
     variable corners {
         tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high
         tt_vdd_5.0 ss_cold_low_vdd_5.0 ss_hot_low_vdd_5.0 ff_cold_high_vdd_5.0 sf_cold_low_vdd_5.0 fs_hot_high_vdd_5.0
     }
 
-    # ramp_figures prints %.6g, which turns to exponent form below 1e-4, so an exponent is accepted
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable counts {missing_codes code_reversals}
     variable dnl_limit 0.5
 }
 
-proc ramp_table::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "ramp_table: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # figures and notes of one post.log
 proc ramp_table::read_log {path} {
-    variable number_pattern
     variable counts
     set figures [dict create]
     set notes {}
     set line_number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [bench_files::read_text ramp_table $path] \n] {
         incr line_number
         if {[string trim $line] eq ""} {
             continue
@@ -42,7 +30,7 @@ proc ramp_table::read_log {path} {
         if {[dict exists $figures $name]} {
             error "ramp_table: $path line $line_number: $name appears twice"
         }
-        if {![regexp $number_pattern $value]} {
+        if {![bench_files::is_number $value]} {
             error "ramp_table: $path line $line_number: $name '$value' is not a number"
         }
         if {$name in $counts && ![regexp {^[0-9]+$} $value]} {

@@ -103,11 +103,7 @@ proc flash3::encoder {} {
     load $cell -silent
     set mid [lindex [tiq::gap] 2]
     set half [expr {$pad / 2.0}]
-    set i 0
-    foreach slice $slices {
-        tiq::place_in_stack $cell $slice $i
-        incr i
-    }
+    tiq::stack $cell $slices
 
     # c_k: a track from slice k down to slice k-1, into the restoring inverter of k
     # and the NOR2 input b of k-1

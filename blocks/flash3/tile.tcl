@@ -66,11 +66,7 @@ proc flash3::converter {comparators} {
     set height [tiq::inverter_height]
     set mid [lindex [tiq::gap] 2]
     set half [expr {$pad / 2.0}]
-    set i 0
-    foreach comparator_cell $cells {
-        tiq::place_in_stack $cell $comparator_cell $i
-        incr i
-    }
+    tiq::stack $cell $cells
     place_cell $cell $encoder $encoder_x
     set rows [llength $cells]
 

@@ -179,6 +179,15 @@ proc tiq::place_in_stack {parent cell i} {
     }
 }
 
+# the cells in rows 0 up, one a row
+proc tiq::stack {parent cells} {
+    set i 0
+    foreach cell $cells {
+        place_in_stack $parent $cell $i
+        incr i
+    }
+}
+
 # height in the stack of a height y inside row i
 proc tiq::stack_y {i y} {
     set height [inverter_height]

@@ -43,7 +43,7 @@ Predicted and simulated thresholds are those of the sizing tool at tt, for a lon
 | c_k, t_k, r_k | labelled in the top cell so that benches can probe them |
 | D2..D0 | metal 1 pads over the encoder's output straps |
 
-The cell measures 115.92 µm by 38.45 µm (4457.1 µm², the stretch limit is 20,000 µm²). The widest comparator (k = 7, twenty p fingers a stage) sets the width of the column, so the c_k wires of the narrow comparators are up to 70 µm long. At DC that length costs nothing.
+The cell measures 115.92 µm by 38.45 µm (4457.1 µm², the stretch limit is 20,000 µm²). The widest comparator (k = 7, twenty p fingers a stage) sets the width of the column, so the c_k wires of the narrow comparators are up to 65 µm long. At DC that length costs nothing.
 
 ## Benches
 
@@ -54,7 +54,7 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 | `ramp` | a DC sweep from 0.1·VDD to 0.9·VDD in 1 mV steps, then a 0.01 mV sweep over 2 mV around each transition | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
 | `slow_ramp` | a DC pass, then a 0.1 V/µs transient ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
 
-Each fine sweep of `ramp` is centred where r_k, the restoring inverter at the head of word line k, crosses VDD/2. The code changes within about 0.1 mV of that point. c_k crosses VDD/2 up to 0.7 mV away at 5 V, because the restoring inverter's threshold is well below VDD/2 there.
+Each fine sweep of `ramp` is centred on the 1 mV step in which r_k, the restoring inverter at the head of word line k, crosses VDD/2. The code changes in that step, so each transition lies near the middle of its fine sweep. In the 62 `ramp` runs of the sign-off at 0955a8c (Results), no transition lay more than 0.45 mV from the centre, so each was read at 0.01 mV for at least 0.55 mV on each side. c_k is no guide at 5 V, where it crosses VDD/2 up to 0.7 mV past the transition because the restoring inverter's threshold lies well below VDD/2.
 
 `benches/flash3/ramp_figures.tcl` computes the figures of both benches from their data files. The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input (10 ns on the transient ramp), and T_k is the first input at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code.
 
@@ -66,7 +66,7 @@ Each fine sweep of `ramp` is centred where r_k, the restoring inverter at the he
 
 The converter is signed off on Magic's extraction with wire capacitance (`parasitics = "c"`), and the encoder cell alone with resistance as well. The simulator runs under the HSPICE compatibility mode that `signoff` sets for this kit, and in that mode ngspice solves every point of a DC sweep from a fresh operating point, about 30 Newton iterations a point. With the 4,198 wire resistors of the RC extraction, one `ramp` run at tt took 14 minutes on one core (signoff sim with `parasitics = "rc"`), against about one minute with capacitance only, so the 68 runs of a sign-off could not fit in CI. At DC the capacitance changes nothing, and the resistance acts only through the drop of the comparators' crowbar current along the rails.
 
-That drop was measured once at tt with both extractions of the same layout:
+That drop was measured once at tt with both extractions of the layout of 0955a8c, by `signoff sim` of the `ramp` bench at 3.3 V, the rc run with a copy of `signoff/flash3.toml` whose converter has `parasitics = "rc"`:
 
 | Extraction | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | DNL | INL (LSB) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The RC extraction moves no transition by more than 1.81 mV (T2), and the DNL by 
 
 ## Results
 
-Rows 1 to 4 of the specification are met at every corner and in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml` on the extracted netlist, tabled by `make ramp-table`.
+Rows 1 to 4 of the specification are met at every corner and in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml` at 0955a8c on the extracted netlist, run by `.ci/run` on a clean clone, and tabled by `tclsh benches/flash3/ramp_table.tcl` on its output folder (what `make ramp-table` does after `make signoff`).
 
 | Corner | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | LSB (mV) | DNL | INL (LSB) | Span (V) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ No corner has a missing code or a reversal. In the 40 mismatch samples at tt the
 | goal, window | at most 0.5 mV | 0.19 mV | fs_hot_high |
 | goal, window in 40 samples | at most 0.5 mV | 0.08 mV | tt, sample 3 |
 
-At 5 V (stretch rows, which gate nothing) every corner has all eight codes in order, with a worst DNL of 0.124 LSB (ff_cold_high and sf_cold_low), a worst INL of 0.067 LSB and a least span of 1.879 V. T7 lies between 3.16 V and 3.55 V there. The window reaches 0.54 mV at fs_hot_high and 5 V, which no goal covers. Rows 5 and 6 wait for the `steps` and `supply` benches and stand in `signoff/pending`.
+At 5 V (stretch rows, which gate nothing) every corner has all eight codes in order, with a worst DNL of 0.124 LSB (ff_cold_high and sf_cold_low), a worst INL of 0.067 LSB and a least span of 1.879 V. T7 lies between 3.16 V and 3.55 V there. The window reaches 0.50 mV at ss_hot_low and 0.54 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6 wait for the `steps` and `supply` benches and stand in `signoff/pending`.
 
 ## Faults
 
@@ -111,8 +111,14 @@ At 5 V (stretch rows, which gate nothing) every corner has all eight codes in or
 | output of comparator 4 strapped to VSS | `tests/faults/comparator4_output_short.patch` on `tile.tcl` | `lvs` |
 | every ROM row one word low | `tests/faults/rom_word_offset.patch` on `table.tcl` | `spec:encoder_codes` |
 
-Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4, 1), comparators 4 and 5 switch within a few millivolts, code 4 never settles, and the code 7 that the two active word lines give stands for 3 mV or more. A run of the patched layout at tt gave one missing code, one reversal and a DNL of 1.81 LSB.
+Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4, 1), comparators 4 and 5 switch within a few millivolts, and code 4 never settles. In between, word lines 3 and 5 are both active, and their OR gives code 7. A `signoff sim` of `ramp` at tt on the extracted layout of a patched copy held code 7 for 3.9 mV and gave one missing code, one reversal and a DNL of 1.81 LSB.
 
 ## Sign-off time
 
-The first whole `signoff run signoff/flash3.toml` on this machine (8 cores) took 13 min 38 s, with 77.4 minutes of processor time, nearly all of it in the 68 `ramp` runs of about one minute each (6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, 6 for the pfet fault). On two cores that is about 39 minutes for flash3 alone.
+| Run | Cores | Wall time | Processor time |
+|---|---|---|---|
+| first whole `signoff run signoff/flash3.toml` on this machine | 8 | 13 min 38 s | 77.4 min |
+| the same, scaled to two cores | 2 | about 39 min | |
+| `.ci/run` on a clean clone at 0955a8c, limited to two cores with `taskset -c 0,1` | 2 | 48 min 16 s | 87.5 min |
+
+Nearly all of the flash3 time goes to the 68 `ramp` runs of about one minute each: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the two-core run of `.ci/run`, `make build` and `make test` took about 1.5 minutes, the tiq sign-off 6.6 minutes, and the flash3 sign-off 40.5 minutes (34.6 minutes of spec rows and 5.8 minutes of faults). Together with tiq the sign-offs take more than 45 minutes on two cores, and `.ci/run` stays within its 60 minutes with 12 minutes to spare.
