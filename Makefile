@@ -22,7 +22,7 @@ all: build signoff
 
 build: tiq-build flash3-build
 
-tiq-build: build/tiq/tiq.gds build/tiq/tiq.spice build/tiq/sizing/fingers_even.csv
+tiq-build: build/tiq/tiq.gds build/tiq/tiq.spice build/sizing/fingers_even.csv
 
 build/tiq/tiq.gds: $(TIQ_SOURCES) blocks/sky130.magicrc
 	mkdir -p build/tiq
@@ -34,7 +34,7 @@ build/tiq/tiq.spice: blocks/tiq/netlist.tcl blocks/tiq/fit.tcl $(TIQ_FINGERS) $(
 	$(TCLSH) blocks/tiq/netlist.tcl $@
 
 flash3-build: build/flash3/flash3_encoder.gds build/flash3/flash3.gds build/flash3/flash3.spice \
-	build/flash3/sizing/fingers.csv build/flash3/comparators.csv
+	build/sizing/fingers.csv build/flash3/comparators.csv
 
 # one Magic run draws the encoder cell and the converter that holds it
 build/flash3/flash3.gds build/flash3/flash3_encoder.gds &: $(FLASH3_CONVERTER) blocks/sky130.magicrc
@@ -47,17 +47,16 @@ build/flash3/flash3.gds build/flash3/flash3_encoder.gds &: $(FLASH3_CONVERTER) b
 build/flash3/flash3.spice build/flash3/flash3_encoder.spice &: blocks/flash3/netlist.tcl blocks/flash3/comparators.tcl blocks/flash3/comparators.csv $(FLASH3_ENCODER)
 	$(TCLSH) blocks/flash3/netlist.tcl build/flash3
 
-# comparator fingers sized at tt, and both stages of each comparator from them;
-# sign-off compares them with the committed files
-build/flash3/sizing/fingers.csv: blocks/flash3/targets.csv $(TIQSIZE_SOURCES) signoff/tiq.limits.toml
-	$(TIQSIZE) --out build/flash3/sizing --corners tt blocks/flash3/targets.csv
+# both stages of each comparator from the fresh sizing; sign-off compares it with the committed file
+build/flash3/comparators.csv: build/sizing/fingers.csv blocks/flash3/comparators.tcl $(TIQSIZE_PACKAGE)
+	mkdir -p build/flash3
+	$(TCLSH) blocks/flash3/comparators.tcl build/sizing/fingers.csv $@
 
-build/flash3/comparators.csv: build/flash3/sizing/fingers.csv blocks/flash3/comparators.tcl $(TIQSIZE_PACKAGE)
-	$(TCLSH) blocks/flash3/comparators.tcl build/flash3/sizing/fingers.csv $@
-
-# proof inverters sized at tt; sign-off compares them with the committed fingers files
-build/tiq/sizing/fingers_even.csv build/tiq/sizing/fingers_uneven.csv &: $(TIQ_TARGETS) $(TIQSIZE_SOURCES) signoff/tiq.limits.toml
-	$(TIQSIZE) --out build/tiq/sizing --corners tt $(TIQ_TARGETS)
+# tiq proof inverters and flash3 comparators sized at tt in one run, so the tt fit is
+# simulated once; sign-off compares the results with the committed fingers files
+SIZING_TARGETS = $(TIQ_TARGETS) blocks/flash3/targets.csv
+build/sizing/fingers_even.csv build/sizing/fingers_uneven.csv build/sizing/fingers.csv &: $(SIZING_TARGETS) $(TIQSIZE_SOURCES) signoff/tiq.limits.toml
+	$(TIQSIZE) --out build/sizing --corners tt $(SIZING_TARGETS)
 
 # rewrites the committed netlists from their scripts
 netlists:
@@ -65,9 +64,9 @@ netlists:
 	$(TCLSH) blocks/flash3/netlist.tcl
 
 # rewrites the committed fingers and comparator files from a fresh sizing, then the netlists that read them
-fingers: build/tiq/sizing/fingers_even.csv build/flash3/comparators.csv
-	cp build/tiq/sizing/fingers_even.csv build/tiq/sizing/fingers_uneven.csv blocks/tiq/
-	cp build/flash3/sizing/fingers.csv blocks/flash3/
+fingers: build/sizing/fingers_even.csv build/flash3/comparators.csv
+	cp build/sizing/fingers_even.csv build/sizing/fingers_uneven.csv blocks/tiq/
+	cp build/sizing/fingers.csv blocks/flash3/
 	$(TCLSH) blocks/flash3/comparators.tcl
 	$(TCLSH) blocks/tiq/netlist.tcl
 	$(TCLSH) blocks/flash3/netlist.tcl

@@ -107,15 +107,6 @@ proc ramp_figures::segments {points} {
     return $segments
 }
 
-proc ramp_figures::settles {code settled} {
-    foreach segment $settled {
-        if {[dict get $segment code] == $code} {
-            return 1
-        }
-    }
-    return 0
-}
-
 # unformatted figures in print order, with the reasons for failing values under notes
 proc ramp_figures::figures {segments hold tolerance} {
     variable failing
@@ -128,12 +119,8 @@ proc ramp_figures::figures {segments hold tolerance} {
             lappend settled $segment
         }
     }
-    set missing 0
-    foreach code {0 1 2 3 4 5 6 7} {
-        if {![settles $code $settled]} {
-            incr missing
-        }
-    }
+    set codes [lmap segment $settled {dict get $segment code}]
+    set missing [llength [lmap code {0 1 2 3 4 5 6 7} {expr {$code in $codes ? [continue] : $code}}]]
     set reversals 0
     set previous ""
     foreach segment $settled {

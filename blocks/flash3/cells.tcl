@@ -78,8 +78,7 @@ proc flash3::nor2 {} {
     tiq::label_um y metal1 [expr {$drain + 0.145}] [expr {$low + 0.1}]
 
     rails -$margin [expr {$right + $margin}]
-    tiq::label_um VSS metal1 [expr {-$margin + 0.2}] [expr {$tiq::rail / 2.0}]
-    tiq::label_um VDD metal1 [expr {-$margin + 0.2}] [expr {[tiq::inverter_height] - $tiq::rail / 2.0}]
+    tiq::rail_labels -$margin
     return $cell
 }
 
@@ -109,7 +108,6 @@ proc flash3::pullup {} {
     tiq::label_um y metal1 [expr {$drain + 0.145}] $mid
 
     rails -$margin $right
-    tiq::label_um VSS metal1 [expr {-$margin + 0.2}] [expr {$tiq::rail / 2.0}]
-    tiq::label_um VDD metal1 [expr {-$margin + 0.2}] [expr {[tiq::inverter_height] - $tiq::rail / 2.0}]
+    tiq::rail_labels -$margin
     return $cell
 }

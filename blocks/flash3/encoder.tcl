@@ -10,9 +10,9 @@ namespace eval flash3 {
     variable encoder_ports {c1 c2 c3 c4 c5 c6 c7 D2 D1 D0 VDD VSS}
 }
 
-proc flash3::inverter_lines {name in out} {
-    list [tiqsize::device_line xp$name $out $in VDD VDD pfet 1] \
-        [tiqsize::device_line xn$name $out $in VSS VSS nfet 1]
+proc flash3::inverter_lines {name in out {np 1} {nn 1}} {
+    list [tiqsize::device_line xp$name $out $in VDD VDD pfet $np] \
+        [tiqsize::device_line xn$name $out $in VSS VSS nfet $nn]
 }
 
 # w = NOR2(a, b); a drives the pfet at VDD, b the one at the output

@@ -137,9 +137,7 @@ proc flash3::encoder {} {
     # output ports over the output inverters' straps
     set y [tiq::stack_y 7 $mid]
     foreach bit {2 1 0} {
-        set x [expr {[output_x $bit] + $tiq::pitch}]
-        tiq::paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]
-        tiq::label_um D$bit metal1 [expr {$x + 0.145}] $y
+        tiq::label_pad D$bit [expr {[output_x $bit] + $tiq::pitch}] $y
     }
 
     # supply buses with a tap on every rail boundary

@@ -18,10 +18,7 @@ proc flash3::comparator_lines {comparators} {
     set lines {}
     foreach comparator $comparators {
         lassign $comparator k qp qn bp bn
-        lappend lines [tiqsize::device_line xpq$k t$k VIN VDD VDD pfet $qp] \
-            [tiqsize::device_line xnq$k t$k VIN VSS VSS nfet $qn] \
-            [tiqsize::device_line xpbal$k c$k t$k VDD VDD pfet $bp] \
-            [tiqsize::device_line xnbal$k c$k t$k VSS VSS nfet $bn]
+        lappend lines {*}[inverter_lines q$k VIN t$k $qp $qn] {*}[inverter_lines bal$k t$k c$k $bp $bn]
     }
     return $lines
 }

@@ -89,17 +89,12 @@ proc flash3::converter {comparators} {
         tiq::label_um c$k metal1 [expr {[comparator_right $comparator] + 0.5}] $y
 
         # t_k labelled between the two stages, for probes
-        set gap_x [expr {[inverter_right {*}[lrange $comparator 1 2]] + 0.3}]
-        tiq::paint_um metal1 $gap_x [expr {$y - 0.145}] [expr {$gap_x + 0.3}] [expr {$y + 0.145}]
-        tiq::label_um t$k metal1 [expr {$gap_x + 0.15}] $y
+        tiq::label_pad t$k [expr {[inverter_right {*}[lrange $comparator 1 2]] + 0.3}] $y
     }
 
     # r_k labelled on the encoder's wire from its restoring inverter, for the ramp bench
     for {set k 1} {$k <= $rows} {incr k} {
-        set y [tiq::stack_y [expr {$k - 1}] $mid]
-        set x [expr {$encoder_x + $tiq::width + 0.15}]
-        tiq::paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.3}] [expr {$y + 0.145}]
-        tiq::label_um r$k metal1 [expr {$x + 0.15}] $y
+        tiq::label_pad r$k [expr {$encoder_x + $tiq::width + 0.15}] [tiq::stack_y [expr {$k - 1}] $mid]
     }
 
     # VIN on metal 2 left of the bank, into every quantizer's input pad
@@ -116,9 +111,7 @@ proc flash3::converter {comparators} {
     # outputs over the encoder's output straps
     set y [tiq::stack_y 7 $mid]
     foreach bit {2 1 0} {
-        set x [expr {$encoder_x + [output_x $bit] + $tiq::pitch}]
-        tiq::paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]
-        tiq::label_um D$bit metal1 [expr {$x + 0.145}] $y
+        tiq::label_pad D$bit [expr {$encoder_x + [output_x $bit] + $tiq::pitch}] $y
     }
 
     # metal 2 supply buses left of the bank, joined to the encoder's through every rail
@@ -129,8 +122,7 @@ proc flash3::converter {comparators} {
 # magic keeps running after a script error, so the error is turned into an exit status
 if {[catch {
     flash3::converter [flash3::read_comparators [file join $here comparators.csv]]
-    tiq::write flash3_encoder build/flash3 {tiq* flash3*}
-    tiq::write flash3 build/flash3 {tiq* flash3*}
+    tiq::write {flash3_encoder flash3} build/flash3 {tiq* flash3*}
 } message]} {
     puts stderr "tile.tcl: $message"
     exit 1

@@ -121,20 +121,28 @@ proc tiq::draw_inverter {cell np nn} {
     # rails reach left to the supply straps of the level above
     paint_um metal1 $rail_left 0 0 $rail
     paint_um metal1 $rail_left [expr {$height - $rail}] 0 $height
-    label_um VSS metal1 [expr {$rail_left + 0.2}] [expr {$rail / 2.0}]
-    label_um VDD metal1 [expr {$rail_left + 0.2}] [expr {$height - $rail / 2.0}]
+    rail_labels $rail_left
 }
 
-# pad corners x1 y1 x2 y2 around height y; the output pad is the first drain column
+# pad corners x1 y1 x2 y2 around height y
 proc tiq::input_pad {y} {
     variable input_pad
     lassign $input_pad x1 x2
     list $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
 }
 
-proc tiq::output_pad {y} {
-    variable pitch
-    list $pitch [expr {$y - 0.145}] [expr {$pitch + 0.29}] [expr {$y + 0.145}]
+# a metal 1 pad one drain column wide from x, labelled at its centre; the top cell's
+# port and probe labels sit on these over the wires of its subcells
+proc tiq::label_pad {text x y} {
+    paint_um metal1 $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]
+    label_um $text metal1 [expr {$x + 0.145}] $y
+}
+
+# VSS and VDD on the rails of a row, just right of x
+proc tiq::rail_labels {x} {
+    variable rail
+    label_um VSS metal1 [expr {$x + 0.2}] [expr {$rail / 2.0}]
+    label_um VDD metal1 [expr {$x + 0.2}] [expr {[inverter_height] - $rail / 2.0}]
 }
 
 proc tiq::label_um {text layer x y} {
@@ -212,11 +220,13 @@ proc tiq::supply_buses {count vss_bus vdd_bus} {
     }
 }
 
-# the top cell as GDS, and every cell of the given name patterns as Magic files
-proc tiq::write {name out {patterns tiq*}} {
+# each named cell as GDS, and every cell of the given name patterns as Magic files
+proc tiq::write {names out {patterns tiq*}} {
     file mkdir $out
-    load $name
-    gds write [file join $out $name.gds]
+    foreach name $names {
+        load $name
+        gds write [file join $out $name.gds]
+    }
     foreach cell [cellname list allcells] {
         foreach pattern $patterns {
             if {[string match $pattern $cell]} {

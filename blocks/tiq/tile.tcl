@@ -30,8 +30,7 @@ proc tiq::tile {name inverters} {
         # port shapes of the top cell over the input pad and the output strap
         paint_um metal1 {*}[input_pad $y]
         label_um in_$tag metal1 $input_label $y
-        paint_um metal1 {*}[output_pad $y]
-        label_um out_$tag metal1 [expr {$pitch + 0.145}] $y
+        label_pad out_$tag $pitch $y
         incr i
     }
 

@@ -35,7 +35,7 @@ On a fresh machine two commands do all the set-up and the work:
     make          # builds every block (make build), then signs each one off (make signoff)
     make test     # the unit tests: tclsh tests/all.tcl
 
-`make build` and its block targets (`make tiq-build`, `make flash3-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layouts and netlists are drawn from the committed fingers and comparator files. `make tiq-build` sizes the proof inverters afresh under `build/tiq/sizing/`, and `make flash3-build` sizes the seven comparators under `build/flash3/sizing/`, for sign-off to compare with the committed files.
+`make build` and its block targets (`make tiq-build`, `make flash3-build`) size, build layouts and netlists and sign off nothing, so planted faults and CI build with them. The layouts and netlists are drawn from the committed fingers and comparator files. Both block targets size the tiq proof inverters and the seven flash3 comparators afresh, in one run of the sizing tool under `build/sizing/`, for sign-off to compare with the committed files.
 
 | Target | What it does |
 |---|---|

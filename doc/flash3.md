@@ -17,7 +17,7 @@ The outputs swing to VDD, so a 1.8 V digital domain needs a level shifter outsid
 
 ## Comparators
 
-The targets are seven equal steps from 1.05 V to 2.00 V (`blocks/flash3/targets.csv`, LSB 158.3 mV at tt). The sizing tool `tools/tiqsize` snaps each target to whole fingers with its tt fit and writes `blocks/flash3/fingers.csv`. `blocks/flash3/comparators.tcl` turns that file into `blocks/flash3/comparators.csv`, one row for each quantizer and one for each balancing stage, and both the layout and the netlist read only that file. `make flash3-build` repeats the sizing and the conversion under `build/flash3/`, and sign-off compares both results with the committed files.
+The targets are seven equal steps from 1.05 V to 2.00 V (`blocks/flash3/targets.csv`, LSB 158.3 mV at tt). The sizing tool `tools/tiqsize` snaps each target to whole fingers with its tt fit and writes `blocks/flash3/fingers.csv`. `blocks/flash3/comparators.tcl` turns that file into `blocks/flash3/comparators.csv`, one row for each quantizer and one for each balancing stage, and both the layout and the netlist read only that file. `make flash3-build` repeats both steps. The sizing runs under `build/sizing/`, in the same run of the tool as the tiq proof inverters, and the conversion writes `build/flash3/comparators.csv`. Sign-off compares both results with the committed files.
 
 | k | Target (V) | Np | Nn | Predicted (V) | Simulated (V) |
 |---|---|---|---|---|---|
