@@ -101,7 +101,9 @@ No corner has a missing code or a reversal. In the 40 mismatch samples at tt the
 | goal, window | at most 0.5 mV | 0.19 mV | fs_hot_high |
 | goal, window in 40 samples | at most 0.5 mV | 0.08 mV | tt, sample 3 |
 
-At 5 V (stretch rows, which gate nothing) every corner has all eight codes in order, with a worst DNL of 0.124 LSB (ff_cold_high and sf_cold_low), a worst INL of 0.067 LSB and a least span of 1.879 V. T7 lies between 3.16 V and 3.55 V there. The window reaches 0.50 mV at ss_hot_low and 0.54 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6 wait for the `steps` and `supply` benches and stand in `signoff/pending`.
+At 5 V (stretch rows, which gate nothing) every corner has all eight codes in order, with a worst DNL of 0.124 LSB (ff_cold_high and sf_cold_low), a worst INL of 0.067 LSB and a least span of 1.879 V. T7 lies between 3.16 V and 3.55 V there. The window reaches 0.50 mV at ss_hot_low and 0.54 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6, with their 5 V stretch rows, wait for the `steps` and `supply` benches and stand in `signoff/pending`.
+
+Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Verilog model and the datasheet are not built yet. The last three stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
 
 ## Faults
 
