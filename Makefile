@@ -2,6 +2,7 @@ MAGIC ?= magic
 TCLSH ?= tclsh
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile blocks/sky130.magicrc
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS = signoff/tiq.toml signoff/flash3.toml
 
 TIQSIZE = $(TCLSH) tools/tiqsize/tiqsize.tcl
@@ -16,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table encoder-table ramp-table sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table encoder-table ramp-table sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -89,6 +90,25 @@ fit-table: tiq-build
 	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) --schematic --out build/tiq/fit_schematic > build/tiq/fit_schematic.txt
 	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) --out build/tiq/fit_extracted > build/tiq/fit_extracted.txt
 	$(TCLSH) tools/fit_table/fit_table.tcl build/tiq/fit_schematic.txt build/tiq/fit_extracted.txt $(FIT_CORNERS)
+
+# sigma of every fit-inverter threshold over the fixed-seed samples at tt, schematic against extracted
+MISMATCH_SAMPLES = 40
+mismatch-table: tiq-build
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --schematic --out build/tiq/mismatch_schematic > build/tiq/mismatch_schematic.txt
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/tiq/mismatch_extracted > build/tiq/mismatch_extracted.txt
+	$(TCLSH) tools/fit_table/mismatch_table.tcl build/tiq/mismatch_schematic build/tiq/mismatch_extracted
+
+# fit thresholds and analysis times with the default solver against KLU, one after the other
+solver-table: tiq-build
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) -j $(JOBS) -D solver= --schematic --out build/tiq/solver_schematic_default > build/tiq/solver_schematic_default.txt
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) -j $(JOBS) --schematic --out build/tiq/solver_schematic_klu > build/tiq/solver_schematic_klu.txt
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) -j $(JOBS) -D solver= --out build/tiq/solver_extracted_default > build/tiq/solver_extracted_default.txt
+	$(SIGNOFF) sim signoff/tiq.toml fit --corner $(subst $(space),$(comma),$(FIT_CORNERS)) -j $(JOBS) --out build/tiq/solver_extracted_klu > build/tiq/solver_extracted_klu.txt
+	@echo "Schematic"
+	@$(TCLSH) tools/fit_table/solver_table.tcl build/tiq/solver_schematic_default build/tiq/solver_schematic_klu $(FIT_CORNERS)
+	@echo
+	@echo "Extracted"
+	@$(TCLSH) tools/fit_table/solver_table.tcl build/tiq/solver_extracted_default build/tiq/solver_extracted_klu $(FIT_CORNERS)
 
 # encoder codes, bit-line low level and bubble codes on the extracted encoder at every corner
 ENCODER_CORNERS = tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high

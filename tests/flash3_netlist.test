@@ -3,6 +3,7 @@ namespace import -force tcltest::*
 
 source tools/fit_table/fit_table.tcl
 source blocks/flash3/table.tcl
+source blocks/tiq/fit.tcl
 
 test flash3-netlist-committed "the committed encoder netlist is what netlist.tcl writes" -body {
     exec tclsh blocks/flash3/netlist.tcl build/tests/flash3
@@ -11,19 +12,8 @@ test flash3-netlist-committed "the committed encoder netlist is what netlist.tcl
 } -result 1
 
 test flash3-netlist-devices "70 kit devices, each with mult equal to m" -body {
-    set devices 0
-    set unequal {}
-    foreach line [split [fit_table::read_file blocks/flash3/flash3_encoder.spice] \n] {
-        if {![string match "x*" $line]} {
-            continue
-        }
-        incr devices
-        if {!([regexp {\mmult=([0-9]+)} $line -> mult] && [regexp {\mm=([0-9]+)} $line -> m] && $mult == $m)} {
-            lappend unequal $line
-        }
-    }
-    list $devices $unequal
-} -result {70 {}}
+    tiqsize::check_multipliers [fit_table::read_file blocks/flash3/flash3_encoder.spice] flash3_encoder.spice
+} -result 70
 
 test flash3-netlist-rom "ROM fingers of the netlist are those of the fixture" -body {
     set found {}
@@ -46,19 +36,8 @@ test flash3-netlist-converter-ports "the converter's ports" -body {
 } -result {{.subckt flash3 VDD VSS VIN D2 D1 D0}}
 
 test flash3-netlist-converter-devices "28 comparator and 70 encoder devices, each with mult equal to m" -body {
-    set devices 0
-    set unequal {}
-    foreach line [split [fit_table::read_file blocks/flash3/flash3.spice] \n] {
-        if {![string match "x*" $line]} {
-            continue
-        }
-        incr devices
-        if {!([regexp {\mmult=([0-9]+)} $line -> mult] && [regexp {\mm=([0-9]+)} $line -> m] && $mult == $m)} {
-            lappend unequal $line
-        }
-    }
-    list $devices $unequal
-} -result {98 {}}
+    tiqsize::check_multipliers [fit_table::read_file blocks/flash3/flash3.spice] flash3.spice
+} -result 98
 
 test flash3-netlist-comparator4 "comparator 4: quantizer VIN to t4 and balancing stage t4 to c4, two p fingers and one n finger each" -body {
     regexp -all -inline -line {^x\S+(q|bal)4 .*$} [fit_table::read_file blocks/flash3/flash3.spice]

@@ -32,6 +32,7 @@ proc flash3::converter_netlist {comparators rows} {
 }
 
 proc flash3::write_text {path text} {
+    tiqsize::check_multipliers $text $path
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel

@@ -14,8 +14,15 @@ proc tiq::netlist {name inverters} {
     return "[join $lines \n]\n"
 }
 
-set path [expr {$argc ? [lindex $argv 0] : [file join $here tiq.spice]}]
-file mkdir [file dirname $path]
-set channel [open $path w]
-puts -nonewline $channel [tiq::netlist tiq [tiq::inverters]]
-close $channel
+if {[catch {
+    set path [expr {$argc ? [lindex $argv 0] : [file join $here tiq.spice]}]
+    set text [tiq::netlist tiq [tiq::inverters]]
+    tiqsize::check_multipliers $text $path
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+} message]} {
+    puts stderr "netlist.tcl: $message"
+    exit 1
+}

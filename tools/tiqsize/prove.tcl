@@ -43,10 +43,11 @@ proc prove::deck {corner vdd header netlist ports inverters} {
     }
     set lines [list "tiqsize proof of $cell at $corner" ".include \"$header\"" ".include \"$netlist\"" \
         "vdd VDD 0 $vdd" "vss VSS 0 0" "vsweep sweep 0 0"]
-    foreach tag $tags {
-        lappend lines "vin_$tag in_$tag sweep 0"
-    }
-    lappend lines "xdut $ports $cell"
+
+    # every input sits on the sweep node itself: with a 0 V source to each of the 23 inputs, KLU
+    # took six times the Newton iterations of the default solver near both ends of the sweep
+    set connections [lmap port $ports {expr {[string match in_* $port] ? "sweep" : $port}}]
+    lappend lines "xdut $connections $cell"
     variable window
     variable step_v
     lassign $window low high

@@ -16,6 +16,64 @@ proc tiqsize::device_line {name drain gate source bulk type fingers} {
     return "$name $drain $gate $source $bulk sky130_fd_pr__${type}_g5v0d10v5 w=1 l=1 mult=$fingers m=$fingers"
 }
 
+# every kit device must carry mult equal to m, because the kit's mismatch reads mult only, and no
+# instance of one of the project's own subcircuits may carry m; returns the count of kit devices
+proc tiqsize::check_multipliers {text source} {
+    set statements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match "+*" $line] && [llength $statements] > 0} {
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+        } else {
+            lappend statements [list $number $line]
+        }
+    }
+
+    set devices 0
+    foreach statement $statements {
+        lassign $statement number line
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        if {![regexp -nocase {^[xm]} [lindex $words 0]]} {
+            continue
+        }
+        set where "tiqsize: $source line $number"
+        set values [dict create]
+        foreach word $words {
+            if {![regexp -nocase {^(mult|m)=(.*)$} $word -> key value]} {
+                continue
+            }
+            set key [string tolower $key]
+            if {[dict exists $values $key]} {
+                error "$where gives $key twice: [string trim $line]"
+            }
+            if {![regexp {^[0-9]+$} $value] || $value == 0} {
+                error "$where has $key '$value', not a whole number above 0: [string trim $line]"
+            }
+            dict set values $key $value
+        }
+        if {[lsearch -nocase -regexp $words {^sky130_fd_pr__}] < 0} {
+            if {[dict exists $values m]} {
+                error "$where puts m on a subcircuit of the project's own (repeat the instance): [string trim $line]"
+            }
+            continue
+        }
+        incr devices
+        foreach key {mult m} other {m mult} {
+            if {![dict exists $values $key]} {
+                error "$where is a kit device without $key[expr {[dict exists $values $other] ? "" : " or $other"}]: [string trim $line]"
+            }
+        }
+        if {[dict get $values mult] != [dict get $values m]} {
+            error "$where has mult=[dict get $values mult] and m=[dict get $values m], which differ: [string trim $line]"
+        }
+    }
+    if {$devices == 0} {
+        error "tiqsize: $source holds no kit device"
+    }
+    return $devices
+}
+
 # one kit device a side
 proc tiqsize::inverter_lines {tag np nn} {
     list [device_line xp_$tag out_$tag in_$tag VDD VDD pfet $np] \

@@ -1,0 +1,1 @@
+* a netlist whose only line is this comment

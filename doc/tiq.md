@@ -31,7 +31,7 @@ The finger counts must be whole numbers from 1 to 24 with Np + Nn at most 25. An
 
 `blocks/tiq/tile.tcl` stacks 23 inverters, every second one mirrored, so that facing rows share a rail and an n-well. The nine fit inverters (1:24, 1:12, 1:6, 1:3, 1:1, 3:1, 6:1, 12:1 and 24:1) come first, then the seven even and the seven uneven proof inverters in the order of their fingers files. A finger pair that appears more than once is drawn as one cell and placed again. Metal 2 buses on the left join the VSS and VDD rails. `make tiq-build` writes `build/tiq/tiq.gds` and its Magic cells.
 
-`blocks/tiq/netlist.tcl` writes the schematic netlist `blocks/tiq/tiq.spice` from the same lists, with one kit device a side and both `mult` and `m` set to the finger count. The kit's mismatch model reads `mult` only, so `m` alone would give a multi-finger device the mismatch of one finger. The netlist is committed, and sign-off compares it with the one rebuilt in `build/tiq/`.
+`blocks/tiq/netlist.tcl` writes the schematic netlist `blocks/tiq/tiq.spice` from the same lists, with one kit device a side and both `mult` and `m` set to the finger count. The kit's mismatch model reads `mult` only, so `m` alone would give a multi-finger device the mismatch of one finger. Before a netlist is written, `tiqsize::check_multipliers` reads it back and refuses a kit device whose `mult` and `m` are missing, differ or are not whole numbers, and an instance of one of the project's own subcircuits that carries `m`. The error names the file, the line number and the line. The flash3 netlist writer uses the same check. The netlist is committed, and sign-off compares it with the one rebuilt in `build/tiq/`.
 
 | Port | Direction | Description |
 |---|---|---|
