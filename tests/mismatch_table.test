@@ -151,8 +151,8 @@ test solver-limit "a difference just past 0.1 mV is outside, one just inside is 
 } -result {{Largest difference: +0.101 mV (vm_3_1 at tt), outside 0.1 mV.} {Largest difference: -0.099 mV (vm_3_1 at tt), within 0.1 mV.}}
 
 test solver-largest-orders "the largest difference is picked whichever row comes first" -body {
-    list [lindex [solver_table::largest {{a tt 1 1 0.02} {b tt 1 1 -0.03}}] 0] \
-        [lindex [solver_table::largest {{b tt 1 1 -0.03} {a tt 1 1 0.02}}] 0]
+    list [lindex [fit_table::largest {{a tt 1 1 0.02} {b tt 1 1 -0.03}}] 0] \
+        [lindex [fit_table::largest {{b tt 1 1 -0.03} {a tt 1 1 0.02}}] 0]
 } -result {b b}
 
 test solver-missing-time "a run log without its analysis time fails" -setup {

@@ -15,30 +15,12 @@ proc solver_table::read_runs {folder corners names} {
     return $result
 }
 
-# rows of {name corner first second difference_mv}
+# rows of {name corner first second difference_mv}, as fit_table makes them for schematic and extracted
 proc solver_table::rows {first second corners names} {
-    set rows {}
-    foreach name $names {
-        foreach corner $corners {
-            set a [dict get $first $corner figures $name]
-            set b [dict get $second $corner figures $name]
-            lappend rows [list $name $corner $a $b [expr {($b - $a) * 1000.0}]]
-        }
-    }
-    return $rows
-}
-
-proc solver_table::largest {rows} {
-    if {[llength $rows] == 0} {
-        error "solver_table: no rows"
-    }
-    set best [lindex $rows 0]
-    foreach row $rows {
-        if {abs([lindex $row 4]) > abs([lindex $best 4])} {
-            set best $row
-        }
-    }
-    return $best
+    set figures [lmap runs [list $first $second] {
+        dict map {corner run} $runs {dict get $run figures}
+    }]
+    fit_table::rows {*}$figures $corners $names
 }
 
 proc solver_table::markdown {first second corners names labels} {
@@ -75,7 +57,7 @@ proc solver_table::markdown {first second corners names labels} {
         lappend lines [format "| %s | %.1f | %.1f | %.2f |" $corner $a $b [expr {$a / $b}]]
     }
 
-    lassign [largest $rows] name corner a b difference
+    lassign [fit_table::largest $rows] name corner a b difference
     set verdict [expr {abs($difference) <= $agreement_mv ? "within" : "outside"}]
     lappend lines "" [format "Largest difference: %+.3f mV (%s at %s), %s %.1f mV." \
         $difference $name $corner $verdict $agreement_mv]

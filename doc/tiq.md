@@ -62,6 +62,37 @@ The layout is 4534.0 µm² with 356.7 fF of extracted wiring (figures `tiq.area_
 
 The largest shift is -2.5 mV, for 3:1 at `ff_cold_high`. The shift comes from the wire and contact resistance of the paths that carry the crowbar current at the threshold (supply buses, rails, contacts and the drain strap). An extraction of the nine-inverter layout with capacitance only (`parasitics = "c"`, one `signoff sim signoff/tiq.toml fit --corner tt` run before the configuration was committed with `"rc"`) gave the schematic thresholds to all five printed digits, as a DC sweep should.
 
+### Mismatch
+
+`make mismatch-table` runs the `fit` bench at tt over 40 fixed-seed mismatch samples, once on the schematic netlist and once on the extracted one, and prints the standard deviation (with n − 1) of each threshold. `tools/fit_table/mismatch_table.tcl` reads every sample's run log and also checks each sigma against the one that `signoff sim` prints for the same samples. The schematic netlist carries each side of an inverter as one device with `mult` and `m` equal to its finger count, and the extracted netlist lists every finger as its own device, so the two views draw different random numbers and only their sigmas can be compared. A sigma over 40 samples carries about 11% sampling error, so each pair should agree within 30%. The table below comes from `make mismatch-table` on the files of commit 1581a71 (runs in `build/tiq/mismatch_schematic` and `build/tiq/mismatch_extracted`, 12 min 37 s on 8 cores).
+
+| Np:Nn | Schematic σ(Vm) (mV) | Extracted σ(Vm) (mV) | Ratio |
+|---|---|---|---|
+| 1:24 | 2.12 | 1.97 | 1.07 |
+| 1:12 | 2.76 | 2.62 | 1.05 |
+| 1:6 | 3.57 | 3.12 | 1.14 |
+| 1:3 | 4.36 | 3.89 | 1.12 |
+| 1:1 | 7.69 | 7.33 | 1.05 |
+| 3:1 | 6.11 | 5.24 | 1.17 |
+| 6:1 | 3.81 | 4.10 | 0.93 |
+| 12:1 | 2.56 | 3.03 | 0.85 |
+| 24:1 | 2.45 | 2.84 | 0.86 |
+
+Every pair agrees within 30%. The largest schematic-to-extracted ratio is 1.17 (3:1) and the smallest 0.85 (12:1), both inside the sampling error of two independent draws. The 1:1 inverter has the widest spread, because both of its devices are single fingers. For comparison, the same 40 schematic samples were run once on a copy of `tiq.spice` with `mult` removed (`m` alone, the form of the netlist before it carried `mult`, through a configuration in `build/` that differs from `signoff/tiq.toml` only in its schematic). Every multi-finger inverter then spread by 6.0 mV to 9.8 mV, and the ratio to the extracted sigma rose to 4.30 for 1:24 and 3.46 for 24:1. Only 1:1, whose devices are single fingers, gave the same 7.69 mV as above.
+
+### Solver
+
+The `fit` and `sizing` benches run with ngspice's KLU solver (`[spice] options` in `signoff/tiq.toml`, from the `solver` entry of its `[vars]`). `make solver-table` runs the `fit` bench at the three corners of `make fit-table` with the default solver (`-D solver=`) and with KLU, one after the other, and compares the thresholds to the six digits of the run logs and the analysis times that ngspice reports. The figures below come from one `make solver-table` run (`JOBS=3`, 8 cores) on the files of commit 1581a71.
+
+| View | Largest threshold difference (mV) | tt default / KLU (s) | ss_cold_low default / KLU (s) | ff_cold_high default / KLU (s) | Time ratio |
+|---|---|---|---|---|---|
+| schematic | 0.000 | 2.1 / 2.3 | 1.8 / 2.0 | 2.4 / 3.1 | 0.77 to 0.91 |
+| extracted (RC) | 0.000 | 335.3 / 115.9 | 301.2 / 112.7 | 372.8 / 136.5 | 2.67 to 2.89 |
+
+Every threshold of both views is the same to 10 µV with either solver, so KLU was adopted. It cuts the extracted bench to about 0.36 of its time. On the schematic, which has no wiring resistors, it is slightly slower.
+
+The proof deck of the `sizing` bench first had a 0 V source from the sweep node to each of its 23 inputs. With KLU that deck needed six times the Newton iterations of the default solver near both ends of its sweep (0.66 V to 1.04 V: 2,518 iterations for 20 points against 162), and a whole tt run took 183 s against 71 s. With every input on the sweep node itself, the same 20 points took 162 iterations with either solver, and KLU ran them in 0.48 s against 2.08 s. The deck now ties its inputs to the sweep node, which leaves every threshold unchanged (`proof.csv` equal at tt and `ff_cold_high`), and a proof run takes 24 s at tt and 33 s at `ff_cold_high` (`signoff sim signoff/tiq.toml sizing --corner tt,ff_cold_high`, 2 cores of 8).
+
 ## Sizing tool
 
 `tools/tiqsize/` is a Tcl package (`package require tiqsize`, with the folder on `auto_path`) with a command-line entry. It reads a target file (a `target_v` column, one row per comparator) and writes the finger counts that put each inverter's threshold on its target at tt.
@@ -184,7 +215,7 @@ The fault `tests/faults/vtp_sign.patch` flips the sign of the Vtp term in the th
 
 ## Sign-off
 
-`signoff/tiq.toml` includes the locked limits and configures drc, lvs, pex (with wire resistance), the `fit` and `sizing` benches, three rebuilt views and two planted faults.
+`signoff/tiq.toml` includes the locked limits and configures drc, lvs, pex (with wire resistance), the `fit` and `sizing` benches with KLU (Solver), three rebuilt views and two planted faults.
 
 | Check | State |
 |---|---|
