@@ -109,6 +109,14 @@ test mismatch-printed-disagrees "a sigma that signoff printed otherwise fails" -
     mismatch_table::main [list tests/cases/mismatch_schematic $copy]
 } -returnCodes error -result {mismatch_table: sigma of vm_1_1 on the extracted run is 1.5000 mV here and 1.51 mV in signoff's output}
 
+test mismatch-printed-rounding "a printed sigma within the rounding of three digits passes" -setup {
+    set copy [case_copy mismatch_extracted]
+    file copy -force tests/cases/mismatch_extracted.txt $copy.txt
+    replace_in $copy.txt "(sigma 0.0015)" "(sigma 0.001508)"
+} -body {
+    lindex [split [mismatch_table::main [list tests/cases/mismatch_schematic $copy]] \n] 6
+} -result {| 1:1 | 3 | 2.00 | 1.50 | 1.33 |}
+
 test mismatch-printed-missing "signoff output without the mismatch line fails" -body {
     mismatch_table::printed_sigmas "fit tt: vm_1_24=0.94371\nNot a sign-off.\n"
 } -returnCodes error -result {mismatch_table: no 'fit tt mismatch' line}
