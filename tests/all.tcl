@@ -6,8 +6,17 @@ cd $root
 
 tcltest::configure -verbose {pass error} -singleproc 1
 
+source [file join $here misses.tcl]
+
 foreach file [lsort [glob -directory $here *.test]] {
     namespace eval :: [list source $file]
+}
+
+# listed misses, also written for .ci/run to print beside signoff/pending
+set listed [misses::report build/tests/misses.txt]
+puts "listed misses: [llength $listed]"
+foreach line $listed {
+    puts "  $line"
 }
 
 set passed $tcltest::numTests(Passed)

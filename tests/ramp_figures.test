@@ -3,9 +3,6 @@ namespace import -force tcltest::*
 
 source benches/flash3/ramp_figures.tcl
 
-# a test listed as a known miss fails today and is kept, skipped, until the cause is mended
-testConstraint knownMiss 0
-
 # the ramp_* and slow_ramp_window_9ns folders are written by tests/cases/ramp_cases.tcl,
 # ramp_old_decoder by the generate.tcl in it, and ramp_tt is a recorded run (see its README)
 proc ramp_case {name {mode dc}} {

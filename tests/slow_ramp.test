@@ -2,8 +2,7 @@ package require tcltest
 namespace import -force tcltest::*
 
 source benches/flash3/ramp_figures.tcl
-
-testConstraint knownMiss 0
+source tests/misses.tcl
 
 # --at vdd=3.3 replaces the 5 V supply of the stretch rows, so the ramp bench runs once
 set slow_ramp_out build/tests/slow_ramp
@@ -31,11 +30,20 @@ test slow-ramp-codes "the slow ramp at tt has every code in order" -body {
     list [dict get $figures missing_codes] [dict get $figures code_reversals]
 } -result {0 0}
 
+proc slow_ramp_gap {k} {
+    set slow [dict get [slow_ramp_figures transient] t${k}_v]
+    set ramp [dict get [slow_ramp_figures dc] t${k}_v]
+    expr {abs($slow - $ramp)}
+}
+
 foreach k {1 2 3 4 5 6 7} {
-    set constraints [expr {$k in $slow_ramp_known_misses ? "knownMiss" : ""}]
-    test slow-ramp-t$k "slow_ramp's t${k}_v lies within 2 mV of ramp's" -constraints $constraints -body [format {
-        set slow [dict get [slow_ramp_figures transient] t%1$d_v]
-        set ramp [dict get [slow_ramp_figures dc] t%1$d_v]
-        expr {abs($slow - $ramp) <= 2e-3}
-    } $k] -result 1
+    set description "slow_ramp's t${k}_v lies within 2 mV of ramp's"
+    if {$k in $slow_ramp_known_misses} {
+        misses::listed_miss slow-ramp-t$k $description [format {
+            set gap [slow_ramp_gap %d]
+            dict create pass [expr {$gap <= 2e-3}] figure [format "%%.2f mV against 2 mV" [expr {$gap * 1e3}]]
+        } $k]
+        continue
+    }
+    test slow-ramp-t$k $description -body [list expr "\[slow_ramp_gap $k\] <= 2e-3"] -result 1
 }
