@@ -120,8 +120,9 @@ test tiqsize-cli-nokit "an ngspice error stops the CLI" -setup {
     list $status [expr {$named ? "named" : $message}] $fingers
 } -result {1 named {}}
 
-# the tool's 1 mV sweep against ngspice's own measure of a 0.1 mV sweep, run side by side
-test tiqsize-vm-sweep "the tool's 3:1 threshold at tt is within 0.5 mV of a 0.1 mV sweep" -setup {
+# the tool's centred sweep against ngspice's own measure of a plain 0.1 mV sweep, run side by side;
+# the plain sweep spans 40 mV, because ngbehavior=hsa solves every point afresh
+test tiqsize-vm-sweep "the tool's 3:1 threshold at tt is within 0.05 mV of a plain 0.1 mV sweep" -setup {
     file delete -force build/tests/tiqsize_vm
 } -body {
     set hand build/tests/tiqsize_vm/hand
@@ -133,7 +134,7 @@ vdd vdd 0 3.3
 vin in 0 0
 xp out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 mult=3 m=3
 xn out in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 mult=1 m=1
-.dc vin 0 3.3 0.0001
+.dc vin 1.60 1.64 0.0001
 .meas dc vm when v(out)=v(in)
 .end
 }]
@@ -146,7 +147,7 @@ xn out in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 mult=1 m=1
     }
 
     set tool [tiqsize::prepare_run build/tests/tiqsize_vm/tool \
-        [tiqsize::inverter_deck vm {name tt process tt vdd 3.3 temp 27} {{3_1 3 1}} sweep.dat]]
+        [tiqsize::inverter_deck vm {name tt process tt vdd 3.3 temp 27} {{3_1 3 1}}]]
     tiqsize::run_all [list $tool] 1
     set vm [dict get [tiqsize::thresholds $tool 3_1] 3_1]
 
@@ -156,7 +157,7 @@ xn out in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 mult=1 m=1
             || ![string is double -strict $measured]} {
         error "no vm measure in the ngspice log:\n$log"
     }
-    expr {abs($vm - $measured) <= 0.0005 ? "agree" : "tool $vm V, ngspice $measured V"}
+    expr {abs($vm - $measured) <= 0.00005 ? "agree" : "tool $vm V, ngspice $measured V"}
 } -result agree
 
 # vtn 0.75, vtp -0.85, r 3.0 and vdd 3.3, target 1.40 V
@@ -174,7 +175,7 @@ test tiqsize-invert-hand "inversion and the snapped threshold match a hand calcu
 # parsers
 test tiqsize-sweep-column "a sweep without one output column fails" -body {
     tiqsize::read_sweep tests/cases/tiqsize_sweep_no_column.dat {1_1 3_1}
-} -returnCodes error -result {tiqsize: tests/cases/tiqsize_sweep_no_column.dat has columns 'v-sweep v(out_1_1)', not 'v-sweep v(out_1_1) v(out_3_1)'}
+} -returnCodes error -result {tiqsize: tests/cases/tiqsize_sweep_no_column.dat has columns 'v(in_1_1) v(out_1_1)' after its scale, not 'v(in_1_1) v(out_1_1) v(in_3_1) v(out_3_1)'}
 
 test tiqsize-sweep-unparsed "a line of a sweep that is not numbers fails" -body {
     tiqsize::read_sweep tests/cases/tiqsize_sweep_unparsed.dat {1_1 3_1}

@@ -110,7 +110,7 @@ proc count_runs::run_grid {out corners jobs} {
                 list ${np}_$nn $np $nn
             }]
             set folder [file join $out runs grid_${name}_[expr {$part + 1}]]
-            tiqsize::prepare_run $folder [tiqsize::inverter_deck grid $corner $inverters sweep.dat]
+            tiqsize::prepare_run $folder [tiqsize::inverter_deck grid $corner $inverters]
             lappend runs [list $name $folder [lmap inverter $inverters {lindex $inverter 0}]]
         }
     }

@@ -3,10 +3,6 @@ source [file join $here .. .. blocks tiq fit.tcl]
 
 namespace eval prove {
     variable cell tiq
-    # every threshold at every corner lies inside 0.2 to 0.8 of VDD; an extracted sweep at 2 mV
-    # moved no threshold by more than 0.02 mV against 1 mV and takes half the time
-    variable window {0.2 0.8}
-    variable step_v 0.002
 }
 
 proc prove::environment {name} {
@@ -42,18 +38,12 @@ proc prove::deck {corner vdd header netlist ports inverters} {
         }
     }
     set lines [list "tiqsize proof of $cell at $corner" ".include \"$header\"" ".include \"$netlist\"" \
-        "vdd VDD 0 $vdd" "vss VSS 0 0" "vsweep sweep 0 0"]
-
-    # every input sits on the sweep node itself: with a 0 V source to each of the 23 inputs, KLU
-    # took six times the Newton iterations of the default solver near both ends of the sweep
-    set connections [lmap port $ports {expr {[string match in_* $port] ? "sweep" : $port}}]
-    lappend lines "xdut $connections $cell"
-    variable window
-    variable step_v
-    lassign $window low high
-    set start [format %.3f [expr {$low * $vdd}]]
-    set stop [format %.3f [expr {$high * $vdd}]]
-    lappend lines {*}[tiqsize::sweep_control $start $stop $step_v $tags sweep.dat] .end
+        "vdd VDD 0 $vdd" "vss VSS 0 0" "voffset offset 0 0"]
+    foreach tag $tags {
+        lappend lines {*}[tiqsize::input_lines $tag]
+    }
+    lappend lines "xdut $ports $cell"
+    lappend lines {*}[tiqsize::sweep_control $tags] .end
     return "[join $lines \n]\n"
 }
 

@@ -1,6 +1,9 @@
 namespace eval tiqsize {
     variable library {sky130A libs.tech combined sky130.lib.spice}
-    variable step_v 0.001
+    # the offset sweep around every op point, and the largest op-to-crossing gap
+    variable offset_v 0.005
+    variable offset_step_v 0.0001
+    variable gap_limit_mv 0.1
     # the kit's own ngspice settings, with one thread a run
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
@@ -92,31 +95,42 @@ proc tiqsize::library_path {} {
     return $path
 }
 
-# control lines that sweep every input at once and write the outputs to a data file
-proc tiqsize::sweep_control {start stop step tags data} {
-    set vectors [lmap tag $tags {string cat v(out_ $tag )}]
-    list .control "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
-        "dc vsweep $start $stop $step" "wrdata $data $vectors" .endc
+# source lines of one inverter input: during the op the input follows its own output, and
+# afterwards it sits at its op point above the common offset node
+proc tiqsize::input_lines {tag} {
+    list "etie_$tag tie_$tag offset out_$tag offset 1" "vin_$tag in_$tag tie_$tag 0"
 }
 
-# a deck of inverters {tag np nn}, each on its own input source from one sweep
-proc tiqsize::inverter_deck {title corner inverters data} {
-    variable step_v
-    set vdd [dict get $corner vdd]
+# control lines: one op of the self-biased inverters, then one short sweep of the offset
+# node centred on every op point; op.dat holds the op points and sweep.dat the sweep
+proc tiqsize::sweep_control {tags} {
+    variable offset_v
+    variable offset_step_v
+    set lines [list .control "set wr_singlescale" "set wr_vecnames" "option numdgt=9" op]
+    lappend lines "wrdata op.dat [join [lmap tag $tags {string cat v(out_ $tag )}]]"
+    foreach tag $tags {
+        lappend lines "let vop_$tag = v(out_$tag)" "alter etie_$tag gain = 0" "alter vin_$tag dc = vop_$tag"
+    }
+    lappend lines "dc voffset [expr {-$offset_v}] $offset_v $offset_step_v"
+    lappend lines "wrdata sweep.dat [join [lmap tag $tags {string cat v(in_ $tag ) " " v(out_ $tag )}]]"
+    lappend lines .endc
+}
+
+# a deck of inverters {tag np nn}, each input on its own sources from one offset node
+proc tiqsize::inverter_deck {title corner inverters} {
     set lines [list "tiqsize $title at [dict get $corner name]" \
         ".lib \"[library_path]\" [dict get $corner process]" \
         ".temp [dict get $corner temp]" \
-        "vdd VDD 0 $vdd" "vss VSS 0 0" "vsweep sweep 0 0"]
+        "vdd VDD 0 [dict get $corner vdd]" "vss VSS 0 0" "voffset offset 0 0"]
     foreach inverter $inverters {
         lassign $inverter tag np nn
-        lappend lines "vin_$tag in_$tag sweep 0" {*}[inverter_lines $tag $np $nn]
+        lappend lines {*}[input_lines $tag] {*}[inverter_lines $tag $np $nn]
     }
-    set tags [lmap inverter $inverters {lindex $inverter 0}]
-    lappend lines {*}[sweep_control 0 $vdd $step_v $tags $data] .end
+    lappend lines {*}[sweep_control [lmap inverter $inverters {lindex $inverter 0}]] .end
     return "[join $lines \n]\n"
 }
 
-# a run is a folder holding deck.sp; ngspice writes ngspice.log and sweep.dat beside it
+# a run is a folder holding deck.sp; ngspice writes ngspice.log, op.dat and sweep.dat beside it
 proc tiqsize::prepare_run {folder deck} {
     variable spiceinit
     file delete -force $folder
@@ -201,7 +215,7 @@ proc tiqsize::end_run {channel folder} {
     lappend finished $folder
 }
 
-# a run went wrong if ngspice exited non-zero, printed an error, or wrote no sweep
+# a run went wrong if ngspice exited non-zero, printed an error, or wrote no op or sweep
 proc tiqsize::check_run {folder} {
     variable exit_status
     set log [file join $folder ngspice.log]
@@ -214,38 +228,62 @@ proc tiqsize::check_run {folder} {
     if {$exit_status($folder) ne ""} {
         error "tiqsize: ngspice failed in $folder: $exit_status($folder)"
     }
-    if {![file exists [file join $folder sweep.dat]]} {
-        error "tiqsize: ngspice wrote no sweep in $folder"
+    foreach {name what} {op.dat "op points" sweep.dat sweep} {
+        if {![file exists [file join $folder $name]]} {
+            error "tiqsize: ngspice wrote no $what in $folder"
+        }
     }
 }
 
-# the sweep as a dict: input is the swept voltage, and each tag has its output column
-proc tiqsize::read_sweep {path tags} {
+# rows of numbers under a header, each starting with the scale column that wrdata writes
+proc tiqsize::read_data {path columns} {
     set lines [split [string trim [read_text $path]] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set expected [list v-sweep {*}[lmap tag $tags {string cat v(out_ $tag )}]]
-    if {$header ne $expected} {
-        error "tiqsize: $path has columns '$header', not '$expected'"
+    if {[lrange $header 1 end] ne $columns} {
+        error "tiqsize: $path has columns '[lrange $header 1 end]' after its scale, not '$columns'"
     }
-    set columns [llength $expected]
-    set sweep [dict create input {}]
-    foreach tag $tags {
-        dict set sweep $tag {}
-    }
+    set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns || [lsearch -not -regexp $fields {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}] >= 0} {
+        if {[llength $fields] != [llength $header] || [lsearch -not -regexp $fields {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}] >= 0} {
             error "tiqsize: $path line $number is unparsed: [string trim $line]"
         }
-        dict lappend sweep input [lindex $fields 0]
-        foreach tag $tags value [lrange $fields 1 end] {
-            dict lappend sweep $tag $value
-        }
+        lappend rows $fields
     }
-    if {[llength [dict get $sweep input]] < 2} {
+    return $rows
+}
+
+# the op point of every tag, from the single row of op.dat
+proc tiqsize::read_op {path tags} {
+    set rows [read_data $path [lmap tag $tags {string cat v(out_ $tag )}]]
+    if {[llength $rows] != 1} {
+        error "tiqsize: $path holds [llength $rows] rows of op points, not one"
+    }
+    set result [dict create]
+    foreach tag $tags value [lrange [lindex $rows 0] 1 end] {
+        dict set result $tag $value
+    }
+    return $result
+}
+
+# the sweep as a dict: each tag has its own input and output columns
+proc tiqsize::read_sweep {path tags} {
+    set columns {}
+    foreach tag $tags {
+        lappend columns v(in_$tag) v(out_$tag)
+    }
+    set rows [read_data $path $columns]
+    if {[llength $rows] < 2} {
         error "tiqsize: $path holds fewer than two points"
+    }
+    set sweep [dict create]
+    set column 1
+    foreach tag $tags {
+        dict set sweep $tag input [lmap row $rows {lindex $row $column}]
+        dict set sweep $tag output [lmap row $rows {lindex $row [expr {$column + 1}]}]
+        incr column 2
     }
     return $sweep
 }
@@ -264,16 +302,38 @@ proc tiqsize::crossing {inputs outputs} {
     error "tiqsize: the output never falls through the input"
 }
 
-# switching thresholds of every tag in a finished run
-proc tiqsize::thresholds {folder tags} {
+# op point and sweep crossing of every tag in a finished run, as tag -> {op vm}
+proc tiqsize::centred_crossings {folder tags} {
+    set ops [read_op [file join $folder op.dat] $tags]
     set path [file join $folder sweep.dat]
     set sweep [read_sweep $path $tags]
     set result [dict create]
     foreach tag $tags {
-        if {[catch {crossing [dict get $sweep input] [dict get $sweep $tag]} value]} {
-            error "$value for out_$tag in $path"
+        if {[catch {crossing [dict get $sweep $tag input] [dict get $sweep $tag output]} vm]} {
+            error "$vm for out_$tag in $path"
         }
-        dict set result $tag $value
+        dict set result $tag [list [dict get $ops $tag] $vm]
     }
     return $result
+}
+
+# the crossing, if its op point lies within the gap limit of it
+proc tiqsize::check_gap {op vm} {
+    variable gap_limit_mv
+    set gap_mv [expr {abs($vm - $op) * 1000.0}]
+    if {$gap_mv > $gap_limit_mv} {
+        error [format "tiqsize: the op point %.6f V is %.3f mV from the crossing %.6f V, more than %g mV" \
+            $op $gap_mv $vm $gap_limit_mv]
+    }
+    return $vm
+}
+
+# switching thresholds of every tag in a finished run
+proc tiqsize::thresholds {folder tags} {
+    dict map {tag pair} [centred_crossings $folder $tags] {
+        if {[catch {check_gap {*}$pair} vm]} {
+            error "$vm for out_$tag in [file join $folder sweep.dat]"
+        }
+        set vm
+    }
 }

@@ -11,7 +11,7 @@ proc tiqsize::sweep_corners {out stage corners inverters jobs} {
     set folders {}
     foreach corner $corners {
         set folder [file join $out runs ${stage}_[dict get $corner name]]
-        prepare_run $folder [inverter_deck $stage $corner $inverters sweep.dat]
+        prepare_run $folder [inverter_deck $stage $corner $inverters]
         lappend folders $folder
     }
     run_all $folders [expr {min($jobs, [llength $folders])}]
