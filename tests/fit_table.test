@@ -17,6 +17,11 @@ test fit-parse "a sweep of two corners is read whole" -body {
     list [dict keys $figures] [dict size [dict get $figures tt]] [dict get $figures tt vm_1_24]
 } -result {{tt ff_cold_high} 9 0.94424}
 
+test fit-parse-op-gap "the op gap and the verdict of its row are passed over" -body {
+    set figures [fit_case fit_op_gap.txt]
+    list [dict keys $figures] [dict size [dict get $figures tt]] [dict get $figures tt vm_1_24]
+} -result {tt 9 0.94443}
+
 test fit-garbled "a value that is not a number fails" -body {
     fit_case fit_garbled.txt
 } -returnCodes error -result {fit_table: unparsed figure 'vm_1_12=1.0O62' at tt}

@@ -2,13 +2,14 @@ namespace eval fit_table {
     variable bench fit
 }
 
-# lines of `signoff sim CONFIG fit`: "fit CORNER: vm_1_24=0.94345, ..." and a closing note
+# lines of `signoff sim CONFIG fit`: "fit CORNER: vm_1_24=0.94345, ..., op_gap_mv=1.6e-06", the
+# verdict of its row and a closing note
 proc fit_table::parse {text} {
     variable bench
     set result [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {$line eq "" || [string match "Not a sign-off.*" $line]} {
+        if {$line eq "" || [string match "Not a sign-off.*" $line] || [string match "row *" $line]} {
             continue
         }
         if {![regexp "^$bench (\[A-Za-z0-9_]+): (.+)\$" $line -> corner pairs]} {
@@ -16,6 +17,9 @@ proc fit_table::parse {text} {
         }
         foreach pair [split $pairs ,] {
             set pair [string trim $pair]
+            if {[string match op_gap_mv=* $pair]} {
+                continue
+            }
             if {![regexp {^(vm_[0-9]+_[0-9]+)=(\S+)$} $pair -> name value]
                 || ![string is double -strict $value]} {
                 error "fit_table: unparsed figure '$pair' at $corner"
