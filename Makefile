@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table encoder-table ramp-table sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -109,6 +109,22 @@ solver-table: tiq-build
 	@echo
 	@echo "Extracted"
 	@$(TCLSH) tools/fit_table/solver_table.tcl build/tiq/solver_extracted_default build/tiq/solver_extracted_klu $(FIT_CORNERS)
+
+# thresholds of the fit and sizing benches in this checkout against a built checkout of another
+# commit (OLD_TREE), schematic and extracted, at every corner
+METHOD_CORNERS = tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high
+METHOD_RUNS = fit_schematic fit_extracted sizing_schematic sizing_extracted
+method-table: tiq-build
+	@test -d "$(OLD_TREE)" || { echo "method-table: OLD_TREE must name a built checkout"; exit 1; }
+	rm -rf build/tiq/method_old build/tiq/method_new
+	for run in $(METHOD_RUNS); do \
+		view=$$(case $$run in *_schematic) echo --schematic;; esac); \
+		(cd $(OLD_TREE) && $(SIGNOFF) sim signoff/tiq.toml $${run%_*} --corner $(subst $(space),$(comma),$(METHOD_CORNERS)) \
+			-j $(JOBS) $$view --out $(CURDIR)/build/tiq/method_old/$$run) || exit 1; \
+		$(SIGNOFF) sim signoff/tiq.toml $${run%_*} --corner $(subst $(space),$(comma),$(METHOD_CORNERS)) \
+			-j $(JOBS) $$view --out build/tiq/method_new/$$run || exit 1; \
+	done
+	$(TCLSH) tools/fit_table/method_table.tcl build/tiq/method_old build/tiq/method_new $(METHOD_CORNERS)
 
 # encoder codes, bit-line low level and bubble codes on the extracted encoder at every corner
 ENCODER_CORNERS = tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high
