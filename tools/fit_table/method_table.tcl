@@ -60,7 +60,7 @@ proc method_table::proof_markdown {old new corners tags} {
     }
     lassign [fit_table::largest $rows] tag corner a b difference
     set verdict [expr {abs($difference) <= $agreement_mv ? "within" : "outside"}]
-    lappend lines "" [format "Largest difference: %+.3f mV (%s at %s, %.5f V against %.5f V), %s %.2f mV." \
+    lappend lines "" [format "Largest difference: %+.3f mV (%s at %s, %.5f V against %.5f V), %s %g mV." \
         $difference $tag $corner $b $a $verdict $agreement_mv]
     join $lines \n
 }

@@ -59,7 +59,7 @@ proc solver_table::markdown {first second corners names labels} {
 
     lassign [fit_table::largest $rows] name corner a b difference
     set verdict [expr {abs($difference) <= $agreement_mv ? "within" : "outside"}]
-    lappend lines "" [format "Largest difference: %+.3f mV (%s at %s), %s %.1f mV." \
+    lappend lines "" [format "Largest difference: %+.3f mV (%s at %s), %s %g mV." \
         $difference $name $corner $verdict $agreement_mv]
     join $lines \n
 }
