@@ -49,6 +49,8 @@ wrdata sweep.dat v(in_1_24) v(out_1_24) v(in_1_12) v(out_1_12) v(in_1_6) v(out_1
 foreach tag 1_24 1_12 1_6 1_3 1_1 3_1 6_1 12_1 24_1
   meas dc vm_$tag find v(in_$tag) when v(out_$tag)=v(in_$tag)
 end
+
+* batch runs from a control block print no analysis time, and the solver and method tables read it
 rusage totiter time
 .endc
 .end
