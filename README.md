@@ -44,6 +44,7 @@ On a fresh machine two commands do all the set-up and the work:
 | `make fit-table` | prints the fit-inverter thresholds, schematic against extracted |
 | `make mismatch-table` | prints σ of every fit-inverter threshold over 40 fixed-seed samples at tt, schematic against extracted |
 | `make solver-table` | runs the fit bench with the default solver and with KLU, and prints both thresholds and analysis times |
+| `make method-table OLD_TREE=DIR` | runs the fit and sizing benches here and in a built checkout of another commit, and prints the threshold differences |
 | `make encoder-table` | prints the encoder codes, bit-line low levels and bubble codes of the extracted encoder at every corner |
 | `make ramp-table` | prints the ramp figures of every corner and mismatch group of the last `signoff run signoff/flash3.toml` |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
