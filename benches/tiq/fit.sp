@@ -24,13 +24,14 @@ vin_12_1 in_12_1 tie_12_1 0
 etie_24_1 tie_24_1 offset out_24_1 offset 1
 vin_24_1 in_24_1 tie_24_1 0
 
-* the proof inverters are not measured here, and each one biases itself
+* the proof inverters are not measured here; their inputs sit at VSS so that they draw no
+* current through the shared supply wiring of the extracted cell
 xdut in_1_24 out_1_24 in_1_12 out_1_12 in_1_6 out_1_6 in_1_3 out_1_3 in_1_1 out_1_1
 + in_3_1 out_3_1 in_6_1 out_6_1 in_12_1 out_12_1 in_24_1 out_24_1
-+ out_even_1 out_even_1 out_even_2 out_even_2 out_even_3 out_even_3 out_even_4 out_even_4
-+ out_even_5 out_even_5 out_even_6 out_even_6 out_even_7 out_even_7
-+ out_uneven_1 out_uneven_1 out_uneven_2 out_uneven_2 out_uneven_3 out_uneven_3 out_uneven_4 out_uneven_4
-+ out_uneven_5 out_uneven_5 out_uneven_6 out_uneven_6 out_uneven_7 out_uneven_7 VDD VSS tiq
++ VSS out_even_1 VSS out_even_2 VSS out_even_3 VSS out_even_4
++ VSS out_even_5 VSS out_even_6 VSS out_even_7
++ VSS out_uneven_1 VSS out_uneven_2 VSS out_uneven_3 VSS out_uneven_4
++ VSS out_uneven_5 VSS out_uneven_6 VSS out_uneven_7 VDD VSS tiq
 
 .control
 set wr_singlescale
