@@ -46,52 +46,52 @@ The layout is 4534.0 µm² with 356.7 fF of extracted wiring (figures `tiq.area_
 
 ## Fit thresholds
 
-`benches/tiq/fit.sp` finds the nine fit thresholds with one operating point and one short DC sweep. Each fit input is driven from a common offset node through a voltage-controlled source and a 0 V source. For the `op` the controlled source has a gain of 1, so every input follows its own output and each self-biased inverter settles where the output equals the input, at its switching threshold. The control script then sets the gain to 0 and each 0 V source to the op point of its inverter, and sweeps the offset node from −5 mV to +5 mV in 0.1 mV steps. The threshold `vm_<np>_<nn>` is the input at which the output equals the input in that sweep, interpolated linearly by `meas`. The proof inverters have their inputs tied to their outputs and are not measured here.
+`benches/tiq/fit.sp` finds the nine fit thresholds with one operating point and one short DC sweep. Each fit input is driven from a common offset node through a voltage-controlled source and a 0 V source. For the `op` the controlled source has a gain of 1, so every input follows its own output and each self-biased inverter settles where the output equals the input, at its switching threshold. The control script then sets the gain to 0 and each 0 V source to the op point of its inverter, and sweeps the offset node from −5 mV to +5 mV in 0.1 mV steps. The threshold `vm_<np>_<nn>` is the input at which the output equals the input in that sweep, interpolated linearly by `meas`. The proof inverters are not measured here, and their inputs sit at VSS so that they draw no current through the supply wiring of the extracted cell.
 
 The kit's `ngbehavior=hsa`, which `signoff` writes into the start-up file of every run, solves a fresh operating point at every `.dc` point, so the former sweep from 0 V to VDD in 1 mV steps cost about eight Newton iterations for each of its 3301 points. The op only centres the sweep, and the reported threshold is always the crossing of the sweep. The post script `benches/tiq/fit_gap.tcl` reads the op points and the sweep that the deck writes (`op.dat` and `sweep.dat` in the run folder), takes every crossing with the sizing tool's own interpolation, and prints the worst gap between an op point and its crossing as `op_gap_mv`. The project row `fit_op_gap` of `signoff/tiq.toml` holds it to 0.1 mV at every corner, so sign-off runs the fit bench on the extracted netlist. The gap is a few microvolts (worst 0.0019 mV, at `ff_cold_high`), and the bench lists the figure under `as_printed` because `signoff` would otherwise read so small a value as one printed in the wrong unit.
 
-The table was made by `make fit-table` at commit e289130. The extracted netlist uses `parasitics = "rc"`, and the shift is extracted less schematic. Figures are printed to five significant digits, so the shift resolves 0.1 mV.
+The table was made by `make fit-table` at commit 46f9024. The extracted netlist uses `parasitics = "rc"`, and the shift is extracted less schematic. Figures are printed to five significant digits, so the shift resolves 0.1 mV.
 
 | Np:Nn | tt schematic (V) | tt extracted (V) | shift (mV) | ss_cold_low schematic (V) | ss_cold_low extracted (V) | shift (mV) | ff_cold_high schematic (V) | ff_cold_high extracted (V) | shift (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1:24 | 0.9442 | 0.9444 | +0.20 | 1.0120 | 1.0121 | +0.10 | 0.9996 | 1.0004 | +0.79 |
-| 1:12 | 1.0062 | 1.0062 | +0.00 | 1.0525 | 1.0525 | +0.00 | 1.0627 | 1.0630 | +0.30 |
-| 1:6 | 1.0844 | 1.0842 | -0.20 | 1.1020 | 1.1019 | -0.10 | 1.1455 | 1.1455 | +0.00 |
-| 1:3 | 1.1828 | 1.1826 | -0.20 | 1.1629 | 1.1628 | -0.10 | 1.2528 | 1.2526 | -0.20 |
-| 1:1 | 1.3828 | 1.3822 | -0.60 | 1.2852 | 1.2850 | -0.20 | 1.4764 | 1.4755 | -0.90 |
+| 1:24 | 0.9442 | 0.9443 | +0.08 | 1.0120 | 1.0120 | +0.00 | 0.9996 | 1.0002 | +0.59 |
+| 1:12 | 1.0062 | 1.0061 | -0.10 | 1.0525 | 1.0524 | -0.10 | 1.0627 | 1.0628 | +0.10 |
+| 1:6 | 1.0844 | 1.0841 | -0.30 | 1.1020 | 1.1018 | -0.20 | 1.1455 | 1.1454 | -0.10 |
+| 1:3 | 1.1828 | 1.1825 | -0.30 | 1.1629 | 1.1627 | -0.20 | 1.2528 | 1.2524 | -0.40 |
+| 1:1 | 1.3828 | 1.3821 | -0.70 | 1.2852 | 1.2849 | -0.30 | 1.4764 | 1.4754 | -1.00 |
 | 3:1 | 1.6203 | 1.6188 | -1.50 | 1.4304 | 1.4297 | -0.70 | 1.7470 | 1.7444 | -2.60 |
-| 6:1 | 1.7716 | 1.7709 | -0.70 | 1.5232 | 1.5230 | -0.20 | 1.9194 | 1.9179 | -1.50 |
-| 12:1 | 1.9103 | 1.9099 | -0.40 | 1.6090 | 1.6088 | -0.20 | 2.0765 | 2.0754 | -1.10 |
-| 24:1 | 2.0279 | 2.0279 | +0.00 | 1.6828 | 1.6829 | +0.10 | 2.2092 | 2.2088 | -0.40 |
+| 6:1 | 1.7716 | 1.7709 | -0.70 | 1.5232 | 1.5230 | -0.20 | 1.9194 | 1.9180 | -1.40 |
+| 12:1 | 1.9103 | 1.9099 | -0.40 | 1.6090 | 1.6089 | -0.10 | 2.0765 | 2.0755 | -1.00 |
+| 24:1 | 2.0279 | 2.0280 | +0.10 | 1.6828 | 1.6830 | +0.20 | 2.2092 | 2.2090 | -0.20 |
 
 The largest shift is −2.6 mV, for 3:1 at `ff_cold_high`. The shift comes from the wire and contact resistance of the paths that carry the crowbar current at the threshold (supply buses, rails, contacts and the drain strap). In the centred op every fit and proof inverter draws its crowbar current at once, so the extracted shift also holds the drop caused by the other inverters (Centred sweep against the full sweep). An extraction of the nine-inverter layout with capacitance only (`parasitics = "c"`, one `signoff sim signoff/tiq.toml fit --corner tt` run with the full sweep before the configuration was committed with `"rc"`) gave the schematic thresholds to all five printed digits, as a DC solution should.
 
 ### Centred sweep against the full sweep
 
-The centred method was compared with the full sweep that it replaced (commit 386ea93), at the six corners of the limits file, on both netlists and for both benches that measure thresholds. Each side ran `signoff sim signoff/tiq.toml fit --corner tt,ss_cold_low,ss_hot_low,ff_cold_high,sf_cold_low,fs_hot_high -j 3`, the same for `sizing`, and both again with `--schematic`, in a checkout of 386ea93 and in one of commit cd588ee, on 3 cores. `tools/fit_table/method_table.tcl` compared the runs, with fit thresholds from the run logs (six digits and more) and proof thresholds from the sweep files of each run. `make method-table OLD_TREE=<built checkout>` repeats all of it. Differences are new less old.
+The centred method was compared with the full sweep that it replaced (commit 386ea93), at the six corners of the limits file, on both netlists and for both benches that measure thresholds. `make method-table OLD_TREE=<built checkout of 386ea93> JOBS=3` at commit 46f9024 ran `signoff sim signoff/tiq.toml fit` and `sizing` at `tt,ss_cold_low,ss_hot_low,ff_cold_high,sf_cold_low,fs_hot_high`, with and without `--schematic`, in both checkouts on 3 cores, and `tools/fit_table/method_table.tcl` compared the runs, with fit thresholds from the run logs (six digits and more) and proof thresholds from the sweep files of each run. Differences are new less old.
 
 | Bench | Netlist | Largest difference (mV) | Where |
 |---|---|---|---|
 | fit | schematic | −0.006 | 1:3 at `ff_cold_high` |
 | sizing | schematic | −0.024 | 1:12 at `sf_cold_low` |
-| fit | extracted | +1.234 | 1:24 at `ff_cold_high` |
+| fit | extracted | +1.039 | 1:24 at `ff_cold_high` |
 | sizing | extracted | +3.601 | uneven 2 (2:17) at `ff_cold_high` |
 
 On the schematic netlist every threshold agrees within 0.05 mV. The largest gaps there belong to the old proof deck, whose 2 mV step leaves more interpolation error than the 1 mV step of the old fit bench.
 
-On the extracted netlist most thresholds do not agree within 0.05 mV, and the difference is physical. The 23 inverters share supply rails and buses that carry wiring resistance, so each threshold depends on the current that the other inverters draw. The full sweep held every input at the same voltage, and when one inverter crossed, most others were far from their own thresholds and drew little current. In the centred op every inverter sits at its own threshold at once and draws its peak crowbar current, which lifts the VSS rail and pulls the VDD rail down. Thresholds of the n-heavy inverters therefore rise and those of the p-heavy ones fall. The shift grows with the finger count and with the supply current of the corner, so it is largest at `ff_cold_high` and smallest at `ss_cold_low`.
+On the extracted netlist most thresholds do not agree within 0.05 mV, and the difference is physical. The 23 inverters share supply rails and buses that carry wiring resistance, so each threshold depends on the current that the other inverters draw. The full sweep held every input at the same voltage, and when one inverter crossed, most others were far from their own thresholds and drew little current. In the centred op every measured inverter sits at its own threshold at once and draws its peak crowbar current, which lifts the VSS rail and pulls the VDD rail down. Thresholds of the n-heavy inverters therefore rise and those of the p-heavy ones fall. The shift grows with the finger count and with the supply current of the corner, so it is largest at `ff_cold_high` and smallest at `ss_cold_low`. The fit bench holds the inputs of the 14 proof inverters at VSS, which leaves only the nine fit inverters conducting. At commit cd588ee, with the proof inverters self-biased as well, the largest fit difference was +1.234 mV, so most of the shift comes from the fit inverters themselves.
 
 | Np:Nn | tt (mV) | ss_cold_low (mV) | ss_hot_low (mV) | ff_cold_high (mV) | sf_cold_low (mV) | fs_hot_high (mV) |
 |---|---|---|---|---|---|---|
-| 1:24 | +0.713 | +0.377 | +0.421 | +1.234 | +0.461 | +0.907 |
-| 1:12 | +0.556 | +0.301 | +0.333 | +0.968 | +0.367 | +0.708 |
-| 1:6 | +0.391 | +0.204 | +0.232 | +0.675 | +0.260 | +0.487 |
-| 1:3 | +0.275 | +0.153 | +0.165 | +0.481 | +0.187 | +0.338 |
-| 1:1 | +0.157 | +0.088 | +0.096 | +0.264 | +0.109 | +0.184 |
-| 3:1 | −0.037 | −0.016 | −0.032 | −0.070 | −0.019 | −0.072 |
-| 6:1 | −0.093 | −0.045 | −0.057 | −0.161 | −0.058 | −0.122 |
-| 12:1 | −0.232 | −0.124 | −0.146 | −0.404 | −0.144 | −0.308 |
-| 24:1 | −0.219 | −0.113 | −0.139 | −0.383 | −0.138 | −0.296 |
+| 1:24 | +0.599 | +0.317 | +0.352 | +1.039 | +0.387 | +0.759 |
+| 1:12 | +0.449 | +0.245 | +0.268 | +0.786 | +0.297 | +0.570 |
+| 1:6 | +0.296 | +0.154 | +0.174 | +0.512 | +0.198 | +0.365 |
+| 1:3 | +0.195 | +0.110 | +0.116 | +0.345 | +0.134 | +0.237 |
+| 1:1 | +0.111 | +0.062 | +0.068 | +0.185 | +0.078 | +0.127 |
+| 3:1 | −0.042 | −0.020 | −0.034 | −0.077 | −0.024 | −0.075 |
+| 6:1 | −0.072 | −0.035 | −0.043 | −0.122 | −0.046 | −0.091 |
+| 12:1 | −0.186 | −0.101 | −0.116 | −0.322 | −0.115 | −0.245 |
+| 24:1 | −0.110 | −0.056 | −0.069 | −0.198 | −0.068 | −0.150 |
 
 The proof inverters of the `sizing` bench move in the same way, by +3.60 mV (uneven 2, 2:17) to −2.01 mV (uneven 7, 18:1) at `ff_cold_high` and by +2.09 mV to −1.14 mV at tt. The tt fit on the extracted inverters moves from Vtn = 0.7623 V, r = 3.1706 to 0.7632 V, 3.1770, and the binding figures move from 5.95 mV to 5.99 mV (`even_error_mv`) and from 5.52 mV to 5.19 mV (`uneven_error_mv`).
 
@@ -106,7 +106,7 @@ To confirm the cause, six inverters were simulated one at a time on the extracte
 | uneven 2 (2:17) | 1.041987 | 1.041990 | 1.042471 | 1.044561 |
 | uneven 7 (18:1) | 1.981905 | 1.981900 | 1.981220 | 1.980077 |
 
-Neither bench measures an extracted inverter alone. For all six the full sweep comes closer to the inverter alone, because fewer neighbours conduct near any one crossing.
+The last column was taken before the fit bench held the proof inputs at VSS (commit 46f9024), which moved the extracted 1:24 threshold at tt from 0.944427 V to 0.944309 V. Neither bench measures an extracted inverter alone. For all six the full sweep comes closer to the inverter alone, because fewer neighbours conduct near any one crossing.
 
 ### Mismatch
 
