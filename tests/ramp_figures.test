@@ -3,14 +3,19 @@ namespace import -force tcltest::*
 
 source benches/flash3/ramp_figures.tcl
 
-# the ramp_* and slow_ramp_window_9ns folders are written by tests/cases/ramp_cases.tcl,
-# ramp_old_decoder by the generate.tcl in it, and ramp_tt is a recorded run (see its README)
+# the ramp_* and slow_ramp_window_9ns folders and the ramp_tran_*.dat files are written by
+# tests/cases/ramp_cases.tcl, ramp_old_decoder by the generate.tcl in it, and ramp_tt holds
+# two recorded runs (see its README)
 proc ramp_case {name {mode dc}} {
     ramp_figures::measure tests/cases/$name $mode
 }
 
 proc ramp_read {path} {
     ramp_figures::read_data $path {v-sweep vin d2 d1 d0 vdd} vin
+}
+
+proc ramp_read_transient {path} {
+    ramp_figures::read_data $path {time src vin d2 d1 d0 vdd} src
 }
 
 # points on the input axis from {vin code vin code ...}
@@ -218,21 +223,94 @@ test ramp-figures-probe-column "a column named by its probe rather than its vect
     ramp_read build/tests/ramp_probe_column.dat
 } -returnCodes error -result {ramp_figures: build/tests/ramp_probe_column.dat line 1: unexpected column 'v(vin)'}
 
-# transient
-test ramp-figures-transient-window "a 9 ns run of code 5 on the slow ramp is a 0.9 mV window" -body {
-    ramp_pick [ramp_case slow_ramp_window_9ns transient] {missing_codes code_reversals t3_v window_mv}
-} -result {0 0 1.37 0.9}
+# transient files: the same cases as transient passes give the same figures
+test ramp-figures-tt-transient "the recorded transient tt run has every code in order and these transitions" -body {
+    ramp_pick [ramp_case ramp_tt ramp] {missing_codes code_reversals t1_v t2_v t3_v t4_v t5_v t6_v t7_v span_v window_mv}
+} -result {0 0 1.04977 1.20182 1.36351 1.53036 1.68371 1.84325 1.9991 0.949332 0.0619205}
 
-test ramp-figures-transient-hold "on the slow ramp an 11 ns run settles and a 9 ns run does not" -body {
-    lmap stop {1.011e-6 1.009e-6} {
-        set points [list {0 1.0 2} {1e-6 1.1 5} [list $stop [expr {1.0 + $stop * 1e5}] 3] {2e-6 1.2 3}]
-        dict get [ramp_figures::figures [ramp_figures::segments $points] 10e-9 1e-14] code_reversals
+test ramp-figures-tt-both "the recorded DC and transient tt runs agree within 0.01 mV in every transition" -body {
+    set dc [ramp_case ramp_tt dc]
+    set transient [ramp_case ramp_tt ramp]
+    lmap k {1 2 3 4 5 6 7} {
+        expr {abs([dict get $dc t${k}_v] - [dict get $transient t${k}_v]) <= 1e-5}
     }
+} -result {1 1 1 1 1 1 1}
+
+foreach {name figures result} {
+    ramp_missing_code {missing_codes code_reversals dnl_3 dnl_lsb dnl_worst_step t3_v t4_v} {1 0 -1 1 3 1.45 1.45}
+    ramp_reversal {missing_codes code_reversals t4_v window_mv} {0 1 1.53 0}
+    ramp_window_1.1 {missing_codes code_reversals t3_v t4_v t5_v t6_v window_mv} {0 1 1.3689 1.3689 1.3689 1.85 160}
+    ramp_window_0.9 {missing_codes code_reversals t3_v t4_v window_mv} {0 0 1.37 1.53 0.9}
+    ramp_five_volt {missing_codes code_reversals t5_v t6_v t7_v span_v} {0 0 2.65 3 3.33 2.04}
+    ramp_no_code7 {missing_codes dnl_lsb inl_lsb span_v t6_v} {1 99 99 0 1.85}
+    ramp_dnl_first {dnl_lsb dnl_worst_step dnl_1 dnl_6 inl_lsb inl_1 inl_7} {0.38843 1 0.38843 0.157025 0.206612 -0.206612 0.0413223}
+    ramp_dnl_last {dnl_lsb dnl_worst_step dnl_1 dnl_6 inl_lsb inl_1 inl_7} {0.38843 6 0.157025 0.38843 0.206612 -0.0413223 0.206612}
+} {
+    test ramp-figures-transient-[string range $name 5 end] "the transient files of $name give the figures of its DC files" \
+        -body "ramp_pick \[ramp_case $name ramp\] [list $figures]" -result $result
+}
+
+test ramp-figures-uneven "uneven steps, finest at the transitions, give exact transitions and a 0.9 mV run that does not settle" -body {
+    ramp_pick [ramp_case ramp_uneven ramp] {missing_codes code_reversals t1_v t3_v t4_v t7_v window_mv}
+} -result {0 0 1.05 1.37 1.53 2.01 0.9}
+
+test ramp-figures-uneven-hold "on uneven steps a run settles from 1 mV of src, whatever the step count" -body {
+    set points {}
+    foreach {src code} {1.0 2 1.1 5 1.1000001 5 1.1004 5 1.10099995 5 1.101 3 1.2 3} {
+        lappend points [list $src $src $code]
+    }
+    set settled [ramp_dc $points]
+    lset points 4 0 1.1009
+    lset points 4 1 1.1009
+    lset points 5 0 1.10099
+    lset points 5 1 1.10099
+    list [dict get $settled code_reversals] [dict get [ramp_dc $points] code_reversals]
 } -result {1 0}
 
-test ramp-figures-transient-time "a time point given twice fails" -body {
-    ramp_figures::read_data tests/cases/slow_ramp_repeated_time.dat {time vin d2 d1 d0 vdd} time
-} -returnCodes error -result {ramp_figures: tests/cases/slow_ramp_repeated_time.dat line 4: time 1.1e-8 does not rise from 1.1e-8 on line 3}
+test ramp-figures-transient-no-column "a transient fine file without the d1 column fails and names it" -body {
+    ramp_case ramp_missing_column ramp
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_missing_column/ramp_tran_3.dat line 1: no d1 column (header is 'time src vin d2 d0 vdd')}
+
+test ramp-figures-transient-unparsed "a line of text in the transient coarse file fails and names the line" -body {
+    ramp_case ramp_unparsed_line ramp
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_unparsed_line/ramp_tran.dat line 12 has 3 fields, not 7: Warning: singular matrix}
+
+test ramp-figures-transient-no-fine "a run without ramp_tran_5.dat fails" -body {
+    ramp_case ramp_missing_fine ramp
+} -returnCodes error -result {ramp_figures: cannot read tests/cases/ramp_missing_fine/ramp_tran_5.dat}
+
+test ramp-figures-transient-short-row "a transient row one field short fails and names the line" -body {
+    ramp_read_transient tests/cases/ramp_tran_short_row.dat
+} -returnCodes error -match glob -result {ramp_figures: tests/cases/ramp_tran_short_row.dat line 4 has 6 fields, not 7: *}
+
+test ramp-figures-transient-text-field "a transient row with nan in place of a number fails and names the line" -body {
+    ramp_read_transient tests/cases/ramp_tran_nan_field.dat
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_tran_nan_field.dat line 3: 'nan' is not a number}
+
+test ramp-figures-transient-falling "a falling src fails and names both lines" -body {
+    ramp_read_transient tests/cases/ramp_tran_falling.dat
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_tran_falling.dat line 4: src 1.368005 does not rise from 1.36801 on line 3}
+
+test ramp-figures-transient-repeated "a src value given twice fails" -body {
+    ramp_read_transient tests/cases/ramp_tran_repeated.dat
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_tran_repeated.dat line 4: src 1.36801 does not rise from 1.36801 on line 3}
+
+test ramp-figures-transient-zero-vdd "a transient row with vdd at 0 V fails" -body {
+    ramp_read_transient tests/cases/ramp_tran_zero_vdd.dat
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_tran_zero_vdd.dat line 3: vdd is 0.0 V}
+
+test ramp-figures-transient-empty "an empty transient file fails" -body {
+    ramp_read_transient tests/cases/ramp_tran_empty.dat
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_tran_empty.dat is empty}
+
+test ramp-figures-transient-header-only "a transient file with a header and no rows fails" -body {
+    ramp_read_transient tests/cases/ramp_tran_header_only.dat
+} -returnCodes error -result {ramp_figures: tests/cases/ramp_tran_header_only.dat has a header and no rows}
+
+# slow ramp
+test ramp-figures-slow-window "a 9 ns run of code 5 on the slow ramp is a 0.9 mV window" -body {
+    ramp_pick [ramp_case slow_ramp_window_9ns slow] {missing_codes code_reversals t3_v window_mv}
+} -result {0 0 1.37 0.9}
 
 # old decoder, design review finding R1
 test ramp-figures-old-decoder-reversals "the old decoder's sweep shows falls of the code" -body {
@@ -248,9 +326,19 @@ test ramp-figures-old-decoder-window "the old decoder's window_mv is at least 3.
     expr {[dict get [ramp_case ramp_old_decoder] window_mv] >= 3.7}
 } -result 1
 
+test ramp-figures-old-decoder-transient "the old decoder's transient pass shows falls of the code and a window past the goal" -body {
+    set figures [ramp_case ramp_old_decoder ramp]
+    list [dict get $figures code_reversals] [expr {[dict get $figures window_mv] > 0.5}]
+} -result {5 1}
+
 # script
-test ramp-figures-script "the script prints the figures of a folder named on the command line" -body {
+test ramp-figures-script "the script prints the figures of the transient files of a folder named on the command line" -body {
     lassign [ramp_script tests/cases/ramp_tt] status output errors
+    list $status [lindex [split $output \n] 2] [llength [split $output \n]] $errors
+} -result {0 {dnl_lsb = 0.0496154} 28 {}}
+
+test ramp-figures-script-dc "--dc reads the DC files" -body {
+    lassign [ramp_script --dc tests/cases/ramp_tt] status output errors
     list $status [lindex [split $output \n] 2] [llength [split $output \n]] $errors
 } -result {0 {dnl_lsb = 0.0495998} 28 {}}
 
@@ -259,8 +347,8 @@ test ramp-figures-script-note "with code 7 absent the script prints failing figu
     list $status [lrange [split $output \n] 0 4] [lindex [split $output \n] end] $errors
 } -result {0 {{missing_codes = 1} {code_reversals = 0} {dnl_lsb = 99} {inl_lsb = 99} {span_v = 0}} {note: code 7 never settles up to 2.970 V} {}}
 
-test ramp-figures-script-transient "--transient reads slow_ramp.dat" -body {
-    lassign [ramp_script --transient tests/cases/slow_ramp_window_9ns] status output errors
+test ramp-figures-script-slow "--slow reads slow_ramp.dat" -body {
+    lassign [ramp_script --slow tests/cases/slow_ramp_window_9ns] status output errors
     list $status [lsearch -inline [split $output \n] window_mv*] $errors
 } -result {0 {window_mv = 0.9} {}}
 
@@ -286,12 +374,12 @@ test ramp-figures-script-no-input "without a folder or SIGNOFF_DIR the script ex
 
 test ramp-figures-script-option "an unknown option exits 1 with the usage" -body {
     ramp_script --transent tests/cases/ramp_tt
-} -result {1 {} {usage: ramp_figures.tcl ?--transient? ?FOLDER?}}
+} -result {1 {} {usage: ramp_figures.tcl ?--dc|--slow? ?FOLDER?}}
 
 test ramp-figures-script-fails "a missing fine file exits 1 with the message on stderr and no figures" -body {
     ramp_script tests/cases/ramp_missing_fine
-} -result {1 {} {ramp_figures: cannot read tests/cases/ramp_missing_fine/ramp_5.dat}}
+} -result {1 {} {ramp_figures: cannot read tests/cases/ramp_missing_fine/ramp_tran_5.dat}}
 
 test ramp-figures-script-garbled "a garbled coarse file exits 1 and names the line" -body {
     ramp_script tests/cases/ramp_unparsed_line
-} -result {1 {} {ramp_figures: tests/cases/ramp_unparsed_line/ramp.dat line 12 has 3 fields, not 6: Warning: singular matrix}}
+} -result {1 {} {ramp_figures: tests/cases/ramp_unparsed_line/ramp_tran.dat line 12 has 3 fields, not 7: Warning: singular matrix}}

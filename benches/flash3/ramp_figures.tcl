@@ -1,6 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
 namespace eval ramp_figures {
     variable modes {
+        ramp {
+            columns {time src vin d2 d1 d0 vdd}
+            axis src
+            hold 1e-3
+            tolerance 1e-9
+            coarse ramp_tran.dat
+            fine {ramp_tran_1.dat ramp_tran_2.dat ramp_tran_3.dat ramp_tran_4.dat ramp_tran_5.dat ramp_tran_6.dat ramp_tran_7.dat}
+        }
         dc {
             columns {v-sweep vin d2 d1 d0 vdd}
             axis vin
@@ -9,15 +17,18 @@ namespace eval ramp_figures {
             coarse ramp.dat
             fine {ramp_1.dat ramp_2.dat ramp_3.dat ramp_4.dat ramp_5.dat ramp_6.dat ramp_7.dat}
         }
-        transient {
-            columns {time vin d2 d1 d0 vdd}
-            axis time
-            hold 10e-9
-            tolerance 1e-14
+        slow {
+            columns {time src vin d2 d1 d0 vdd}
+            axis src
+            hold 1e-3
+            tolerance 1e-9
             coarse slow_ramp.dat
             fine {}
         }
     }
+
+    # the transient passes count a code on the ideal source's input src, which rises
+    # strictly with time, and take each transition at the converter's input vin
 
     # printed for DNL and INL when a transition is absent or the fit has no slope
     variable failing 99
@@ -254,13 +265,19 @@ proc ramp_figures::report {figures} {
 }
 
 proc ramp_figures::main {argv} {
-    set mode dc
-    if {[lindex $argv 0] eq "--transient"} {
-        set mode transient
-        set argv [lrange $argv 1 end]
+    set mode ramp
+    switch -- [lindex $argv 0] {
+        --dc {
+            set mode dc
+            set argv [lrange $argv 1 end]
+        }
+        --slow {
+            set mode slow
+            set argv [lrange $argv 1 end]
+        }
     }
     if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: ramp_figures.tcl ?--transient? ?FOLDER?"
+        error "usage: ramp_figures.tcl ?--dc|--slow? ?FOLDER?"
     }
     if {[llength $argv] == 1} {
         set folder [lindex $argv 0]

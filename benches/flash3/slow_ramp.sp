@@ -1,7 +1,7 @@
-flash3 slow ramp: DC sweep for the first and last transitions, then a 0.1 V/us transient ramp from one LSB below the first to one LSB above the last
+flash3 slow ramp: transient at 1 mV/us for the first and last transitions, then a 0.1 V/us ramp from one LSB below the first to one LSB above the last
 
 * the input is driven through 1 kOhm, and each output drives 20 fF
-.param ramp_low=0 ramp_high=0 ramp_time=1u
+.param ramp_low=0 ramp_high=0 ramp_time=1
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vsrc src 0 dc {ramp_low} pwl(0 {ramp_low} {ramp_time} {ramp_high})
@@ -14,31 +14,30 @@ cd0 D0 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 op
 let supply = v(VDD)
-let start = 0.1 * supply
-let stop = 0.9 * supply
-set start = $&start
-set supply = $&supply
-dc vsrc $&start $&stop 1m
-let half = $supply / 2
+let low = 0.1 * supply
+let high = 0.9 * supply
+let duration = (high - low) / 1e3
+let half = supply / 2
+set half = $&half
 
-* first and last transitions where c_1 and c_7 cross half the supply, as in the ramp bench
-foreach k 1 7
-  setplot dc1
-  let c = v(xdut.c$k)
-  let n = length(c)
-  let below = mean(c lt half) * n
-  let i = below - (below gt n - 1) + (below lt 1)
-  let x = $start + (i - 1) * 1m + 1m * (half - c[i - 1]) / (c[i] - c[i - 1])
-  set crossing_$k = $&x
-end
+* quasi-static pass, as in the ramp bench
+alterparam ramp_low = $&low
+alterparam ramp_high = $&high
+alterparam ramp_time = $&duration
+reset
+tran 1u $&duration 0 1u
+
+* first and last transitions where c_1 and c_7 cross half the supply
+meas tran crossing_1 find v(src) when v(xdut.c1)=$half cross=1
+meas tran crossing_7 find v(src) when v(xdut.c7)=$half cross=1
 
 * ramp
-let lsb = ($crossing_7 - $crossing_1) / 6
-let low = $crossing_1 - lsb
-let high = $crossing_7 + lsb
+let lsb = (crossing_7 - crossing_1) / 6
+let low = crossing_1 - lsb
+let high = crossing_7 + lsb
 let duration = (high - low) / 0.1e6
 echo slow ramp from $&low V to $&high V in $&duration s
 alterparam ramp_low = $&low
@@ -51,6 +50,6 @@ let d2 = v(D2)
 let d1 = v(D1)
 let d0 = v(D0)
 let vdd = v(VDD)
-wrdata slow_ramp.dat vin d2 d1 d0 vdd
+wrdata slow_ramp.dat src vin d2 d1 d0 vdd
 .endc
 .end

@@ -1,7 +1,9 @@
 # writes the ramp and slow-ramp case folders beside this file, each from its
-# transitions and the fine points that differ from a clean converter's
+# transitions and the fine points that differ from a clean converter's, and the
+# single-file cases of the transient format
 set here [file dirname [file normalize [info script]]]
 set columns {v-sweep vin d2 d1 d0 vdd}
+set transient_columns {time src vin d2 d1 d0 vdd}
 set low 1.381417517e-08
 
 proc line {fields} {
@@ -30,6 +32,21 @@ proc write_file {path points vdd} {
     set lines [list [line $::columns]]
     foreach {vin code} $points {
         lappend lines [row $vin $vin $code $vdd]
+    }
+    write_lines $path $lines
+}
+
+# the same points as a transient pass at rate V/s from its first input, with vin on src
+proc transient_row {time vin code vdd} {
+    set outputs [lmap weight {4 2 1} {expr {$code & $weight ? $vdd : $::low}}]
+    line [lmap value [list $time $vin $vin {*}$outputs $vdd] {format %.12e $value}]
+}
+
+proc write_transient_file {path points vdd rate} {
+    set lines [list [line $::transient_columns]]
+    set start [lindex $points 0]
+    foreach {vin code} $points {
+        lappend lines [transient_row [expr {($vin - $start) / $rate}] $vin $code $vdd]
     }
     write_lines $path $lines
 }
@@ -84,8 +101,10 @@ proc write_case {name vdd transitions {changes {}} {centres {}}} {
     file mkdir $folder
     write_note $folder
     write_file [file join $folder ramp.dat] $coarse $vdd
+    write_transient_file [file join $folder ramp_tran.dat] $coarse $vdd 1e3
     foreach points $fines k {1 2 3 4 5 6 7} {
         write_file [file join $folder ramp_$k.dat] $points $vdd
+        write_transient_file [file join $folder ramp_tran_$k.dat] $points $vdd 10
     }
     return $folder
 }
@@ -100,10 +119,10 @@ proc write_transient {name transitions {changes {}}} {
     foreach {vin code} [concat {*}$fines] {
         lappend points [list $vin $code]
     }
-    set lines [list [line {time vin d2 d1 d0 vdd}]]
+    set lines [list [line $::transient_columns]]
     foreach point [lsort -real -index 0 $points] {
         lassign $point vin code
-        lappend lines [row [expr {($vin - 1.0) / 0.1e6}] $vin $code 3.3]
+        lappend lines [transient_row [expr {($vin - 1.0) / 0.1e6}] $vin $code 3.3]
     }
     set folder [file join $::here slow_ramp_$name]
     file delete -force $folder
@@ -143,11 +162,59 @@ write_case dnl_last 3.3 {1.05 1.25 1.41 1.57 1.73 1.89 2.13}
 set folder [write_case missing_column 3.3 $even]
 write_lines [file join $folder ramp_3.dat] [list [line {v-sweep vin d2 d0 vdd}] \
     [line {1.368000000e+00 1.368000000e+00 1.381417517e-08 1.381417517e-08 3.300000000e+00}]]
+write_lines [file join $folder ramp_tran_3.dat] [list [line {time src vin d2 d0 vdd}] \
+    [line {0.000000000000e+00 1.368000000000e+00 1.368000000000e+00 1.381417517000e-08 1.381417517000e-08 3.300000000000e+00}]]
 
 set folder [write_case unparsed_line 3.3 $even]
-set channel [open [file join $folder ramp.dat] a]
-puts $channel "Warning: singular matrix"
-close $channel
+foreach name {ramp.dat ramp_tran.dat} {
+    set channel [open [file join $folder $name] a]
+    puts $channel "Warning: singular matrix"
+    close $channel
+}
 
 set folder [write_case missing_fine 3.3 $even]
-file delete [file join $folder ramp_5.dat]
+file delete [file join $folder ramp_5.dat] [file join $folder ramp_tran_5.dat]
+
+# uneven transient steps, finest at each transition as ngspice takes them, and in the
+# third window a run of code 5 over the last 0.9 mV below the transition. The bound is
+# 9.5e-4 because the offset 9e-4 is computed a hair above 9e-4.
+proc uneven {centre transitions {wrong 0}} {
+    set offsets {2e-8 5e-8 1e-7 3e-7 1e-6 3e-6 1e-5 3e-5}
+    for {set i 1} {$i <= 10} {incr i} {
+        lappend offsets [expr {$i * 1e-4 - 3e-5}] [expr {$i * 1e-4}]
+    }
+    set points {}
+    foreach offset [lreverse $offsets] {
+        set vin [expr {$centre - $offset}]
+        lappend points $vin [expr {$offset <= $wrong ? 5 : [code $vin $transitions]}]
+    }
+    lappend points $centre [code $centre $transitions]
+    foreach offset $offsets {
+        set vin [expr {$centre + $offset}]
+        lappend points $vin [code $vin $transitions]
+    }
+    return $points
+}
+
+set folder [write_case uneven 3.3 $even]
+foreach centre $even k {1 2 3 4 5 6 7} {
+    set points [uneven $centre $even [expr {$k == 3 ? 9.5e-4 : 0}]]
+    write_transient_file [file join $folder ramp_tran_$k.dat] $points 3.3 10
+    file delete [file join $folder ramp_$k.dat]
+}
+file delete [file join $folder ramp.dat]
+
+# single transient files, each beside the DC file of the same fault
+proc single {name lines} {
+    write_lines [file join $::here ramp_tran_$name.dat] $lines
+}
+set first [transient_row 0 1.368 2 3.3]
+set second [transient_row 1e-6 1.36801 2 3.3]
+single short_row [list [line $transient_columns] $first $second \
+    [line [lmap value {2e-6 1.36802 1.36802 1.381417517e-08 3.3 1.381417517e-08} {format %.12e $value}]]]
+single nan_field [list [line $transient_columns] $first [string map {3.300000000000e+00 nan} $second]]
+single falling [list [line $transient_columns] $first $second [transient_row 2e-6 1.368005 2 3.3]]
+single repeated [list [line $transient_columns] $first $second $second]
+single zero_vdd [list [line $transient_columns] $first [transient_row 1e-6 1.36801 2 0.0]]
+single header_only [list [line $transient_columns]]
+close [open [file join $here ramp_tran_empty.dat] w]

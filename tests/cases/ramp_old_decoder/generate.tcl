@@ -1,5 +1,5 @@
 # builds the converter with the old decoder, whose word lines took the quantizer
-# outputs (w_k = NOR2(t_k, c_k+1), w_7 = NOT t_7), and runs the ramp bench on it
+# outputs (w_k = NOR2(t_k, c_k+1), w_7 = NOT t_7), and runs both ramp benches on it
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 set work [file join $root build tests ramp_old_decoder]
@@ -42,34 +42,35 @@ if {$swapped != 14} {
     error "generate.tcl: swapped $swapped word-line gates, not 14"
 }
 
-# deck: kit models at tt, then the ramp bench without its title and .end
-set bench [split [string trimright [read_text [file join $root benches flash3 ramp.sp]]] \n]
-if {[string trim [lindex $bench end]] ne ".end"} {
-    error "generate.tcl: benches/flash3/ramp.sp does not end with .end"
-}
-set deck [list "flash3 ramp on the old decoder" \
-    ".lib $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt" \
-    ".temp 27" \
-    ".option seed=1" \
-    ".param vdd=3.3" \
-    {*}$subckt \
-    {*}[lrange $bench 1 end-1] \
-    .end]
-
+# decks: kit models at tt, then each ramp bench without its title and .end
 file delete -force $work
 file mkdir $work
-write_text [file join $work old_decoder.sp] [join $deck \n]\n
 write_text [file join $work .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-
-# run
 set ::env(SPICE_USERINIT_DIR) $work
 cd $work
-if {[catch {exec ngspice -b old_decoder.sp > old_decoder.log 2>@1} message]} {
-    error "generate.tcl: ngspice failed ($message); see $work/old_decoder.log"
+foreach bench {ramp_dc ramp} {
+    set lines [split [string trimright [read_text [file join $root benches flash3 $bench.sp]]] \n]
+    if {[string trim [lindex $lines end]] ne ".end"} {
+        error "generate.tcl: benches/flash3/$bench.sp does not end with .end"
+    }
+    set deck [list "flash3 $bench on the old decoder" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt" \
+        ".temp 27" \
+        ".option seed=1" \
+        ".param vdd=3.3" \
+        {*}$subckt \
+        {*}[lrange $lines 1 end-1] \
+        .end]
+    write_text old_decoder_$bench.sp [join $deck \n]\n
+
+    # run
+    if {[catch {exec ngspice -b old_decoder_$bench.sp > old_decoder_$bench.log 2>@1} message]} {
+        error "generate.tcl: ngspice failed ($message); see $work/old_decoder_$bench.log"
+    }
+    if {[regexp -line {^\s*(Error|ERROR|error:|Fatal).*$} [read_text old_decoder_$bench.log] found]} {
+        error "generate.tcl: ngspice reported '$found'; see $work/old_decoder_$bench.log"
+    }
 }
-if {[regexp -line {^\s*(Error|ERROR|error:|Fatal).*$} [read_text old_decoder.log] found]} {
-    error "generate.tcl: ngspice reported '$found'; see $work/old_decoder.log"
-}
-foreach name {ramp.dat ramp_1.dat ramp_2.dat ramp_3.dat ramp_4.dat ramp_5.dat ramp_6.dat ramp_7.dat} {
+foreach name [glob ramp*.dat] {
     file copy -force $name [file join $here $name]
 }
