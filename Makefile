@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table encoder-table ramp-table sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table encoder-table ramp-table ramp-compare sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -120,6 +120,15 @@ encoder-table: flash3-build
 # ramp figures of every corner and mismatch group of the last flash3 sign-off run; simulates nothing
 ramp-table:
 	$(TCLSH) benches/flash3/ramp_table.tcl build/signoff/flash3
+
+# transient ramp against the DC sweep on the capacitance-only extraction, at every corner at 3.3 V
+# and 5 V and in five samples at tt; simulates, signs off nothing
+RAMP_CORNERS = tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high
+RAMP_COMPARE = build/flash3/ramp_compare
+ramp-compare: flash3-build
+	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 --at vdd=3.3,5.0 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/corners > $(RAMP_COMPARE)_corners.txt
+	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner tt --samples 5 --at vdd=3.3 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/samples > $(RAMP_COMPARE)_samples.txt
+	$(TCLSH) benches/flash3/ramp_compare.tcl $(RAMP_COMPARE)/corners/spec/ramp_dc $(RAMP_COMPARE)/corners/spec/ramp $(RAMP_COMPARE)/samples/spec/ramp_dc $(RAMP_COMPARE)/samples/spec/ramp
 
 signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

@@ -218,3 +218,58 @@ single repeated [list [line $transient_columns] $first $second $second]
 single zero_vdd [list [line $transient_columns] $first [transient_row 1e-6 1.36801 2 0.0]]
 single header_only [list [line $transient_columns]]
 close [open [file join $here ramp_tran_empty.dat] w]
+
+# comparison folders: dc/RUN with DC files and ramp/RUN with transient files, each run
+# given as {run dc_transitions transient_transitions ?transient_changes?}
+proc write_comparison {name runs} {
+    set folder [file join $::here ramp_compare_$name]
+    file delete -force $folder
+    foreach run $runs {
+        lassign $run run dc transient changes
+        set dc_folder [file join $folder dc $run]
+        set transient_folder [file join $folder ramp $run]
+        file mkdir $dc_folder $transient_folder
+        lassign [clean $dc $dc 3.3] coarse fines
+        write_file [file join $dc_folder ramp.dat] $coarse 3.3
+        foreach points $fines k {1 2 3 4 5 6 7} {
+            write_file [file join $dc_folder ramp_$k.dat] $points 3.3
+        }
+        set centres [expr {[llength $transient] == 7 ? $transient : $::even}]
+        lassign [clean $transient $centres 3.3] coarse fines
+        foreach {k points} $changes {
+            lset fines $k-1 $points
+        }
+        write_transient_file [file join $transient_folder ramp_tran.dat] $coarse 3.3 1e3
+        foreach points $fines k {1 2 3 4 5 6 7} {
+            write_transient_file [file join $transient_folder ramp_tran_$k.dat] $points 3.3 10
+        }
+    }
+    write_note $folder
+    return $folder
+}
+
+# transition k of the even converter moved by shift volts
+proc moved {k shift} {
+    set transitions $::even
+    lset transitions $k-1 [expr {[lindex $transitions $k-1] + $shift}]
+    return $transitions
+}
+
+set glitch {3 {1.368 2 1.3691 5 1.37 3 1.372 3}}
+write_comparison first [list \
+    [list a $even [moved 3 0.03e-3]] \
+    [list b $even [moved 5 -0.06e-3] $glitch]]
+write_comparison last [list \
+    [list a $even [moved 5 -0.06e-3] $glitch] \
+    [list b $even [moved 3 0.03e-3]]]
+write_comparison limit [list \
+    [list at $even [moved 4 0.05e-3]] \
+    [list past $even [moved 4 0.051e-3]]]
+write_comparison equal [list [list tt $even $even]]
+write_comparison no_code7 [list [list tt $even [lrange $even 0 5]]]
+set folder [write_comparison garbled [list [list tt $even $even]]]
+set channel [open [file join $folder ramp tt ramp_tran_2.dat] a]
+puts $channel "Warning: singular matrix"
+close $channel
+set folder [write_comparison missing_run [list [list tt $even $even] [list ss $even $even]]]
+file delete -force [file join $folder ramp ss]
