@@ -11,6 +11,9 @@ cd2 D2 0 20f
 cd1 D1 0 20f
 cd0 D0 0 20f
 
+* KLU takes a run on the RC extraction from minutes to seconds
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

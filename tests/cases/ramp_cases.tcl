@@ -1,5 +1,5 @@
-# writes the ramp and slow-ramp case folders beside this file, each from its
-# transitions and the fine points that differ from a clean converter's, and the
+# writes the ramp, slow-ramp and comparison case folders beside this file, each from
+# its transitions and the fine points that differ from a clean converter's, and the
 # single-file cases of the transient format
 set here [file dirname [file normalize [info script]]]
 set columns {v-sweep vin d2 d1 d0 vdd}
