@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
 namespace eval ramp_figures {
+    # the transient passes count a code along the ideal source node src, which rises
+    # strictly with time, and take each transition at the converter's input vin
     variable modes {
         ramp {
             columns {time src vin d2 d1 d0 vdd}
@@ -26,9 +28,6 @@ namespace eval ramp_figures {
             fine {}
         }
     }
-
-    # the transient passes count a code on the ideal source's input src, which rises
-    # strictly with time, and take each transition at the converter's input vin
 
     # printed for DNL and INL when a transition is absent or the fit has no slope
     variable failing 99
