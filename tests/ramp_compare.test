@@ -46,9 +46,13 @@ test ramp-compare-garbled "a garbled transient file fails and names the line" -b
     ramp_compare_case garbled
 } -returnCodes error -result {ramp_figures: tests/cases/ramp_compare_garbled/ramp/tt/ramp_tran_2.dat line 5 has 3 fields, not 7: Warning: singular matrix}
 
-test ramp-compare-missing-run "a run in only one folder fails" -body {
+test ramp-compare-missing-run "a DC run without its transient run fails" -body {
     ramp_compare_case missing_run
-} -returnCodes error -result {ramp_compare: tests/cases/ramp_compare_missing_run/dc holds runs {ss tt} and tests/cases/ramp_compare_missing_run/ramp holds {tt}}
+} -returnCodes error -result {ramp_compare: tests/cases/ramp_compare_missing_run/ramp has no run ss of tests/cases/ramp_compare_missing_run/dc}
+
+test ramp-compare-extra-run "a transient run without its DC run is left out" -body {
+    lmap row [ramp_compare_case extra_run] {dict get $row run}
+} -result {tt}
 
 test ramp-compare-no-folder "a folder that is not there fails" -body {
     ramp_compare::compare {tests/cases/ramp_compare_none/dc tests/cases/ramp_compare_none/ramp}

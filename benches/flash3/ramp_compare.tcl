@@ -35,10 +35,13 @@ proc ramp_compare::compare {pairs} {
     variable transitions
     set rows {}
     foreach {dc_folder transient_folder} $pairs {
+        # signoff sim adds the run without mismatch to the transient samples, because
+        # rows without samples read that bench too, so only a DC run sets a row
         set runs [runs $dc_folder]
         set others [runs $transient_folder]
-        if {$runs ne $others} {
-            error "ramp_compare: $dc_folder holds runs {$runs} and $transient_folder holds {$others}"
+        set missing [lmap run $runs {expr {$run in $others ? [continue] : $run}}]
+        if {[llength $missing]} {
+            error "ramp_compare: $transient_folder has no run [join $missing {, }] of $dc_folder"
         }
         foreach run $runs {
             set dc [figures $dc_folder $run dc]

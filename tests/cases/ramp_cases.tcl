@@ -273,3 +273,5 @@ puts $channel "Warning: singular matrix"
 close $channel
 set folder [write_comparison missing_run [list [list tt $even $even] [list ss $even $even]]]
 file delete -force [file join $folder ramp ss]
+set folder [write_comparison extra_run [list [list tt $even $even] [list ss $even $even]]]
+file delete -force [file join $folder dc ss]
