@@ -33,7 +33,7 @@ First review
    * - R4
      - Fixed stimulus ranges miss the top transitions (T7 is 2.18 V at ff, 3.6 V, -40 °C, and beyond 2.8 V at 5 V), so row 6 is read about 7% low and the 5 V code rows void.
      - Wrong figures for row 6 and every 5 V stretch row.
-     - Every bench finds its own transitions first. The DC ramp runs from 0.1·VDD to 0.9·VDD, and the staircases from T1 - 1 LSB to T7 + 1 LSB of that run.
+     - Every bench finds its own transitions first. The ramp runs from 0.1·VDD to 0.9·VDD, and the staircases from T1 - 1 LSB to T7 + 1 LSB of that run.
      - Partly. The ``ramp`` bench sweeps 0.1·VDD to 0.9·VDD of its own run, the 5 V stretch rows find all seven transitions at every corner (T7 up to 3.55 V), and the test ``ramp-figures-five-volt`` finds transitions above 2.8 V. Row 6 at ``fs_hot_high`` comes with the ``supply`` bench and is pending as ``flash3:spec:supply_current``.
    * - R5
      - The sizing tool accepts any target between Vtn and VDD + Vtp, so a 2.10 V target snaps to (24, 1), simulates at 2.028 V and passes its own check while 72 mV off target.
@@ -43,7 +43,7 @@ First review
    * - R6
      - Sign-off with the 23 µs transient ramp needs 68 runs of 88 s to 113 s, which with the other benches is 76 minutes on two cores before DRC, LVS and extraction.
      - Breaks sign-off.
-     - Sign-off uses the DC ``ramp`` bench. The transient ``slow_ramp`` runs once at tt in a comparison test and in the long runs outside CI.
+     - Sign-off uses the ``ramp`` bench, a quasi-static transient at 1 mV/µs with passes at 0.01 mV/µs around each transition (flash3 converter description, Sign-off time). The 0.1 V/µs ``slow_ramp`` runs once at tt in a comparison test and in the long runs outside CI.
      - Partly. The ``tiq`` and ``flash3`` sign-offs are timed in their block descriptions (Sign-off, Sign-off time). The StrongARM runs are timed when that block is built, under ``strongarm:*``.
 
 Second review

@@ -51,57 +51,90 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `ramp` | a DC sweep from 0.1·VDD to 0.9·VDD in 1 mV steps, then a 0.01 mV sweep over 2 mV around each transition | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
-| `slow_ramp` | a DC pass, then a 0.1 V/µs transient ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
+| `ramp` | a transient ramp from 0.1·VDD to 0.9·VDD at 1 mV/µs, then a ramp at 0.01 mV/µs over 2 mV around each transition, each with a time step of at most 1 µs | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
+| `ramp_dc` | a DC sweep from 0.1·VDD to 0.9·VDD in 1 mV steps, then a 0.01 mV sweep over 2 mV around each transition | the same figures |
+| `slow_ramp` | the coarse pass of `ramp`, then a 0.1 V/µs ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
 
-Each fine sweep of `ramp` is centred on the 1 mV step in which r_k, the restoring inverter at the head of word line k, crosses VDD/2. The code changes in that step, so each transition lies near the middle of its fine sweep. In the 62 `ramp` runs of the sign-off at 0955a8c (Results), no transition lay more than 0.45 mV from the centre, so each was read at 0.01 mV for at least 0.55 mV on each side. c_k is no guide at 5 V, where it crosses VDD/2 up to 0.7 mV past the transition because the restoring inverter's threshold lies well below VDD/2.
+`ramp` is the bench of the specification rows. Its passes are quasi-static. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.02 mV at 1 mV/µs and 0.2 µV at 0.01 mV/µs. The deck parameter `rate` sets the coarse rate in V/s (1e3 by default), and the fine passes run at a hundredth of it. Each fine pass starts from its own operating point and is centred on the input at which r_k, the restoring inverter at the head of word line k, crosses VDD/2 on the coarse pass. The crossing is taken with `meas` in volts of the source node, so uneven time steps do not matter. c_k is no guide at 5 V, where it crosses VDD/2 up to 0.7 mV past the transition because the restoring inverter's threshold lies well below VDD/2. `ramp_dc` is the DC form of the same bench, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
 
-`benches/flash3/ramp_figures.tcl` computes the figures of both benches from their data files. The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input (10 ns on the transient ramp), and T_k is the first input at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code.
+`benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run.
 
-`tests/ramp_figures.test` holds the script to hand-made sweeps (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a recorded sweep of the decoder that the review rejected (R1), and to a hand fit of seven printed transitions. On that R1 recording the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV. The hand fit agrees with the script to 1e-3 LSB.
+`tests/ramp_figures.test` holds the script to hand-made sweeps, each in both the DC and the transient format (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a transient pass with uneven steps, to recorded runs of the decoder that the review rejected (R1), to a DC and a transient recording of the schematic at tt, and to a hand fit of seven printed transitions. On the DC recording of the R1 decoder the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV, and on its transient recording five reversals, a DNL of 1.005 LSB and a `window_mv` of 11.70 mV. The hand fit agrees with the script to 1e-3 LSB.
 
-`slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, and T1 of the transient ramp lies 2.25 mV above T1 of the DC sweep, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
+`tests/ramp_rate.test` runs `ramp` on the schematic at tt at its own rate and at half of it (`signoff sim ... --at rate=500`). Every T_k of the two runs agrees within 0.05 mV (the largest difference is 0.009 mV, T7).
+
+`slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, and T1 of the fast ramp lies 2.28 mV above T1 of the quasi-static one, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
 
 ## Extraction
 
-The converter is signed off on Magic's extraction with wire capacitance (`parasitics = "c"`), and the encoder cell alone with resistance as well. The simulator runs under the HSPICE compatibility mode that `signoff` sets for this kit, and in that mode ngspice solves every point of a DC sweep from a fresh operating point, about 30 Newton iterations a point. With the 4,198 wire resistors of the RC extraction, one `ramp` run at tt took 14 minutes on one core (signoff sim with `parasitics = "rc"`), against about one minute with capacitance only, so the 68 runs of a sign-off could not fit in CI. At DC the capacitance changes nothing, and the resistance acts only through the drop of the comparators' crowbar current along the rails.
+The converter and the encoder cell are signed off on Magic's extraction with wire resistance and capacitance (`parasitics = "rc"`). The extracted converter holds 4,205 wire resistors. `[vars] parasitics` in `signoff/flash3.toml` names the converter's extraction, so `-D parasitics=c` gives the capacitance-only one for a comparison.
 
-That drop was measured once at tt with both extractions of the layout of 0955a8c, by `signoff sim` of the `ramp` bench at 3.3 V, the rc run with a copy of `signoff/flash3.toml` whose converter has `parasitics = "rc"`:
+The simulator runs under the HSPICE compatibility mode that `signoff` sets for this kit. In that mode ngspice solves a full operating point at every point of a DC sweep, and the DC form of `ramp` took 14 minutes a run on the RC extraction of 0955a8c. A transient is solved as usual, so `ramp` is a transient. The ramp decks select the KLU solver with `.option klu`. The encoder bench keeps the default solver, because its DC sweep of the extracted encoder with KLU took 3.5 minutes at tt and had not ended after 11 minutes at ss_cold_low, against 5 s at ss_cold_low with the default solver.
+
+At tt and 3.3 V the two extractions give these figures of `ramp`. The c row is the tt run of `make ramp-compare` at 41b3225 and the rc row the tt run of the sign-off at 323f80a (the decks are the same in both).
 
 | Extraction | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | DNL | INL (LSB) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| c | 1.04977 | 1.20183 | 1.36351 | 1.53036 | 1.68371 | 1.84325 | 1.99910 | 0.0496 | 0.0368 | 0.06 |
-| rc | 1.04896 | 1.20002 | 1.36228 | 1.52989 | 1.68289 | 1.84258 | 1.99904 | 0.0532 | 0.0391 | 0.07 |
+| c | 1.04977 | 1.20182 | 1.36351 | 1.53036 | 1.68371 | 1.84325 | 1.99910 | 0.0496 | 0.0369 | 0.06 |
+| rc | 1.04900 | 1.20003 | 1.36229 | 1.52989 | 1.68290 | 1.84257 | 1.99906 | 0.0532 | 0.0390 | 0.08 |
 
-The RC extraction moves no transition by more than 1.81 mV (T2), and the DNL by 0.004 LSB.
+The resistance lowers every transition, by at most 1.79 mV (T2), and raises the DNL by 0.004 LSB. On a quasi-static ramp it acts through the drop of the comparators' crowbar current along the rails.
+
+## Ramp bench against the DC sweep
+
+`make ramp-compare` runs `ramp` and `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in samples 1 to 5 at tt, and `benches/flash3/ramp_compare.tcl` prints the differences, transient minus DC, in mV. The simulations below are from `taskset -c 5,6,7 make ramp-compare JOBS=3` at 41b3225. Its table step stopped there on the extra run without mismatch that `signoff sim` adds to the transient samples, and the table was printed from the same folders by the script of a5ed16a. The DC sweep reads a transition to its 0.01 mV step, and the transient pass to its own time step, so differences up to 0.01 mV are the DC step.
+
+| Run | T1 | T2 | T3 | T4 | T5 | T6 | T7 (mV) | Window DC | Window transient | Window (mV) | Within 0.05 mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold_high_vdd_3.3 | 0.003 | -0.006 | -0.000 | 0.001 | 0.005 | 0.002 | 0.004 | 0.040 | 0.048 | 0.008 | yes |
+| ff_cold_high_vdd_5.0 | -0.007 | 0.004 | -0.000 | -0.005 | -0.008 | 0.005 | 0.005 | 0.240 | 0.232 | -0.008 | yes |
+| fs_hot_high_vdd_3.3 | 0.003 | 0.005 | 0.005 | 0.001 | -0.003 | -0.008 | 0.000 | 0.130 | 0.129 | -0.001 | yes |
+| fs_hot_high_vdd_5.0 | 0.003 | -0.003 | 0.004 | 0.006 | -0.001 | 0.004 | -0.004 | 0.540 | 0.539 | -0.001 | yes |
+| sf_cold_low_vdd_3.3 | 0.003 | -0.004 | -0.005 | -0.007 | 0.000 | 0.001 | 0.003 | 0.040 | 0.031 | -0.009 | yes |
+| sf_cold_low_vdd_5.0 | 0.003 | 0.005 | -0.005 | 0.005 | 0.005 | -0.005 | 0.005 | 0.210 | 0.222 | 0.012 | yes |
+| ss_cold_low_vdd_3.3 | 0.003 | -0.004 | 0.001 | -0.006 | 0.004 | -0.006 | 0.006 | 0.030 | 0.021 | -0.009 | yes |
+| ss_cold_low_vdd_5.0 | 0.003 | -0.005 | -0.001 | 0.005 | 0.004 | 0.002 | -0.005 | 0.190 | 0.192 | 0.002 | yes |
+| ss_hot_low_vdd_3.3 | 0.003 | 0.005 | -0.008 | 0.005 | 0.002 | 0.003 | 0.005 | 0.110 | 0.112 | 0.002 | yes |
+| ss_hot_low_vdd_5.0 | -0.003 | 0.004 | 0.005 | -0.005 | -0.001 | 0.003 | -0.001 | 0.500 | 0.506 | 0.006 | yes |
+| tt_vdd_3.3 | 0.003 | -0.007 | 0.001 | 0.005 | 0.005 | -0.002 | 0.005 | 0.060 | 0.062 | 0.002 | yes |
+| tt_vdd_5.0 | -0.001 | -0.005 | 0.005 | 0.003 | 0.005 | -0.001 | -0.005 | 0.320 | 0.322 | 0.002 | yes |
+| tt_vdd_3.3_sample_1 | 0.003 | -0.007 | 0.001 | -0.005 | 0.005 | 0.001 | -0.000 | 0.070 | 0.062 | -0.008 | yes |
+| tt_vdd_3.3_sample_2 | 0.003 | -0.000 | 0.005 | 0.005 | 0.002 | 0.001 | 0.007 | 0.060 | 0.069 | 0.009 | yes |
+| tt_vdd_3.3_sample_3 | 0.003 | 0.002 | 0.002 | -0.005 | 0.005 | -0.005 | 0.004 | 0.080 | 0.072 | -0.008 | yes |
+| tt_vdd_3.3_sample_4 | -0.007 | -0.002 | -0.006 | 0.005 | 0.005 | 0.005 | 0.006 | 0.070 | 0.072 | 0.002 | yes |
+| tt_vdd_3.3_sample_5 | 0.003 | -0.002 | -0.009 | 0.005 | 0.005 | 0.000 | 0.004 | 0.060 | 0.062 | 0.002 | yes |
+
+Every transition agrees within 0.009 mV (T3 of sample 5) and every window within 0.012 mV (sf_cold_low at 5 V), so the transient bench gives the DC sweep's answers on this extraction.
 
 ## Results
 
-Rows 1 to 4 of the specification are met at every corner and in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml` at 0955a8c on the extracted netlist, run by `.ci/run` on a clean clone, and tabled by `tclsh benches/flash3/ramp_table.tcl` on its output folder (what `make ramp-table` does after `make signoff`).
+Rows 1 to 4 of the specification are met on the RC extraction at every corner and in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 3` at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing, both in `signoff/pending`. They were tabled by `tclsh benches/flash3/ramp_table.tcl` on its output folder (what `make ramp-table` does after `make signoff`).
 
 | Corner | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | LSB (mV) | DNL | INL (LSB) | Span (V) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0498 | 1.2018 | 1.3635 | 1.5304 | 1.6837 | 1.8433 | 1.9991 | 159.0 | 0.050 | 0.037 | 0.949 | 0.06 |
-| ss_cold_low | 1.0802 | 1.1745 | 1.2735 | 1.3754 | 1.4693 | 1.5675 | 1.6646 | 97.7 | 0.044 | 0.033 | 0.584 | 0.01 |
-| ss_hot_low | 0.9625 | 1.1138 | 1.2701 | 1.4289 | 1.5733 | 1.7213 | 1.8632 | 150.7 | 0.059 | 0.066 | 0.901 | 0.07 |
-| ff_cold_high | 1.1085 | 1.2737 | 1.4546 | 1.6443 | 1.8194 | 2.0007 | 2.1767 | 179.4 | 0.079 | 0.040 | 1.068 | 0.06 |
-| sf_cold_low | 0.9581 | 1.0597 | 1.1671 | 1.2782 | 1.3806 | 1.4878 | 1.5938 | 106.3 | 0.044 | 0.029 | 0.636 | 0.02 |
-| fs_hot_high | 1.1247 | 1.3407 | 1.5694 | 1.8037 | 2.0173 | 2.2376 | 2.4500 | 222.1 | 0.055 | 0.053 | 1.325 | 0.19 |
+| tt | 1.0490 | 1.2000 | 1.3623 | 1.5299 | 1.6829 | 1.8426 | 1.9991 | 159.1 | 0.053 | 0.039 | 0.950 | 0.08 |
+| ss_cold_low | 1.0798 | 1.1736 | 1.2729 | 1.3752 | 1.4690 | 1.5673 | 1.6647 | 97.8 | 0.046 | 0.035 | 0.585 | 0.04 |
+| ss_hot_low | 0.9618 | 1.1126 | 1.2692 | 1.4286 | 1.5727 | 1.7208 | 1.8631 | 150.9 | 0.057 | 0.068 | 0.901 | 0.08 |
+| ff_cold_high | 1.1075 | 1.2711 | 1.4528 | 1.6435 | 1.8178 | 1.9992 | 2.1763 | 179.6 | 0.089 | 0.045 | 1.069 | 0.11 |
+| sf_cold_low | 0.9576 | 1.0586 | 1.1664 | 1.2779 | 1.3802 | 1.4875 | 1.5938 | 106.4 | 0.051 | 0.032 | 0.636 | 0.03 |
+| fs_hot_high | 1.1235 | 1.3380 | 1.5675 | 1.8029 | 2.0161 | 2.2366 | 2.4497 | 222.3 | 0.059 | 0.055 | 1.326 | 0.18 |
 
-No corner has a missing code or a reversal. In the 40 mismatch samples at tt the worst DNL is 0.163 LSB (sample 22), the worst INL 0.113 LSB (sample 25), the least span 0.941 V (sample 30) and the widest window 0.08 mV, again with no missing code and no reversal.
+No corner has a missing code or a reversal. In the 40 mismatch samples at tt the worst DNL is 0.165 LSB (sample 22), the worst INL 0.115 LSB (sample 25), the least span 0.942 V (sample 30) and the widest window 0.10 mV (sample 38), again with no missing code and no reversal.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | 1, missing codes | at most 0 | 0 | every corner and sample |
 | 1, reversals | at most 0 | 0 | every corner and sample |
-| 2, DNL | at most 0.5 LSB | 0.079 LSB | ff_cold_high |
-| 2, DNL in 40 samples | at most 0.5 LSB | 0.163 LSB | tt, sample 22 |
-| 3, INL | at most 0.5 LSB | 0.066 LSB | ss_hot_low |
-| 4, span | at least 0.5 V | 0.584 V | ss_cold_low |
-| goal, window | at most 0.5 mV | 0.19 mV | fs_hot_high |
-| goal, window in 40 samples | at most 0.5 mV | 0.08 mV | tt, sample 3 |
+| 2, DNL | at most 0.5 LSB | 0.089 LSB | ff_cold_high |
+| 2, DNL in 40 samples | at most 0.5 LSB | 0.165 LSB | tt, sample 22 |
+| 3, INL | at most 0.5 LSB | 0.068 LSB | ss_hot_low |
+| 4, span | at least 0.5 V | 0.585 V | ss_cold_low |
+| goal, window | at most 0.5 mV | 0.18 mV | fs_hot_high |
+| goal, window in 40 samples | at most 0.5 mV | 0.10 mV | tt, sample 38 |
 
-At 5 V (stretch rows, which gate nothing) every corner has all eight codes in order, with a worst DNL of 0.124 LSB (ff_cold_high and sf_cold_low), a worst INL of 0.067 LSB and a least span of 1.879 V. T7 lies between 3.16 V and 3.55 V there. The window reaches 0.50 mV at ss_hot_low and 0.54 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6, with their 5 V stretch rows, wait for the `steps` and `supply` benches and stand in `signoff/pending`.
+At 5 V (stretch rows, which gate nothing) every corner and each of the 10 samples at tt has all eight codes in order, with a worst DNL of 0.137 LSB (ff_cold_high), a worst INL of 0.073 LSB (sf_cold_low) and a least span of 1.879 V (ss_cold_low). T7 lies between 3.16 V and 3.55 V there. The window reaches 0.49 mV at ss_hot_low and 0.55 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6, with their 5 V stretch rows, wait for the `steps` and `supply` benches and stand in `signoff/pending`.
+
+On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in both runs.
 
 Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Verilog model and the datasheet are not built yet. The last three stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
 
@@ -113,14 +146,16 @@ Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Ve
 | output of comparator 4 strapped to VSS | `tests/faults/comparator4_output_short.patch` on `tile.tcl` | `lvs` |
 | every ROM row one word low | `tests/faults/rom_word_offset.patch` on `table.tcl` | `spec:encoder_codes` |
 
-Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4, 1), comparators 4 and 5 switch within a few millivolts, and code 4 never settles. In between, word lines 3 and 5 are both active, and their OR gives code 7. A `signoff sim` of `ramp` at tt on the extracted layout of a patched copy held code 7 for 3.9 mV and gave one missing code, one reversal and a DNL of 1.81 LSB.
+Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4, 1), comparators 4 and 5 switch within a few millivolts, and code 4 never settles. In between, word lines 3 and 5 are both active, and their OR gives code 7. A `signoff sim` of the DC sweep that is now `ramp_dc`, at tt on the extracted layout of a patched copy of 0955a8c, held code 7 for 3.9 mV and gave one missing code, one reversal and a DNL of 1.81 LSB.
 
 ## Sign-off time
 
 | Run | Cores | Wall time | Processor time |
 |---|---|---|---|
-| first whole `signoff run signoff/flash3.toml` on this machine | 8 | 13 min 38 s | 77.4 min |
-| the same, scaled to two cores | 2 | about 39 min | |
-| `.ci/run` on a clean clone at 0955a8c, limited to two cores with `taskset -c 0,1` | 2 | 48 min 16 s | 87.5 min |
+| one `ramp` run at tt and 3.3 V on the capacitance-only extraction, ngspice alone | 1 | 10.1 s | |
+| one `ramp` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 32.1 s | |
+| `signoff run signoff/flash3.toml -j 3` at 323f80a under `taskset -c 5,6,7` | 3 | 17 min 48 s | 45.9 min |
+| the same, scaled to two cores | 2 | about 27 min | |
+| `.ci/run` on a clean clone at 0955a8c (DC `ramp` on the capacitance-only extraction), under `taskset -c 0,1` | 2 | 48 min 16 s | 87.5 min |
 
-Nearly all of the flash3 time goes to the 68 `ramp` runs of about one minute each: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the two-core run of `.ci/run`, `make build` and `make test` took about 1.5 minutes, the tiq sign-off 6.6 minutes, and the flash3 sign-off 40.5 minutes (34.6 minutes of spec rows and 5.8 minutes of faults). Together with tiq the sign-offs take more than 45 minutes on two cores, and `.ci/run` stays within its 60 minutes with 12 minutes to spare.
+The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. Nearly all of the flash3 time goes to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. With the 1.5 minutes of `make build` and `make test` and the 6.6 minutes of the tiq sign-off in the `.ci/run` at 0955a8c, `.ci/run` should take about 35 minutes on two cores. That total has not been run.
