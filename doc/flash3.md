@@ -134,7 +134,7 @@ No corner has a missing code or a reversal. In the 40 mismatch samples at tt the
 
 At 5 V (stretch rows, which gate nothing) every corner and each of the 10 samples at tt has all eight codes in order, with a worst DNL of 0.137 LSB (ff_cold_high), a worst INL of 0.073 LSB (sf_cold_low) and a least span of 1.879 V (ss_cold_low). T7 lies between 3.16 V and 3.55 V there. The window reaches 0.49 mV at ss_hot_low and 0.55 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6, with their 5 V stretch rows, wait for the `steps` and `supply` benches and stand in `signoff/pending`.
 
-On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in both runs.
+On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. A third sign-off at b9653d7 also ended SIGNOFF OPEN with only rows 5 and 6 failing, and its corner and sample tables match those of 21956cc rather than those above (window 0.05 mV at sf_cold_low, T7 3.2904 V at ff_cold_high at 5 V). The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in all three runs.
 
 Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Verilog model and the datasheet are not built yet. The last three stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
 
@@ -156,6 +156,7 @@ Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4
 | one `ramp` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 32.1 s | |
 | `signoff run signoff/flash3.toml -j 3` at 323f80a under `taskset -c 5,6,7` | 3 | 17 min 48 s | 45.9 min |
 | the same, scaled to two cores | 2 | about 27 min | |
+| `signoff run signoff/flash3.toml -j 3` at b9653d7 under `taskset -c 5,6,7` | 3 | 16 min 21 s | 41.1 min |
 | `.ci/run` on a clean clone at 0955a8c (DC `ramp` on the capacitance-only extraction), under `taskset -c 0,1` | 2 | 48 min 16 s | 87.5 min |
 
 The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. Nearly all of the flash3 time goes to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. With the 1.5 minutes of `make build` and `make test` and the 6.6 minutes of the tiq sign-off in the `.ci/run` at 0955a8c, `.ci/run` should take about 35 minutes on two cores. That total has not been run.
