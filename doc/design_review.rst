@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
+The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. A third review, of the change to the bench method after the first converter sign-off, found T1 to T3 by reading (Design review of the radixquant plan, Third review). Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
 
 First review
 ------------
@@ -68,3 +68,31 @@ Second review
      - Wrong decisions go unseen, the offset rows pass a latch that misjudges small inputs.
      - A project goal holds the offset of the extracted latch without mismatch within 5 mV at every corner, from the six corner runs of the offset bench. The sigma rows stay as they are.
      - Not built yet. The goal comes with the ``offset`` bench of the StrongARM block. Pending as ``strongarm:goals:systematic_offset_mv``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Thresholds read from one self-biased ``op`` alone leave the sizing tool without the DC sweep with which the specification asks it to check every choice.
+     - A requirement of Release 1 unmet.
+     - The ``op`` only centres a DC sweep of one common offset source from -5 mV to +5 mV in 0.1 mV steps, and the threshold is that sweep's crossing. An ``op`` point more than 0.1 mV from its crossing is an error.
+     - The tests ``centred-gap-0.09``, ``centred-gap-0.11``, ``centred-gap-minus-0.11`` and ``centred-no-crossing`` of the sizing tool, the project row ``fit_op_gap`` of ``signoff/tiq.toml`` at every corner, and the comparison with the full sweep at six corners (tiq block description, Centred sweep against the full sweep). On the schematic every threshold agrees within 0.05 mV. On the extracted cell the centred method moves thresholds by up to 1.04 mV (fit) and 3.60 mV (proof), because all measured inverters draw their peak current through the shared supply wiring at once. That difference is unmet against 0.05 mV and is explained there.
+   * - T2
+     - The 2 mV comparison of ``slow_ramp`` with ``ramp`` cannot hold the 22 ns lag of comparator 1 at 0.1 V/µs (2.2 mV of input), so ``slow-ramp-t1`` misses on every run.
+     - A test that misses on every run, already listed.
+     - The comparison and its listed miss stay. The quasi-static ramp is held against the DC sweep that it replaced, once at every corner, and against a ramp at half its rate at tt.
+     - The comparison table of the transient ramp against the DC sweep on the capacitance-only extraction (flash3 converter description, Ramp bench against the DC sweep) and the tests ``ramp-rate-t1`` to ``ramp-rate-t7``, which hold every T_k at half the rate within 0.05 mV. ``slow-ramp-t1`` runs on every test run and prints its gap as a listed miss.
+   * - T3
+     - The time budget left out the installs, build, tests and tiq sign-off, and costed the staircases at the rate of the quasi-static ramp.
+     - Budget 13 minutes short on two cores.
+     - The budget has a serial row and staircase rows, and each bench is timed on the RC extraction before the table is trusted.
+     - The two-core ``.ci/run`` time and the time of each configuration's sign-off, kept in the block descriptions (tiq block description, Sign-off; flash3 converter description, Sign-off time). The staircase benches are not built yet and are timed with them (``flash3:spec:delay``, ``flash3:spec:supply_current``).
