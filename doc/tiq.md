@@ -110,13 +110,13 @@ The last column was taken before the fit bench held the proof inputs at VSS (com
 
 ### Mismatch
 
-`make mismatch-table` runs the `fit` bench at tt over 40 fixed-seed mismatch samples, once on the schematic netlist and once on the extracted one, and prints the standard deviation (with n − 1) of each threshold. `tools/fit_table/mismatch_table.tcl` reads every sample's run log and also checks each sigma against the one that `signoff sim` prints for the same samples. The schematic netlist carries each side of an inverter as one device with `mult` and `m` equal to its finger count, and the extracted netlist lists every finger as its own device, so the two views draw different random numbers and only their sigmas can be compared. A sigma over 40 samples carries about 11% sampling error, so each pair should agree within 30%. The table below comes from `make mismatch-table` on the files of commit 1581a71 (runs in `build/tiq/mismatch_schematic` and `build/tiq/mismatch_extracted`, 12 min 37 s on 8 cores), which measured with the full sweep. It has not been made again with the centred sweep.
+`make mismatch-table` runs the `fit` bench at tt over 40 fixed-seed mismatch samples, once on the schematic netlist and once on the extracted one, and prints the standard deviation (with n − 1) of each threshold. `tools/fit_table/mismatch_table.tcl` reads every sample's run log and also checks each sigma against the one that `signoff sim` prints for the same samples. The schematic netlist carries each side of an inverter as one device with `mult` and `m` equal to its finger count, and the extracted netlist lists every finger as its own device, so the two views draw different random numbers and only their sigmas can be compared. A sigma over 40 samples carries about 11% sampling error, so each pair should agree within 30%. The table below comes from `make mismatch-table JOBS=8` at commit 2676d5b, with the centred sweep (runs in `build/tiq/mismatch_schematic` and `build/tiq/mismatch_extracted`, 51 s on 8 cores). The same target with the full sweep, on the files of commit 1581a71, took 12 min 37 s on 8 cores and gave the same sigmas to 0.01 mV.
 
 | Np:Nn | Schematic σ(Vm) (mV) | Extracted σ(Vm) (mV) | Ratio |
 |---|---|---|---|
-| 1:24 | 2.12 | 1.97 | 1.07 |
+| 1:24 | 2.12 | 1.97 | 1.08 |
 | 1:12 | 2.76 | 2.62 | 1.05 |
-| 1:6 | 3.57 | 3.12 | 1.14 |
+| 1:6 | 3.57 | 3.12 | 1.15 |
 | 1:3 | 4.36 | 3.89 | 1.12 |
 | 1:1 | 7.69 | 7.33 | 1.05 |
 | 3:1 | 6.11 | 5.24 | 1.17 |
@@ -290,4 +290,4 @@ The fault `tests/faults/vtp_sign.patch` flips the sign of the Vtp term in the th
 
 The run ends in `SIGNOFF PASS`. Sign-off runs the `fit` bench on the extracted netlist at every corner for the row `fit_op_gap`. The fault `tests/faults/poly_spacing.patch` moves the gate of `tiq_nfinger` 0.2 µm towards its drain, so that facing gates of a row are 0.1 µm apart, and is built with `make tiq-build`. The fault `vtp_sign` needs no build, because the proof bench reads the tool's source.
 
-`signoff run signoff/tiq.toml` at commit e289130, after `make build`, took 48 s of wall time on 3 cores (`taskset -c 2,3,4`, `-j 3`), of which the spec check (the `fit` and `sizing` benches at six corners) took 35 s and the faults 13 s. On 2 cores (`taskset -c 2,3`, `-j 2`) it took 60 s, with 48 s for the spec check and 12 s for the faults. The full sweep of commit 386ea93 took 156 s on the same 3 cores (spec 110 s, faults 45 s), without the `fit` bench. `.ci/run` was not run for these figures. At commit 12ec141 it took 5 min 21 s on two cores (`taskset -c 0,1`, clean clone, empty HOME), of which the spec check took 217 s and the faults 70 s.
+`signoff run signoff/tiq.toml` at commit e289130, after `make build`, took 48 s of wall time on 3 cores (`taskset -c 2,3,4`, `-j 3`), of which the spec check (the `fit` and `sizing` benches at six corners) took 35 s and the faults 13 s. On 2 cores (`taskset -c 2,3`, `-j 2`) it took 60 s, with 48 s for the spec check and 12 s for the faults. The full sweep of commit 386ea93 took 156 s on the same 3 cores (spec 110 s, faults 45 s), without the `fit` bench. In `.ci/run` at commit 2676d5b (clean clone, empty HOME, `taskset -c 0,1`, two cores) the tiq sign-off gave a spec check of 50 s and faults of 12 s, and the whole `.ci/run`, with the flash3 sign-off, took 27 min 47 s (flash3 converter description, Sign-off time).
