@@ -159,5 +159,6 @@ Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4
 | `signoff run signoff/flash3.toml -j 3` at b9653d7 under `taskset -c 5,6,7` | 3 | 16 min 21 s | 41.1 min |
 | `.ci/run` on a clean clone at 0955a8c (DC `ramp` on the capacitance-only extraction), under `taskset -c 0,1` | 2 | 48 min 16 s | 87.5 min |
 | `.ci/run` on a clean clone at 2676d5b, empty HOME, under `taskset -c 0,1` (flash3: spec 1,340 s, faults 193 s; tiq: spec 50 s, faults 12 s) | 2 | 27 min 47 s | |
+| `.ci/run` on a clean clone at 7201a8d (same code as 2676d5b), empty HOME, under `taskset -c 0,1` (flash3: spec 2,114 s, faults 351 s; tiq: spec 44 s, faults 11 s) | 2 | 43 min 14 s | |
 
-The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. Nearly all of the flash3 time goes to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. `.ci/run` at 2676d5b took 27 min 47 s on two cores, of which the flash3 spec check took 22 min 20 s and its faults 3 min 13 s. That is more than the 20 minutes that the change to transient benches aimed at. A `ramp` run on the RC extraction takes 32 s, where the probe that led to the transient bench gave 6.7 s for the coarse pass alone. On this machine the coarse pass took 15.5 s (6,314 Newton iterations, the probe's count, about 2.5 ms an iteration with KLU and 48 s without it, each alone on one core) and the seven fine passes about 11 s. The passes and their steps are those of the bench, and the 62 runs of the rows are those of the limits, so nothing in the sign-off was shortened to meet the time.
+The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. Nearly all of the flash3 time goes to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. `.ci/run` at 2676d5b took 27 min 47 s on two cores, of which the flash3 spec check took 22 min 20 s and its faults 3 min 13 s. A second `.ci/run` of the same code at 7201a8d, with no other simulation on the machine, took 43 min 14 s, with 35 min 14 s in the flash3 spec check, so the speed of this machine varied by a factor of about 1.6 between the two. Both are more than the 20 minutes that the change to transient benches aimed at. A `ramp` run on the RC extraction takes 32 s, where the probe that led to the transient bench gave 6.7 s for the coarse pass alone. On this machine the coarse pass took 15.5 s (6,314 Newton iterations, the probe's count, about 2.5 ms an iteration with KLU and 48 s without it, each alone on one core) and the seven fine passes about 11 s. The passes and their steps are those of the bench, and the 62 runs of the rows are those of the limits, so nothing in the sign-off was shortened to meet the time.

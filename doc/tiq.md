@@ -290,4 +290,4 @@ The fault `tests/faults/vtp_sign.patch` flips the sign of the Vtp term in the th
 
 The run ends in `SIGNOFF PASS`. Sign-off runs the `fit` bench on the extracted netlist at every corner for the row `fit_op_gap`. The fault `tests/faults/poly_spacing.patch` moves the gate of `tiq_nfinger` 0.2 µm towards its drain, so that facing gates of a row are 0.1 µm apart, and is built with `make tiq-build`. The fault `vtp_sign` needs no build, because the proof bench reads the tool's source.
 
-`signoff run signoff/tiq.toml` at commit e289130, after `make build`, took 48 s of wall time on 3 cores (`taskset -c 2,3,4`, `-j 3`), of which the spec check (the `fit` and `sizing` benches at six corners) took 35 s and the faults 13 s. On 2 cores (`taskset -c 2,3`, `-j 2`) it took 60 s, with 48 s for the spec check and 12 s for the faults. The full sweep of commit 386ea93 took 156 s on the same 3 cores (spec 110 s, faults 45 s), without the `fit` bench. In `.ci/run` at commit 2676d5b (clean clone, empty HOME, `taskset -c 0,1`, two cores) the tiq sign-off gave a spec check of 50 s and faults of 12 s, and the whole `.ci/run`, with the flash3 sign-off, took 27 min 47 s (flash3 converter description, Sign-off time).
+`signoff run signoff/tiq.toml` at commit e289130, after `make build`, took 48 s of wall time on 3 cores (`taskset -c 2,3,4`, `-j 3`), of which the spec check (the `fit` and `sizing` benches at six corners) took 35 s and the faults 13 s. On 2 cores (`taskset -c 2,3`, `-j 2`) it took 60 s, with 48 s for the spec check and 12 s for the faults. The full sweep of commit 386ea93 took 156 s on the same 3 cores (spec 110 s, faults 45 s), without the `fit` bench. In `.ci/run` at commit 2676d5b (clean clone, empty HOME, `taskset -c 0,1`, two cores) the tiq sign-off gave a spec check of 50 s and faults of 12 s, and the whole `.ci/run`, with the flash3 sign-off, took 27 min 47 s. A second `.ci/run` of the same code (7201a8d) gave 44 s and 11 s for tiq and 43 min 14 s in all (flash3 converter description, Sign-off time).
