@@ -4,25 +4,20 @@ namespace import -force tcltest::*
 source benches/flash3/ramp_figures.tcl
 source tests/misses.tcl
 
-# --at vdd=3.3 replaces the 5 V supply of the stretch rows, so the ramp bench runs once
-set slow_ramp_out build/tests/slow_ramp
-set slow_ramp_runs [dict create \
-    ramp $slow_ramp_out/spec/ramp/tt_vdd_3.3 \
-    slow $slow_ramp_out/spec/slow_ramp/tt_vdd_3.3]
+source tests/ramp_runs.tcl
 
 # known miss: at tt comparator 1 lags the 0.1 V/us ramp by about 22 ns, which puts
 # slow_ramp's t1_v about 2.3 mV above ramp's
 set slow_ramp_known_misses {1}
 
+# --at vdd=3.3 replaces the 5 V supply of the stretch rows, so each bench runs once
 proc slow_ramp_figures {mode} {
-    ramp_figures::measure [dict get $::slow_ramp_runs $mode] $mode
+    set folder [expr {$mode eq "slow" ? [ramp_runs::slow] : [dict get [ramp_runs::rates] full]}]
+    ramp_figures::measure $folder $mode
 }
 
 test slow-ramp-run "ramp and slow_ramp run at tt on the schematic" -body {
-    file delete -force $slow_ramp_out
-    exec signoff sim signoff/flash3.toml ramp slow_ramp --schematic --corner tt --samples 0 -j 2 \
-        --at vdd=3.3 --out $slow_ramp_out 2>@1
-    lmap mode {ramp slow} {file isdirectory [dict get $slow_ramp_runs $mode]}
+    list [file isdirectory [dict get [ramp_runs::rates] full]] [file isdirectory [ramp_runs::slow]]
 } -result {1 1}
 
 test slow-ramp-codes "the slow ramp at tt has every code in order" -body {
