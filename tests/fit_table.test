@@ -22,6 +22,10 @@ test fit-parse-op-gap "the op gap and the verdict of its row are passed over" -b
     list [dict keys $figures] [dict size [dict get $figures tt]] [dict get $figures tt vm_1_24]
 } -result {tt 9 0.94443}
 
+test fit-parse-op-gap-garbled "a garbled op gap fails though the table leaves it out" -body {
+    fit_case fit_op_gap_garbled.txt
+} -returnCodes error -result {fit_table: unparsed figure 'op_gap_mv=1.58e-O6' at tt}
+
 test fit-garbled "a value that is not a number fails" -body {
     fit_case fit_garbled.txt
 } -returnCodes error -result {fit_table: unparsed figure 'vm_1_12=1.0O62' at tt}

@@ -17,7 +17,10 @@ proc fit_table::parse {text} {
         }
         foreach pair [split $pairs ,] {
             set pair [string trim $pair]
-            if {[string match op_gap_mv=* $pair]} {
+            if {[regexp {^op_gap_mv=(.*)$} $pair -> value]} {
+                if {![string is double -strict $value]} {
+                    error "fit_table: unparsed figure '$pair' at $corner"
+                }
                 continue
             }
             if {![regexp {^(vm_[0-9]+_[0-9]+)=(\S+)$} $pair -> name value]
