@@ -1,0 +1,196 @@
+source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
+namespace eval steps_figures {
+    variable columns {time src vin d2 d1 d0 vdd}
+
+    # the staircase of steps.sp: the code of every level, in order
+    variable codes {0 1 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0}
+    variable level_time 100e-9
+    variable edge_time 1e-9
+
+    # time points of ngspice land on the level ends to within this
+    variable tolerance 1e-15
+}
+
+# rows of steps.dat as lists {time d2 d1 d0 vdd}
+proc steps_figures::read_data {path} {
+    variable columns
+    set text [string trimright [bench_files::read_text steps_figures $path]]
+    if {$text eq ""} {
+        error "steps_figures: $path is empty"
+    }
+    set lines [split $text \n]
+    set header [bench_files::header steps_figures $path [lindex $lines 0] $columns]
+    if {[llength $lines] < 2} {
+        error "steps_figures: $path has a header and no rows"
+    }
+
+    set points {}
+    set previous ""
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set row [dict map {name field} [bench_files::row steps_figures $path $line_number $line $header] {
+            expr {double($field)}
+        }]
+        set time [dict get $row time]
+        if {$previous ne "" && $time <= $previous} {
+            error "steps_figures: $path line $line_number: time $time does not rise from $previous on line [expr {$line_number - 1}]"
+        }
+        if {[dict get $row vdd] <= 0} {
+            error "steps_figures: $path line $line_number: vdd is [dict get $row vdd] V"
+        }
+        set previous $time
+        lappend points [list $time [dict get $row d2] [dict get $row d1] [dict get $row d0] [dict get $row vdd]]
+    }
+    return $points
+}
+
+# bit b (0 for d2, 1 for d1, 2 for d0) of a point, read against half of its supply
+proc steps_figures::bit {point b} {
+    expr {[lindex $point $b+1] > [lindex $point 4] / 2.0}
+}
+
+proc steps_figures::code {point} {
+    expr {4 * [bit $point 0] + 2 * [bit $point 1] + [bit $point 2]}
+}
+
+# times at which bit b crosses half the supply between consecutive points
+proc steps_figures::crossings {points b} {
+    set times {}
+    foreach before [lrange $points 0 end-1] after [lrange $points 1 end] {
+        if {[bit $before $b] == [bit $after $b]} {
+            continue
+        }
+        lassign $before t0
+        lassign $after t1
+        set v0 [expr {[lindex $before $b+1] - [lindex $before 4] / 2.0}]
+        set v1 [expr {[lindex $after $b+1] - [lindex $after 4] / 2.0}]
+        lappend times [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+    }
+    return $times
+}
+
+# unformatted figures, with the reasons for failing values under notes
+proc steps_figures::figures {points} {
+    variable codes
+    variable level_time
+    variable edge_time
+    variable tolerance
+    set notes {}
+
+    set levels [llength $codes]
+    set end_time [expr {$levels * $level_time}]
+    set last_time [lindex $points end 0]
+    if {$last_time < $end_time - $tolerance} {
+        error [format "steps_figures: the run ends at %.4g s, before the staircase ends at %.4g s" $last_time $end_time]
+    }
+
+    set delays {}
+    set glitches 0
+    for {set level 0} {$level < $levels} {incr level} {
+        set start [expr {$level * $level_time}]
+        set stop [expr {$start + $level_time}]
+        set inside [lmap point $points {
+            set time [lindex $point 0]
+            expr {$time >= $start - $tolerance && $time <= $stop + $tolerance ? $point : [continue]}
+        }]
+        if {[llength $inside] < 2} {
+            error [format "steps_figures: fewer than two points in level %d (%.4g s to %.4g s)" $level $start $stop]
+        }
+        set expected [lindex $codes $level]
+        set previous [lindex $codes [expr {max($level - 1, 0)}]]
+
+        # a bit that crosses more often than the change of code needs
+        set last ""
+        set glitched 0
+        foreach b {0 1 2} weight {4 2 1} {
+            set times [crossings $inside $b]
+            set needed [expr {($expected & $weight) != ($previous & $weight)}]
+            if {[llength $times] > $needed} {
+                set glitched 1
+            }
+            if {[llength $times] > 0} {
+                set last [expr {$last eq "" ? [lindex $times end] : max($last, [lindex $times end])}]
+            }
+        }
+        if {$glitched} {
+            incr glitches
+            lappend notes "level $level (code $expected) has more crossings than its change of code needs"
+        }
+        if {$level == 0} {
+            continue
+        }
+
+        # the code at the end of the level decides before any crossing is timed
+        set final [code [lindex $inside end]]
+        set step_name "step $level ($previous to $expected)"
+        if {$final != $expected} {
+            lappend delays [expr {$level_time * 1e9}]
+            lappend notes "$step_name ends its level on code $final"
+        } elseif {$last eq ""} {
+            lappend delays [expr {$level_time * 1e9}]
+            lappend notes "$step_name has no bit crossing within its level"
+        } else {
+            lappend delays [expr {($last - $start - $edge_time / 2.0) * 1e9}]
+        }
+    }
+
+    set worst 1
+    for {set step 1} {$step <= [llength $delays]} {incr step} {
+        if {[lindex $delays $step-1] > [lindex $delays $worst-1]} {
+            set worst $step
+        }
+    }
+
+    set figures [dict create delay_ns [lindex $delays $worst-1] delay_step $worst glitches $glitches]
+    for {set step 1} {$step <= [llength $delays]} {incr step} {
+        dict set figures delay_$step [lindex $delays $step-1]
+    }
+    dict set figures notes $notes
+    return $figures
+}
+
+proc steps_figures::measure {folder} {
+    figures [read_data [file join $folder steps.dat]]
+}
+
+# signoff reads only the name = number lines, so a note stays in the post log
+proc steps_figures::report {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {$name eq "notes"} {
+            continue
+        }
+        if {[string is integer -strict $value]} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%s = %.6g" $name $value]
+        }
+    }
+    foreach note [dict get $figures notes] {
+        lappend lines "note: $note"
+    }
+    join $lines \n
+}
+
+proc steps_figures::main {argv} {
+    if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
+        error "usage: steps_figures.tcl ?FOLDER?"
+    }
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "steps_figures: no folder given and SIGNOFF_DIR is not set"
+    }
+    report [measure $folder]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {steps_figures::main $argv} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
+}
