@@ -70,8 +70,21 @@ proc steps_figures::crossings {points b} {
     return $times
 }
 
+# the point at a time, interpolated between the rows around it
+proc steps_figures::sample {points time} {
+    variable tolerance
+    set after [lsearch -bisect -real -index 0 $points $time]
+    set row [lindex $points $after]
+    if {$after < 0 || abs([lindex $row 0] - $time) <= $tolerance || $after == [llength $points] - 1} {
+        return $row
+    }
+    set next [lindex $points $after+1]
+    set fraction [expr {($time - [lindex $row 0]) / ([lindex $next 0] - [lindex $row 0])}]
+    lmap a $row b $next {expr {$a + ($b - $a) * $fraction}}
+}
+
 # unformatted figures, with the reasons for failing values under notes
-proc steps_figures::figures {points} {
+proc steps_figures::figures {path points} {
     variable codes
     variable level_time
     variable edge_time
@@ -82,20 +95,20 @@ proc steps_figures::figures {points} {
     set end_time [expr {$levels * $level_time}]
     set last_time [lindex $points end 0]
     if {$last_time < $end_time - $tolerance} {
-        error [format "steps_figures: the run ends at %.4g s, before the staircase ends at %.4g s" $last_time $end_time]
+        error [format "steps_figures: %s ends at %.4g s, before the staircase ends at %.4g s" $path $last_time $end_time]
     }
+    set times [lmap point $points {lindex $point 0}]
+    set crossings [lmap b {0 1 2} {crossings $points $b}]
 
     set delays {}
     set glitches 0
     for {set level 0} {$level < $levels} {incr level} {
         set start [expr {$level * $level_time}]
         set stop [expr {$start + $level_time}]
-        set inside [lmap point $points {
-            set time [lindex $point 0]
-            expr {$time >= $start - $tolerance && $time <= $stop + $tolerance ? $point : [continue]}
-        }]
-        if {[llength $inside] < 2} {
-            error [format "steps_figures: fewer than two points in level %d (%.4g s to %.4g s)" $level $start $stop]
+        set low [expr {$level == 0 ? -$tolerance : $start + $tolerance}]
+        set high [expr {$stop + $tolerance}]
+        if {[llength [lmap time $times {expr {$time > $low && $time <= $high ? 1 : [continue]}}]] == 0} {
+            error [format "steps_figures: %s holds no row in level %d (%.4g s to %.4g s)" $path $level $start $stop]
         }
         set expected [lindex $codes $level]
         set previous [lindex $codes [expr {max($level - 1, 0)}]]
@@ -104,13 +117,13 @@ proc steps_figures::figures {points} {
         set last ""
         set glitched 0
         foreach b {0 1 2} weight {4 2 1} {
-            set times [crossings $inside $b]
+            set inside [lmap time [lindex $crossings $b] {expr {$time > $low && $time <= $high ? $time : [continue]}}]
             set needed [expr {($expected & $weight) != ($previous & $weight)}]
-            if {[llength $times] > $needed} {
+            if {[llength $inside] > $needed} {
                 set glitched 1
             }
-            if {[llength $times] > 0} {
-                set last [expr {$last eq "" ? [lindex $times end] : max($last, [lindex $times end])}]
+            if {[llength $inside] > 0} {
+                set last [expr {$last eq "" ? [lindex $inside end] : max($last, [lindex $inside end])}]
             }
         }
         if {$glitched} {
@@ -122,7 +135,7 @@ proc steps_figures::figures {points} {
         }
 
         # the code at the end of the level decides before any crossing is timed
-        set final [code [lindex $inside end]]
+        set final [code [sample $points $stop]]
         set step_name "step $level ($previous to $expected)"
         if {$final != $expected} {
             lappend delays [expr {$level_time * 1e9}]
@@ -135,9 +148,10 @@ proc steps_figures::figures {points} {
         }
     }
 
+    # a later step must be slower by more than rounding to be the worst
     set worst 1
     for {set step 1} {$step <= [llength $delays]} {incr step} {
-        if {[lindex $delays $step-1] > [lindex $delays $worst-1]} {
+        if {[lindex $delays $step-1] > [lindex $delays $worst-1] + 1e-6} {
             set worst $step
         }
     }
@@ -151,7 +165,8 @@ proc steps_figures::figures {points} {
 }
 
 proc steps_figures::measure {folder} {
-    figures [read_data [file join $folder steps.dat]]
+    set path [file join $folder steps.dat]
+    figures $path [read_data $path]
 }
 
 # signoff reads only the name = number lines, so a note stays in the post log
