@@ -59,7 +59,7 @@ test steps-figures-late-crossing "a bit that settles after its level ends fails 
         [lsearch -inline -all [dict get $figures notes] "step 4 *"]
 } -result {1 4 100 {{step 4 (3 to 4) ends its level on code 0}}}
 
-test steps-figures-late-crossing-next "the late crossing is no short delay of the next step, whose own is 504.5 - 500.5 ns" -body {
+test steps-figures-late-crossing-next "step 5 keeps its own delay of 504.5 - 500.5 ns and counts the late crossing as a glitch" -body {
     set figures [steps_case steps_late_crossing]
     list {*}[steps_pick $figures {delay_5 glitches}] [lsearch -inline -all [dict get $figures notes] "level *"]
 } -result {4 1 {{level 5 (code 5) has more crossings than its change of code needs}}}
