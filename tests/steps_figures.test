@@ -93,15 +93,12 @@ test steps-figures-tie "of two equal delays the first step is the worst" -body {
     list {*}[steps_pick $figures {delay_ns delay_step delay_2 delay_15}] [expr {[dict get $figures delay_2] == [dict get $figures delay_15]}]
 } -result {8 2 8 8 1}
 
-# known miss: the crossings of steps 1 and 16 lie 7.5 ns after their edge middles to every
-# digit of the file, but subtracting the level start leaves delay_16 about 2e-13 ns above
-# delay_1, and the script compares the delays without a tolerance
-misses::listed_miss steps-figures-tie-rounding "delays equal to every digit of the file tie, and the first step is the worst" {
+# the crossings of steps 1 and 16 lie 7.5 ns after their edge middles to every digit of the
+# file, but subtracting the level start leaves delay_16 about 2e-13 ns above delay_1
+test steps-figures-tie-rounding "delays equal to every digit of the file tie, and the first step is the worst" -body {
     set figures [steps_case steps_tie_rounding]
-    dict create pass [expr {[dict get $figures delay_step] == 1}] \
-        figure [format "delay_step %d, delay_1 %.15g ns, delay_16 %.15g ns" \
-            [dict get $figures delay_step] [dict get $figures delay_1] [dict get $figures delay_16]]
-}
+    list {*}[steps_pick $figures {delay_ns delay_step delay_1 delay_16}] [expr {[dict get $figures delay_16] > [dict get $figures delay_1]}]
+} -result {7.5 1 7.5 7.5 1}
 
 # recorded run
 test steps-figures-tt-rc "the trimmed recorded tt run on the RC extraction gives the figures of the whole run" -body {
@@ -156,17 +153,19 @@ test steps-figures-no-folder "a folder without steps.dat exits 1" -body {
     steps_script tests/cases/steps_absent
 } -result {1 {} {steps_figures: cannot read tests/cases/steps_absent/steps.dat}}
 
-# known misses: both errors exit 1 but leave out the file they were read from
-proc steps_names_file {name} {
-    lassign [steps_script tests/cases/$name] status output errors
-    dict create pass [expr {$status == 1 && [string first tests/cases/$name/steps.dat $errors] >= 0}] \
-        figure "exit $status, '$errors'"
-}
+test steps-figures-truncated "a run that ends at 1.2 us exits 1 and names the file" -body {
+    steps_script tests/cases/steps_truncated
+} -result {1 {} {steps_figures: tests/cases/steps_truncated/steps.dat ends at 1.2e-06 s, before the staircase ends at 1.7e-06 s}}
 
-misses::listed_miss steps-figures-truncated "a run that ends at 1.2 us exits 1 and names the file" {
-    steps_names_file steps_truncated
-}
+# level 7 keeps one row at 750 ns, and the empty level none, so d0 crosses between rows 100 ns apart
+test steps-figures-sparse-level "a crossing between rows further apart than the bench's step exits 1 and names the file" -body {
+    steps_script tests/cases/steps_sparse_level
+} -result {1 {} {steps_figures: tests/cases/steps_sparse_level/steps.dat lines 59 and 60: d0 crosses half the supply between rows 1e-07 s apart, more than the 1e-09 s step of the bench}}
 
-misses::listed_miss steps-figures-sparse-level "a level with one row exits 1 and names the file" {
-    steps_names_file steps_sparse_level
-}
+test steps-figures-empty-level "a level without a row exits 1 and names the file" -body {
+    steps_script tests/cases/steps_empty_level
+} -result {1 {} {steps_figures: tests/cases/steps_empty_level/steps.dat lines 60 and 61: d0 crosses half the supply between rows 1e-07 s apart, more than the 1e-09 s step of the bench}}
+
+test steps-figures-late-start "a run that starts after the staircase exits 1 and names the file" -body {
+    steps_script tests/cases/steps_late_start
+} -result {1 {} {steps_figures: tests/cases/steps_late_start/steps.dat holds no row in level 0 (0 s to 1e-07 s)}}

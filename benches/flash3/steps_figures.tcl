@@ -9,6 +9,9 @@ namespace eval steps_figures {
 
     # time points of ngspice land on the level ends to within this
     variable tolerance 1e-15
+
+    # the largest time step of the bench, so a crossing between rows further apart is not timed
+    variable resolution 1e-9
 }
 
 # rows of steps.dat as lists {time d2 d1 d0 vdd}
@@ -55,14 +58,21 @@ proc steps_figures::code {point} {
 }
 
 # times at which bit b crosses half the supply between consecutive points
-proc steps_figures::crossings {points b} {
+proc steps_figures::crossings {path points b} {
+    variable resolution
     set times {}
+    set line_number 2
     foreach before [lrange $points 0 end-1] after [lrange $points 1 end] {
+        incr line_number
         if {[bit $before $b] == [bit $after $b]} {
             continue
         }
         lassign $before t0
         lassign $after t1
+        if {$t1 - $t0 > $resolution * 1.001} {
+            error [format "steps_figures: %s lines %d and %d: %s crosses half the supply between rows %.4g s apart, more than the %.4g s step of the bench" \
+                $path [expr {$line_number - 1}] $line_number [lindex {d2 d1 d0} $b] [expr {$t1 - $t0}] $resolution]
+        }
         set v0 [expr {[lindex $before $b+1] - [lindex $before 4] / 2.0}]
         set v1 [expr {[lindex $after $b+1] - [lindex $after 4] / 2.0}]
         lappend times [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
@@ -98,7 +108,7 @@ proc steps_figures::figures {path points} {
         error [format "steps_figures: %s ends at %.4g s, before the staircase ends at %.4g s" $path $last_time $end_time]
     }
     set times [lmap point $points {lindex $point 0}]
-    set crossings [lmap b {0 1 2} {crossings $points $b}]
+    set crossings [lmap b {0 1 2} {crossings $path $points $b}]
 
     set delays {}
     set glitches 0

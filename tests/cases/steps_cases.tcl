@@ -199,6 +199,19 @@ set sparse [lmap row $rows {
 }]
 write_lines [file join $folder steps.dat] [staircase_lines $sparse]
 
+set folder [case_folder steps_empty_level]
+set empty [lmap row $rows {
+    set time [expr {round([lindex $row 0] * 1e12)}]
+    expr {$time > 700000 && $time < 800000 ? [continue] : $row}
+}]
+write_lines [file join $folder steps.dat] [staircase_lines $empty]
+
+set folder [case_folder steps_late_start]
+set late [lmap row $rows {
+    expr {round([lindex $row 0] * 1e12) < 150000 ? [continue] : $row}
+}]
+write_lines [file join $folder steps.dat] [staircase_lines $late]
+
 # supply
 
 # 65 levels of 100 ns from 0.9 V in steps of 0.02 V, each reached over the first 1 ns of
