@@ -2,7 +2,7 @@ flash3 supply: staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LS
 
 * the input is driven through 1 kOhm, and each output drives 20 fF
 * tmax is the largest time step of the staircase
-.param tmax=1n
+.param tmax=5n
 .csparam tmax={tmax}
 vdd VDD 0 {vdd}
 vss VSS 0 0
