@@ -47,6 +47,7 @@ On a fresh machine two commands do all the set-up and the work:
 | `make method-table OLD_TREE=DIR` | runs the fit and sizing benches here and in a built checkout of another commit, and prints the threshold differences |
 | `make encoder-table` | prints the encoder codes, bit-line low levels and bubble codes of the extracted encoder at every corner |
 | `make ramp-table` | prints the ramp figures of every corner and mismatch group of the last `signoff run signoff/flash3.toml` |
+| `make staircase-table` | prints the step delays and supply currents of every corner of the last `signoff run signoff/flash3.toml`, with the worst of each supply |
 | `make ramp-compare` | runs the transient `ramp` bench and the DC sweep `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in five samples at tt, and prints their differences |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
 | `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |
