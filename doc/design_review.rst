@@ -34,7 +34,7 @@ First review
      - Fixed stimulus ranges miss the top transitions (T7 is 2.18 V at ff, 3.6 V, -40 °C, and beyond 2.8 V at 5 V), so row 6 is read about 7% low and the 5 V code rows void.
      - Wrong figures for row 6 and every 5 V stretch row.
      - Every bench finds its own transitions first. The ramp runs from 0.1·VDD to 0.9·VDD, and the staircases from T1 - 1 LSB to T7 + 1 LSB of that run.
-     - Partly. The ``ramp`` bench sweeps 0.1·VDD to 0.9·VDD of its own run, the 5 V stretch rows find all seven transitions at every corner (T7 up to 3.55 V), and the test ``ramp-figures-five-volt`` finds transitions above 2.8 V. Row 6 at ``fs_hot_high`` comes with the ``supply`` bench and is pending as ``flash3:spec:supply_current``.
+     - The ``ramp`` bench sweeps 0.1·VDD to 0.9·VDD of its own run, the 5 V stretch rows find all seven transitions at every corner (T7 up to 3.55 V), and the test ``ramp-figures-five-volt`` finds transitions above 2.8 V. The ``supply`` bench steps from T1 - 1 LSB to T7 + 1 LSB of its own quasi-static ramp, and row 6 is met at ``fs_hot_high`` (0.329 mA, T7 at 2.45 V) and at every other corner.
    * - R5
      - The sizing tool accepts any target between Vtn and VDD + Vtp, so a 2.10 V target snaps to (24, 1), simulates at 2.028 V and passes its own check while 72 mV off target.
      - Wrong figure, a mis-sized comparator reported as good.
@@ -62,7 +62,7 @@ Second review
      - ``delay_ns`` leaves out every bit that has no crossing in a level or has not reached its final value by the end of it. A bit that settles 120 ns after its step is then missed on its own level and counted on the next one as a short delay, so the row passes a true delay of 120 ns.
      - Wrong figure for row 5, the delay passes while the code is wrong.
      - At the end of every level the ``steps`` bench compares all three bits with the expected code. A wrong bit prints a failing ``delay_ns`` for that step. Otherwise the delay is the last crossing of VDD/2 by any bit within the level.
-     - Not built yet. A figure-script test of a bit that settles after the end of its level comes with the ``steps`` bench. Pending as ``flash3:spec:delay``.
+     - The figure-script tests ``steps-figures-late-crossing`` (a made-up bit that settles 3 ns after its level ends) and ``steps-figures-late-bit-rc`` (a recorded ``steps`` run of the RC extraction at tt, edited by ``tests/cases/steps_late_bit.tcl`` so that d0 of step 10 falls 3 ns into the next level). Both print 100 ns for the step and leave the next step its own delay.
    * - S2
      - A systematic offset of the extracted latch (40 mV from unequal output-node wiring, say) leaves ``offset_sigma``, ``offset_predicted`` and their ratio unchanged, so every binding row and goal passes while a 30 mV input is decided wrongly in most samples.
      - Wrong decisions go unseen, the offset rows pass a latch that misjudges small inputs.
@@ -95,4 +95,4 @@ Third review
      - The time budget left out the installs, build, tests and tiq sign-off, and costed the staircases at the rate of the quasi-static ramp.
      - Budget 13 minutes short on two cores.
      - The budget has a serial row and staircase rows, and each bench is timed on the RC extraction before the table is trusted.
-     - The two-core ``.ci/run`` time and the time of each configuration's sign-off, kept in the block descriptions (tiq block description, Sign-off; flash3 converter description, Sign-off time). The staircase benches are not built yet and are timed with them (``flash3:spec:delay``, ``flash3:spec:supply_current``).
+     - The two-core ``.ci/run`` time and the time of each configuration's sign-off, kept in the block descriptions (tiq block description, Sign-off; flash3 converter description, Sign-off time). The staircase benches are timed on the RC extraction there too.

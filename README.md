@@ -5,7 +5,7 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | laid out and clean in drc, lvs and pex; rows 1 to 4 met at every corner and in 40 mismatch samples on the extracted netlist; rows 5 and 6 wait for their benches, so sign-off ends open |
+| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; the LEF, symbol, Verilog model and datasheet are not built yet |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
 The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.

@@ -54,6 +54,8 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 | `ramp` | a transient ramp from 0.1·VDD to 0.9·VDD at 1 mV/µs, then a ramp at 0.01 mV/µs over 2 mV around each transition, each with a time step of at most 1 µs | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
 | `ramp_dc` | a DC sweep from 0.1·VDD to 0.9·VDD in 1 mV steps, then a 0.01 mV sweep over 2 mV around each transition | the same figures |
 | `slow_ramp` | the coarse pass of `ramp`, then a 0.1 V/µs ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
+| `steps` | a staircase at 10 MS/s (100 ns a level, 1 ns edges) through the code centres, codes 0 1 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, time step at most 1 ns | `delay_ns`, `delay_step`, `glitches`, `delay_1`..`delay_16` |
+| `supply` | a staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LSB/8 (65 levels, 6.5 µs), time step at most 5 ns, then an operating point at each level | `iavg_ma`, `istatic_ma`, `switching_ua` |
 
 `ramp` is the bench of the specification rows. Its passes are quasi-static. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.02 mV at 1 mV/µs and 0.2 µV at 0.01 mV/µs. The deck parameter `rate` sets the coarse rate in V/s (1e3 by default), and the fine passes run at a hundredth of it. Each fine pass starts from its own operating point and is centred on the input at which r_k, the restoring inverter at the head of word line k, crosses VDD/2 on the coarse pass. The crossing is taken with `meas` in volts of the source node, so uneven time steps do not matter. c_k is no guide at 5 V, where it crosses VDD/2 up to 0.7 mV past the transition because the restoring inverter's threshold lies well below VDD/2. `ramp_dc` is the DC form of the same bench, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
 
@@ -64,6 +66,12 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 `tests/ramp_rate.test` runs `ramp` on the schematic at tt at its own rate and at half of it (`signoff sim ... --at rate=500`). Every T_k of the two runs agrees within 0.05 mV (the largest difference is 0.009 mV, T7).
 
 `slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, and T1 of the fast ramp lies 2.28 mV above T1 of the quasi-static one, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
+
+`steps` and `supply` first find their own transitions, because these move with corner and supply. A transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs with a time step of at most 0.5 µs gives T_k as the source voltage at which r_k crosses VDD/2, taken with `meas`. That ramp is quasi-static to about 0.2 mV, and each step of it moves the input by at most 5 mV, against an LSB of 98 mV or more. The LSB of the run is (T7 - T1)/6. A code centre is the midpoint of two neighbouring transitions, and T1 - LSB/2 and T7 + LSB/2 for codes 0 and 7. Each staircase is written into the source as a piecewise-linear vector with `alter`, and the transient starts from the operating point of its first level. `supply` then runs a `.dc` sweep of the source over the same 65 levels, which under the kit's mode is a fresh operating point at each level.
+
+`benches/flash3/steps_figures.tcl` reads `steps.dat`. A bit is read against half of the row's supply, and a crossing is timed by linear interpolation between the two rows around it. At the end of every level the three bits are read and compared with the code expected for the level. A level that ends on a wrong code gives its step a delay of 100 ns, the length of the level, and a `note:` line, because a bit that settles after its level would otherwise be counted on the next level as a short delay (Design review of the radixquant plan, S1). Otherwise the delay of a step runs from the middle of its input edge to the last crossing of VDD/2 by any bit within the level, and a step with no crossing at all fails in the same way. `delay_ns` is the largest delay and `delay_step` its step, the first on a tie within 1e-6 ns. `glitches` counts the levels in which a bit crosses more often than the change of code needs. A crossing between rows more than 1 ns apart, the bench's largest step, is an error, as are a run that ends before 1.7 µs, a level without a row and the file faults of the ramp script. `benches/flash3/supply_figures.tcl` takes `iavg_ma` as the trapezoidal average of the current drawn from VDD over the 6.5 µs of the staircase and `istatic_ma` as the mean of the 65 operating-point currents, and prints their difference as `switching_ua`. A file that does not span exactly 0 to 6.5 µs, or an operating-point file without exactly 65 rows, is an error.
+
+`tests/steps_figures.test` and `tests/supply_figures.test` hold the two scripts to made-up runs from `tests/cases/steps_cases.tcl`: steps with hand-computed delays, a bit that settles 3 ns after its level ends (it fails that step and leaves the next step its own delay), a bit that switches a level early, a glitch inside a level, the larger delay on an early and on a late step, two exact ties, a missing column, an unparsed line, an empty file, a file with a header only, a run that ends at 1.2 µs, levels with one row and with none, a run that starts late, and for `supply` a hand-computed average with triangular current pulses, an average below the static current, a short span and 64 operating points. A recorded `steps` run of the RC extraction at tt (`tests/cases/steps_tt_rc`, trimmed to 347 of its 1,898 rows with the same figures) gives 8.807 ns at step 10. `tests/cases/steps_late_bit.tcl` edits that recording so that d0 of step 10 (7 to 6) falls 3 ns into level 11, and the script then prints 100 ns for step 10 with its note.
 
 ## Extraction
 
@@ -108,7 +116,7 @@ Every transition agrees within 0.009 mV (T3 of sample 5) and every window within
 
 ## Results
 
-Rows 1 to 4 of the specification are met on the RC extraction at every corner and in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 3` at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing, both in `signoff/pending`. They were tabled by `tclsh benches/flash3/ramp_table.tcl` on its output folder (what `make ramp-table` does after `make signoff`).
+Every row of the specification is met on the RC extraction at every corner, rows 1 to 4 also in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 5` at b2f1c07, which ended SIGNOFF PASS. The ramp figures were tabled by `tclsh benches/flash3/ramp_table.tcl` and the staircase figures by `tclsh benches/flash3/staircase_table.tcl` on its output folder (what `make ramp-table` and `make staircase-table` do after `make signoff`). The ramp figures are the same to every printed digit as those of the earlier sign-off at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing.
 
 | Corner | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | LSB (mV) | DNL | INL (LSB) | Span (V) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -131,8 +139,29 @@ No corner has a missing code or a reversal. In the 40 mismatch samples at tt the
 | 4, span | at least 0.5 V | 0.585 V | ss_cold_low |
 | goal, window | at most 0.5 mV | 0.18 mV | fs_hot_high |
 | goal, window in 40 samples | at most 0.5 mV | 0.10 mV | tt, sample 38 |
+| 5, delay | at most 50 ns | 12.75 ns | ss_hot_low, step 10 |
+| 6, supply current | at most 2 mA | 0.428 mA | ff_cold_high |
 
-At 5 V (stretch rows, which gate nothing) every corner and each of the 10 samples at tt has all eight codes in order, with a worst DNL of 0.137 LSB (ff_cold_high), a worst INL of 0.073 LSB (sf_cold_low) and a least span of 1.879 V (ss_cold_low). T7 lies between 3.16 V and 3.55 V there. The window reaches 0.49 mV at ss_hot_low and 0.55 mV at fs_hot_high, both at 5 V, which no goal covers. Rows 5 and 6, with their 5 V stretch rows, wait for the `steps` and `supply` benches and stand in `signoff/pending`.
+At 5 V (stretch rows, which gate nothing) every corner and each of the 10 samples at tt has all eight codes in order, with a worst DNL of 0.137 LSB (ff_cold_high), a worst INL of 0.073 LSB (sf_cold_low) and a least span of 1.879 V (ss_cold_low). T7 lies between 3.16 V and 3.55 V there. The window reaches 0.49 mV at ss_hot_low and 0.55 mV at fs_hot_high, both at 5 V, which no goal covers.
+
+| Run | Worst delay (ns) | Step | Glitches | Average current (mA) | Static current (mA) | Switching (µA) |
+|---|---|---|---|---|---|---|
+| tt | 8.81 | 10 | 0 | 0.2578 | 0.2578 | 0.024 |
+| ss_cold_low | 11.64 | 10 | 0 | 0.1463 | 0.1467 | -0.398 |
+| ss_hot_low | 12.75 | 10 | 0 | 0.1599 | 0.1596 | 0.343 |
+| ff_cold_high | 5.71 | 10 | 0 | 0.4277 | 0.4273 | 0.355 |
+| sf_cold_low | 10.13 | 10 | 0 | 0.1739 | 0.1736 | 0.234 |
+| fs_hot_high | 8.56 | 10 | 0 | 0.3291 | 0.3288 | 0.243 |
+| tt_vdd_5.0 | 4.66 | 10 | 0 | 0.8826 | 0.8823 | 0.264 |
+| ss_cold_low_vdd_5.0 | 4.43 | 10 | 0 | 0.9094 | 0.9092 | 0.238 |
+| ss_hot_low_vdd_5.0 | 6.29 | 10 | 0 | 0.6971 | 0.6968 | 0.332 |
+| ff_cold_high_vdd_5.0 | 3.94 | 10 | 0 | 1.1056 | 1.1055 | 0.064 |
+| sf_cold_low_vdd_5.0 | 4.12 | 10 | 0 | 0.9970 | 0.9965 | 0.535 |
+| fs_hot_high_vdd_5.0 | 6.03 | 10 | 0 | 0.7738 | 0.7732 | 0.639 |
+
+Every step of every run ends its level on the expected code, and no level has a glitch. The slowest step is step 10 (code 7 to 6) at every corner, where the input falls from the centre of code 7 to that of code 6 and comparator 7, with its single n finger in the balancing stage, pulls c_7 down. The delay is longest at ss_hot_low (12.75 ns), a quarter of the 50 ns limit, and shorter at 5 V, where the LSB and with it the overdrive of every step is about twice as large. The supply current is almost all crowbar current of the comparators whose thresholds lie near the input, so it follows the transitions and the supply. It is largest at ff_cold_high (0.428 mA at 3.6 V and 1.106 mA at 5 V).
+
+`switching_ua` compares the two current methods of the `supply` run. The staircase crosses the seven transitions once, and each code change charges from VDD the node c_k of its comparator with the gate it drives (about 12 fF of wiring in the extraction and an estimated 10 fF of device capacitance), one output with its 20 fF load, and a word and a bit line of the encoder (about 6 fF each). About 60 fF at VDD for each of the 7 changes over 6.5 µs is C·V·f = 7 × 60 fF × 3.3 V / 6.5 µs = 0.21 µA at 3.3 V and 0.32 µA at 5 V. The measured differences of 0.02 µA to 0.64 µA are of that size. At ss_cold_low the average lies 0.40 µA (0.27%) below the static mean, so `iavg_ma` does not lie above `istatic_ma` at every corner. The levels step by LSB/8 from T1 - 1 LSB, so levels 8 and 56 sit exactly at T1 and T7 of the run, and levels 16 to 48 within a few millivolts of the inner transitions. At such a level the operating point is the comparator near its balanced state, at its peak crowbar current, and the transient, arriving from one side, does not reach it within 100 ns. At ss_cold_low level 56 (T7) draws 179.2 µA as an operating point and 150.5 µA on average in the transient, and level 48 (1.5673 V, where the ramp bench puts T6) 239.9 µA against 214.4 µA. These two levels alone take 0.83 µA from the average, more than the switching charge adds. Every level further from a transition draws in its last 50 ns the current of its operating point within 0.1 µA. Row 6 is met by a factor of 4.7 either way.
 
 On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. A third sign-off at b9653d7 also ended SIGNOFF OPEN with only rows 5 and 6 failing, and its corner and sample tables match those of 21956cc rather than those above (window 0.05 mV at sf_cold_low, T7 3.2904 V at ff_cold_high at 5 V). The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in all three runs.
 
@@ -147,6 +176,8 @@ Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Ve
 | every ROM row one word low | `tests/faults/rom_word_offset.patch` on `table.tcl` | `spec:encoder_codes` |
 
 Each is built with `make flash3-build`. With the quantizer of comparator 4 at (4, 1), comparators 4 and 5 switch within a few millivolts, and code 4 never settles. In between, word lines 3 and 5 are both active, and their OR gives code 7. A `signoff sim` of the DC sweep that is now `ramp_dc`, at tt on the extracted layout of a patched copy of 0955a8c, held code 7 for 3.9 mV and gave one missing code, one reversal and a DNL of 1.81 LSB.
+
+No fault of the specification aims at rows 5 and 6. The rule that a step fails when its code is wrong at the end of its level is held by the figure tests of `steps` (Benches), one of which runs a recorded waveform of the extracted converter with one bit made late.
 
 ## Sign-off time
 
