@@ -55,3 +55,72 @@ proc bench_files::row {owner path line_number line header} {
     }
     return $row
 }
+
+# rows of a wrdata file as dicts of numbers, in file order; axis, if given, must rise
+# strictly, and a vdd column must be positive
+proc bench_files::rows {owner path columns {axis ""}} {
+    set text [string trimright [read_text $owner $path]]
+    if {$text eq ""} {
+        error "$owner: $path is empty"
+    }
+    set lines [split $text \n]
+    set header [header $owner $path [lindex $lines 0] $columns]
+    if {[llength $lines] < 2} {
+        error "$owner: $path has a header and no rows"
+    }
+
+    set rows {}
+    set previous ""
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set row [dict map {name field} [row $owner $path $line_number $line $header] {
+            expr {double($field)}
+        }]
+        if {[dict exists $row vdd] && [dict get $row vdd] <= 0} {
+            error "$owner: $path line $line_number: vdd is [dict get $row vdd] V"
+        }
+        if {$axis ne ""} {
+            set position [dict get $row $axis]
+            if {$previous ne "" && $position <= $previous} {
+                error "$owner: $path line $line_number: $axis $position does not rise from $previous on line [expr {$line_number - 1}]"
+            }
+            set previous $position
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# figures and notes of a post log; the names in counts must be whole numbers
+proc bench_files::read_log {owner path counts} {
+    set figures [dict create]
+    set notes {}
+    set line_number 0
+    foreach line [split [read_text $owner $path] \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^\s*note:\s*(.*?)\s*$} $line -> note]} {
+            lappend notes $note
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            error "$owner: $path line $line_number is not 'name = number' or a note: [string trim $line]"
+        }
+        if {[dict exists $figures $name]} {
+            error "$owner: $path line $line_number: $name appears twice"
+        }
+        if {![is_number $value]} {
+            error "$owner: $path line $line_number: $name '$value' is not a number"
+        }
+        if {$name in $counts && ![regexp {^[0-9]+$} $value]} {
+            error "$owner: $path line $line_number: $name '$value' is not a whole count"
+        }
+
+        # scan rather than expr, which reads a leading zero as octal
+        dict set figures $name [scan $value [expr {$name in $counts ? "%d" : "%g"}]]
+    }
+    dict create figures $figures notes $notes
+}

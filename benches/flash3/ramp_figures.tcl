@@ -35,40 +35,11 @@ namespace eval ramp_figures {
 
 # points of a wrdata file as {axis vin code}, in file order
 proc ramp_figures::read_data {path columns axis} {
-    set text [string trimright [bench_files::read_text ramp_figures $path]]
-    if {$text eq ""} {
-        error "ramp_figures: $path is empty"
-    }
-    set lines [split $text \n]
-
-    set header [bench_files::header ramp_figures $path [lindex $lines 0] $columns]
-    if {[llength $lines] < 2} {
-        error "ramp_figures: $path has a header and no rows"
-    }
-
-    # rows
-    set points {}
-    set previous ""
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set row [dict map {name field} [bench_files::row ramp_figures $path $line_number $line $header] {
-            expr {double($field)}
-        }]
-        set supply [dict get $row vdd]
-        if {$supply <= 0} {
-            error "ramp_figures: $path line $line_number: vdd is $supply V"
-        }
-        set position [dict get $row $axis]
-        if {$previous ne "" && $position <= $previous} {
-            error "ramp_figures: $path line $line_number: $axis $position does not rise from $previous on line [expr {$line_number - 1}]"
-        }
-        set previous $position
-        set half [expr {$supply / 2.0}]
+    lmap row [bench_files::rows ramp_figures $path $columns $axis] {
+        set half [expr {[dict get $row vdd] / 2.0}]
         set code [expr {4 * ([dict get $row d2] > $half) + 2 * ([dict get $row d1] > $half) + ([dict get $row d0] > $half)}]
-        lappend points [list $position [dict get $row vin] $code]
+        list [dict get $row $axis] [dict get $row vin] $code
     }
-    return $points
 }
 
 # the coarse points that no fine sweep covers, with every fine point, in rising order

@@ -12,35 +12,7 @@ namespace eval ramp_table {
 # figures and notes of one post.log
 proc ramp_table::read_log {path} {
     variable counts
-    set figures [dict create]
-    set notes {}
-    set line_number 0
-    foreach line [split [bench_files::read_text ramp_table $path] \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[regexp {^\s*note:\s*(.*?)\s*$} $line -> note]} {
-            lappend notes $note
-            continue
-        }
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            error "ramp_table: $path line $line_number is not 'name = number' or a note: [string trim $line]"
-        }
-        if {[dict exists $figures $name]} {
-            error "ramp_table: $path line $line_number: $name appears twice"
-        }
-        if {![bench_files::is_number $value]} {
-            error "ramp_table: $path line $line_number: $name '$value' is not a number"
-        }
-        if {$name in $counts && ![regexp {^[0-9]+$} $value]} {
-            error "ramp_table: $path line $line_number: $name '$value' is not a whole count"
-        }
-
-        # scan rather than expr, which reads a leading zero as octal
-        dict set figures $name [scan $value [expr {$name in $counts ? "%d" : "%g"}]]
-    }
-    dict create figures $figures notes $notes
+    bench_files::read_log ramp_table $path $counts
 }
 
 # {group number} of a mismatch sample, or nothing for a corner

@@ -17,35 +17,9 @@ namespace eval steps_figures {
 # rows of steps.dat as lists {time d2 d1 d0 vdd}
 proc steps_figures::read_data {path} {
     variable columns
-    set text [string trimright [bench_files::read_text steps_figures $path]]
-    if {$text eq ""} {
-        error "steps_figures: $path is empty"
+    lmap row [bench_files::rows steps_figures $path $columns time] {
+        lmap name {time d2 d1 d0 vdd} {dict get $row $name}
     }
-    set lines [split $text \n]
-    set header [bench_files::header steps_figures $path [lindex $lines 0] $columns]
-    if {[llength $lines] < 2} {
-        error "steps_figures: $path has a header and no rows"
-    }
-
-    set points {}
-    set previous ""
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set row [dict map {name field} [bench_files::row steps_figures $path $line_number $line $header] {
-            expr {double($field)}
-        }]
-        set time [dict get $row time]
-        if {$previous ne "" && $time <= $previous} {
-            error "steps_figures: $path line $line_number: time $time does not rise from $previous on line [expr {$line_number - 1}]"
-        }
-        if {[dict get $row vdd] <= 0} {
-            error "steps_figures: $path line $line_number: vdd is [dict get $row vdd] V"
-        }
-        set previous $time
-        lappend points [list $time [dict get $row d2] [dict get $row d1] [dict get $row d0] [dict get $row vdd]]
-    }
-    return $points
 }
 
 # bit b (0 for d2, 1 for d1, 2 for d0) of a point, read against half of its supply

@@ -8,27 +8,10 @@ namespace eval supply_figures {
 
 # columns of a wrdata file as one list each, in file order
 proc supply_figures::read_columns {path columns} {
-    set text [string trimright [bench_files::read_text supply_figures $path]]
-    if {$text eq ""} {
-        error "supply_figures: $path is empty"
-    }
-    set lines [split $text \n]
-    set header [bench_files::header supply_figures $path [lindex $lines 0] $columns]
-    if {[llength $lines] < 2} {
-        error "supply_figures: $path has a header and no rows"
-    }
-    set values [dict create]
-    foreach name $columns {
-        dict set values $name {}
-    }
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        dict for {name field} [bench_files::row supply_figures $path $line_number $line $header] {
-            dict lappend values $name [expr {double($field)}]
-        }
-    }
-    return $values
+    set rows [bench_files::rows supply_figures $path $columns]
+    dict create {*}[concat {*}[lmap name $columns {
+        list $name [lmap row $rows {dict get $row $name}]
+    }]]
 }
 
 # average current of the staircase by the trapezoidal rule, in A
