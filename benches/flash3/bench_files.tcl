@@ -124,3 +124,25 @@ proc bench_files::read_log {owner path counts} {
     }
     dict create figures $figures notes $notes
 }
+
+# name = number lines of a figures dict, then its notes; signoff reads only the former,
+# so a note stays in the post log
+proc bench_files::report {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {$name eq "notes"} {
+            continue
+        }
+        if {[string is integer -strict $value]} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%s = %.6g" $name $value]
+        }
+    }
+    if {[dict exists $figures notes]} {
+        foreach note [dict get $figures notes] {
+            lappend lines "note: $note"
+        }
+    }
+    join $lines \n
+}

@@ -215,23 +215,8 @@ proc ramp_figures::measure {folder mode} {
     figures [segments [merge $coarse $fines]] [dict get $settings hold] [dict get $settings tolerance]
 }
 
-# signoff reads only the name = number lines, so a note stays in the post log
 proc ramp_figures::report {figures} {
-    set lines {}
-    dict for {name value} $figures {
-        if {$name eq "notes"} {
-            continue
-        }
-        if {[string is integer -strict $value]} {
-            lappend lines "$name = $value"
-        } else {
-            lappend lines [format "%s = %.6g" $name $value]
-        }
-    }
-    foreach note [dict get $figures notes] {
-        lappend lines "note: $note"
-    }
-    join $lines \n
+    bench_files::report $figures
 }
 
 proc ramp_figures::main {argv} {

@@ -153,23 +153,8 @@ proc steps_figures::measure {folder} {
     figures $path [read_data $path]
 }
 
-# signoff reads only the name = number lines, so a note stays in the post log
 proc steps_figures::report {figures} {
-    set lines {}
-    dict for {name value} $figures {
-        if {$name eq "notes"} {
-            continue
-        }
-        if {[string is integer -strict $value]} {
-            lappend lines "$name = $value"
-        } else {
-            lappend lines [format "%s = %.6g" $name $value]
-        }
-    }
-    foreach note [dict get $figures notes] {
-        lappend lines "note: $note"
-    }
-    join $lines \n
+    bench_files::report $figures
 }
 
 proc steps_figures::main {argv} {

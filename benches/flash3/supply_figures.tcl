@@ -58,7 +58,7 @@ proc supply_figures::measure {folder} {
 }
 
 proc supply_figures::report {figures} {
-    join [lmap {name value} $figures {format "%s = %.6g" $name $value}] \n
+    bench_files::report $figures
 }
 
 proc supply_figures::main {argv} {
