@@ -163,6 +163,8 @@ Every step of every run ends its level on the expected code, and no level has a 
 
 `switching_ua` compares the two current methods of the `supply` run. The staircase crosses the seven transitions once, and each code change charges from VDD the node c_k of its comparator with the gate it drives (about 12 fF of wiring in the extraction and an estimated 10 fF of device capacitance), one output with its 20 fF load, and a word and a bit line of the encoder (about 6 fF each). About 60 fF at VDD for each of the 7 changes over 6.5 µs is C·V·f = 7 × 60 fF × 3.3 V / 6.5 µs = 0.21 µA at 3.3 V and 0.32 µA at 5 V. The measured differences of 0.02 µA to 0.64 µA are of that size. At ss_cold_low the average lies 0.40 µA (0.27%) below the static mean, so `iavg_ma` does not lie above `istatic_ma` at every corner. The levels step by LSB/8 from T1 - 1 LSB, so levels 8 and 56 sit exactly at T1 and T7 of the run, and levels 16 to 48 within a few millivolts of the inner transitions. At such a level the operating point is the comparator near its balanced state, at its peak crowbar current, and the transient, arriving from one side, does not reach it within 100 ns. At ss_cold_low level 56 (T7) draws 179.2 µA as an operating point and 150.5 µA on average in the transient, and level 48 (1.5673 V, where the ramp bench puts T6) 239.9 µA against 214.4 µA. These two levels alone take 0.83 µA from the average, more than the switching charge adds. Every level further from a transition draws in its last 50 ns the current of its operating point within 0.1 µA. Row 6 is met by a factor of 4.7 either way.
 
+The time steps of both staircases were checked once against runs with a step ten times smaller, made at tt on the RC extraction by `signoff sim signoff/flash3.toml steps --corner tt --at tmax=0.1n` and `signoff sim signoff/flash3.toml supply --corner tt --at tmax=0.5n` with the decks of b2f1c07. The worst delay was 8.842 ns at 3.3 V and 5.005 ns at 5 V with the 0.1 ns step, against 8.807 ns and 4.660 ns in the sign-off, and no step delay moved by more than 0.36 ns (step 1 at 3.3 V). `iavg_ma` was 0.257815 mA and 0.882518 mA with the 0.5 ns step, against 0.257831 mA and 0.882566 mA with the bench's 5 ns step.
+
 On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. A third sign-off at b9653d7 also ended SIGNOFF OPEN with only rows 5 and 6 failing, and its corner and sample tables match those of 21956cc rather than those above (window 0.05 mV at sf_cold_low, T7 3.2904 V at ff_cold_high at 5 V). The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in all three runs.
 
 Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Verilog model and the datasheet are not built yet. The last three stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
@@ -185,6 +187,11 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 |---|---|---|---|
 | one `ramp` run at tt and 3.3 V on the capacitance-only extraction, ngspice alone | 1 | 10.1 s | |
 | one `ramp` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 32.1 s | |
+| one `steps` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 36.3 s | |
+| one `steps` run at ss_hot_low, the same | 1 | 39.6 s | |
+| one `supply` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 34.2 s | |
+| one `supply` run at ff_cold_high, the same | 1 | 42.5 s | |
+| `signoff run signoff/flash3.toml -j 5` at b2f1c07 under `taskset -c 2-6`, with `.ci/run` on cores 0 and 1 (spec 1,317 s, faults 314 s) | 5 | 27 min 13 s | |
 | `signoff run signoff/flash3.toml -j 3` at 323f80a under `taskset -c 5,6,7` | 3 | 17 min 48 s | 45.9 min |
 | the same, scaled to two cores | 2 | about 27 min | |
 | `signoff run signoff/flash3.toml -j 3` at b9653d7 under `taskset -c 5,6,7` | 3 | 16 min 21 s | 41.1 min |
@@ -192,4 +199,4 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 | `.ci/run` on a clean clone at 2676d5b, empty HOME, under `taskset -c 0,1` (flash3: spec 1,340 s, faults 193 s; tiq: spec 50 s, faults 12 s) | 2 | 27 min 47 s | |
 | `.ci/run` on a clean clone at 7201a8d (same code as 2676d5b), empty HOME, under `taskset -c 0,1` (flash3: spec 2,114 s, faults 351 s; tiq: spec 44 s, faults 11 s) | 2 | 43 min 14 s | |
 
-The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. Nearly all of the flash3 time goes to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. `.ci/run` at 2676d5b took 27 min 47 s on two cores, of which the flash3 spec check took 22 min 20 s and its faults 3 min 13 s. A second `.ci/run` of the same code at 7201a8d, with no other simulation on the machine, took 43 min 14 s, with 35 min 14 s in the flash3 spec check, so the speed of this machine varied by a factor of about 1.6 between the two. Both are more than the 20 minutes that the change to transient benches aimed at. A `ramp` run on the RC extraction takes 32 s, where the probe that led to the transient bench gave 6.7 s for the coarse pass alone. On this machine the coarse pass took 15.5 s (6,314 Newton iterations, the probe's count, about 2.5 ms an iteration with KLU and 48 s without it, each alone on one core) and the seven fine passes about 11 s. The passes and their steps are those of the bench, and the 62 runs of the rows are those of the limits, so nothing in the sign-off was shortened to meet the time.
+The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. The four staircase runs were timed in the same way at once on cores 2 to 5 from the run folders of the sign-off at b2f1c07. Each `steps` run spends about 6 s in its quasi-static ramp and the rest in the 1.7 µs staircase at a 1 ns step. Each `supply` run spends about 6 s in the ramp, about 15 s in the 6.5 µs staircase at a 5 ns step and the rest in its 65 operating points. The 24 staircase runs (6 corners at 3.3 V and at 5 V for each bench) add about 15 minutes of processor time to the 68 `ramp` runs. Before them, nearly all of the flash3 time went to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. `.ci/run` at 2676d5b took 27 min 47 s on two cores, of which the flash3 spec check took 22 min 20 s and its faults 3 min 13 s. A second `.ci/run` of the same code at 7201a8d, with no other simulation on the machine, took 43 min 14 s, with 35 min 14 s in the flash3 spec check, so the speed of this machine varied by a factor of about 1.6 between the two. Both are more than the 20 minutes that the change to transient benches aimed at. A `ramp` run on the RC extraction takes 32 s, where the probe that led to the transient bench gave 6.7 s for the coarse pass alone. On this machine the coarse pass took 15.5 s (6,314 Newton iterations, the probe's count, about 2.5 ms an iteration with KLU and 48 s without it, each alone on one core) and the seven fine passes about 11 s. The passes and their steps are those of the bench, and the 62 runs of the rows are those of the limits, so nothing in the sign-off was shortened to meet the time.
