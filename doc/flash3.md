@@ -199,4 +199,4 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 | `.ci/run` on a clean clone at 2676d5b, empty HOME, under `taskset -c 0,1` (flash3: spec 1,340 s, faults 193 s; tiq: spec 50 s, faults 12 s) | 2 | 27 min 47 s | |
 | `.ci/run` on a clean clone at 7201a8d (same code as 2676d5b), empty HOME, under `taskset -c 0,1` (flash3: spec 2,114 s, faults 351 s; tiq: spec 44 s, faults 11 s) | 2 | 43 min 14 s | |
 
-The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. The four staircase runs were timed in the same way at once on cores 2 to 5 from the run folders of the sign-off at b2f1c07. Each `steps` run spends about 6 s in its quasi-static ramp and the rest in the 1.7 µs staircase at a 1 ns step. Each `supply` run spends about 6 s in the ramp, about 15 s in the 6.5 µs staircase at a 5 ns step and the rest in its 65 operating points. The 24 staircase runs (6 corners at 3.3 V and at 5 V for each bench) add about 15 minutes of processor time to the 68 `ramp` runs. Before them, nearly all of the flash3 time went to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. `.ci/run` at 2676d5b took 27 min 47 s on two cores, of which the flash3 spec check took 22 min 20 s and its faults 3 min 13 s. A second `.ci/run` of the same code at 7201a8d, with no other simulation on the machine, took 43 min 14 s, with 35 min 14 s in the flash3 spec check, so the speed of this machine varied by a factor of about 1.6 between the two. Both are more than the 20 minutes that the change to transient benches aimed at. A `ramp` run on the RC extraction takes 32 s, where the probe that led to the transient bench gave 6.7 s for the coarse pass alone. On this machine the coarse pass took 15.5 s (6,314 Newton iterations, the probe's count, about 2.5 ms an iteration with KLU and 48 s without it, each alone on one core) and the seven fine passes about 11 s. The passes and their steps are those of the bench, and the 62 runs of the rows are those of the limits, so nothing in the sign-off was shortened to meet the time.
+The two single runs were timed by running the `run.sp` of a run folder (of `signoff sim` for c and of the sign-off for rc) again with its `.spiceinit`, each on its own core (cores 5 and 6) at the same time. Both use KLU. The four staircase runs were timed in the same way at once on cores 2 to 5 from the run folders of the sign-off at b2f1c07. In a second run of the two tt folders with `rusage` after each analysis, `steps` took 4.7 s of analysis time in its quasi-static ramp and 14.6 s in the 1.7 µs staircase at a 1 ns step, and `supply` 4.4 s in the ramp, 12.0 s in the 6.5 µs staircase at a 5 ns step and 4.7 s in its 65 operating points. The rest of each run, about 15 s, goes to reading the kit's models and the netlist. The 24 staircase runs (6 corners at 3.3 V and at 5 V for each bench) add about 15 minutes of processor time to the 68 `ramp` runs. Before them, nearly all of the flash3 time went to the 68 `ramp` runs: 6 corners and 40 samples at 3.3 V, 6 corners and 10 samples at 5 V, and 6 for the pfet fault. In the three-core sign-off above the spec rows took 14.4 minutes and the faults 3.4 minutes. The two-core figure assumes that the work divides evenly over the cores. `.ci/run` at 2676d5b took 27 min 47 s on two cores, of which the flash3 spec check took 22 min 20 s and its faults 3 min 13 s. A second `.ci/run` of the same code at 7201a8d, with no other simulation on the machine, took 43 min 14 s, with 35 min 14 s in the flash3 spec check, so the speed of this machine varied by a factor of about 1.6 between the two. Both are more than the 20 minutes that the change to transient benches aimed at. A `ramp` run on the RC extraction takes 32 s, where the probe that led to the transient bench gave 6.7 s for the coarse pass alone. On this machine the coarse pass took 15.5 s (6,314 Newton iterations, the probe's count, about 2.5 ms an iteration with KLU and 48 s without it, each alone on one core) and the seven fine passes about 11 s. The passes and their steps are those of the bench, and the 62 runs of the rows are those of the limits, so nothing in the sign-off was shortened to meet the time.
