@@ -151,8 +151,17 @@ ramp-compare: flash3-build
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner tt --samples 5 --at vdd=3.3 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/samples > $(RAMP_COMPARE)_samples.txt
 	$(TCLSH) benches/flash3/ramp_compare.tcl $(RAMP_COMPARE)/corners/spec/ramp_dc $(RAMP_COMPARE)/corners/spec/ramp $(RAMP_COMPARE)/samples/spec/ramp_dc $(RAMP_COMPARE)/samples/spec/ramp
 
+# run.txt names the commit and time of each sign-off for the datasheet and the Verilog model;
+# a tree with uncommitted changes is marked, because no commit then holds what was signed off
 signoff:
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+		commit=$$(git rev-parse HEAD); \
+		if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
+		started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+		$(SIGNOFF) run $$config || exit 1; \
+		name=$$(basename $$config .toml); \
+		printf 'commit %s\ndate %s\ncommand signoff run %s\n' "$$commit" "$$started" "$$config" > build/signoff/$$name/run.txt; \
+	done
 
 test:
 	$(TCLSH) tests/all.tcl
