@@ -28,6 +28,10 @@ proc snapshot::take {folder out} {
         error "snapshot: $run_file names no clean commit and date: [string trim $run]"
     }
 
+    # only an earlier snapshot is replaced
+    if {[file exists $out] && [llength [glob -nocomplain -directory $out *]] > 0 && ![file isfile [file join $out run.txt]]} {
+        error "snapshot: $out is not empty and holds no run.txt, so it is not replaced"
+    }
     file delete -force $out
     file mkdir $out
     copy $run_file [file join $out run.txt]
