@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table staircase-table ramp-compare sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table ramp-compare sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -136,6 +136,13 @@ encoder-table: flash3-build
 # ramp figures of every corner and mismatch group of the last flash3 sign-off run; simulates nothing
 ramp-table:
 	$(TCLSH) benches/flash3/ramp_table.tcl build/signoff/flash3
+
+# snapshot of the reports of a flash3 sign-off in doc/flash3_run, then the Verilog model written from it;
+# simulates nothing
+SIGNOFF_FOLDER ?= build/signoff/flash3
+verilog:
+	$(TCLSH) tools/views/snapshot.tcl $(SIGNOFF_FOLDER) doc/flash3_run
+	$(TCLSH) tools/views/verilog.tcl doc/flash3_run blocks/flash3/flash3.v
 
 # step delays and supply currents of every corner at 3.3 V and 5 V of the last flash3
 # sign-off run; simulates nothing
