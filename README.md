@@ -5,7 +5,7 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; the LEF, symbol, Verilog model and datasheet are not built yet |
+| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder, with a behavioural Verilog model (`blocks/flash3/flash3.v`) | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; the LEF, symbol and datasheet are not built yet |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
 The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
@@ -23,6 +23,7 @@ The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger c
 | netgen | 1.5 | LVS, through `signoff` |
 | KLayout | 0.30 | DRC, through `signoff` |
 | tclsh | 8.6, with tcllib | netlist scripts, tools and tests |
+| Icarus Verilog | 13.0 | the testbench of the flash3 Verilog model (`iverilog -g2012`, `vvp`) |
 | SKY130 PDK | `sky130A` under `$PDK_ROOT` | models, Magic technology, DRC decks |
 | `signoff` | on `PATH` | the project's sign-off |
 
@@ -47,6 +48,7 @@ On a fresh machine two commands do all the set-up and the work:
 | `make method-table OLD_TREE=DIR` | runs the fit and sizing benches here and in a built checkout of another commit, and prints the threshold differences |
 | `make encoder-table` | prints the encoder codes, bit-line low levels and bubble codes of the extracted encoder at every corner |
 | `make ramp-table` | prints the ramp figures of every corner and mismatch group of the last `signoff run signoff/flash3.toml` |
+| `make verilog` | copies the reports of the last flash3 sign-off of `make signoff` (or of `SIGNOFF_FOLDER`) into `doc/flash3_run` and writes the Verilog model `blocks/flash3/flash3.v` from them |
 | `make staircase-table` | prints the step delays and supply currents of every corner of the last `signoff run signoff/flash3.toml`, with the worst of each supply |
 | `make ramp-compare` | runs the transient `ramp` bench and the DC sweep `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in five samples at tt, and prints their differences |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |

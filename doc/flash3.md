@@ -167,7 +167,22 @@ The time steps of both staircases were checked once against runs with a step ten
 
 On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. A third sign-off at b9653d7 also ended SIGNOFF OPEN with only rows 5 and 6 failing, and its corner and sample tables match those of 21956cc rather than those above (window 0.05 mV at sf_cold_low, T7 3.2904 V at ff_cold_high at 5 V). The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in all three runs.
 
-Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Verilog model and the datasheet are not built yet. The last three stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
+Of the views that the plan lists, the LEF, the xschem symbol and the datasheet are not built yet. The last two stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
+
+## Verilog model
+
+`blocks/flash3/flash3.v` is a behavioural model of the converter for digital simulation. Module `flash3` has the ports of the netlist in the same order (Ports). VDD and VSS are declared only when `USE_POWER_PINS` is defined, and VIN is a `real` port that carries the input in volts, so the model must be compiled in SystemVerilog mode (`iverilog -g2012`).
+
+| Parameter | Unit | Taken from |
+|---|---|---|
+| T1..T7 | V | `t1_v`..`t7_v` of the `ramp` run at tt |
+| DELAY_NS | ns | the largest `delay_ns` of the six `steps` runs at 3.3 V, the worst case of row 5 |
+
+The code on D2 D1 D0 is the number of transitions at or below VIN. Every change of VIN re-evaluates the code, and the outputs take the new code DELAY_NS later, so an input pulse shorter than the delay still reaches the outputs. The outputs are unknown for the first DELAY_NS of a simulation. The model ignores the supply, the corner, the temperature and mismatch, and it has none of the chatter of the RC extraction at a transition. The committed model is written from the sign-off at b2f1c07 and carries T1 = 1.049 V to T7 = 1.99906 V and a delay of 12.749 ns (ss_hot_low).
+
+`make verilog` copies the reports of a sign-off (`build/signoff/flash3`, or the folder given as `SIGNOFF_FOLDER`) into `doc/flash3_run` with `tools/views/snapshot.tcl`, and `tools/views/verilog.tcl` writes the model from that snapshot. The sign-off must have been made by `make signoff`, which writes the `run.txt` that names its commit and date. The first line of the model names both. The script fails if `run.txt` names no clean commit or no date, if a transition is missing or the seven do not rise, if a corner has no delay, or if a report holds a line that is not a figure.
+
+`tests/flash3_verilog.test` runs the script on a hand-made snapshot and on faulty copies of it, and runs an Icarus testbench against the committed model. The testbench expects the transitions and delay of the committed model. It drives a rising and a falling ramp from 0.1·VDD to 0.9·VDD in 0.5 mV steps, each transition and a point 1 µV below it, and the staircase of `steps` through the code centres, and compares 10,593 codes, each read 1 ns after the delay. On each of the 16 staircase steps the outputs must hold until 1 ps before the delay and show the new code 1 ps after it. Copies of the model with T4 1 mV higher or T7 1 mV lower give wrong codes, and copies with the delay 2 ps longer or shorter fail every step.
 
 ## Faults
 
