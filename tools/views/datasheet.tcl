@@ -1,0 +1,712 @@
+namespace eval datasheet {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+source [file join $datasheet::root benches flash3 bench_files.tcl]
+source [file join $datasheet::root tools tiqsize files.tcl]
+source [file join $datasheet::root tools views svg.tcl]
+package require csv
+
+namespace eval datasheet {
+    variable limits_file signoff/flash3.limits.toml
+    variable netlist_file blocks/flash3/flash3.spice
+    variable benches {ramp steps supply}
+    variable counts {missing_codes code_reversals delay_step glitches}
+
+    # the supplies of the runs: the corner's own, and the 5 V of the stretch rows
+    variable supplies {"" 5.0}
+
+    variable ports {
+        VDD {supply {metal 2} {positive supply, 3.3 V nominal}}
+        VSS {supply {metal 2} {ground and substrate}}
+        VIN {input {metal 2} {analog input, 0 V to VDD}}
+        D2 {output {metal 1} {code bit 2 (MSB), CMOS levels on VDD}}
+        D1 {output {metal 1} {code bit 1}}
+        D0 {output {metal 1} {code bit 0 (LSB)}}
+    }
+
+    variable views {
+        {Layout (GDS)} build/flash3/flash3.gds
+        {Extracted netlist} build/signoff/flash3/netlists/flash3.spice
+        {SPICE netlist} blocks/flash3/flash3.spice
+        LEF blocks/flash3/flash3.lef
+        Symbol blocks/flash3/flash3.sym
+        {Verilog model} blocks/flash3/flash3.v
+    }
+
+    variable outputs {markdown flash3_datasheet.md transfer flash3_transfer.svg dnl_inl flash3_dnl_inl.svg}
+}
+
+proc datasheet::fail {message} {
+    error "datasheet: $message"
+}
+
+proc datasheet::read_text {path} {
+    bench_files::read_text datasheet $path
+}
+
+# commit, date and command of the sign-off
+proc datasheet::read_run {path} {
+    set run [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(commit|date|command) (\S.*)$} $line -> key value] || [dict exists $run $key]} {
+            fail "$path line $number is not a commit, date or command line: $line"
+        }
+        dict set run $key [string trim $value]
+    }
+    foreach key {commit date} {
+        if {![dict exists $run $key]} {
+            fail "$path has no $key line"
+        }
+    }
+    if {![regexp {^[0-9a-f]{40}$} [dict get $run commit]]} {
+        fail "$path names no clean commit: [dict get $run commit]"
+    }
+    return $run
+}
+
+# cells of a markdown table line; an escaped bar stays in its cell
+proc datasheet::cells {line} {
+    set line [string map {\\| \x01} [string trim $line]]
+    if {[string index $line 0] ne "|" || [string index $line end] ne "|"} {
+        return {}
+    }
+    lmap cell [split [string range $line 1 end-1] |] {
+        string map {\x01 |} [string trim $cell]
+    }
+}
+
+# bounds of a limit as signoff prints it, each a sense and a number
+proc datasheet::bounds {limit} {
+    set bounds {}
+    foreach part [split $limit ,] {
+        if {![regexp {^\s*at (least|most) (\S+)\s*$} $part -> sense bar] || ![bench_files::is_number $bar]} {
+            return {}
+        }
+        lappend bounds $sense $bar
+    }
+    return $bounds
+}
+
+# rows of signoff's table, each with its limit, worst value, unit, place and status
+proc datasheet::read_table {path} {
+    set header {Row Limit Worst Unit Where Least Greatest Status}
+    set lines [split [string trimright [read_text $path]] \n]
+    if {[cells [lindex $lines 0]] ne $header} {
+        fail "$path line 1 is not the header of signoff's table: [lindex $lines 0]"
+    }
+    if {![regexp {^(\|---)+\|$} [string trim [lindex $lines 1]]]} {
+        fail "$path line 2 is not the rule under the header: [lindex $lines 1]"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells [cells $line]
+        if {[llength $cells] != [llength $header]} {
+            fail "$path line $number is not a row of [llength $header] cells: $line"
+        }
+        lassign $cells row limit worst unit where least greatest status
+        if {$worst eq ""} {
+            fail "$path line $number: row '$row' has no value ($status)"
+        }
+        if {![bench_files::is_number $worst]} {
+            fail "$path line $number: row '$row' has the value '$worst', not a number"
+        }
+        if {[llength [bounds $limit]] == 0} {
+            fail "$path line $number: row '$row' has the limit '$limit', not 'at most' or 'at least' a number"
+        }
+        lappend rows [dict create row $row limit $limit worst $worst unit $unit where $where status $status]
+    }
+    if {[llength $rows] == 0} {
+        fail "$path has no rows"
+    }
+    return $rows
+}
+
+# the area row of signoff's values; every value must be of the extracted layout
+proc datasheet::read_values {path} {
+    set columns {row where value unit netlist}
+    set lines [split [string trimright [read_text $path]] \n]
+    if {[csv::split [lindex $lines 0]] ne $columns} {
+        fail "$path line 1 is not the header '[join $columns ,]': [lindex $lines 0]"
+    }
+    set area {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != [llength $columns]} {
+            fail "$path line $number has [llength $fields] fields, not [llength $columns]: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {![bench_files::is_number $value]} {
+            fail "$path line $number: the $row value '$value' is not a number"
+        }
+        if {$netlist ne "layout"} {
+            fail "$path line $number: the $row value at $where was measured on the $netlist netlist, not the layout"
+        }
+        if {$row eq "area"} {
+            if {[llength $area]} {
+                fail "$path line $number: a second area row"
+            }
+            set area [dict create value $value unit $unit where $where]
+        }
+    }
+    if {[llength $area] == 0} {
+        fail "$path has no area row"
+    }
+    return $area
+}
+
+# port names in the order of the .subckt line of the converter
+proc datasheet::read_ports {path} {
+    variable ports
+    set text [read_text $path]
+    if {![regexp -line {^\.subckt\s+flash3\s+(.*)$} $text -> names]} {
+        fail "$path has no .subckt flash3 line"
+    }
+    set names [regexp -all -inline {\S+} $names]
+    if {[llength $names] == 0} {
+        fail "$path: .subckt flash3 has no ports"
+    }
+    foreach name $names {
+        if {![dict exists $ports $name]} {
+            fail "$path: port $name of flash3 has no description in the datasheet script"
+        }
+    }
+    return $names
+}
+
+# corner, supply ("" for the corner's own) and sample number of a run folder name
+proc datasheet::parse_run {run corners path} {
+    variable supplies
+    set corner $run
+    set supply ""
+    set sample ""
+    if {[regexp {^(.+)_sample_([0-9]+)$} $corner -> corner sample]} {
+        set sample [scan $sample %d]
+    }
+    regexp {^(.+)_vdd_([0-9.]+)$} $corner -> corner supply
+    if {![dict exists $corners $corner] || $supply ni $supplies} {
+        fail "$path: run $run is not a corner of the limits, at its own supply or at 5.0 V"
+    }
+    list $corner $supply $sample
+}
+
+proc datasheet::run_name {corner supply} {
+    expr {$supply eq "" ? $corner : "${corner}_vdd_$supply"}
+}
+
+# post figures of every run, with the corner runs of each supply and the sample groups
+proc datasheet::read_runs {snapshot corners} {
+    variable benches
+    variable supplies
+    set order [dict keys $corners]
+    set corner_runs [dict create]
+    set sample_runs [dict create]
+    foreach bench $benches {
+        set folder [file join $snapshot $bench]
+        if {![file isdirectory $folder]} {
+            fail "$folder is not a folder"
+        }
+        foreach path [glob -nocomplain -types d -directory $folder *] {
+            set run [file tail $path]
+            lassign [parse_run $run $corners $folder] corner supply sample
+            set rank [expr {[lsearch -exact $order $corner] * [llength $supplies] + [lsearch -exact $supplies $supply]}]
+            if {$sample eq ""} {
+                dict set corner_runs $supply $run $rank
+            } elseif {$bench eq "ramp"} {
+                dict set sample_runs [list $rank $corner $supply] $run $sample
+            } else {
+                fail "$folder: run $run is a mismatch sample, which only ramp has"
+            }
+        }
+    }
+
+    # every corner run needs all three benches
+    set posts [dict create]
+    foreach supply $supplies {
+        if {![dict exists $corner_runs $supply]} {
+            fail "[file join $snapshot ramp] has no corner run at [supply_words $supply]"
+        }
+        set runs [lmap {run rank} [lsort -integer -stride 2 -index 1 [dict get $corner_runs $supply]] {set run}]
+        dict set posts corners $supply $runs
+        foreach run $runs {
+            foreach bench $benches {
+                dict set posts $bench $run [read_post [file join $snapshot $bench $run post.txt]]
+            }
+        }
+    }
+    if {"tt" ni [dict get $posts corners ""]} {
+        fail "[file join $snapshot ramp] has no run tt"
+    }
+
+    # sample groups in corner order, then by supply, samples by number
+    set groups {}
+    foreach key [lsort -integer -index 0 [dict keys $sample_runs]] {
+        lassign $key rank corner supply
+        set members [lmap {run number} [lsort -integer -stride 2 -index 1 [dict get $sample_runs $key]] {set run}]
+        if {[llength $members] < 2} {
+            fail "[file join $snapshot ramp] holds only one mismatch sample of [run_name $corner $supply]"
+        }
+        foreach run $members {
+            dict set posts ramp $run [read_post [file join $snapshot ramp $run post.txt]]
+        }
+        lappend groups [dict create corner $corner supply $supply runs $members]
+    }
+    foreach supply $supplies {
+        if {$supply ni [lmap group $groups {dict get $group supply}]} {
+            fail "[file join $snapshot ramp] has no mismatch samples at [supply_words $supply]"
+        }
+    }
+    dict set posts samples $groups
+    return $posts
+}
+
+proc datasheet::supply_words {supply} {
+    expr {$supply eq "" ? "the corner supply" : "[format %g $supply] V"}
+}
+
+proc datasheet::read_post {path} {
+    variable counts
+    dict merge [bench_files::read_log datasheet $path $counts] [dict create path $path]
+}
+
+proc datasheet::figure {posts bench run name} {
+    if {![dict exists $posts $bench $run figures $name]} {
+        fail "[dict get $posts $bench $run path] has no $name"
+    }
+    dict get $posts $bench $run figures $name
+}
+
+proc datasheet::sample_number {run} {
+    scan [lindex [split $run _] end] %d
+}
+
+# the supply of a run group as words: a range over the corners, or one value
+proc datasheet::label {supply corners {corner ""}} {
+    if {$supply ne ""} {
+        return "[format %g $supply] V"
+    }
+    if {$corner ne ""} {
+        return "[format %.1f [dict get $corners $corner vdd]] V"
+    }
+    set values [lsort -real [lmap name [dict keys $corners] {dict get $corners $name vdd}]]
+    format "%.1f V to %.1f V" [lindex $values 0] [lindex $values end]
+}
+
+proc datasheet::load {snapshot} {
+    variable root
+    variable limits_file
+    variable netlist_file
+    if {![file isdirectory $snapshot]} {
+        fail "$snapshot is not a folder"
+    }
+    set corners [dict create]
+    if {[catch {tiqsize::read_corners [file join $root $limits_file]} list]} {
+        fail $list
+    }
+    foreach corner $list {
+        dict set corners [dict get $corner name] $corner
+    }
+    set data [dict create corners $corners]
+    dict set data run [read_run [file join $snapshot run.txt]]
+    dict set data table [read_table [file join $snapshot table.md]]
+    dict set data area [read_values [file join $snapshot values.csv]]
+    dict set data ports [read_ports [file join $root $netlist_file]]
+    dict set data posts [read_runs $snapshot $corners]
+    return $data
+}
+
+# number of decimals of a plain decimal, or "" for an exponent form
+proc datasheet::places {text} {
+    if {[regexp {[eE]} $text]} {
+        return ""
+    }
+    set point [string first . $text]
+    expr {$point < 0 ? 0 : [string length $text] - $point - 1}
+}
+
+proc datasheet::percent {value} {
+    if {$value == 0} {
+        return 0.0
+    }
+    if {abs($value) >= 0.1} {
+        return [format %.1f $value]
+    }
+    format %.2g $value
+}
+
+# margin of a worst value to its limit, positive inside, and as a percentage of the limit;
+# a row with both bounds takes the nearer one, and a limit of zero has no percentage
+proc datasheet::margin {limit worst} {
+    set best ""
+    foreach {sense bar} [bounds $limit] {
+        set margin [expr {$sense eq "most" ? $bar - $worst : $worst - $bar}]
+        if {$best eq "" || $margin < $best} {
+            set best $margin
+            set nearest $bar
+        }
+    }
+    if {$best eq ""} {
+        fail "the limit '$limit' is not 'at most' or 'at least' a number"
+    }
+    set places [list [places $nearest] [places $worst]]
+    if {"" in $places} {
+        set text [format %.5g $best]
+    } else {
+        set text [format %.*f [tcl::mathfunc::max {*}$places] $best]
+    }
+    set share [expr {$nearest == 0 ? "" : [percent [expr {100.0 * $best / abs($nearest)}]]}]
+    list $text $share
+}
+
+# the corners with the least and the greatest span, the earlier corner on a tie
+proc datasheet::extremes {posts runs} {
+    set least ""
+    set greatest ""
+    foreach run $runs {
+        set span [figure $posts ramp $run span_v]
+        if {$least eq "" || $span < $least_span} {
+            set least $run
+            set least_span $span
+        }
+        if {$greatest eq "" || $span > $greatest_span} {
+            set greatest $run
+            set greatest_span $span
+        }
+    }
+    list $least $greatest
+}
+
+# the sample with the greatest value of a figure, or the least with sense -1, the lower number on a tie
+proc datasheet::pick {posts runs name {sense 1}} {
+    set best ""
+    foreach run $runs {
+        set value [figure $posts ramp $run $name]
+        if {$best eq "" || $sense * ($value - $best) > 0} {
+            set best $value
+            set chosen $run
+        }
+    }
+    list $best [sample_number $chosen]
+}
+
+# mean and sample standard deviation (n - 1)
+proc datasheet::spread {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($sum / ($count - 1))}]
+}
+
+proc datasheet::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc datasheet::rule {count} {
+    return "[string repeat |--- $count]|"
+}
+
+proc datasheet::notes {posts bench runs} {
+    set lines {}
+    foreach run $runs {
+        foreach note [dict get $posts $bench $run notes] {
+            lappend lines "Note for $run: $note."
+        }
+    }
+    if {[llength $lines]} {
+        return [list "" {*}$lines]
+    }
+    return {}
+}
+
+proc datasheet::description {data} {
+    set corners [dict get $data corners]
+    set temperatures [lsort -real [lmap name [dict keys $corners] {dict get $corners $name temp}]]
+    set lines [list \
+        "`flash3` is a 3-bit flash analog-to-digital converter on the SKY130 3.3 V devices (`nfet_g5v0d10v5` and `pfet_g5v0d10v5`). Seven threshold-inverter comparators compare the input VIN with seven switching thresholds, and a NOR-ROM encoder turns their thermometer code into the binary code D2 D1 D0. The converter is specified from [label "" $corners] and from [format %g [lindex $temperatures 0]] °C to [format %g [lindex $temperatures end]] °C." \
+        "" \
+        "Every figure below was simulated by the sign-off on the extracted layout at the corners in the table, with the input driven through 1 kΩ and 20 fF on each output. The 5 V figures are taken at the same corners with VDD at 5 V and belong to stretch rows, which gate nothing." \
+        "" \
+        "| Corner | Process | VDD (V) | Temperature (°C) | Wire R and C |" \
+        [rule 5]]
+    foreach name [dict keys $corners] {
+        set corner [dict get $corners $name]
+        set wiring [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
+        lappend lines [row [list $name [dict get $corner process] [format %.1f [dict get $corner vdd]] [format %g [dict get $corner temp]] $wiring]]
+    }
+    return $lines
+}
+
+proc datasheet::ports_section {data} {
+    variable ports
+    set lines [list "## Ports" "" "The ports are in the order of the SPICE netlist." "" \
+        "| Port | Direction | Layer | Description |" [rule 4]]
+    foreach name [dict get $data ports] {
+        lassign [dict get $ports $name] direction layer text
+        lappend lines [row [list $name $direction $layer $text]]
+    }
+    return $lines
+}
+
+proc datasheet::specification {data} {
+    set lines [list "## Specification" "" \
+        "The margin is the limit minus the worst value for an upper limit and the worst value minus the limit for a lower one. Its percentage is taken of the limit, so a limit of zero has none." \
+        "" \
+        "| Row | Limit | Worst | Unit | Where | Margin | Margin (%) | Status |" [rule 8]]
+    foreach entry [dict get $data table] {
+        dict with entry {}
+        lassign [margin $limit $worst] margin share
+        lappend lines [row [list [string map {| \\|} $row] $limit $worst $unit $where $margin $share $status]]
+    }
+    return $lines
+}
+
+proc datasheet::transitions {data} {
+    set posts [dict get $data posts]
+    set lines [list "## Transitions" "" \
+        "T1 to T7 are the inputs at which the code first reaches 1 to 7 on a slow rising ramp. LSB, DNL and INL are taken from the best-fit line through them, and DNL and INL are the largest magnitudes. The span runs from T1 to T7, and the window is the widest run of a wrong code around a transition."]
+    dict for {supply runs} [dict get $posts corners] {
+        lappend lines "" "### At [label $supply [dict get $data corners]]" "" \
+            "| Corner | T1 (V) | T2 (V) | T3 (V) | T4 (V) | T5 (V) | T6 (V) | T7 (V) | LSB (mV) | DNL (LSB) | INL (LSB) | Span (V) | Window (mV) |" \
+            [rule 13]
+        foreach run $runs {
+            set cells [list [lindex [parse_run $run [dict get $data corners] ""] 0]]
+            foreach {name pattern} {
+                t1_v %.4f t2_v %.4f t3_v %.4f t4_v %.4f t5_v %.4f t6_v %.4f t7_v %.4f
+                lsb_mv %.1f dnl_lsb %.3f inl_lsb %.3f span_v %.3f window_mv %.2f
+            } {
+                lappend cells [format $pattern [figure $posts ramp $run $name]]
+            }
+            lappend lines [row $cells]
+        }
+        lappend lines {*}[notes $posts ramp $runs]
+    }
+    return $lines
+}
+
+proc datasheet::timing {data} {
+    set posts [dict get $data posts]
+    set lines [list "## Delay and supply current" "" \
+        "The delay is the longest of the 16 steps of a staircase at 10 MS/s through the code centres, from the middle of the input edge to the last output crossing of VDD/2. The average current is drawn from VDD over a staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LSB/8, and the static current is the mean of the operating points at the same levels."]
+    dict for {supply runs} [dict get $posts corners] {
+        lappend lines "" "### At [label $supply [dict get $data corners]]" "" \
+            "| Corner | Delay (ns) | Step | Glitches | Average current (mA) | Static current (mA) |" \
+            [rule 6]
+        foreach run $runs {
+            set cells [list [lindex [parse_run $run [dict get $data corners] ""] 0]]
+            foreach {bench name pattern} {
+                steps delay_ns %.2f steps delay_step %d steps glitches %d
+                supply iavg_ma %.4f supply istatic_ma %.4f
+            } {
+                lappend cells [format $pattern [figure $posts $bench $run $name]]
+            }
+            lappend lines [row $cells]
+        }
+        lappend lines {*}[notes $posts steps $runs] {*}[notes $posts supply $runs]
+    }
+    return $lines
+}
+
+proc datasheet::mismatch {data} {
+    set posts [dict get $data posts]
+    set lines [list "## Mismatch" "" \
+        "Each sample draws the device mismatch of every transistor with its own fixed seed. σ is the sample standard deviation (n - 1)."]
+    foreach group [dict get $posts samples] {
+        dict with group {}
+        lappend lines "" "### [llength $runs] samples at $corner, [label $supply [dict get $data corners] $corner]" "" \
+            "| Transition | Mean (V) | σ (mV) |" [rule 3]
+        foreach k {1 2 3 4 5 6 7} {
+            lassign [spread [lmap run $runs {figure $posts ramp $run t${k}_v}]] mean sigma
+            lappend lines [row [list T$k [format %.4f $mean] [format %.2f [expr {$sigma * 1e3}]]]]
+        }
+        lappend lines "" "| Figure | Value | Sample |" [rule 3]
+        foreach {words name sense pattern} {
+            {Worst DNL (LSB)} dnl_lsb 1 %.3f
+            {Worst INL (LSB)} inl_lsb 1 %.3f
+            {Widest window (mV)} window_mv 1 %.2f
+            {Least span (V)} span_v -1 %.3f
+        } {
+            lassign [pick $posts $runs $name $sense] value number
+            lappend lines [row [list $words [format $pattern $value] $number]]
+        }
+        lappend lines {*}[notes $posts ramp $runs]
+    }
+    return $lines
+}
+
+proc datasheet::area_section {data} {
+    set area [dict get $data area]
+    set unit [string map {um2 µm²} [dict get $area unit]]
+    list "## Area" "" "The layout occupies [format %.1f [dict get $area value]] $unit ([dict get $area where])."
+}
+
+proc datasheet::views_section {} {
+    variable views
+    set lines [list "## Views" "" \
+        "The GDS is built by `make flash3-build`, the SPICE netlist by `make netlists` and the extracted netlist by `make signoff`." \
+        "" "| View | File |" [rule 2]]
+    foreach {view file} $views {
+        lappend lines [row [list $view "`$file`"]]
+    }
+    return $lines
+}
+
+# the transfer curve at tt and at the corners with the least and the greatest span
+proc datasheet::transfer_chart {data} {
+    set posts [dict get $data posts]
+    set corner_runs [dict get $posts corners ""]
+    lassign [extremes $posts $corner_runs] least greatest
+    set chosen [list tt]
+    foreach run [list $least $greatest] {
+        if {$run ni $chosen} {
+            lappend chosen $run
+        }
+    }
+
+    # axis on 0.2 V steps beyond T1 - 1 LSB and T7 + 1 LSB of every curve
+    set step 0.2
+    set low ""
+    set high ""
+    foreach run $chosen {
+        set lsb [expr {[figure $posts ramp $run lsb_mv] * 1e-3}]
+        set first [expr {[figure $posts ramp $run t1_v] - $lsb}]
+        set last [expr {[figure $posts ramp $run t7_v] + $lsb}]
+        set low [expr {$low eq "" ? $first : min($low, $first)}]
+        set high [expr {$high eq "" ? $last : max($high, $last)}]
+    }
+    set low [expr {max(0.0, floor($low / $step + 1e-6) * $step)}]
+    set high [expr {ceil($high / $step - 1e-6) * $step}]
+
+    set styles [list #000000 {} #1f5fbf {6 3} #c62828 {2 3}]
+    set series {}
+    set index 0
+    foreach run $chosen {
+        set roles {}
+        if {$run eq $least} {
+            lappend roles "least span"
+        }
+        if {$run eq $greatest} {
+            lappend roles "greatest span"
+        }
+        set words [expr {[llength $roles] ? "$run, [join $roles { and }]" : "$run, span"}]
+        set points [list $low 0]
+        foreach k {1 2 3 4 5 6 7} {
+            set level [figure $posts ramp $run t${k}_v]
+            lappend points $level [expr {$k - 1}] $level $k
+        }
+        lappend points $high 7
+        lappend series [dict create \
+            label [format "%s %.3f V" $words [figure $posts ramp $run span_v]] \
+            colour [lindex $styles [expr {2 * $index}]] dash [lindex $styles [expr {2 * $index + 1}]] \
+            markers 0 points $points]
+        incr index
+    }
+    dict create chart [dict create \
+        title "flash3 transfer curve" \
+        x [dict create min $low max $high step $step label "VIN (V)"] \
+        y [dict create min -0.5 max 7.5 step 1 label "Code (D2 D1 D0)"] \
+        series $series] \
+        least $least greatest $greatest chosen $chosen
+}
+
+# DNL of codes 1 to 6 and INL of transitions 1 to 7 at tt, on a symmetric axis
+proc datasheet::dnl_inl_chart {data} {
+    set posts [dict get $data posts]
+    set dnl {}
+    set inl {}
+    set largest 0.0
+    foreach k {1 2 3 4 5 6 7} {
+        if {$k < 7} {
+            set value [figure $posts ramp tt dnl_$k]
+            lappend dnl $k $value
+            set largest [expr {max($largest, abs($value))}]
+        }
+        set value [figure $posts ramp tt inl_$k]
+        lappend inl $k $value
+        set largest [expr {max($largest, abs($value))}]
+    }
+
+    # the smallest 1, 2, 2.5 or 5 times a power of ten that leaves a quarter of headroom
+    set need [expr {max(0.01, 1.25 * $largest)}]
+    set base [expr {10.0 ** floor(log10($need))}]
+    foreach factor {1 2 2.5 5 10} {
+        set bound [expr {$factor * $base}]
+        if {$bound >= $need * (1 - 1e-9)} {
+            break
+        }
+    }
+    dict create \
+        title "flash3 DNL and INL at tt" \
+        x [dict create min 0.5 max 7.5 step 1 label "k (code for DNL, transition for INL)"] \
+        y [dict create min [expr {-$bound}] max $bound step [expr {$bound / 5}] label "LSB"] \
+        series [list \
+            [dict create label "DNL of code k" colour #1f5fbf dash {} markers 1 points $dnl] \
+            [dict create label "INL at transition Tk" colour #c62828 dash {6 3} markers 1 points $inl]]
+}
+
+proc datasheet::plots_section {data transfer} {
+    variable outputs
+    set posts [dict get $data posts]
+    dict with transfer {}
+    set spans [format "%s (%.3f V) and %s (%.3f V)" $least [figure $posts ramp $least span_v] $greatest [figure $posts ramp $greatest span_v]]
+    list "## Plots" "" \
+        "The transfer curve is drawn at tt and at the corners with the least and the greatest span at [label "" [dict get $data corners]], $spans." \
+        "" "!\[flash3 transfer curve\]([dict get $outputs transfer])" "" \
+        "DNL of every code and INL at every transition at tt." \
+        "" "!\[flash3 DNL and INL at tt\]([dict get $outputs dnl_inl])"
+}
+
+proc datasheet::write_file {path text} {
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc datasheet::write {snapshot out} {
+    variable outputs
+    set data [load $snapshot]
+    set run [dict get $data run]
+    set comment "generated by make datasheet (tools/views/datasheet.tcl) from the flash3 sign-off at commit [dict get $run commit]"
+    set transfer [transfer_chart $data]
+    set chart [dict get $transfer chart]
+    dict set chart comment $comment
+    set dnl_inl [dnl_inl_chart $data]
+    dict set dnl_inl comment $comment
+
+    set lines [list \
+        "Generated by `make datasheet` from the flash3 sign-off at commit [dict get $run commit] ([dict get $run date])." \
+        "" "# flash3 datasheet" ""]
+    lappend lines {*}[description $data] ""
+    foreach section [list [ports_section $data] [specification $data] [transitions $data] [timing $data] \
+        [mismatch $data] [area_section $data] [views_section] [plots_section $data $transfer]] {
+        lappend lines {*}$section ""
+    }
+
+    file mkdir $out
+    write_file [file join $out [dict get $outputs markdown]] [join $lines \n]
+    write_file [file join $out [dict get $outputs transfer]] [svg::chart $chart]
+    write_file [file join $out [dict get $outputs dnl_inl]] [svg::chart $dnl_inl]
+    return [lmap {key name} $outputs {file join $out $name}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2 || [string match -* [lindex $argv 0]]} {
+        puts stderr "usage: datasheet.tcl SNAPSHOT OUTDIR"
+        exit 1
+    }
+    if {[catch {datasheet::write {*}$argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
