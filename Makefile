@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table staircase-table ramp-compare sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table staircase-table datasheet ramp-compare sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -141,6 +141,13 @@ ramp-table:
 # sign-off run; simulates nothing
 staircase-table:
 	$(TCLSH) benches/flash3/staircase_table.tcl build/signoff/flash3
+
+# datasheet of one flash3 sign-off: its reports are copied into doc/flash3_run, and the datasheet
+# and its plots are written into doc from that copy; simulates nothing
+SIGNOFF_FOLDER ?= build/signoff/flash3
+datasheet:
+	$(TCLSH) tools/views/snapshot.tcl $(SIGNOFF_FOLDER) doc/flash3_run
+	$(TCLSH) tools/views/datasheet.tcl doc/flash3_run doc
 
 # transient ramp against the DC sweep on the capacitance-only extraction, at every corner at 3.3 V
 # and 5 V and in five samples at tt; simulates, signs off nothing
