@@ -5,10 +5,10 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; the LEF, symbol, Verilog model and datasheet are not built yet |
+| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; datasheet in `doc/flash3_datasheet.md`; the LEF, symbol and Verilog model are not built yet |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
-The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
+The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. The flash3 datasheet (`doc/flash3_datasheet.md`) is written by `make datasheet` from a copy of one sign-off's reports in `doc/flash3_run`, and its two plots are written as SVG by a small Tcl writer (`tools/views/svg.tcl`), so no gnuplot is needed. What is not met or not built yet is listed in `signoff/pending`.
 
 The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger counts (Np, Nn). It fits a square-law threshold model to the fit inverters at every corner, snaps each target to whole fingers at tt, and checks the chosen inverters in ngspice. Its use and outputs are described in `doc/tiq.md` (Sizing tool).
 
@@ -48,6 +48,7 @@ On a fresh machine two commands do all the set-up and the work:
 | `make encoder-table` | prints the encoder codes, bit-line low levels and bubble codes of the extracted encoder at every corner |
 | `make ramp-table` | prints the ramp figures of every corner and mismatch group of the last `signoff run signoff/flash3.toml` |
 | `make staircase-table` | prints the step delays and supply currents of every corner of the last `signoff run signoff/flash3.toml`, with the worst of each supply |
+| `make datasheet` | copies the reports of the flash3 sign-off in `SIGNOFF_FOLDER` (`build/signoff/flash3` by default) into `doc/flash3_run` and writes the flash3 datasheet and its plots into `doc/` from that copy; simulates nothing |
 | `make ramp-compare` | runs the transient `ramp` bench and the DC sweep `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in five samples at tt, and prints their differences |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
 | `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |

@@ -167,7 +167,9 @@ The time steps of both staircases were checked once against runs with a step ten
 
 On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. A third sign-off at b9653d7 also ended SIGNOFF OPEN with only rows 5 and 6 failing, and its corner and sample tables match those of 21956cc rather than those above (window 0.05 mV at sf_cold_low, T7 3.2904 V at ff_cold_high at 5 V). The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in all three runs.
 
-Of the views that the plan lists, the LEF, the xschem symbol, the behavioural Verilog model and the datasheet are not built yet. The last three stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
+The flash3 datasheet gives the figures of one sign-off: the margin of every row, the transitions, delay and supply current at every corner at both supplies, the spread over the mismatch samples, the area and plots of the transfer curve and of DNL and INL at tt. `make datasheet` writes it from a copy of that sign-off's reports, and its first line names the commit and date of the sign-off.
+
+Of the views that the plan lists, the LEF, the xschem symbol and the behavioural Verilog model are not built yet. The last two stand in `signoff/pending`. The LEF has no row there, because the `lef` check has nothing to judge until a LEF is handed over.
 
 ## Faults
 
