@@ -342,8 +342,8 @@ proc datasheet::percent {value} {
     format %.2g $value
 }
 
-# margin of a worst value to its limit, positive inside, and as a percentage of the limit;
-# a row with both bounds takes the nearer one, and a limit of zero has no percentage
+# margin of a worst value to its limit, positive inside, and its percentage of the limit.
+# A row with both bounds takes the nearer one, and a limit of zero has no percentage.
 proc datasheet::margin {limit worst} {
     set best ""
     foreach {sense bar} [bounds $limit] {
