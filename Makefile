@@ -34,16 +34,17 @@ build/tiq/tiq.gds: $(TIQ_SOURCES) blocks/sky130.magicrc
 build/tiq/tiq.spice: blocks/tiq/netlist.tcl blocks/tiq/fit.tcl $(TIQ_FINGERS) $(TIQSIZE_PACKAGE)
 	$(TCLSH) blocks/tiq/netlist.tcl $@
 
-flash3-build: build/flash3/flash3_encoder.gds build/flash3/flash3.gds build/flash3/flash3.spice \
-	build/sizing/fingers.csv build/flash3/comparators.csv
+flash3-build: build/flash3/flash3_encoder.gds build/flash3/flash3.gds build/flash3/flash3.lef \
+	build/flash3/flash3.spice build/sizing/fingers.csv build/flash3/comparators.csv
 
-# one Magic run draws the encoder cell and the converter that holds it
-build/flash3/flash3.gds build/flash3/flash3_encoder.gds &: $(FLASH3_CONVERTER) blocks/sky130.magicrc
+# one Magic run draws the encoder cell and the converter that holds it, and writes the converter's LEF
+build/flash3/flash3.gds build/flash3/flash3_encoder.gds build/flash3/flash3.lef &: $(FLASH3_CONVERTER) blocks/sky130.magicrc
 	mkdir -p build/flash3
-	rm -f build/flash3/*.mag build/flash3/flash3.gds build/flash3/flash3_encoder.gds
+	rm -f build/flash3/*.mag build/flash3/flash3.gds build/flash3/flash3_encoder.gds build/flash3/flash3.lef
 	$(MAGIC_BATCH) blocks/flash3/tile.tcl > build/flash3-layout.log 2>&1 || { tail -20 build/flash3-layout.log; exit 1; }
 	test -s build/flash3/flash3.gds
 	test -s build/flash3/flash3_encoder.gds
+	test -s build/flash3/flash3.lef
 
 build/flash3/flash3.spice build/flash3/flash3_encoder.spice &: blocks/flash3/netlist.tcl blocks/flash3/comparators.tcl blocks/flash3/comparators.csv $(FLASH3_ENCODER)
 	$(TCLSH) blocks/flash3/netlist.tcl build/flash3
