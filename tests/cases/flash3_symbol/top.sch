@@ -1,0 +1,13 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {flash3.sym} 0 0 0 0 {name=x1}
+C {iopin.sym} 0 -80 3 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 80 1 0 {name=p2 lab=VSS}
+C {ipin.sym} -80 0 0 0 {name=p3 lab=VIN}
+C {opin.sym} 80 -20 0 0 {name=p4 lab=D2}
+C {opin.sym} 80 0 0 0 {name=p5 lab=D1}
+C {opin.sym} 80 20 0 0 {name=p6 lab=D0}
