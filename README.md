@@ -5,7 +5,7 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; the LEF, symbol, Verilog model and datasheet are not built yet |
+| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; the LEF (`blocks/flash3/flash3.lef`) and the xschem symbol (`blocks/flash3/flash3.sym`) are built, and the `lef` and `rebuilt` checks pass in a run with `--only`, not yet in a whole sign-off; the Verilog model and datasheet are not built yet |
 | `strongarm` | clocked StrongARM sense amplifier | `signoff/strongarm.toml` | not built |
 
 The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. What is not met or not built yet is listed in `signoff/pending`.
@@ -19,10 +19,11 @@ The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger c
 | Tool | Version | Used for |
 |---|---|---|
 | ngspice | 45 | every bench |
-| Magic | 8.3 | layout scripts, extraction |
+| Magic | 8.3 | layout scripts, the flash3 LEF, extraction |
 | netgen | 1.5 | LVS, through `signoff` |
 | KLayout | 0.30 | DRC, through `signoff` |
 | tclsh | 8.6, with tcllib | netlist scripts, tools and tests |
+| xschem | 3.4.7 | the flash3 symbol, netlisted in batch mode by `tests/flash3_symbol.test` |
 | SKY130 PDK | `sky130A` under `$PDK_ROOT` | models, Magic technology, DRC decks |
 | `signoff` | on `PATH` | the project's sign-off |
 
