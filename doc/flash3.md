@@ -134,7 +134,7 @@ Every transition agrees within 0.009 mV (T3 of sample 5) and every window within
 
 ## Results
 
-Every row of the specification is met on the RC extraction at every corner, rows 1 to 4 also in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 5` at b2f1c07, which ended SIGNOFF PASS. The ramp figures were tabled by `tclsh benches/flash3/ramp_table.tcl` and the staircase figures by `tclsh benches/flash3/staircase_table.tcl` on its output folder (what `make ramp-table` and `make staircase-table` do after `make signoff`). The ramp figures are the same to every printed digit as those of the earlier sign-off at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing.
+Every row of the specification is met on the RC extraction at every corner, rows 1 to 4 also in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 5` at b2f1c07, which ended SIGNOFF PASS. The ramp figures were tabled by `tclsh benches/flash3/ramp_table.tcl` and the staircase figures by `tclsh benches/flash3/staircase_table.tcl` on its output folder (what `make ramp-table` and `make staircase-table` do after `make signoff`). The ramp figures are the same to every printed digit as those of the earlier sign-off at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing. The sign-off that `make` ran at 9f0963d, after the LEF and symbol were added, also ended SIGNOFF PASS, with the `lef` check passing. Its reports are kept in `doc/flash3_run` and the flash3 datasheet is written from them. Its tables differ from those below only in the window at sf_cold_low (0.04 mV) and in T7 and the window at ff_cold_high at 5 V (3.2900 V and 0.31 mV), the run-to-run chatter described below, and its staircase figures are the same to the printed digits.
 
 | Corner | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | LSB (mV) | DNL | INL (LSB) | Span (V) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ The flash3 datasheet gives the figures of one sign-off: the margin of every row,
 | T1..T7 | V | `t1_v`..`t7_v` of the `ramp` run at tt |
 | DELAY_NS | ns | the largest `delay_ns` of the six `steps` runs at 3.3 V, the worst case of row 5 |
 
-The code on D2 D1 D0 is the number of transitions at or below VIN. Every change of VIN re-evaluates the code, and the outputs take the new code DELAY_NS later, so an input pulse shorter than the delay still reaches the outputs. The outputs are unknown for the first DELAY_NS of a simulation. The model ignores the supply, the corner, the temperature and mismatch, and it has none of the chatter of the RC extraction at a transition. The committed model is written from the sign-off at b2f1c07 and carries T1 = 1.049 V to T7 = 1.99906 V and a delay of 12.749 ns (ss_hot_low).
+The code on D2 D1 D0 is the number of transitions at or below VIN. Every change of VIN re-evaluates the code, and the outputs take the new code DELAY_NS later, so an input pulse shorter than the delay still reaches the outputs. The outputs are unknown for the first DELAY_NS of a simulation. The model ignores the supply, the corner, the temperature and mismatch, and it has none of the chatter of the RC extraction at a transition. The committed model is written from the sign-off that `make` ran at 9f0963d, whose reports are kept in `doc/flash3_run`, and carries T1 = 1.049 V to T7 = 1.99906 V and a delay of 12.749 ns (ss_hot_low).
 
 `make verilog` copies the reports of a sign-off (`build/signoff/flash3`, or the folder given as `SIGNOFF_FOLDER`) into `doc/flash3_run` with `tools/views/snapshot.tcl`, and `tools/views/verilog.tcl` writes the model from that snapshot. The sign-off must have been made by `make signoff`, which writes the `run.txt` that names its commit and date. The first line of the model names both. The script fails if `run.txt` names no clean commit or no date, if a transition is missing or the seven do not rise, if a corner has no delay, or if a report holds a line that is not a figure.
 
@@ -225,6 +225,8 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 | one `supply` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 34.2 s | |
 | one `supply` run at ff_cold_high, the same | 1 | 42.5 s | |
 | `signoff run signoff/flash3.toml -j 5` at b2f1c07 under `taskset -c 2-6`, with `.ci/run` on cores 0 and 1 (spec 1,317 s, faults 314 s) | 5 | 27 min 13 s | |
+| `make` (build, then both sign-offs) at 9f0963d under `taskset -c 2-7`, with `.ci/run` on cores 0 and 1 (flash3: spec 649 s, faults 105 s) | 6 | 13 min 12 s | |
+| `.ci/run` on a clean clone at cff1ae8 under `taskset -c 0,1`, with `make` at 9f0963d on the other six cores from its 28th minute (flash3: spec 2,187 s, faults 199 s) | 2 | 42 min 26 s | |
 | `signoff run signoff/flash3.toml -j 3` at 323f80a under `taskset -c 5,6,7` | 3 | 17 min 48 s | 45.9 min |
 | the same, scaled to two cores | 2 | about 27 min | |
 | `signoff run signoff/flash3.toml -j 3` at b9653d7 under `taskset -c 5,6,7` | 3 | 16 min 21 s | 41.1 min |
