@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare crossings sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -165,6 +165,35 @@ ramp-compare: flash3-build
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 --at vdd=3.3,5.0 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/corners > $(RAMP_COMPARE)_corners.txt
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner tt --samples 5 --at vdd=3.3 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/samples > $(RAMP_COMPARE)_samples.txt
 	$(TCLSH) benches/flash3/ramp_compare.tcl $(RAMP_COMPARE)/corners/spec/ramp_dc $(RAMP_COMPARE)/corners/spec/ramp $(RAMP_COMPARE)/samples/spec/ramp_dc $(RAMP_COMPARE)/samples/spec/ramp
+
+# ramp once at every crossing of process, supply and temperature, each at its own supply and without
+# samples or 5 V runs, then doc/flash3_crossings.md from the runs; simulates, signs off nothing
+CROSSINGS_3V0 = tt_3v0_m40 tt_3v0_125 ss_cold_low ss_hot_low ff_3v0_m40 ff_3v0_125 sf_cold_low sf_3v0_125 \
+	fs_3v0_m40 fs_3v0_125 ss_3v0_m40_flipped ss_3v0_125_flipped ff_3v0_m40_flipped ff_3v0_125_flipped
+CROSSINGS_3V6 = tt_3v6_m40 tt_3v6_125 ss_3v6_m40 ss_3v6_125 ff_cold_high ff_3v6_125 sf_3v6_m40 sf_3v6_125 \
+	fs_3v6_m40 fs_hot_high ss_3v6_m40_flipped ss_3v6_125_flipped ff_3v6_m40_flipped ff_3v6_125_flipped
+crossings_sim = $(SIGNOFF) sim signoff/flash3_crossings.toml ramp --corner $(subst $(space),$(comma),$(strip $(2))) \
+	--samples 0 --at vdd=$(1) -j $(JOBS) --out build/crossings/vdd_$(1)
+CROSSINGS_SIM_3V0 = $(call crossings_sim,3.0,$(CROSSINGS_3V0))
+CROSSINGS_SIM_3V6 = $(call crossings_sim,3.6,$(CROSSINGS_3V6))
+
+# signoff sim exits with 1 when a crossing misses a row, so both supplies run and the report is
+# written before the target fails
+crossings: flash3-build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@commit=$$(git rev-parse HEAD); \
+	if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
+	started=$$(date +%s); \
+	status=0; \
+	echo '$(CROSSINGS_SIM_3V0)'; \
+	$(CROSSINGS_SIM_3V0) > build/crossings/vdd_3.0.txt || status=1; \
+	echo '$(CROSSINGS_SIM_3V6)'; \
+	$(CROSSINGS_SIM_3V6) > build/crossings/vdd_3.6.txt || status=1; \
+	printf 'commit %s\ncommand %s\ncommand %s\ncores %s\nelapsed %s\n' "$$commit" '$(CROSSINGS_SIM_3V0)' '$(CROSSINGS_SIM_3V6)' \
+		$(JOBS) $$(( $$(date +%s) - started )) > build/crossings/run.txt; \
+	$(TCLSH) tools/views/crossings.tcl build/crossings doc/flash3_crossings.md || exit 1; \
+	if [ $$status -ne 0 ]; then echo "crossings: a row was missed or a run failed, see build/crossings/vdd_*.txt" >&2; exit 1; fi
 
 # run.txt names the commit and time of each sign-off for the datasheet and the Verilog model;
 # a tree with uncommitted changes is marked, because no commit then holds what was signed off

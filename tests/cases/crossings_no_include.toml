@@ -1,0 +1,1 @@
+include = "tests/cases/crossings_absent.toml"
