@@ -187,6 +187,24 @@ On the RC extraction the code can chatter at a transition. Near T7 the code fall
 
 The flash3 datasheet gives the figures of one sign-off: the margin of every row, the transitions, delay and supply current at every corner at both supplies, the spread over the mismatch samples, the area and plots of the transfer curve and of DNL and INL at tt. `make datasheet` writes it from a copy of that sign-off's reports, and its first line names the commit and date of the sign-off.
 
+## Corner crossings
+
+Before the corners count as closed, the specification asks that the shortest bench run once at every crossing of its ranges. For `flash3` these are the 20 combinations of process (tt, ss, ff, sf, fs), supply (3.0 V, 3.6 V) and temperature (-40 °C, 125 °C), each with the passives of its process in the limits (high at ss and sf, low at ff and fs, typical at tt), and the 8 combinations of ss and ff with the passives flipped. Five of the 28 are corners of the limits already (ss_cold_low, ss_hot_low, ff_cold_high, sf_cold_low and fs_hot_high). `signoff/flash3_crossings.toml` includes the locked limits and adds the other 23 as corners named by process, supply and temperature, such as `tt_3v0_m40`, `sf_3v6_125` and `ff_3v0_m40_flipped`. It holds the converter on its RC extraction and the `ramp` bench as `signoff/flash3.toml` does.
+
+`make crossings` runs `ramp` with one `signoff sim` for each supply, on the 14 crossings of that supply, `JOBS` runs at a time:
+
+    signoff sim signoff/flash3_crossings.toml ramp --corner CROSSINGS --samples 0 --at vdd=3.0 -j JOBS --out build/crossings/vdd_3.0
+
+`--at vdd` puts every row at the crossing's own supply, so each crossing runs once, and the 5 V runs of the stretch rows are left out. `--samples 0` leaves out the mismatch rows. `build/crossings/run.txt` records the commit, both commands, the core count and the elapsed seconds, and `tools/views/crossings.tcl` then writes `doc/flash3_crossings.md` from the runs. Its first line names the commit and the commands. For each crossing it gives rows 1 to 4 and `window_mv` with their margins, positive inside the limit, against the locked limits and the window goal of `signoff/flash3.toml`, both read from those files. It also gives the worst crossing of each figure, whether every crossing meets every row, and the run time. `signoff sim` exits with 1 when a row is missed, and the target then writes the report before it fails. The target is not part of `make` or of CI.
+
+The script fails on a run without `post.log` or without one of the six figures, a run at a supply other than its corner's, a corner that the configuration lacks, a crossing run twice, a folder without runs, and a missing or garbled `run.txt`. `tests/crossings.test` holds it to hand-made run folders: figures at, just inside and just past every limit, a miss of 0.0001 LSB that the table rounds to a margin of -0.000, unequal figures with every worst on the first and on the last crossing, a tie, a note, and each failure above. It also checks that every crossing has exactly one corner with the right passives and that the two lists of the target hold exactly those corners.
+
+The res and cap corners select only the kit's resistor and capacitor models. The extracted converter holds plain wire resistors and capacitors (Extraction), which those models do not reach, so a flipped crossing should give the figures of its unflipped counterpart. One crossing has been run so far, with the configuration of 404f474 on core 7:
+
+    signoff sim signoff/flash3_crossings.toml ramp --corner ss_3v0_m40_flipped --samples 0 --at vdd=3.0 -j 1 --out build/crossings/ss_3v0_m40_flipped
+
+It met every row. T1 to T7 (1.07978 V to 1.66467 V), the span (0.585 V) and the window (0.04 mV) equal those of ss_cold_low in the sign-off at 9f0963d to the printed digits, and DNL (0.0464 LSB) and INL (0.0353 LSB) lie within 3e-5 LSB of them.
+
 ## Verilog model
 
 `blocks/flash3/flash3.v` is a behavioural model of the converter for digital simulation. Module `flash3` has the ports of the netlist in the same order (Ports). VDD and VSS are declared only when `USE_POWER_PINS` is defined, and VIN is a `real` port that carries the input in volts, so the model must be compiled in SystemVerilog mode (`iverilog -g2012`).
@@ -224,6 +242,7 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 | one `steps` run at ss_hot_low, the same | 1 | 39.6 s | |
 | one `supply` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 34.2 s | |
 | one `supply` run at ff_cold_high, the same | 1 | 42.5 s | |
+| one `signoff sim` of `ramp` at ss_3v0_m40_flipped, its RC extraction included, on core 7 | 1 | 48 s | |
 | `signoff run signoff/flash3.toml -j 5` at b2f1c07 under `taskset -c 2-6`, with `.ci/run` on cores 0 and 1 (spec 1,317 s, faults 314 s) | 5 | 27 min 13 s | |
 | `make` (build, then both sign-offs) at 9f0963d under `taskset -c 2-7`, with `.ci/run` on cores 0 and 1 (flash3: spec 649 s, faults 105 s) | 6 | 13 min 12 s | |
 | `.ci/run` on a clean clone at cff1ae8 under `taskset -c 0,1`, with `make` at 9f0963d on the other six cores from its 28th minute (flash3: spec 2,187 s, faults 199 s) | 2 | 42 min 26 s | |
