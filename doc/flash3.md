@@ -199,11 +199,9 @@ Before the corners count as closed, the specification asks that the shortest ben
 
 The script fails on a run without `post.log` or without one of the six figures, a run at a supply other than its corner's, a corner that the configuration lacks, a crossing run twice, a folder without runs, and a missing or garbled `run.txt`. `tests/crossings.test` holds it to hand-made run folders: figures at, just inside and just past every limit, a miss of 0.0001 LSB that the table rounds to a margin of -0.000, unequal figures with every worst on the first and on the last crossing, a tie, a note, and each failure above. It also checks that every crossing has exactly one corner with the right passives and that the two lists of the target hold exactly those corners.
 
-The res and cap corners select only the kit's resistor and capacitor models. The extracted converter holds plain wire resistors and capacitors (Extraction), which those models do not reach, so a flipped crossing should give the figures of its unflipped counterpart. One crossing has been run so far, with the configuration of 404f474 on core 7:
+All 28 crossings were run by `taskset -c 7 make crossings JOBS=1` in a clone at e6c0682, in 21 min 4 s on one core, and the flash3 corner crossings report (`doc/flash3_crossings.md`) holds every figure with its margin. Every crossing meets rows 1 to 4 and the window goal. The least margin is that of row 4 at ss_cold_low, 0.585 V against 0.5 V, the corner that the limits keep for it, and the widest window is 0.24 mV at ff, 3.6 V, 125 °C, a crossing that is no corner of the limits.
 
-    signoff sim signoff/flash3_crossings.toml ramp --corner ss_3v0_m40_flipped --samples 0 --at vdd=3.0 -j 1 --out build/crossings/ss_3v0_m40_flipped
-
-It met every row. T1 to T7 (1.07978 V to 1.66467 V), the span (0.585 V) and the window (0.04 mV) equal those of ss_cold_low in the sign-off at 9f0963d to the printed digits, and DNL (0.0464 LSB) and INL (0.0353 LSB) lie within 3e-5 LSB of them.
+The res and cap corners select only the kit's resistor and capacitor models. The extracted converter holds plain wire resistors and capacitors (Extraction), which no corner scales, so every flipped crossing gave the figures of its unflipped one to all six printed digits. The limits pair the slow corners with high wire resistance and capacitance, and `signoff` does not carry that pairing into the extracted wiring, so `signoff/pending` holds a row for it that begins with 'tool:'. What stands in is the comparison of the two extractions (Extraction): all of the wire resistance moves a transition by at most 1.79 mV and the DNL by 0.004 LSB at tt, so a wire corner of a few tens of percent moves them by a fraction of that.
 
 ## Verilog model
 
@@ -243,6 +241,8 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 | one `supply` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 34.2 s | |
 | one `supply` run at ff_cold_high, the same | 1 | 42.5 s | |
 | one `signoff sim` of `ramp` at ss_3v0_m40_flipped, its RC extraction included, on core 7 | 1 | 48 s | |
+| `make crossings JOBS=1` (28 `ramp` runs and two RC extractions) in a clone at e6c0682 under `taskset -c 7`, with the 500-sample Monte Carlo on six other cores | 1 | 21 min 4 s | |
+| `.ci/run` on a clean clone at b626d4c under `taskset -c 0,1`, with the 500-sample Monte Carlo on six other cores (flash3: spec 1,831 s, faults 247 s) | 2 | 36 min 51 s | |
 | `signoff run signoff/flash3.toml -j 5` at b2f1c07 under `taskset -c 2-6`, with `.ci/run` on cores 0 and 1 (spec 1,317 s, faults 314 s) | 5 | 27 min 13 s | |
 | `make` (build, then both sign-offs) at 9f0963d under `taskset -c 2-7`, with `.ci/run` on cores 0 and 1 (flash3: spec 649 s, faults 105 s) | 6 | 13 min 12 s | |
 | `.ci/run` on a clean clone at cff1ae8 under `taskset -c 0,1`, with `make` at 9f0963d on the other six cores from its 28th minute (flash3: spec 2,187 s, faults 199 s) | 2 | 42 min 26 s | |
