@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare mc500 sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -94,10 +94,12 @@ fit-table: tiq-build
 
 # sigma of every fit-inverter threshold over the fixed-seed samples at tt, schematic against extracted
 MISMATCH_SAMPLES = 40
+MISMATCH_EXTRACTED = build/tiq/mismatch_extracted
+MISMATCH_EXTRACTED_RUN = $(SIGNOFF) sim signoff/tiq.toml fit --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_EXTRACTED) > $(MISMATCH_EXTRACTED).txt
 mismatch-table: tiq-build
 	$(SIGNOFF) sim signoff/tiq.toml fit --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --schematic --out build/tiq/mismatch_schematic > build/tiq/mismatch_schematic.txt
-	$(SIGNOFF) sim signoff/tiq.toml fit --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/tiq/mismatch_extracted > build/tiq/mismatch_extracted.txt
-	$(TCLSH) tools/fit_table/mismatch_table.tcl build/tiq/mismatch_schematic build/tiq/mismatch_extracted
+	$(MISMATCH_EXTRACTED_RUN)
+	$(TCLSH) tools/fit_table/mismatch_table.tcl build/tiq/mismatch_schematic $(MISMATCH_EXTRACTED)
 
 # fit thresholds and analysis times with the default solver against KLU, one after the other
 solver-table: tiq-build
@@ -165,6 +167,28 @@ ramp-compare: flash3-build
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 --at vdd=3.3,5.0 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/corners > $(RAMP_COMPARE)_corners.txt
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner tt --samples 5 --at vdd=3.3 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/samples > $(RAMP_COMPARE)_samples.txt
 	$(TCLSH) benches/flash3/ramp_compare.tcl $(RAMP_COMPARE)/corners/spec/ramp_dc $(RAMP_COMPARE)/corners/spec/ramp $(RAMP_COMPARE)/samples/spec/ramp_dc $(RAMP_COMPARE)/samples/spec/ramp
+
+# ramp in 500 mismatch samples at tt and at ss_cold_low on the extracted layout, each corner's
+# run.txt, and the report with its DNL histogram in doc; simulates for hours, signs off nothing.
+# The fit-inverter sigmas of the prediction come from the extracted mismatch-table run, which is
+# made first where it has not finished (signoff sim writes spec/table.md last).
+MC500 = build/mc500
+MC500_SAMPLES = 500
+MC500_CORNERS = tt:3.3 ss_cold_low:3.0
+mc500: flash3-build tiq-build
+	test -f $(MISMATCH_EXTRACTED)/spec/table.md || $(MISMATCH_EXTRACTED_RUN)
+	mkdir -p $(MC500)
+	@for entry in $(MC500_CORNERS); do \
+		corner=$${entry%%:*}; \
+		command="$(SIGNOFF) sim signoff/flash3.toml ramp --corner $$corner --samples $(MC500_SAMPLES) --at vdd=$${entry#*:} --out $(MC500)/$$corner -j $(JOBS)"; \
+		commit=$$(git rev-parse HEAD); \
+		if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
+		echo "$$command"; \
+		started=$$(date +%s); \
+		$$command > $(MC500)/$$corner.txt || exit 1; \
+		printf 'commit %s\ncommand %s\ncores %s\nseconds %s\n' "$$commit" "$$command" "$$(nproc)" "$$(($$(date +%s) - started))" > $(MC500)/$$corner/run.txt; \
+	done
+	$(TCLSH) tools/views/mc500.tcl $(MC500) $(MISMATCH_EXTRACTED) doc
 
 # run.txt names the commit and time of each sign-off for the datasheet and the Verilog model;
 # a tree with uncommitted changes is marked, because no commit then holds what was signed off

@@ -53,6 +53,7 @@ On a fresh machine two commands do all the set-up and the work:
 | `make staircase-table` | prints the step delays and supply currents of every corner of the last `signoff run signoff/flash3.toml`, with the worst of each supply |
 | `make datasheet` | copies the reports of the flash3 sign-off in `SIGNOFF_FOLDER` (`build/signoff/flash3` by default) into `doc/flash3_run` and writes the flash3 datasheet and its plots into `doc/` from that copy; simulates nothing |
 | `make ramp-compare` | runs the transient `ramp` bench and the DC sweep `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in five samples at tt, and prints their differences |
+| `make mc500` | runs the `ramp` bench in 500 mismatch samples at tt and at ss_cold_low on the extracted layout, and writes the Monte Carlo report and its DNL histogram into `doc/`; the extracted run of `make mismatch-table` is made first where it has not finished |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
 | `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |
 | `make lock` | copies the locked specification into `signoff/` |
