@@ -184,9 +184,10 @@ mc500: flash3-build tiq-build
 		commit=$$(git rev-parse HEAD); \
 		if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
 		echo "$$command"; \
+		cores=$$(nproc); [ $$cores -le $(JOBS) ] || cores=$(JOBS); \
 		started=$$(date +%s); \
 		$$command > $(MC500)/$$corner.txt || exit 1; \
-		printf 'commit %s\ncommand %s\ncores %s\nseconds %s\n' "$$commit" "$$command" "$$(nproc)" "$$(($$(date +%s) - started))" > $(MC500)/$$corner/run.txt; \
+		printf 'commit %s\ncommand %s\ncores %s\nseconds %s\n' "$$commit" "$$command" "$$cores" "$$(($$(date +%s) - started))" > $(MC500)/$$corner/run.txt; \
 	done
 	$(TCLSH) tools/views/mc500.tcl $(MC500) $(MISMATCH_EXTRACTED) doc
 
