@@ -187,6 +187,12 @@ On the RC extraction the code can chatter at a transition. Near T7 the code fall
 
 The flash3 datasheet gives the figures of one sign-off: the margin of every row, the transitions, delay and supply current at every corner at both supplies, the spread over the mismatch samples, the area and plots of the transfer curve and of DNL and INL at tt. `make datasheet` writes it from a copy of that sign-off's reports, and its first line names the commit and date of the sign-off.
 
+## Monte Carlo
+
+Row 2 asks a best-fit DNL within 0.5 LSB in 90% of Monte Carlo runs, and sign-off holds all 40 fixed-seed samples at tt. `make mc500` runs `ramp` in 500 samples at tt and at ss_cold_low, the corner with the smallest LSB, and `tools/views/mc500.tcl` writes the flash3 Monte Carlo report (`doc/flash3_mc500.md`) with a DNL histogram. The committed report comes from the two `signoff sim` commands that the target runs, made in a clone at b626d4c under `taskset -c 2-7` with `-j 6` (55 min for tt and 59 min for ss_cold_low, with `.ci/run` and the crossings on the other cores). Every one of the 500 samples meets every ramp row and the window goal at both corners. The worst DNL is 0.206 LSB at tt and 0.350 LSB at ss_cold_low, both in sample 199, and the least span at ss_cold_low is 0.573 V (sample 71).
+
+The report also predicts σ(T_k) at tt from the 40-sample σ(Vm) of the nine extracted fit inverters (tiq block description, Mismatch) with a square-law model of threshold mismatch scaled to each quantizer's finger counts. The fit fixes only r·An² + Ap² (18.92 mV·µm as a root), which sets every prediction. All seven comparators lie within 0.97 to 1.08 of the prediction, against the 30% asked.
+
 ## Corner crossings
 
 Before the corners count as closed, the specification asks that the shortest bench run once at every crossing of its ranges. For `flash3` these are the 20 combinations of process (tt, ss, ff, sf, fs), supply (3.0 V, 3.6 V) and temperature (-40 °C, 125 °C), each with the passives of its process in the limits (high at ss and sf, low at ff and fs, typical at tt), and the 8 combinations of ss and ff with the passives flipped. Five of the 28 are corners of the limits already (ss_cold_low, ss_hot_low, ff_cold_high, sf_cold_low and fs_hot_high). `signoff/flash3_crossings.toml` includes the locked limits and adds the other 23 as corners named by process, supply and temperature, such as `tt_3v0_m40`, `sf_3v6_125` and `ff_3v0_m40_flipped`. It holds the converter on its RC extraction and the `ramp` bench as `signoff/flash3.toml` does.
