@@ -2,6 +2,7 @@ namespace eval crossings {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 source [file join $crossings::root benches flash3 bench_files.tcl]
+source [file join $crossings::root tools views config.tcl]
 
 namespace eval crossings {
     variable config_file signoff/flash3_crossings.toml
@@ -30,52 +31,10 @@ proc crossings::read_text {path} {
     bench_files::read_text crossings $path
 }
 
-# a TOML value on one line: a string, a number, a boolean, or an inline table or array kept as text
-proc crossings::value {path number text} {
-    if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $text -> string]} {
-        return $string
-    }
-    set text [string trim [regsub {#.*$} $text ""]]
-    if {[bench_files::is_number $text] || $text in {true false}} {
-        return $text
-    }
-    if {[regexp {^\{.*\}$|^\[.*\]$} $text]} {
-        return $text
-    }
-    fail "$path line $number: '$text' is not a value that this script reads"
-}
-
-# tables of a signoff configuration, those of its include first; the top level is the table ""
+# tables of a signoff configuration, those of its include first
 proc crossings::read_toml {path} {
     variable root
-    set tables [list [dict create kind "" path $path line 0 keys {}]]
-    set number 0
-    foreach line [split [read_text [file join $root $path]] \n] {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?\s*(#.*)?$} $text -> kind]} {
-            lappend tables [dict create kind $kind path $path line $number keys {}]
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> key value]} {
-            fail "$path line $number is neither a table nor a key: $text"
-        }
-        set keys [dict get [lindex $tables end] keys]
-        if {[dict exists $keys $key]} {
-            fail "$path line $number: $key appears twice in its table"
-        }
-        dict set keys $key [value $path $number $value]
-        lset tables end [dict replace [lindex $tables end] keys $keys]
-    }
-
-    set top [dict get [lindex $tables 0] keys]
-    if {[dict exists $top include]} {
-        set tables [concat [read_toml [dict get $top include]] $tables]
-    }
-    return $tables
+    config::tables crossings $root $path
 }
 
 proc crossings::tables {tables kind} {

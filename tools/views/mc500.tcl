@@ -3,6 +3,7 @@ namespace eval mc500 {
 }
 source [file join $mc500::root benches flash3 bench_files.tcl]
 source [file join $mc500::root tools views svg.tcl]
+source [file join $mc500::root tools views config.tcl]
 source [file join $mc500::root tools fit_table mismatch_table.tcl]
 lappend auto_path [file join $mc500::root tools tiqsize]
 package require tiqsize
@@ -44,97 +45,13 @@ proc mc500::read_text {path} {
     bench_files::read_text mc500 $path
 }
 
-# a line without its comment; a # inside a quoted string stays
-proc mc500::uncomment {line} {
-    set quoted 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $line $i]
-        if {$char eq "\\" && $quoted} {
-            incr i
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {$char eq "#" && !$quoted} {
-            return [string range $line 0 [expr {$i - 1}]]
-        }
-    }
-    return $line
-}
-
-# open brackets less closed ones, outside strings
-proc mc500::depth {text} {
-    set text [regsub -all {"([^"\\]|\\.)*"} $text ""]
-    expr {[regexp -all {[\[\{]} $text] - [regexp -all {[\]\}]} $text]}
-}
-
-proc mc500::unquote {value} {
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $value -> text]} {
-        return [string map {\\\" \" \\\\ \\} $text]
-    }
-    return $value
-}
-
 # array tables ([[spec]], [[goal]], ...) of a signoff configuration and of the files that it
-# includes, paths from the project's root; each is a dict of kind, path, line and its keys, with
-# strings unquoted and inline tables and arrays kept as written
+# includes, paths from the project's root; each is a dict of kind, path, line and its keys
 proc mc500::read_config {path} {
     variable root
-    set tables {}
-    set current ""
-    set pending ""
-    set number 0
-    foreach line [split [read_text [file join $root $path]] \n] {
-        incr number
-        set line [string trim [uncomment $line]]
-        if {$pending ne ""} {
-            set line "[lindex $pending 1] $line"
-            set start [lindex $pending 0]
-            set pending ""
-        } else {
-            set start $number
-        }
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z_.]+)\s*\]\]$|^\[\s*([A-Za-z_.]+)\s*\]$} $line -> array single]} {
-            set kind [expr {$array ne "" ? $array : $single}]
-            if {$current ne ""} {
-                lappend tables $current
-            }
-            set current [dict create kind $kind path $path line $number]
-            continue
-        }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key value]} {
-            fail "$path line $number is not a table or a 'key = value' line: $line"
-        }
-        if {[depth $value] > 0} {
-            set pending [list $start $line]
-            continue
-        }
-        set value [unquote [string trim $value]]
-        if {$current eq ""} {
-            if {$key eq "include"} {
-                set names [expr {[string index $value 0] eq "\["
-                    ? [lmap {whole name} [regexp -all -inline {"([^"]*)"} $value] {set name}]
-                    : [list $value]}]
-                foreach name $names {
-                    lappend tables {*}[read_config $name]
-                }
-            }
-            continue
-        }
-        if {[dict exists $current $key]} {
-            fail "$path line $start gives $key twice in one table"
-        }
-        dict set current $key $value
+    lmap table [config::tables mc500 $root $path] {
+        dict merge [dict remove $table keys] [dict get $table keys]
     }
-    if {$pending ne ""} {
-        fail "$path line [lindex $pending 0] opens a bracket that is never closed"
-    }
-    if {$current ne ""} {
-        lappend tables $current
-    }
-    return $tables
 }
 
 # one bound of a table, as {sense bar}
