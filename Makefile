@@ -17,7 +17,7 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare crossings mc500 sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -167,6 +167,23 @@ ramp-compare: flash3-build
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 --at vdd=3.3,5.0 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/corners > $(RAMP_COMPARE)_corners.txt
 	$(SIGNOFF) sim signoff/flash3.toml ramp ramp_dc --corner tt --samples 5 --at vdd=3.3 -D parasitics=c -j $(JOBS) --out $(RAMP_COMPARE)/samples > $(RAMP_COMPARE)_samples.txt
 	$(TCLSH) benches/flash3/ramp_compare.tcl $(RAMP_COMPARE)/corners/spec/ramp_dc $(RAMP_COMPARE)/corners/spec/ramp $(RAMP_COMPARE)/samples/spec/ramp_dc $(RAMP_COMPARE)/samples/spec/ramp
+
+# ramp, steps and supply against the same benches of an earlier commit (OLD), whose decks and
+# figure scripts are copied into build/bench_compare/old, at every corner at its own supply and
+# at 5 V, old and new on the extraction of one signoff sim; simulates, signs off nothing
+OLD ?= e619261
+BENCH_COMPARE = build/bench_compare
+BENCH_COMPARE_FILES = ramp.sp steps.sp supply.sp bench_files.tcl ramp_figures.tcl steps_figures.tcl supply_figures.tcl
+bench_compare_sim = $(SIGNOFF) sim signoff/flash3_compare.toml ramp ramp_old steps steps_old supply supply_old \
+	--corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 -j $(JOBS)
+bench-compare: flash3-build
+	rm -rf $(BENCH_COMPARE)
+	mkdir -p $(BENCH_COMPARE)/old
+	for file in $(BENCH_COMPARE_FILES); do git show $(OLD):benches/flash3/$$file > $(BENCH_COMPARE)/old/$$file || exit 1; done
+	$(bench_compare_sim) --out $(BENCH_COMPARE)/corners > $(BENCH_COMPARE)/corners.txt
+	$(bench_compare_sim) --at vdd=5.0 --out $(BENCH_COMPARE)/five_volt > $(BENCH_COMPARE)/five_volt.txt
+	$(TCLSH) benches/flash3/bench_compare.tcl $(BENCH_COMPARE)/corners/spec $(BENCH_COMPARE)/five_volt/spec > $(BENCH_COMPARE)/table.md
+	cat $(BENCH_COMPARE)/table.md
 
 # ramp once at every crossing of process, supply and temperature, each at its own supply and without
 # samples or 5 V runs, then doc/flash3_crossings.md from the runs; simulates, signs off nothing

@@ -5,7 +5,8 @@ source benches/flash3/ramp_figures.tcl
 
 # the ramp_* and slow_ramp_window_9ns folders and the ramp_tran_*.dat files are written by
 # tests/cases/ramp_cases.tcl, ramp_old_decoder by the generate.tcl in it, and ramp_tt holds
-# two recorded runs (see its README)
+# two recorded runs (see its README); in the made-up transient folders the two coarser
+# passes of a transition hold the points of its finest pass
 proc ramp_case {name {mode dc}} {
     ramp_figures::measure tests/cases/$name $mode
 }
@@ -186,7 +187,7 @@ test ramp-figures-unparsed "a line of text in the coarse file fails and names th
     ramp_case ramp_unparsed_line
 } -returnCodes error -result {ramp_figures: tests/cases/ramp_unparsed_line/ramp.dat line 12 has 3 fields, not 6: Warning: singular matrix}
 
-test ramp-figures-no-fine "a run without ramp_5.dat fails" -body {
+test ramp-figures-no-fine "a DC run without ramp_5.dat fails" -body {
     ramp_case ramp_missing_fine
 } -returnCodes error -result {ramp_figures: cannot read tests/cases/ramp_missing_fine/ramp_5.dat}
 
@@ -278,6 +279,36 @@ test ramp-figures-transient-unparsed "a line of text in the transient coarse fil
 test ramp-figures-transient-no-fine "a run without ramp_tran_5.dat fails" -body {
     ramp_case ramp_missing_fine ramp
 } -returnCodes error -result {ramp_figures: cannot read tests/cases/ramp_missing_fine/ramp_tran_5.dat}
+
+test ramp-figures-partial-passes "a transition whose second pass is missing fails" -body {
+    ramp_case ramp_partial_passes ramp
+} -returnCodes error -result {ramp_figures: cannot read tests/cases/ramp_partial_passes/ramp_tran_3_2.dat}
+
+# passes of the transient bench: each replaces the coarser points inside its span
+test ramp-figures-passes-nested "pass 2 replaces a wrong code of pass 1, and its own run of code 7 outside the finest pass is the window" -body {
+    ramp_pick [ramp_case ramp_passes_nested ramp] {missing_codes code_reversals t4_v window_mv}
+} -result {0 0 1.53 0.1}
+
+# the finest pass must resolve each transition
+test ramp-figures-pass-edge-low "a transition on the second point of the finest pass is resolved" -body {
+    ramp_pick [ramp_case ramp_pass_edge_low ramp] {missing_codes t3_v t4_v t5_v}
+} -result {0 1.37 1.53 1.69}
+
+test ramp-figures-pass-edge-high "a transition on the last point of the finest pass is resolved" -body {
+    ramp_pick [ramp_case ramp_pass_edge_high ramp] {missing_codes t3_v t4_v t5_v}
+} -result {0 1.37 1.53 1.69}
+
+test ramp-figures-pass-below "a transition on pass 2's point 0.05 mV below the finest pass fails" -body {
+    ramp_case ramp_pass_below ramp
+} -returnCodes error -result {ramp_figures: transition 4 at 1.529950 V lies in no finest pass (the pass of transition 4 runs from 1.530000 V to 1.530200 V)}
+
+test ramp-figures-pass-above "a transition on pass 2's point 0.3 mV above the finest pass fails" -body {
+    ramp_case ramp_pass_above ramp
+} -returnCodes error -result {ramp_figures: transition 4 at 1.530300 V lies in no finest pass (the pass of transition 4 runs from 1.529800 V to 1.530000 V)}
+
+test ramp-figures-coarse-skips-code "a coarse pass that steps from code 4 to 6, with no passes around T5, fails" -body {
+    ramp_case ramp_coarse_skips_code ramp
+} -returnCodes error -result {ramp_figures: transition 5 at 1.848000 V lies in no finest pass, and cannot read tests/cases/ramp_coarse_skips_code/ramp_tran_5.dat}
 
 test ramp-figures-transient-short-row "a transient row one field short fails and names the line" -body {
     ramp_read_transient tests/cases/ramp_tran_short_row.dat

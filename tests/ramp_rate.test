@@ -12,19 +12,19 @@ proc ramp_rate_gap {k} {
     expr {abs([dict get $full t${k}_v] - [dict get $half t${k}_v])}
 }
 
-test ramp-rate-run "ramp runs at tt on the schematic at 1 mV/us and at 0.5 mV/us" -body {
+test ramp-rate-run "ramp runs at tt on the schematic at 10 mV/us and at 5 mV/us" -body {
     set runs [ramp_runs::rates]
     lmap run {full half} {file isdirectory [dict get $runs $run]}
 } -result {1 1}
 
-test ramp-rate-duration "the half-rate coarse pass lasts twice as long, 2.64 V at 0.5 mV/us" -body {
+test ramp-rate-duration "the half-rate coarse pass lasts twice as long, 2.64 V at 5 mV/us" -body {
     set runs [ramp_runs::rates]
     lmap run {full half} {
         set path [file join [dict get $runs $run] ramp_tran.dat]
         set last [lindex [split [string trim [bench_files::read_text ramp_rate $path]] \n] end]
         format %.3g [lindex [regexp -all -inline {\S+} $last] 0]
     }
-} -result {0.00264 0.00528}
+} -result {0.000264 0.000528}
 
 foreach k {1 2 3 4 5 6 7} {
     test ramp-rate-t$k "t${k}_v at half the rate lies within 0.05 mV of t${k}_v at the full rate" \

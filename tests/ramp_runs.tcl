@@ -9,9 +9,9 @@ namespace eval ramp_runs {
 
 # ramp at its own rate and at half of it
 proc ramp_runs::rates {} {
-    run rates ramp --at vdd=3.3 --at rate=1e3,500
+    run rates ramp --at vdd=3.3 --at rate=1e4,5e3
     variable out
-    dict create full $out/rates/spec/ramp/tt_rate_1000.0_vdd_3.3 half $out/rates/spec/ramp/tt_rate_500.0_vdd_3.3
+    dict create full $out/rates/spec/ramp/tt_rate_10000.0_vdd_3.3 half $out/rates/spec/ramp/tt_rate_5000.0_vdd_3.3
 }
 
 # slow_ramp, which the slow-ramp test compares with the full-rate ramp

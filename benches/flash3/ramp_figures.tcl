@@ -9,7 +9,8 @@ namespace eval ramp_figures {
             hold 1e-3
             tolerance 1e-9
             coarse ramp_tran.dat
-            fine {ramp_tran_1.dat ramp_tran_2.dat ramp_tran_3.dat ramp_tran_4.dat ramp_tran_5.dat ramp_tran_6.dat ramp_tran_7.dat}
+            passes {ramp_tran_%d_1.dat ramp_tran_%d_2.dat ramp_tran_%d.dat}
+            resolved 1
         }
         dc {
             columns {v-sweep vin d2 d1 d0 vdd}
@@ -17,7 +18,8 @@ namespace eval ramp_figures {
             hold 1e-3
             tolerance 1e-9
             coarse ramp.dat
-            fine {ramp_1.dat ramp_2.dat ramp_3.dat ramp_4.dat ramp_5.dat ramp_6.dat ramp_7.dat}
+            passes {ramp_%d.dat}
+            resolved 0
         }
         slow {
             columns {time src vin d2 d1 d0 vdd}
@@ -25,7 +27,8 @@ namespace eval ramp_figures {
             hold 1e-3
             tolerance 1e-9
             coarse slow_ramp.dat
-            fine {}
+            passes {}
+            resolved 0
         }
     }
 
@@ -42,7 +45,8 @@ proc ramp_figures::read_data {path columns axis} {
     }
 }
 
-# the coarse points that no fine sweep covers, with every fine point, in rising order
+# the points of a coarser pass that no finer pass covers, with every point of the finer
+# passes, in rising order
 proc ramp_figures::merge {coarse fines} {
     set spans {}
     foreach fine $fines {
@@ -82,10 +86,35 @@ proc ramp_figures::segments {points} {
         set next [expr {min($i, $count - 1)}]
         lassign [lindex $points $first] start from code
         lassign [lindex $points $next] stop to
-        lappend segments [dict create code $code width [expr {$stop - $start}] from $from to $to]
+        lappend segments [dict create code $code width [expr {$stop - $start}] start $start from $from to $to]
         set first $i
     }
     return $segments
+}
+
+# runs that hold for at least the hold along the axis
+proc ramp_figures::settled {segments hold tolerance} {
+    set settled {}
+    foreach segment $segments {
+        if {[dict get $segment width] >= $hold - $tolerance} {
+            lappend settled $segment
+        }
+    }
+    return $settled
+}
+
+# for each k that settles, the first settled run at code k or above
+proc ramp_figures::transition_runs {settled} {
+    set runs [dict create]
+    foreach k {1 2 3 4 5 6 7} {
+        foreach segment $settled {
+            if {[dict get $segment code] >= $k} {
+                dict set runs $k $segment
+                break
+            }
+        }
+    }
+    return $runs
 }
 
 # unformatted figures in print order, with the reasons for failing values under notes
@@ -94,12 +123,7 @@ proc ramp_figures::figures {segments hold tolerance} {
     set notes {}
 
     # settled codes
-    set settled {}
-    foreach segment $segments {
-        if {[dict get $segment width] >= $hold - $tolerance} {
-            lappend settled $segment
-        }
-    }
+    set settled [settled $segments $hold $tolerance]
     set codes [lmap segment $settled {dict get $segment code}]
     set missing [llength [lmap code {0 1 2 3 4 5 6 7} {expr {$code in $codes ? [continue] : $code}}]]
     set reversals 0
@@ -113,15 +137,7 @@ proc ramp_figures::figures {segments hold tolerance} {
     }
 
     # transitions
-    set transitions [dict create]
-    foreach k {1 2 3 4 5 6 7} {
-        foreach segment $settled {
-            if {[dict get $segment code] >= $k} {
-                dict set transitions $k [dict get $segment from]
-                break
-            }
-        }
-    }
+    set transitions [dict map {k segment} [transition_runs $settled] {dict get $segment from}]
 
     # wrong codes around each transition, out to the midpoints with its neighbours
     set window 0.0
@@ -202,17 +218,74 @@ proc ramp_figures::figures {segments hold tolerance} {
     return $figures
 }
 
-# figures of the run in one folder
+# The finest pass around each transition must resolve it: the transition's first point
+# lies in some finest pass past that pass's first point, so the point before it is a
+# finest point too. A transition that none resolves was read at a coarser step, and a
+# pass that starts on code k or above has missed where the code got there.
+proc ramp_figures::check_resolved {runs finest paths} {
+    dict for {k segment} $runs {
+        set start [dict get $segment start]
+        set resolved 0
+        foreach points [dict values $finest] {
+            if {$start > [lindex $points 0 0] && $start <= [lindex $points end 0]} {
+                set resolved 1
+                break
+            }
+        }
+        if {$resolved} {
+            continue
+        }
+        if {![dict exists $finest $k]} {
+            error [format "ramp_figures: transition %d at %.6f V lies in no finest pass, and cannot read %s" \
+                $k [dict get $segment from] [dict get $paths $k]]
+        }
+        set points [dict get $finest $k]
+        error [format "ramp_figures: transition %d at %.6f V lies in no finest pass (the pass of transition %d runs from %.6f V to %.6f V)" \
+            $k [dict get $segment from] $k [lindex $points 0 1] [lindex $points end 1]]
+    }
+}
+
+# Figures of the run in one folder. Where a mode asks for resolved transitions, a
+# transition's passes are all there or all absent, and absent only where no transition
+# needs them. Elsewhere every pass file must be there.
 proc ramp_figures::measure {folder mode} {
     variable modes
     set settings [dict get $modes $mode]
     set columns [dict get $settings columns]
     set axis [dict get $settings axis]
-    set coarse [read_data [file join $folder [dict get $settings coarse]] $columns $axis]
-    set fines [lmap name [dict get $settings fine] {
-        read_data [file join $folder $name] $columns $axis
-    }]
-    figures [segments [merge $coarse $fines]] [dict get $settings hold] [dict get $settings tolerance]
+    set hold [dict get $settings hold]
+    set tolerance [dict get $settings tolerance]
+    set passes [dict get $settings passes]
+    set resolved [dict get $settings resolved]
+
+    set points [read_data [file join $folder [dict get $settings coarse]] $columns $axis]
+    foreach k {1 2 3 4 5 6 7} {
+        set found [lmap pattern $passes {file exists [file join $folder [format $pattern $k]]}]
+        if {0 in $found && (1 in $found || !$resolved)} {
+            error "ramp_figures: cannot read [file join $folder [format [lindex $passes [lsearch $found 0]] $k]]"
+        }
+    }
+    set level {}
+    foreach pattern $passes {
+        set level [dict create]
+        foreach k {1 2 3 4 5 6 7} {
+            set path [file join $folder [format $pattern $k]]
+            if {[file exists $path]} {
+                dict set level $k [read_data $path $columns $axis]
+            }
+        }
+        set points [merge $points [dict values $level]]
+    }
+
+    set segments [segments $points]
+    if {$resolved} {
+        set paths [dict create]
+        foreach k {1 2 3 4 5 6 7} {
+            dict set paths $k [file join $folder [format [lindex $passes end] $k]]
+        }
+        check_resolved [transition_runs [settled $segments $hold $tolerance]] $level $paths
+    }
+    figures $segments $hold $tolerance
 }
 
 proc ramp_figures::report {figures} {

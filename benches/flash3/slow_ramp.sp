@@ -26,7 +26,7 @@ let duration = (high - low) / 1e3
 let half = supply / 2
 set half = $&half
 
-* quasi-static pass, as in the ramp bench
+* quasi-static pass at 1 mV/us
 alterparam ramp_low = $&low
 alterparam ramp_high = $&high
 alterparam ramp_time = $&duration

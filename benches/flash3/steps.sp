@@ -20,24 +20,29 @@ cd0 D0 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-op
-let supply = v(VDD)
+
+* storing every node of the RC extraction at every step costs a fifth of the run
+save src VIN D2 D1 D0 VDD xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7
+
+let supply = @vdd[dc]
 let low = 0.1 * supply
 let high = 0.9 * supply
-let half = supply / 2
-set half = $&half
 
-* quasi-static ramp at 10 mV/us, which the slowest comparator lags by about 0.2 mV
-let duration = (high - low) / 1e4
+* ramp at 10 mV/us in steps of 10 mV, which runs on past its stop time so that no source
+* corner falls on the last step. T_k is the threshold of quantizer k, where its output t_k
+* equals the input. t_k moves smoothly with the input there, so a straight line between
+* two points finds it to well under a millivolt, and the comparator switches there.
 let ramp = vector(4)
+let ramp[0] = 0
 let ramp[1] = low
-let ramp[2] = duration
-let ramp[3] = high
+let ramp[2] = 2 * (high - low) / 1e4
+let ramp[3] = 2 * high - low
+let stop = (high - low) / 1e4
 alter @vsrc[pwl] = ramp
 alter @vsrc[dc] = low
-tran 0.5u $&duration 0 0.5u
+tran 1u $&stop 0 1u
 foreach k 1 2 3 4 5 6 7
-  meas tran t$k find v(src) when v(xdut.r$k)=$half cross=1
+  meas tran t$k find v(src) when v(xdut.t$k)=v(VIN) cross=1
 end
 
 * code centres, with the end codes half an LSB outside T1 and T7

@@ -2,7 +2,7 @@ flash3 supply: staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LS
 
 * the input is driven through 1 kOhm, and each output drives 20 fF
 * tmax is the largest time step of the staircase
-.param tmax=5n
+.param tmax=20n
 .csparam tmax={tmax}
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -20,24 +20,26 @@ cd0 D0 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-op
-let supply = v(VDD)
+
+* storing every node of the RC extraction at every step costs a fifth of the run
+save src VIN VDD vdd#branch xdut.t1 xdut.t7
+
+let supply = @vdd[dc]
 let low = 0.1 * supply
 let high = 0.9 * supply
-let half = supply / 2
-set half = $&half
 
-* quasi-static ramp at 10 mV/us, as in the steps bench
-let duration = (high - low) / 1e4
+* the ramp of the steps bench, for T1 and T7 only
 let ramp = vector(4)
+let ramp[0] = 0
 let ramp[1] = low
-let ramp[2] = duration
-let ramp[3] = high
+let ramp[2] = 2 * (high - low) / 1e4
+let ramp[3] = 2 * high - low
+let stop = (high - low) / 1e4
 alter @vsrc[pwl] = ramp
 alter @vsrc[dc] = low
-tran 0.5u $&duration 0 0.5u
-meas tran t1 find v(src) when v(xdut.r1)=$half cross=1
-meas tran t7 find v(src) when v(xdut.r7)=$half cross=1
+tran 1u $&stop 0 1u
+meas tran t1 find v(src) when v(xdut.t1)=v(VIN) cross=1
+meas tran t7 find v(src) when v(xdut.t7)=v(VIN) cross=1
 
 * 65 levels of 100 ns with 1 ns edges
 let lsb = (t7 - t1) / 6

@@ -15,6 +15,13 @@ proc row {scale vin code vdd} {
     line [lmap value [list $scale $vin {*}$outputs $vdd] {format %.9e $value}]
 }
 
+proc bench_files_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc write_lines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -49,6 +56,14 @@ proc write_transient_file {path points vdd rate} {
         lappend lines [transient_row [expr {($vin - $start) / $rate}] $vin $code $vdd]
     }
     write_lines $path $lines
+}
+
+# the three passes of a transition in the transient format; the made-up coarser passes
+# hold the points of the finest
+proc write_passes {folder k points vdd} {
+    foreach name [list ramp_tran_${k}_1.dat ramp_tran_${k}_2.dat ramp_tran_$k.dat] {
+        write_transient_file [file join $folder $name] $points $vdd 10
+    }
 }
 
 # a clean converter: coarse points between the fine sweeps and three fine points
@@ -104,7 +119,7 @@ proc write_case {name vdd transitions {changes {}} {centres {}}} {
     write_transient_file [file join $folder ramp_tran.dat] $coarse $vdd 1e3
     foreach points $fines k {1 2 3 4 5 6 7} {
         write_file [file join $folder ramp_$k.dat] $points $vdd
-        write_transient_file [file join $folder ramp_tran_$k.dat] $points $vdd 10
+        write_passes $folder $k $points $vdd
     }
     return $folder
 }
@@ -175,6 +190,53 @@ foreach name {ramp.dat ramp_tran.dat} {
 set folder [write_case missing_fine 3.3 $even]
 file delete [file join $folder ramp_5.dat] [file join $folder ramp_tran_5.dat]
 
+set folder [write_case partial_passes 3.3 $even]
+file delete [file join $folder ramp_tran_3_2.dat]
+
+# a transient case whose passes of transition 4 are given as {pass points ...}, pass 3 the finest
+proc write_placed {name passes} {
+    set folder [write_case $name 3.3 $::even]
+    foreach {pass points} $passes {
+        set file [expr {$pass == 3 ? "ramp_tran_4.dat" : "ramp_tran_4_$pass.dat"}]
+        write_transient_file [file join $folder $file] $points 3.3 10
+    }
+    foreach name [glob -directory $folder ramp.dat ramp_?.dat] {
+        file delete $name
+    }
+    return $folder
+}
+
+# transition 4 on the second point of the finest pass, on its last point, on the
+# coarser pass's point just below the finest pass, and just above it
+write_placed pass_edge_low {
+    1 {1.5297 3 1.5303 4 1.5306 4} 2 {1.5297 3 1.5303 4 1.5306 4} 3 {1.5299 3 1.53 4 1.5301 4}
+}
+write_placed pass_edge_high {
+    1 {1.5297 3 1.5303 4 1.5306 4} 2 {1.5297 3 1.5303 4 1.5306 4} 3 {1.5298 3 1.5299 3 1.53 4}
+}
+write_placed pass_below {
+    1 {1.5297 3 1.52995 4 1.5306 4} 2 {1.5297 3 1.52995 4 1.5306 4} 3 {1.53 4 1.5301 4 1.5302 4}
+}
+write_placed pass_above {
+    1 {1.5297 3 1.5303 4 1.5306 4} 2 {1.5297 3 1.5303 4 1.5306 4} 3 {1.5298 3 1.5299 3 1.53 3}
+}
+
+# a wrong code of pass 1 inside the span of pass 2, which pass 2 replaces, and a 0.1 mV
+# run of code 7 on pass 2 outside the finest pass, which stays at pass 2's step
+write_placed passes_nested {
+    1 {1.527 3 1.528 3 1.529 0 1.530 4 1.531 4 1.532 4}
+    2 {1.5285 3 1.5286 3 1.5287 7 1.5288 3 1.5289 3 1.5295 3 1.5300 4 1.5305 4}
+    3 {1.5296 3 1.5298 3 1.5299 3 1.53 4 1.5302 4}
+}
+
+# a coarse pass that steps from code 4 to code 6, with no passes around T5
+set folder [write_case coarse_skips_code 3.3 $even]
+set lines [split [string trim [bench_files_text [file join $folder ramp_tran.dat]]] \n]
+write_lines [file join $folder ramp_tran.dat] [lsearch -all -inline -not $lines "*1.770000000000e+00*"]
+foreach name [glob -directory $folder ramp_tran_5*.dat ramp.dat ramp_?.dat] {
+    file delete $name
+}
+
 # uneven transient steps, finest at each transition as ngspice takes them, and in the
 # third window a run of code 5 over the last 0.9 mV below the transition. The bound is
 # 9.5e-4 because the offset 9e-4 is computed a hair above 9e-4.
@@ -199,7 +261,7 @@ proc uneven {centre transitions {wrong 0}} {
 set folder [write_case uneven 3.3 $even]
 foreach centre $even k {1 2 3 4 5 6 7} {
     set points [uneven $centre $even [expr {$k == 3 ? 9.5e-4 : 0}]]
-    write_transient_file [file join $folder ramp_tran_$k.dat] $points 3.3 10
+    write_passes $folder $k $points 3.3
     file delete [file join $folder ramp_$k.dat]
 }
 file delete [file join $folder ramp.dat]
@@ -241,7 +303,7 @@ proc write_comparison {name runs} {
         }
         write_transient_file [file join $transient_folder ramp_tran.dat] $coarse 3.3 1e3
         foreach points $fines k {1 2 3 4 5 6 7} {
-            write_transient_file [file join $transient_folder ramp_tran_$k.dat] $points 3.3 10
+            write_passes $transient_folder $k $points 3.3
         }
     }
     write_note $folder

@@ -1,0 +1,211 @@
+source [file join [file dirname [file normalize [info script]]] bench_files.tcl]
+namespace eval bench_compare {
+    # each bench with its copy from the earlier commit
+    variable pairs {ramp ramp_old steps steps_old supply supply_old}
+    variable counts {missing_codes code_reversals dnl_worst_step delay_step glitches}
+
+    # agreement asked of each figure, new against old
+    variable limits {transition 0.05 window 0.05 delay 0.1 current 0.5}
+
+    # room for the six digits that the post logs print
+    variable rounding 1e-9
+}
+
+# runs of the earlier benches, which all three must have and the benches of this tree too;
+# runs of this tree's benches alone are left out, because signoff sim runs a bench of
+# the specification's rows at 5 V as well
+proc bench_compare::runs {folder} {
+    variable pairs
+    set sets [dict create]
+    foreach bench $pairs {
+        set base [file join $folder $bench]
+        if {![file isdirectory $base]} {
+            error "bench_compare: $base is not a folder"
+        }
+        dict set sets $bench [lsort -dictionary [lmap path [glob -nocomplain -types d -directory $base *] {file tail $path}]]
+    }
+    set runs [dict get $sets ramp_old]
+    if {[llength $runs] == 0} {
+        error "bench_compare: no runs in [file join $folder ramp_old]"
+    }
+    foreach {bench old} $pairs {
+        foreach name [list $bench $old] {
+            foreach run $runs {
+                if {$run ni [dict get $sets $name]} {
+                    error "bench_compare: [file join $folder $name] has no run $run"
+                }
+            }
+        }
+        foreach run [dict get $sets $old] {
+            if {$run ni $runs} {
+                error "bench_compare: [file join $folder ramp_old] has no run $run of [file join $folder $old]"
+            }
+        }
+    }
+    return $runs
+}
+
+proc bench_compare::figure {folder bench run name} {
+    variable counts
+    set path [file join $folder $bench $run post.log]
+    set figures [dict get [bench_files::read_log bench_compare $path $counts] figures]
+    if {![dict exists $figures $name]} {
+        error "bench_compare: $path has no $name"
+    }
+    dict get $figures $name
+}
+
+# new and old figures of one run, and their differences: transitions and window in mV,
+# delay in ns, average current in percent of the old
+proc bench_compare::compare {folder run} {
+    set row [dict create run $run]
+    set steps {}
+    foreach k {1 2 3 4 5 6 7} {
+        lappend steps [expr {([figure $folder ramp $run t${k}_v] - [figure $folder ramp_old $run t${k}_v]) * 1e3}]
+    }
+    dict set row transitions $steps
+    dict set row window [expr {[figure $folder ramp $run window_mv] - [figure $folder ramp_old $run window_mv]}]
+    foreach name {missing_codes code_reversals} {
+        dict set row $name [list [figure $folder ramp_old $run $name] [figure $folder ramp $run $name]]
+    }
+    set old [figure $folder steps_old $run delay_ns]
+    set new [figure $folder steps $run delay_ns]
+    dict set row delay [list $old $new [expr {$new - $old}]]
+    dict set row glitches [list [figure $folder steps_old $run glitches] [figure $folder steps $run glitches]]
+    set old [figure $folder supply_old $run iavg_ma]
+    set new [figure $folder supply $run iavg_ma]
+    if {$old <= 0} {
+        error "bench_compare: [file join $folder supply_old $run post.log] gives iavg_ma $old"
+    }
+    dict set row current [list $old $new [expr {($new / $old - 1) * 100}]]
+    return $row
+}
+
+# what in a row lies past its limit, as text
+proc bench_compare::findings {row} {
+    variable limits
+    variable rounding
+    set run [dict get $row run]
+    set found {}
+    foreach value [dict get $row transitions] k {1 2 3 4 5 6 7} {
+        if {abs($value) > [dict get $limits transition] + $rounding} {
+            lappend found [format "T%d at %s moved by %.3f mV" $k $run $value]
+        }
+    }
+    if {abs([dict get $row window]) > [dict get $limits window] + $rounding} {
+        lappend found [format "the window at %s moved by %.3f mV" $run [dict get $row window]]
+    }
+    foreach name {missing_codes code_reversals glitches} words {{missing codes} reversals glitches} {
+        lassign [dict get $row $name] old new
+        if {$old != $new} {
+            lappend found "$words at $run went from $old to $new"
+        }
+    }
+    if {abs([lindex [dict get $row delay] 2]) > [dict get $limits delay] + $rounding} {
+        lappend found [format "the worst delay at %s moved by %.3f ns" $run [lindex [dict get $row delay] 2]]
+    }
+    if {abs([lindex [dict get $row current] 2]) > [dict get $limits current] + $rounding} {
+        lappend found [format "the average current at %s moved by %.3f%%" $run [lindex [dict get $row current] 2]]
+    }
+    return $found
+}
+
+# the first of the largest magnitudes of each kind as {value run ?k?}
+proc bench_compare::largest {rows} {
+    set transition {0.0 {} {}}
+    set window {0.0 {}}
+    set delay {0.0 {}}
+    set current {0.0 {}}
+    foreach row $rows {
+        set run [dict get $row run]
+        foreach value [dict get $row transitions] k {1 2 3 4 5 6 7} {
+            if {abs($value) > abs([lindex $transition 0])} {
+                set transition [list $value $run $k]
+            }
+        }
+        foreach name {window delay current} value [list [dict get $row window] [lindex [dict get $row delay] 2] [lindex [dict get $row current] 2]] {
+            if {abs($value) > abs([lindex [set $name] 0])} {
+                set $name [list $value $run]
+            }
+        }
+    }
+    dict create transition $transition window $window delay $delay current $current
+}
+
+proc bench_compare::table {rows} {
+    set lines [list \
+        "| Run | T1 | T2 | T3 | T4 | T5 | T6 | T7 (mV) | Window (mV) | Missing codes | Reversals | Worst delay (ns) | Glitches | Average current (mA) | Agrees |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    set found {}
+    foreach row $rows {
+        set cells [list [dict get $row run]]
+        foreach value [dict get $row transitions] {
+            lappend cells [format %.3f $value]
+        }
+        lappend cells [format %.3f [dict get $row window]]
+        foreach name {missing_codes code_reversals} {
+            lappend cells [join [dict get $row $name] " to "]
+        }
+        lassign [dict get $row delay] old new step
+        lappend cells [format "%.3f to %.3f (%+.3f)" $old $new $step]
+        lappend cells [join [dict get $row glitches] " to "]
+        lassign [dict get $row current] old new percent
+        lappend cells [format "%.5f to %.5f (%+.3f%%)" $old $new $percent]
+        set row_found [findings $row]
+        lappend cells [expr {[llength $row_found] ? "no" : "yes"}]
+        lappend lines "| [join $cells { | }] |"
+        lappend found {*}$row_found
+    }
+
+    set largest [largest $rows]
+    lassign [dict get $largest transition] value run k
+    lappend lines ""
+    if {$run eq ""} {
+        lappend lines "Every transition is the same in both benches."
+    } else {
+        lappend lines [format "Largest transition difference: %.3f mV (T%d, %s)." $value $k $run]
+    }
+    foreach name {window delay current} words {window {worst delay} {average current}} format {"%.3f mV" "%.3f ns" "%.3f%%"} {
+        lassign [dict get $largest $name] value run
+        if {$run eq ""} {
+            lappend lines "The $words is the same in both benches at every run."
+        } else {
+            lappend lines [format "Largest %s difference: $format (%s)." $words $value $run]
+        }
+    }
+    if {[llength $found]} {
+        lappend lines "" "Past the agreement asked:"
+        foreach item $found {
+            lappend lines "- $item"
+        }
+    } else {
+        lappend lines "" "Every figure agrees within what is asked."
+    }
+    join $lines \n
+}
+
+proc bench_compare::main {argv} {
+    if {[llength $argv] == 0} {
+        error "usage: bench_compare.tcl SPEC_FOLDER ?SPEC_FOLDER ...?"
+    }
+    set rows {}
+    set seen {}
+    foreach folder $argv {
+        foreach run [runs $folder] {
+            if {$run in $seen} {
+                error "bench_compare: run $run is in two of the folders"
+            }
+            lappend seen $run
+            lappend rows [compare $folder $run]
+        }
+    }
+    table $rows
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {bench_compare::main $argv} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
+}
