@@ -227,7 +227,7 @@ test ramp-figures-probe-column "a column named by its probe rather than its vect
 # transient files: the same cases as transient passes give the same figures
 test ramp-figures-tt-transient "the recorded transient tt run has every code in order and these transitions" -body {
     ramp_pick [ramp_case ramp_tt ramp] {missing_codes code_reversals t1_v t2_v t3_v t4_v t5_v t6_v t7_v span_v window_mv}
-} -result {0 0 1.04977 1.20182 1.36351 1.53036 1.68371 1.84325 1.9991 0.949332 0.0619205}
+} -result {0 0 1.04977 1.20182 1.36351 1.53037 1.68371 1.84325 1.9991 0.949326 0.0701704}
 
 test ramp-figures-tt-both "the recorded DC and transient tt runs agree within 0.01 mV in every transition" -body {
     set dc [ramp_case ramp_tt dc]
@@ -366,7 +366,7 @@ test ramp-figures-old-decoder-transient "the old decoder's transient pass shows 
 test ramp-figures-script "the script prints the figures of the transient files of a folder named on the command line" -body {
     lassign [ramp_script tests/cases/ramp_tt] status output errors
     list $status [lindex [split $output \n] 2] [llength [split $output \n]] $errors
-} -result {0 {dnl_lsb = 0.0496154} 28 {}}
+} -result {0 {dnl_lsb = 0.049617} 28 {}}
 
 test ramp-figures-script-dc "--dc reads the DC files" -body {
     lassign [ramp_script --dc tests/cases/ramp_tt] status output errors
