@@ -132,6 +132,13 @@ proc bench_compare::largest {rows} {
     dict create transition $transition window $window delay $delay current $current
 }
 
+# a figure for the table, without the minus sign of a value that rounds to zero
+proc bench_compare::number {pattern value} {
+    regsub {^-(0\.0+)$} [format $pattern $value] {\1} text
+    regsub {^([+-])(0\.0+)$} $text {+\2} text
+    return $text
+}
+
 proc bench_compare::table {rows} {
     set lines [list \
         "| Run | T1 | T2 | T3 | T4 | T5 | T6 | T7 (mV) | Window (mV) | Missing codes | Reversals | Worst delay (ns) | Glitches | Average current (mA) | Agrees |" \
@@ -140,17 +147,17 @@ proc bench_compare::table {rows} {
     foreach row $rows {
         set cells [list [dict get $row run]]
         foreach value [dict get $row transitions] {
-            lappend cells [format %.3f $value]
+            lappend cells [number %.3f $value]
         }
-        lappend cells [format %.3f [dict get $row window]]
+        lappend cells [number %.3f [dict get $row window]]
         foreach name {missing_codes code_reversals} {
             lappend cells [join [dict get $row $name] " to "]
         }
         lassign [dict get $row delay] old new step
-        lappend cells [format "%.3f to %.3f (%+.3f)" $old $new $step]
+        lappend cells [format "%.3f to %.3f (%s)" $old $new [number %+.3f $step]]
         lappend cells [join [dict get $row glitches] " to "]
         lassign [dict get $row current] old new percent
-        lappend cells [format "%.5f to %.5f (%+.3f%%)" $old $new $percent]
+        lappend cells [format "%.5f to %.5f (%s%%)" $old $new [number %+.3f $percent]]
         set row_found [findings $row]
         lappend cells [expr {[llength $row_found] ? "no" : "yes"}]
         lappend lines "| [join $cells { | }] |"

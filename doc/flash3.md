@@ -69,23 +69,32 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `ramp` | a transient ramp from 0.1·VDD to 0.9·VDD at 1 mV/µs, then a ramp at 0.01 mV/µs over 2 mV around each transition, each with a time step of at most 1 µs | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
+| `ramp` | a transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs, then three ramps around each transition at 1, 0.1 and 0.01 mV/µs, each with a time step of at most 1 µs | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
 | `ramp_dc` | a DC sweep from 0.1·VDD to 0.9·VDD in 1 mV steps, then a 0.01 mV sweep over 2 mV around each transition | the same figures |
-| `slow_ramp` | the coarse pass of `ramp`, then a 0.1 V/µs ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
+| `slow_ramp` | a transient ramp at 1 mV/µs, then a 0.1 V/µs ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
 | `steps` | a staircase at 10 MS/s (100 ns a level, 1 ns edges) through the code centres, codes 0 1 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, time step at most 1 ns | `delay_ns`, `delay_step`, `glitches`, `delay_1`..`delay_16` |
-| `supply` | a staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LSB/8 (65 levels, 6.5 µs), time step at most 5 ns, then an operating point at each level | `iavg_ma`, `istatic_ma`, `switching_ua` |
+| `supply` | a staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LSB/8 (65 levels, 6.5 µs), time step at most 20 ns, then an operating point at each level | `iavg_ma`, `istatic_ma`, `switching_ua` |
 
-`ramp` is the bench of the specification rows. Its passes are quasi-static. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.02 mV at 1 mV/µs and 0.2 µV at 0.01 mV/µs. The deck parameter `rate` sets the coarse rate in V/s (1e3 by default), and the fine passes run at a hundredth of it. Each fine pass starts from its own operating point and is centred on the input at which r_k, the restoring inverter at the head of word line k, crosses VDD/2 on the coarse pass. The crossing is taken with `meas` in volts of the source node, so uneven time steps do not matter. c_k is no guide at 5 V, where it crosses VDD/2 up to 0.7 mV past the transition because the restoring inverter's threshold lies well below VDD/2. `ramp_dc` is the DC form of the same bench, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
+`ramp` is the bench of the specification rows. A coarse pass runs from 0.1·VDD to 0.9·VDD at 10 mV/µs, so that it sees every code and places every transition to within one step of 10 mV. Three passes around each transition then find it, at 1, 0.1 and 0.01 mV/µs. Every pass has a time step of at most 1 µs and starts from its own operating point at the foot of its window. The finest pass resolves T_k to 0.01 mV over a window of 0.2 mV to 0.7 mV. The deck parameter `rate` sets the coarse rate in V/s (1e4 by default), and each pass runs at a tenth of the pass before. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.2 µV at 0.01 mV/µs, so the finest pass is quasi-static.
 
-`benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run.
+| Pass | Rate | Window |
+|---|---|---|
+| coarse | 10 mV/µs | 0.1·VDD to 0.9·VDD |
+| 1 | 1 mV/µs | 6 mV either side of the input at which r_k, the restoring inverter at the head of word line k, falls through VDD/2 on the coarse pass |
+| 2 | 0.1 mV/µs | from where pass 1 left code k - 1 to where it last arrived at code k, widened by 0.55 mV on each side |
+| 3 | 0.01 mV/µs | from where pass 2 left code k - 1 to where it last arrived at code k, widened by 0.1 mV on each side |
 
-`tests/ramp_figures.test` holds the script to hand-made sweeps, each in both the DC and the transient format (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a transient pass with uneven steps, to recorded runs of the decoder that the review rejected (R1), to a DC and a transient recording of the schematic at tt, and to a hand fit of seven printed transitions. On the DC recording of the R1 decoder the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV, and on its transient recording five reversals, a DNL of 1.005 LSB and a `window_mv` of 11.70 mV. The hand fit agrees with the script to 1e-3 LSB.
+r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window. Probes at 5 V found two reasons for that. At T1 at ff_cold_high a pass at 0.1 mV/µs switched 0.16 mV below the input at which the 0.01 mV/µs pass switched, and at T7 at sf_cold_low an operating point 0.12 mV below the transition lay on the branch above it. In the two `signoff sim` runs of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 once, at fs_hot_high at 5 V on one of the two extractions. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
 
-`tests/ramp_rate.test` runs `ramp` on the schematic at tt at its own rate and at half of it (`signoff sim ... --at rate=500`). Every T_k of the two runs agrees within 0.05 mV (the largest difference is 0.009 mV, T7).
+`benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run. On the transient bench the passes are merged from the coarse pass down: the points of a coarser pass inside the span of a finer one, its ends included, give way to the finer pass's points. The finest pass must resolve every transition, so the first point of the run that sets T_k must lie in a pass 3 past that pass's first point, and the point before it is then a point of pass 3 too. A transition that lies on a coarser point fails the run with the span of its pass 3. The three pass files of a transition must all be there or all be absent, and they may be absent only where no transition needs them, which is where r_k never fell on the coarse pass. `ramp_dc` and `slow_ramp` keep their own files and need every one of them.
 
-`slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, and T1 of the fast ramp lies 2.28 mV above T1 of the quasi-static one, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
+`tests/ramp_figures.test` holds the script to hand-made sweeps, each in both the DC and the transient format (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a transient pass with uneven steps, to recorded runs of the decoder that the review rejected (R1), to a DC and a transient recording of the schematic at tt, and to a hand fit of seven printed transitions. In the made-up transient folders the two coarser passes of a transition hold the points of its finest pass. Seven transient cases test the passes. In the first, pass 2 replaces a wrong code that pass 1 showed inside its span, and a 0.1 mV run of code 7 on pass 2 outside pass 3 becomes the window. Then transition 4 lies on the second point of pass 3 and on its last point, which are resolved, and on a point of pass 2 0.05 mV below pass 3 and 0.3 mV above it, which fail. A coarse pass that steps from code 4 to code 6, with no passes around T5, fails, and so does a transition whose pass 2 file is missing. On the DC recording of the R1 decoder the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV, and on its transient recording, made again with the present bench by the folder's `generate.tcl`, five reversals, a DNL of 1.002 LSB and a `window_mv` of 11.64 mV. The hand fit agrees with the script to 1e-3 LSB.
 
-`steps` and `supply` first find their own transitions, because these move with corner and supply. A transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs with a time step of at most 0.5 µs gives T_k as the source voltage at which r_k crosses VDD/2, taken with `meas`. That ramp is quasi-static to about 0.2 mV, and each step of it moves the input by at most 5 mV, against an LSB of 98 mV or more. The LSB of the run is (T7 - T1)/6. A code centre is the midpoint of two neighbouring transitions, and T1 - LSB/2 and T7 + LSB/2 for codes 0 and 7. Each staircase is written into the source as a piecewise-linear vector with `alter`, and the transient starts from the operating point of its first level. `supply` then runs a `.dc` sweep of the source over the same 65 levels, which under the kit's mode is a fresh operating point at each level.
+`tests/ramp_rate.test` runs `ramp` on the schematic at tt at its own rate and at half of it (`signoff sim ... --at rate=1e4,5e3`). Every T_k of the two runs agrees within 0.05 mV (in the test run at 791ff89 the largest difference was 0.010 mV, T4).
+
+`slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, T7 among them at 1.999 mV in the test run at 791ff89, and T1 of the quasi-static ramp lies 2.28 mV above T1 of the fast one, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
+
+`steps` and `supply` first find their own transitions, because these move with corner and supply. A transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs with a time step of at most 1 µs gives T_k as the switching threshold of quantizer k, the source voltage at which its output t_k equals the input, taken with `meas`. t_k moves smoothly with the input there, so the straight line between two points 10 mV apart finds the threshold closely, and the comparator switches close to it because the balancing stage has the quantizer's threshold. In `make bench-compare` (below) the thresholds lay from 0.13 mV below to 0.78 mV above the `ramp` bench's T_k at the corners' own supplies, and from 0.56 mV below to 2.02 mV above at 5 V. The earlier decks took the input at which r_k crossed VDD/2 between points 5 mV apart, which lay from 2.14 mV below to 2.57 mV above T_k at the corners' own supplies and from 1.41 mV below to 1.67 mV above at 5 V. The LSB of the run is (T7 - T1)/6. A code centre is the midpoint of two neighbouring transitions, and T1 - LSB/2 and T7 + LSB/2 for codes 0 and 7. Each staircase is written into the source as a piecewise-linear vector with `alter`, and the transient starts from the operating point of its first level. `supply` then runs a `.dc` sweep of the source over the same 65 levels, which under the kit's mode is a fresh operating point at each level. All three decks save only the nodes that they write or measure, because storing every node of the RC extraction at every step made a `ramp` run about a fifth slower.
 
 `benches/flash3/steps_figures.tcl` reads `steps.dat`. A bit is read against half of the row's supply, and a crossing is timed by linear interpolation between the two rows around it. At the end of every level the three bits are read and compared with the code expected for the level. A level that ends on a wrong code gives its step a delay of 100 ns, the length of the level, and a `note:` line, because a bit that settles after its level would otherwise be counted on the next level as a short delay (Design review of the radixquant plan, S1). Otherwise the delay of a step runs from the middle of its input edge to the last crossing of VDD/2 by any bit within the level, and a step with no crossing at all fails in the same way. `delay_ns` is the largest delay and `delay_step` its step, the first on a tie within 1e-6 ns. `glitches` counts the levels in which a bit crosses more often than the change of code needs. A crossing between rows more than 1 ns apart, the bench's largest step, is an error, as are a run that ends before 1.7 µs, a level without a row and the file faults of the ramp script. `benches/flash3/supply_figures.tcl` takes `iavg_ma` as the trapezoidal average of the current drawn from VDD over the 6.5 µs of the staircase and `istatic_ma` as the mean of the 65 operating-point currents, and prints their difference as `switching_ua`. A file that does not span exactly 0 to 6.5 µs, or an operating-point file without exactly 65 rows, is an error.
 
@@ -131,6 +140,56 @@ The resistance lowers every transition, by at most 1.79 mV (T2), and raises the 
 | tt_vdd_3.3_sample_5 | 0.003 | -0.002 | -0.009 | 0.005 | 0.005 | 0.000 | 0.004 | 0.060 | 0.062 | 0.002 | yes |
 
 Every transition agrees within 0.009 mV (T3 of sample 5) and every window within 0.012 mV (sf_cold_low at 5 V), so the transient bench gives the DC sweep's answers on this extraction.
+
+## Benches against the earlier decks
+
+`make bench-compare OLD=e619261` holds `ramp`, `steps` and `supply` against their decks and figure scripts at e619261, which it copies into `build/bench_compare/old`. `signoff/flash3_compare.toml` names both sets as benches, and the target runs them in two `signoff sim` runs, one at the six corners at their own supplies and one at 5 V. Old and new decks share the RC extraction of their run, because two extractions number the wire pieces differently and the chatter at T7 then differs between them (Results). `benches/flash3/bench_compare.tcl` prints the differences, new minus old, and names every figure past the agreement asked: 0.05 mV for a transition and for `window_mv`, the same missing codes, reversals and glitches, 0.1 ns for `delay_ns` and 0.5% for `iavg_ma`. The post logs print six digits, so a transition reads to 0.01 mV. The script fails on a missing or garbled post log, a missing figure, a run that one of the six benches lacks and an earlier average current of 0, and `tests/bench_compare.test` holds it to made-up folders with every figure at its limit and just past it, the largest differences in the first and in the last run, and each of those faults. The table below is from `make bench-compare JOBS=7` at 791ff89 (the decks of 6d19378).
+
+| Run | T1 | T2 | T3 | T4 | T5 | T6 | T7 (mV) | Window (mV) | Missing codes | Reversals | Worst delay (ns) | Glitches | Average current (mA) | Agrees |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold_high | 0.010 | 0.000 | 0.010 | 0.010 | 0.000 | 0.000 | -0.100 | 0.000 | 0 to 0 | 0 to 0 | 5.706 to 5.704 (-0.002) | 0 to 0 | 0.42766 to 0.42788 (+0.051%) | no |
+| fs_hot_high | 0.010 | 0.010 | 0.010 | 0.000 | 0.000 | 0.010 | 0.000 | 0.003 | 0 to 0 | 0 to 0 | 8.564 to 8.569 (+0.005) | 0 to 0 | 0.32907 to 0.32898 (-0.028%) | yes |
+| sf_cold_low | 0.008 | 0.010 | 0.010 | 0.000 | 0.000 | 0.000 | 0.050 | 0.015 | 0 to 0 | 0 to 0 | 10.129 to 10.093 (-0.036) | 0 to 0 | 0.17387 to 0.17386 (-0.002%) | yes |
+| ss_cold_low | 0.000 | 0.020 | 0.000 | 0.000 | -0.010 | -0.010 | 0.060 | 0.011 | 0 to 0 | 0 to 0 | 11.638 to 11.856 (+0.218) | 0 to 0 | 0.14629 to 0.14637 (+0.050%) | no |
+| ss_hot_low | 0.008 | 0.000 | 0.010 | 0.000 | 0.010 | 0.000 | 0.010 | -0.001 | 0 to 0 | 0 to 0 | 12.749 to 12.752 (+0.003) | 0 to 0 | 0.15994 to 0.15953 (-0.256%) | yes |
+| tt | -0.010 | 0.000 | 0.010 | 0.000 | 0.000 | 0.010 | -0.080 | 0.000 | 0 to 0 | 0 to 0 | 8.807 to 8.706 (-0.101) | 0 to 0 | 0.25783 to 0.25788 (+0.020%) | no |
+| ff_cold_high_vdd_5.0 | 0.010 | 0.010 | 0.010 | 0.000 | 0.010 | -0.010 | -0.230 | -0.001 | 0 to 0 | 0 to 0 | 3.939 to 3.940 (+0.001) | 0 to 0 | 1.10555 to 1.10686 (+0.118%) | no |
+| fs_hot_high_vdd_5.0 | 0.000 | -0.010 | 0.000 | 0.000 | -0.010 | 0.000 | 0.000 | -0.014 | 0 to 0 | 0 to 0 | 6.027 to 6.043 (+0.016) | 0 to 0 | 0.77379 to 0.77362 (-0.023%) | yes |
+| sf_cold_low_vdd_5.0 | 0.000 | -0.010 | 0.000 | 0.000 | -0.030 | 0.000 | 0.000 | 0.000 | 0 to 0 | 0 to 0 | 4.120 to 4.192 (+0.072) | 0 to 0 | 0.99704 to 0.99695 (-0.009%) | yes |
+| ss_cold_low_vdd_5.0 | -0.010 | 0.000 | 0.000 | 0.010 | 0.000 | 0.000 | 0.000 | 0.005 | 0 to 0 | 0 to 0 | 4.426 to 4.420 (-0.006) | 0 to 0 | 0.90942 to 0.91014 (+0.079%) | yes |
+| ss_hot_low_vdd_5.0 | 0.010 | 0.000 | 0.010 | 0.000 | 0.000 | 0.010 | 0.010 | 0.013 | 0 to 0 | 0 to 0 | 6.288 to 6.300 (+0.012) | 0 to 0 | 0.69715 to 0.69621 (-0.134%) | yes |
+| tt_vdd_5.0 | 0.000 | 0.010 | -0.010 | 0.000 | 0.010 | 0.010 | -0.240 | -0.019 | 0 to 0 | 0 to 0 | 4.661 to 4.667 (+0.006) | 0 to 0 | 0.88257 to 0.88254 (-0.003%) | no |
+
+Every code count, every glitch count, every window and every average current agrees. Three kinds of figure do not.
+
+**T7 in five runs.** The finest pass of T7 leaves code 6 at the same input in both decks, within 0.007 mV in all five runs. T7 is where code 7 first settles, and on the RC extraction the code can pass through a window of code 0 of 0.05 mV to 0.3 mV, or chatter between 0 and 7, before it does (Results). Whether it does so depends on the run and not on the deck. A probe ran one 0.01 mV/µs pass over T7 at tt on the extraction of an earlier `make bench-compare` at 6d19378, from operating points 0.1, 0.2, 0.3, 0.5 and 0.75 mV below 1.99898 V, and found the code-0 window from 0.2 mV and from 0.75 mV (where the old fine pass started) and not from the other three.
+
+| Run | Leaves code 6, old (V) | Leaves code 6, new (V) | T7 old (V) | T7 new (V) |
+|---|---|---|---|---|
+| tt | 1.998983 | 1.998984 | 1.99906 | 1.99898 |
+| ff_cold_high | 2.176193 | 2.176197 | 2.17630 | 2.17620 |
+| ss_cold_low | 1.664673 | 1.664677 | 1.66467 | 1.66473 |
+| tt_vdd_5.0 | 3.327833 | 3.327840 | 3.32811 | 3.32787 |
+| ff_cold_high_vdd_5.0 | 3.290083 | 3.290088 | 3.29035 | 3.29012 |
+
+**The worst delay at ss_cold_low and at tt.** The staircase levels sit on code centres computed from each deck's own transitions, and the delay of the slowest step is steep in where its levels sit: at ss_cold_low step 10 (code 7 to 6, 49 mV of overdrive) it moves by about 0.6 ns for each millivolt. The old ramp placed the transitions up to 2.57 mV from the `ramp` bench's T_k and the new one up to 0.78 mV (Benches). A probe set the seven transitions of the `steps` deck of 6d19378 to the `ramp` bench's T_k of the same extraction, in place of its seven `meas` lines, on the extraction of the earlier `make bench-compare` at 6d19378:
+
+| Corner | Old deck (ns) | New deck (ns) | Levels on the `ramp` bench's T_k (ns) |
+|---|---|---|---|
+| tt | 8.807 | 8.706 | 8.669 |
+| ss_cold_low | 11.639 | 11.855 | 11.702 |
+| ss_hot_low | 12.749 | 12.753 | 12.720 |
+| ff_cold_high | 5.706 | 5.704 | 5.705 |
+| sf_cold_low | 10.129 | 10.093 | 10.018 |
+| fs_hot_high | 8.564 | 8.569 | 8.523 |
+
+Neither deck puts its levels exactly on the transitions, and both lie within 0.16 ns of the probe. The new delays lie at or above the probe's at every corner, because the new thresholds lie above T_k but for two that lie less than 0.13 mV below, and the old ones lie on both sides of it. Row 5 holds the worst delay under 50 ns, and it stays at ss_hot_low, 12.75 ns, with both decks.
+
+**switching_ua**, which no row reads, moved by up to 0.76 µA (ss_cold_low at 5 V), because levels 8 and 56 of `supply` sit on T1 and T7 as each deck finds them, where the current of the comparator in its balanced state peaks (Results). With the new decks the average current lies below the static current in six of the twelve runs.
+
+The old decks are therefore replaced, and they stay at e619261 for this target.
+
+The time steps of the new `supply` staircase (20 ns) were checked against a run with a step ten times smaller, `signoff sim signoff/flash3.toml supply --corner tt --samples 0 --at tmax=2n` with the decks of 6d19378. It gave `iavg_ma` of 0.257828 mA at 3.3 V and 0.882546 mA at 5 V, against 0.257883 mA and 0.882538 mA with the 20 ns step in `make bench-compare`, on another extraction. The `steps` staircase keeps its 1 ns step, because its delays move with the step (Results).
 
 ## Results
 
@@ -238,8 +297,19 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 
 ## Sign-off time
 
+The three staircase and ramp benches were timed side by side with the decks of e619261. The `run.sp` of each tt folder of the `make bench-compare` run above was run again with its `.spiceinit`, old and new at once on cores 4 and 5, three times, swapping the cores each time, on an otherwise idle machine.
+
+| Bench | e619261 (s) | 6d19378 (s) | New against old |
+|---|---|---|---|
+| `ramp` | 16.43, 16.79, 17.11 | 8.07, 7.59, 7.57 | 0.46 |
+| `steps` | 12.79, 13.83, 13.81 | 11.51, 11.77, 11.18 | 0.85 |
+| `supply` | 17.09, 17.00, 15.21 | 11.55, 10.23, 10.13 | 0.65 |
+
+In the new `ramp` run at tt the coarse pass took 1.75 s of analysis (1,080 Newton iterations) and the 21 passes around the transitions 6.2 s (3,277 iterations), of which the operating points at their starts took about a fifth. The aim was 20 s of the 47 s that a run took on another host, a ratio of 0.43, and 0.46 falls just short of it. Widening pass 1 by 0.5 mV in place of 1 mV, or a coarse step of 20 mV, each saved about 0.3 s in side-by-side runs with an earlier form of this deck, within the spread of the timings, and neither was kept. In `steps` the ramp took 1.45 s and the staircase 8.5 s (6,218 iterations, against 6,226 with the old deck). The staircase keeps its 1 ns step over 1.7 µs, so `steps` stays at 0.85 of its old time, short of the aim of 25 s of 35 s to 42 s (0.6 to 0.7). In `supply` the staircase at a 20 ns step took 4.3 s (3,131 iterations, against 4,826 at 5 ns) and the 65 operating points 2.6 s.
+
 | Run | Cores | Wall time | Processor time |
 |---|---|---|---|
+| `make bench-compare JOBS=7` (two `signoff sim` runs of six benches, 72 runs and two RC extractions) at 791ff89 under `taskset -c 1-7` | 7 | 3 min 9 s | 20.1 min |
 | one `ramp` run at tt and 3.3 V on the capacitance-only extraction, ngspice alone | 1 | 10.1 s | |
 | one `ramp` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 32.1 s | |
 | one `steps` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 36.3 s | |
