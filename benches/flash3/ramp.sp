@@ -63,7 +63,8 @@ wrdata ramp_tran.dat src vin d2 d1 d0 vdd
 * Near T1 and T7 at 5 V a pass at 0.1 mV/us can switch 0.2 mV away from the slower
 * ramp, and an operating point just below a transition can lie on the branch above it.
 * A pass that does not start below code k and end at k or above is therefore run again
-* over three times its window.
+* over three times its window. Where that run misses the change too, the finer passes of
+* the transition are left out, and the figure script fails on their missing files.
 foreach k 1 2 3 4 5 6 7
   setplot $coarse
   let fallen = v(xdut.r$k) lt half
@@ -119,6 +120,10 @@ foreach k 1 2 3 4 5 6 7
       wrdata ramp_tran_{$k}.dat src vin d2 d1 d0 vdd
     else
       wrdata ramp_tran_{$k}_{$pass}.dat src vin d2 d1 d0 vdd
+      if edges < 0.5
+        echo transition $k has no finer pass, so its pass files stay incomplete
+        break
+      end
 
       * where the code left k - 1, or first reached k where k - 1 never came; every
       * measure is first shown to have a crossing, because a failed one voids the run

@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* storing every node of the RC extraction at every step costs a fifth of the run
+* only the nodes that are written or measured are stored
 save src VIN D2 D1 D0 VDD xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7
 
 let supply = @vdd[dc]
@@ -31,7 +31,8 @@ let high = 0.9 * supply
 * ramp at 10 mV/us in steps of 10 mV, which runs on past its stop time so that no source
 * corner falls on the last step. T_k is the threshold of quantizer k, where its output t_k
 * equals the input. t_k moves smoothly with the input there, so a straight line between
-* two points finds it to well under a millivolt, and the comparator switches there.
+* two points finds it closely, and the comparator switches close to it because its
+* balancing stage has the same threshold.
 let ramp = vector(4)
 let ramp[0] = 0
 let ramp[1] = low

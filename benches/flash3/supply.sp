@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* storing every node of the RC extraction at every step costs a fifth of the run
+* only the nodes that are written or measured are stored
 save src VIN VDD vdd#branch xdut.t1 xdut.t7
 
 let supply = @vdd[dc]

@@ -71,8 +71,10 @@ write_case twice {tt {}} corners
 write_case twice {tt {}} five_volt
 
 # faults
+# the run folder keeps a deck, so that git keeps the folder
 set folder [write_case no_post {tt {} ss {}}]
 file delete [file join $folder spec steps ss post.txt]
+write_lines [file join $folder spec steps ss run.sp] {{flash3 steps} .end}
 set folder [write_case garbled {tt {}}]
 write_lines [file join $folder spec supply_old tt post.txt] {{iavg_ma = 0.25} {Warning: singular matrix}}
 set folder [write_case no_t7 {tt {}}]

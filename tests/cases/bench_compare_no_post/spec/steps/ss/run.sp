@@ -1,0 +1,2 @@
+flash3 steps
+.end

@@ -84,15 +84,17 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 | 2 | 0.1 mV/µs | from where pass 1 left code k - 1 to where it last arrived at code k, widened by 0.55 mV on each side |
 | 3 | 0.01 mV/µs | from where pass 2 left code k - 1 to where it last arrived at code k, widened by 0.1 mV on each side |
 
-r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window. Probes at 5 V found two reasons for that. At T1 at ff_cold_high a pass at 0.1 mV/µs switched 0.16 mV below the input at which the 0.01 mV/µs pass switched, and at T7 at sf_cold_low an operating point 0.12 mV below the transition lay on the branch above it. In the two `signoff sim` runs of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 once, at fs_hot_high at 5 V on one of the two extractions. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
+r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window, and where that run misses the change too, the finer passes of that transition are left out, so that the figure script fails on their missing files. There are two reasons for that at 5 V. At T1 a pass at 0.1 mV/µs switches 0.07 mV to 0.16 mV below the input at which the 0.01 mV/µs pass switches (in the runs of `make bench-compare` at tt, ss_cold_low, ff_cold_high and sf_cold_low), and in a probe of an earlier form of the deck an operating point 0.12 mV below T7 at sf_cold_low lay on the branch above it. In the two `signoff sim` runs of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 once, at fs_hot_high at 5 V on one of the two extractions. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
 
 `benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run. On the transient bench the passes are merged from the coarse pass down: the points of a coarser pass inside the span of a finer one, its ends included, give way to the finer pass's points. The finest pass must resolve every transition, so the first point of the run that sets T_k must lie in a pass 3 past that pass's first point, and the point before it is then a point of pass 3 too. A transition that lies on a coarser point fails the run with the span of its pass 3. The three pass files of a transition must all be there or all be absent, and they may be absent only where no transition needs them, which is where r_k never fell on the coarse pass. `ramp_dc` and `slow_ramp` keep their own files and need every one of them.
 
 `tests/ramp_figures.test` holds the script to hand-made sweeps, each in both the DC and the transient format (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a transient pass with uneven steps, to recorded runs of the decoder that the review rejected (R1), to a DC and a transient recording of the schematic at tt, and to a hand fit of seven printed transitions. In the made-up transient folders the two coarser passes of a transition hold the points of its finest pass. Seven transient cases test the passes. In the first, pass 2 replaces a wrong code that pass 1 showed inside its span, and a 0.1 mV run of code 7 on pass 2 outside pass 3 becomes the window. Then transition 4 lies on the second point of pass 3 and on its last point, which are resolved, and on a point of pass 2 0.05 mV below pass 3 and 0.3 mV above it, which fail. A coarse pass that steps from code 4 to code 6, with no passes around T5, fails, and so does a transition whose pass 2 file is missing. On the DC recording of the R1 decoder the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV, and on its transient recording, made again with the present bench by the folder's `generate.tcl`, five reversals, a DNL of 1.002 LSB and a `window_mv` of 11.64 mV. The hand fit agrees with the script to 1e-3 LSB.
 
+`tests/ramp_passes.test` runs the deck itself on a behavioural stand-in for the converter (`tests/cases/ramp_standin.sp`), whose comparators switch at given thresholds, smoothed over 2 µV, and whose r_k can fall a given input after its comparator. With thresholds at 1.05 V to 2.01 V every transition lies within 0.01 mV of its threshold and no pass runs again. With a code 4 only 0.3 mV wide the coarse pass and pass 1 step from code 3 to 5, pass 3 finds code 4, and T4 and T5 lie within 0.01 mV of 1.5303 V with one missing code, because 0.3 mV does not settle. With r_4 falling 1 mV after the code, at the edge of pass 1 for the worst step phase, T4 still lies within 0.01 mV of its threshold, and with r_4 falling 30 mV after it, outside pass 1 and its second run, the deck writes no finer passes for T4 and the run fails.
+
 `tests/ramp_rate.test` runs `ramp` on the schematic at tt at its own rate and at half of it (`signoff sim ... --at rate=1e4,5e3`). Every T_k of the two runs agrees within 0.05 mV (in the test run at 791ff89 the largest difference was 0.010 mV, T4).
 
-`slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, T7 among them at 1.999 mV in the test run at 791ff89, and T1 of the quasi-static ramp lies 2.28 mV above T1 of the fast one, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
+`slow_ramp` runs outside sign-off. `tests/slow_ramp.test` runs it and `ramp` on the schematic at tt and compares the transitions. Six lie within 2 mV, T7 among them at 1.999 mV in the test run at 791ff89, and T1 of the fast ramp lies 2.28 mV above T1 of the quasi-static one, because comparator 1, with a single p finger in its balancing stage, lags the ramp by about 22 ns. That comparison is a listed miss of the test.
 
 `steps` and `supply` first find their own transitions, because these move with corner and supply. A transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs with a time step of at most 1 µs gives T_k as the switching threshold of quantizer k, the source voltage at which its output t_k equals the input, taken with `meas`. t_k moves smoothly with the input there, so the straight line between two points 10 mV apart finds the threshold closely, and the comparator switches close to it because the balancing stage has the quantizer's threshold. In `make bench-compare` (below) the thresholds lay from 0.13 mV below to 0.78 mV above the `ramp` bench's T_k at the corners' own supplies, and from 0.56 mV below to 2.02 mV above at 5 V. The earlier decks took the input at which r_k crossed VDD/2 between points 5 mV apart, which lay from 2.14 mV below to 2.57 mV above T_k at the corners' own supplies and from 1.41 mV below to 1.67 mV above at 5 V. The LSB of the run is (T7 - T1)/6. A code centre is the midpoint of two neighbouring transitions, and T1 - LSB/2 and T7 + LSB/2 for codes 0 and 7. Each staircase is written into the source as a piecewise-linear vector with `alter`, and the transient starts from the operating point of its first level. `supply` then runs a `.dc` sweep of the source over the same 65 levels, which under the kit's mode is a fresh operating point at each level. All three decks save only the nodes that they write or measure, because storing every node of the RC extraction at every step made a `ramp` run about a fifth slower.
 
