@@ -197,6 +197,8 @@ The time steps of the new `supply` staircase (20 ns) were checked against a run 
 
 Every row of the specification is met on the RC extraction at every corner, rows 1 to 4 also in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 5` at b2f1c07, which ended SIGNOFF PASS. The ramp figures were tabled by `tclsh benches/flash3/ramp_table.tcl` and the staircase figures by `tclsh benches/flash3/staircase_table.tcl` on its output folder (what `make ramp-table` and `make staircase-table` do after `make signoff`). The ramp figures are the same to every printed digit as those of the earlier sign-off at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing. The sign-off that `make` ran at 9f0963d, after the LEF and symbol were added, also ended SIGNOFF PASS, with the `lef` check passing. Its reports are kept in `doc/flash3_run` and the flash3 datasheet is written from them. Its tables differ from those below only in the window at sf_cold_low (0.04 mV) and in T7 and the window at ff_cold_high at 5 V (3.2900 V and 0.31 mV), the run-to-run chatter described below, and its staircase figures are the same to the printed digits.
 
+With the present decks (Benches), the flash3 sign-off inside `.ci/run` on a clean clone at 69168ff also ended SIGNOFF PASS, with every row met at every corner and in every sample and both window goals met. Against the sign-off at 9f0963d kept in `doc/flash3_run`, its transitions at the corners' own supplies and in the 40 samples differ by at most 0.1 mV (T7) and its windows by at most 0.015 mV. At 5 V, T7 differs by up to 0.26 mV and the window by up to 0.08 mV (sample 3), the chatter at T7 (Benches against the earlier decks). Its ramp rows have the worst cases of the tables below: DNL 0.089 LSB at ff_cold_high, INL 0.068 LSB at ss_hot_low, span 0.585 V at ss_cold_low and window 0.18 mV at fs_hot_high, and in the 40 samples DNL 0.165 LSB (sample 22), INL 0.115 LSB (sample 25), span 0.942 V (sample 30) and window 0.10 mV (sample 22). Its worst delay is 12.76 ns at ss_hot_low (step 10) and its largest average current 0.428 mA at ff_cold_high. The delays at the other corners moved as the comparison of the decks shows (Benches against the earlier decks), for example to 11.86 ns at ss_cold_low and 8.71 ns at tt. In 13 of its 68 `ramp` runs one pass ran again, and every transition of every run was resolved by its finest pass.
+
 | Corner | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | LSB (mV) | DNL | INL (LSB) | Span (V) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.0490 | 1.2000 | 1.3623 | 1.5299 | 1.6829 | 1.8426 | 1.9991 | 159.1 | 0.053 | 0.039 | 0.950 | 0.08 |
@@ -307,11 +309,15 @@ The three staircase and ramp benches were timed side by side with the decks of e
 | `steps` | 12.79, 13.83, 13.81 | 11.51, 11.77, 11.18 | 0.85 |
 | `supply` | 17.09, 17.00, 15.21 | 11.55, 10.23, 10.13 | 0.65 |
 
-In the new `ramp` run at tt the coarse pass took 1.75 s of analysis (1,080 Newton iterations) and the 21 passes around the transitions 6.2 s (3,277 iterations), of which the operating points at their starts took about a fifth. The aim was 20 s of the 47 s that a run took on another host, a ratio of 0.43, and 0.46 falls just short of it. Widening pass 1 by 0.5 mV in place of 1 mV, or a coarse step of 20 mV, each saved about 0.3 s in side-by-side runs with an earlier form of this deck, within the spread of the timings, and neither was kept. In `steps` the ramp took 1.45 s and the staircase 8.5 s (6,218 iterations, against 6,226 with the old deck). The staircase keeps its 1 ns step over 1.7 µs, so `steps` stays at 0.85 of its old time, short of the aim of 25 s of 35 s to 42 s (0.6 to 0.7). In `supply` the staircase at a 20 ns step took 4.3 s (3,131 iterations, against 4,826 at 5 ns) and the 65 operating points 2.6 s.
+In the new `ramp` run at tt the coarse pass took 1.75 s of analysis (1,080 Newton iterations) and the 21 passes around the transitions 6.2 s (3,277 iterations), of which the operating points at their starts took about a fifth. The aim was a run of at most 20 s where the old deck took 47 s, a ratio of 0.43, and 0.46 falls just short of it. Widening pass 1 by 0.5 mV in place of 1 mV, or a coarse step of 20 mV, each saved about 0.3 s in side-by-side runs with an earlier form of this deck, within the spread of the timings, and neither was kept. In `steps` the ramp took 1.45 s and the staircase 8.5 s (6,218 iterations, against 6,226 with the old deck). The staircase keeps its 1 ns step over 1.7 µs, so `steps` stays at 0.85 of its old time, short of the aim of 25 s of 35 s to 42 s (0.6 to 0.7). In `supply` the staircase at a 20 ns step took 4.3 s (3,131 iterations, against 4,826 at 5 ns) and the 65 operating points 2.6 s.
+
+On the same two cores, one run after the other, `.ci/run` on a clean clone took 9 min 52 s at 69168ff against 17 min 14 s at e619261, and the flash3 `spec` check 438 s against 833 s. The earlier runs in the table below were made on a host on which the old `ramp` deck took 32 s to 47 s a run, against 16.8 s here.
 
 | Run | Cores | Wall time | Processor time |
 |---|---|---|---|
 | `make bench-compare JOBS=7` (two `signoff sim` runs of six benches, 72 runs and two RC extractions) at 791ff89 under `taskset -c 1-7` | 7 | 3 min 9 s | 20.1 min |
+| `.ci/run` on a clean clone at 69168ff, empty HOME, under `taskset -c 0,1`, nothing else simulating (flash3: spec 438 s, faults 77 s; tiq: spec 26 s, faults 9 s) | 2 | 9 min 52 s | |
+| `.ci/run` on a clean clone at e619261, the same way, right after it (flash3: spec 833 s, faults 121 s; tiq: spec 24 s, faults 8 s) | 2 | 17 min 14 s | |
 | one `ramp` run at tt and 3.3 V on the capacitance-only extraction, ngspice alone | 1 | 10.1 s | |
 | one `ramp` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 32.1 s | |
 | one `steps` run at tt and 3.3 V on the RC extraction, ngspice alone | 1 | 36.3 s | |
