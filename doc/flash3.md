@@ -311,7 +311,7 @@ The three staircase and ramp benches were timed side by side with the decks of e
 
 In the new `ramp` run at tt the coarse pass took 1.75 s of analysis (1,080 Newton iterations) and the 21 passes around the transitions 6.2 s (3,277 iterations), of which the operating points at their starts took about a fifth. The aim was a run of at most 20 s where the old deck took 47 s, a ratio of 0.43, and 0.46 falls just short of it. Widening pass 1 by 0.5 mV in place of 1 mV, or a coarse step of 20 mV, each saved about 0.3 s in side-by-side runs with an earlier form of this deck, within the spread of the timings, and neither was kept. In `steps` the ramp took 1.45 s and the staircase 8.5 s (6,218 iterations, against 6,226 with the old deck). The staircase keeps its 1 ns step over 1.7 µs, so `steps` stays at 0.85 of its old time, short of the aim of 25 s of 35 s to 42 s (0.6 to 0.7). In `supply` the staircase at a 20 ns step took 4.3 s (3,131 iterations, against 4,826 at 5 ns) and the 65 operating points 2.6 s.
 
-On the same two cores, one run after the other, `.ci/run` on a clean clone took 9 min 52 s at 69168ff against 17 min 14 s at e619261, and the flash3 `spec` check 438 s against 833 s. The earlier runs in the table below were made on a host on which the old `ramp` deck took 32 s to 47 s a run, against 16.8 s here.
+On the same two cores, one run after the other, `.ci/run` on a clean clone took 9 min 52 s at 69168ff against 17 min 14 s at e619261, and the flash3 `spec` check 438 s against 833 s. The earlier runs in the table below were made when one run of the old `ramp` deck took 32 s to 47 s, against 16.8 s in the timings above.
 
 | Run | Cores | Wall time | Processor time |
 |---|---|---|---|
