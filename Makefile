@@ -174,15 +174,13 @@ ramp-compare: flash3-build
 OLD ?= e619261
 BENCH_COMPARE = build/bench_compare
 BENCH_COMPARE_FILES = ramp.sp steps.sp supply.sp bench_files.tcl ramp_figures.tcl steps_figures.tcl supply_figures.tcl
-bench_compare_sim = $(SIGNOFF) sim signoff/flash3_compare.toml ramp ramp_old steps steps_old supply supply_old \
-	--corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 -j $(JOBS)
 bench-compare: flash3-build
 	rm -rf $(BENCH_COMPARE)
 	mkdir -p $(BENCH_COMPARE)/old
 	for file in $(BENCH_COMPARE_FILES); do git show $(OLD):benches/flash3/$$file > $(BENCH_COMPARE)/old/$$file || exit 1; done
-	$(bench_compare_sim) --out $(BENCH_COMPARE)/corners > $(BENCH_COMPARE)/corners.txt
-	$(bench_compare_sim) --at vdd=5.0 --out $(BENCH_COMPARE)/five_volt > $(BENCH_COMPARE)/five_volt.txt
-	$(TCLSH) benches/flash3/bench_compare.tcl $(BENCH_COMPARE)/corners/spec $(BENCH_COMPARE)/five_volt/spec > $(BENCH_COMPARE)/table.md
+	$(SIGNOFF) sim signoff/flash3_compare.toml ramp ramp_old steps steps_old supply supply_old \
+		--corner $(subst $(space),$(comma),$(RAMP_CORNERS)) --samples 0 -j $(JOBS) --out $(BENCH_COMPARE)/runs > $(BENCH_COMPARE)/runs.txt
+	$(TCLSH) benches/flash3/bench_compare.tcl $(BENCH_COMPARE)/runs/spec > $(BENCH_COMPARE)/table.md
 	cat $(BENCH_COMPARE)/table.md
 
 # ramp once at every crossing of process, supply and temperature, each at its own supply and without

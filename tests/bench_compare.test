@@ -71,15 +71,14 @@ test bench-compare-table "the table has a row a run and lists what lies past the
     lrange [split [bench_compare::table [bench_compare_rows first]] \n] 2 end
 } -result {{| a | 0.000 | -0.200 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.120 | 0 to 0 | 0 to 0 | 8.800 to 9.100 (+0.300) | 0 to 0 | 0.25000 to 0.26000 (+4.000%) | no |} {| b | 0.000 | 0.000 | 0.000 | 0.000 | 0.100 | 0.000 | 0.000 | 0.010 | 0 to 0 | 0 to 0 | 8.800 to 8.850 (+0.050) | 0 to 0 | 0.25000 to 0.25010 (+0.040%) | no |} {} {Largest transition difference: -0.200 mV (T2, a).} {Largest window difference: 0.120 mV (a).} {Largest worst delay difference: 0.300 ns (a).} {Largest average current difference: 4.000% (a).} {} {Past the agreement asked:} {- T2 at a moved by -0.200 mV} {- the window at a moved by 0.120 mV} {- the worst delay at a moved by 0.300 ns} {- the average current at a moved by 4.000%} {- T5 at b moved by 0.100 mV}}
 
-test bench-compare-two-folders "the script reads both folders of make bench-compare and exits 0" -body {
-    set folder [bench_compare_folder folders]
-    lassign [bench_compare_exit $folder/corners $folder/five_volt] status output
+test bench-compare-script "the script prints the table of a run folder and exits 0" -body {
+    lassign [bench_compare_exit [bench_compare_folder supplies]/spec] status output
     list $status [lrange [split $output \n] 2 3] [lrange [split $output \n] end-2 end]
 } -result {0 {{| tt | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 to 0 | 0 to 0 | 8.800 to 8.800 (+0.000) | 0 to 0 | 0.25000 to 0.25000 (+0.000%) | yes |} {| tt_vdd_5.0 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.100 | 0.000 | 0 to 0 | 0 to 0 | 8.800 to 8.800 (+0.000) | 0 to 0 | 0.25000 to 0.25000 (+0.000%) | no |}} {{} {Past the agreement asked:} {- T7 at tt_vdd_5.0 moved by -0.100 mV}}}
 
-test bench-compare-new-runs "runs of this tree's benches alone are left out" -body {
-    bench_compare::runs [bench_compare_folder extra_new_run]/spec
-} -result {tt}
+test bench-compare-new-runs "a bench of this tree with a run that the others lack fails" -body {
+    bench_compare_rows extra_new_run
+} -returnCodes error -result {bench_compare: build/tests/bench_compare_extra_new_run/spec/ramp_old has no run tt_vdd_5.0}
 
 # faults
 test bench-compare-no-post "a run without its post log fails and names the file" -body {
@@ -98,18 +97,13 @@ test bench-compare-missing-run "a bench of this tree without a run of the earlie
     bench_compare_rows missing_run
 } -returnCodes error -result {bench_compare: build/tests/bench_compare_missing_run/spec/supply has no run ss}
 
-test bench-compare-extra-old-run "an earlier bench with a run that ramp_old lacks fails" -body {
+test bench-compare-extra-old-run "an earlier bench with a run that ramp lacks fails" -body {
     bench_compare_rows extra_old_run
-} -returnCodes error -result {bench_compare: build/tests/bench_compare_extra_old_run/spec/ramp_old has no run ss of build/tests/bench_compare_extra_old_run/spec/steps_old}
+} -returnCodes error -result {bench_compare: build/tests/bench_compare_extra_old_run/spec/ramp has no run ss of build/tests/bench_compare_extra_old_run/spec/steps_old}
 
 test bench-compare-zero-current "an earlier average current of 0 fails" -body {
     bench_compare_rows zero_current
 } -returnCodes error -result {bench_compare: build/tests/bench_compare_zero_current/spec/supply_old/tt/post.log gives iavg_ma 0.0}
-
-test bench-compare-twice "a run in both folders fails" -body {
-    set folder [bench_compare_folder twice]
-    bench_compare_exit $folder/corners $folder/five_volt
-} -result {1 {bench_compare: run tt is in two of the folders}}
 
 test bench-compare-no-folder "a folder that is not there fails" -body {
     bench_compare_exit build/tests/bench_compare_none
@@ -117,4 +111,4 @@ test bench-compare-no-folder "a folder that is not there fails" -body {
 
 test bench-compare-usage "no folder exits 1 with the usage" -body {
     bench_compare_exit
-} -result {1 {usage: bench_compare.tcl SPEC_FOLDER ?SPEC_FOLDER ...?}}
+} -result {1 {usage: bench_compare.tcl SPEC_FOLDER}}

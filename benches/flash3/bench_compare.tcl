@@ -11,9 +11,7 @@ namespace eval bench_compare {
     variable rounding 1e-9
 }
 
-# runs of the earlier benches, which all three must have and the benches of this tree too;
-# runs of this tree's benches alone are left out, because signoff sim runs a bench of
-# the specification's rows at 5 V as well
+# runs of ramp, which each of the other five benches must have, and no other
 proc bench_compare::runs {folder} {
     variable pairs
     set sets [dict create]
@@ -24,58 +22,67 @@ proc bench_compare::runs {folder} {
         }
         dict set sets $bench [lsort -dictionary [lmap path [glob -nocomplain -types d -directory $base *] {file tail $path}]]
     }
-    set runs [dict get $sets ramp_old]
+    set runs [dict get $sets ramp]
     if {[llength $runs] == 0} {
-        error "bench_compare: no runs in [file join $folder ramp_old]"
+        error "bench_compare: no runs in [file join $folder ramp]"
     }
-    foreach {bench old} $pairs {
-        foreach name [list $bench $old] {
-            foreach run $runs {
-                if {$run ni [dict get $sets $name]} {
-                    error "bench_compare: [file join $folder $name] has no run $run"
-                }
+    dict for {bench held} $sets {
+        foreach run $runs {
+            if {$run ni $held} {
+                error "bench_compare: [file join $folder $bench] has no run $run"
             }
         }
-        foreach run [dict get $sets $old] {
+        foreach run $held {
             if {$run ni $runs} {
-                error "bench_compare: [file join $folder ramp_old] has no run $run of [file join $folder $old]"
+                error "bench_compare: [file join $folder ramp] has no run $run of [file join $folder $bench]"
             }
         }
     }
     return $runs
 }
 
-proc bench_compare::figure {folder bench run name} {
+# the figures of each bench's post log for one run, each log read once
+proc bench_compare::read_run {folder run} {
+    variable pairs
     variable counts
-    set path [file join $folder $bench $run post.log]
-    set figures [dict get [bench_files::read_log bench_compare $path $counts] figures]
-    if {![dict exists $figures $name]} {
-        error "bench_compare: $path has no $name"
+    set logs [dict create]
+    foreach bench $pairs {
+        set path [file join $folder $bench $run post.log]
+        dict set logs $bench [dict create path $path figures \
+            [dict get [bench_files::read_log bench_compare $path $counts] figures]]
     }
-    dict get $figures $name
+    return $logs
+}
+
+proc bench_compare::figure {logs bench name} {
+    if {![dict exists $logs $bench figures $name]} {
+        error "bench_compare: [dict get $logs $bench path] has no $name"
+    }
+    dict get $logs $bench figures $name
 }
 
 # new and old figures of one run, and their differences: transitions and window in mV,
 # delay in ns, average current in percent of the old
 proc bench_compare::compare {folder run} {
+    set logs [read_run $folder $run]
     set row [dict create run $run]
     set steps {}
     foreach k {1 2 3 4 5 6 7} {
-        lappend steps [expr {([figure $folder ramp $run t${k}_v] - [figure $folder ramp_old $run t${k}_v]) * 1e3}]
+        lappend steps [expr {([figure $logs ramp t${k}_v] - [figure $logs ramp_old t${k}_v]) * 1e3}]
     }
     dict set row transitions $steps
-    dict set row window [expr {[figure $folder ramp $run window_mv] - [figure $folder ramp_old $run window_mv]}]
+    dict set row window [expr {[figure $logs ramp window_mv] - [figure $logs ramp_old window_mv]}]
     foreach name {missing_codes code_reversals} {
-        dict set row $name [list [figure $folder ramp_old $run $name] [figure $folder ramp $run $name]]
+        dict set row $name [list [figure $logs ramp_old $name] [figure $logs ramp $name]]
     }
-    set old [figure $folder steps_old $run delay_ns]
-    set new [figure $folder steps $run delay_ns]
+    set old [figure $logs steps_old delay_ns]
+    set new [figure $logs steps delay_ns]
     dict set row delay [list $old $new [expr {$new - $old}]]
-    dict set row glitches [list [figure $folder steps_old $run glitches] [figure $folder steps $run glitches]]
-    set old [figure $folder supply_old $run iavg_ma]
-    set new [figure $folder supply $run iavg_ma]
+    dict set row glitches [list [figure $logs steps_old glitches] [figure $logs steps glitches]]
+    set old [figure $logs supply_old iavg_ma]
+    set new [figure $logs supply iavg_ma]
     if {$old <= 0} {
-        error "bench_compare: [file join $folder supply_old $run post.log] gives iavg_ma $old"
+        error "bench_compare: [dict get $logs supply_old path] gives iavg_ma $old"
     }
     dict set row current [list $old $new [expr {($new / $old - 1) * 100}]]
     return $row
@@ -192,21 +199,11 @@ proc bench_compare::table {rows} {
 }
 
 proc bench_compare::main {argv} {
-    if {[llength $argv] == 0} {
-        error "usage: bench_compare.tcl SPEC_FOLDER ?SPEC_FOLDER ...?"
+    if {[llength $argv] != 1} {
+        error "usage: bench_compare.tcl SPEC_FOLDER"
     }
-    set rows {}
-    set seen {}
-    foreach folder $argv {
-        foreach run [runs $folder] {
-            if {$run in $seen} {
-                error "bench_compare: run $run is in two of the folders"
-            }
-            lappend seen $run
-            lappend rows [compare $folder $run]
-        }
-    }
-    table $rows
+    set folder [lindex $argv 0]
+    table [lmap run [runs $folder] {compare $folder $run}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

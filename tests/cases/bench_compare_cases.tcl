@@ -18,7 +18,7 @@ proc write_lines {path lines} {
 }
 
 # runs as {run {bench {name value ...} ...}}, where the changes apply to this tree's benches
-proc write_case {name runs {folder spec}} {
+proc write_case {name runs} {
     set base [file join $::here bench_compare_$name]
     foreach {run changes} $runs {
         dict for {bench figures} $::clean {
@@ -27,7 +27,7 @@ proc write_case {name runs {folder spec}} {
                 set new [dict merge $figures [dict get $changes $bench]]
             }
             foreach {name figures} [list ${bench}_old $figures $bench $new] {
-                write_lines [file join $base $folder $name $run post.txt] \
+                write_lines [file join $base spec $name $run post.txt] \
                     [lmap {key value} $figures {string cat "$key = $value"}]
             }
         }
@@ -64,11 +64,8 @@ write_case last {
     b {ramp {t2_v 1.2098 window_mv 0.2} steps {delay_ns 9.1} supply {iavg_ma 0.26}}
 }
 
-# two folders, as make bench-compare gives them
-write_case folders {tt {}} corners
-write_case folders {tt_vdd_5.0 {ramp {t7_v 2.0099}}} five_volt
-write_case twice {tt {}} corners
-write_case twice {tt {}} five_volt
+# a run at 5 V beside one at the corner's supply, as make bench-compare gives them
+write_case supplies {tt {} tt_vdd_5.0 {ramp {t7_v 2.0099}}}
 
 # faults
 # the run folder keeps a deck, so that git keeps the folder

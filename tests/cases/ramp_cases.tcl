@@ -15,7 +15,7 @@ proc row {scale vin code vdd} {
     line [lmap value [list $scale $vin {*}$outputs $vdd] {format %.9e $value}]
 }
 
-proc bench_files_text {path} {
+proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -231,7 +231,7 @@ write_placed passes_nested {
 
 # a coarse pass that steps from code 4 to code 6, with no passes around T5
 set folder [write_case coarse_skips_code 3.3 $even]
-set lines [split [string trim [bench_files_text [file join $folder ramp_tran.dat]]] \n]
+set lines [split [string trim [read_text [file join $folder ramp_tran.dat]]] \n]
 write_lines [file join $folder ramp_tran.dat] [lsearch -all -inline -not $lines "*1.770000000000e+00*"]
 foreach name [glob -directory $folder ramp_tran_5*.dat ramp.dat ramp_?.dat] {
     file delete $name
