@@ -84,7 +84,7 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 | 2 | 0.1 mV/µs | from where pass 1 left code k - 1 to where it last arrived at code k, widened by 0.55 mV on each side |
 | 3 | 0.01 mV/µs | from where pass 2 left code k - 1 to where it last arrived at code k, widened by 0.1 mV on each side |
 
-r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window, and where that run misses the change too, the finer passes of that transition are left out, so that the figure script fails on their missing files. There are two reasons for that at 5 V. At T1 a pass at 0.1 mV/µs switches 0.07 mV to 0.16 mV below the input at which the 0.01 mV/µs pass switches (in the runs of `make bench-compare` at tt, ss_cold_low, ff_cold_high and sf_cold_low), and in a probe of an earlier form of the deck an operating point 0.12 mV below T7 at sf_cold_low lay on the branch above it. In the two `signoff sim` runs of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 once, at fs_hot_high at 5 V on one of the two extractions. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
+r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window, and where that run misses the change too, the finer passes of that transition are left out, so that the figure script fails on their missing files. There are two reasons for that at 5 V. At T1 a pass at 0.1 mV/µs switches 0.07 mV to 0.16 mV below the input at which the 0.01 mV/µs pass switches (in the runs of `make bench-compare` at tt, ss_cold_low, ff_cold_high and sf_cold_low), and in a probe of an earlier form of the deck an operating point 0.12 mV below T7 at sf_cold_low lay on the branch above it. In the run of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 at fs_hot_high at 5 V. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
 
 `benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run. On the transient bench the passes are merged from the coarse pass down: the points of a coarser pass inside the span of a finer one, its ends included, give way to the finer pass's points. The finest pass must resolve every transition, so the first point of the run that sets T_k must lie in a pass 3 past that pass's first point, and the point before it is then a point of pass 3 too. A transition that lies on a coarser point fails the run with the span of its pass 3. The three pass files of a transition must all be there or all be absent, and they may be absent only where no transition needs them, which is where r_k never fell on the coarse pass. `ramp_dc` and `slow_ramp` keep their own files and need every one of them.
 
@@ -145,34 +145,33 @@ Every transition agrees within 0.009 mV (T3 of sample 5) and every window within
 
 ## Benches against the earlier decks
 
-`make bench-compare OLD=e619261` holds `ramp`, `steps` and `supply` against their decks and figure scripts at e619261, which it copies into `build/bench_compare/old`. `signoff/flash3_compare.toml` names both sets as benches, and the target runs them in two `signoff sim` runs, one at the six corners at their own supplies and one at 5 V. Old and new decks share the RC extraction of their run, because two extractions number the wire pieces differently and the chatter at T7 then differs between them (Results). `benches/flash3/bench_compare.tcl` prints the differences, new minus old, and names every figure past the agreement asked: 0.05 mV for a transition and for `window_mv`, the same missing codes, reversals and glitches, 0.1 ns for `delay_ns` and 0.5% for `iavg_ma`. The post logs print six digits, so a transition reads to 0.01 mV. The script fails on a missing or garbled post log, a missing figure, a run that one of the six benches lacks and an earlier average current of 0, and `tests/bench_compare.test` holds it to made-up folders with every figure at its limit and just past it, the largest differences in the first and in the last run, and each of those faults. The table below is from `make bench-compare JOBS=7` at 791ff89 (the decks of 6d19378).
+`make bench-compare OLD=e619261` holds `ramp`, `steps` and `supply` against their decks and figure scripts at e619261, which it copies into `build/bench_compare/old`. `signoff/flash3_compare.toml` names both sets as benches, and the target runs all six in one `signoff sim` at the six corners, at each corner's own supply and at 5 V, so that old and new decks share one RC extraction. Two extractions number the wire pieces differently, and the chatter at T7 then differs between them (Results). Six stretch rows of that file, which gate nothing, make the sim run the earlier benches at both supplies, as the specification's rows do for the benches of this tree. `benches/flash3/bench_compare.tcl` prints the differences, new minus old, and names every figure past the agreement asked: 0.05 mV for a transition and for `window_mv`, the same missing codes, reversals and glitches, 0.1 ns for `delay_ns` and 0.5% for `iavg_ma`. The post logs print six digits, so a transition reads to 0.01 mV. The script fails on a missing or garbled post log, a missing figure, a run that one of the six benches lacks or holds alone and an earlier average current of 0, and `tests/bench_compare.test` holds it to made-up folders with every figure at its limit and just past it, the largest differences in the first and in the last run, and each of those faults. The table below is from `make bench-compare JOBS=6` at 2830e86 (the decks of 69168ff).
 
 | Run | T1 | T2 | T3 | T4 | T5 | T6 | T7 (mV) | Window (mV) | Missing codes | Reversals | Worst delay (ns) | Glitches | Average current (mA) | Agrees |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold_high | 0.010 | 0.000 | 0.010 | 0.010 | 0.000 | 0.000 | -0.100 | 0.000 | 0 to 0 | 0 to 0 | 5.706 to 5.704 (-0.002) | 0 to 0 | 0.42766 to 0.42788 (+0.051%) | no |
-| fs_hot_high | 0.010 | 0.010 | 0.010 | 0.000 | 0.000 | 0.010 | 0.000 | 0.003 | 0 to 0 | 0 to 0 | 8.564 to 8.569 (+0.005) | 0 to 0 | 0.32907 to 0.32898 (-0.028%) | yes |
-| sf_cold_low | 0.008 | 0.010 | 0.010 | 0.000 | 0.000 | 0.000 | 0.050 | 0.015 | 0 to 0 | 0 to 0 | 10.129 to 10.093 (-0.036) | 0 to 0 | 0.17387 to 0.17386 (-0.002%) | yes |
-| ss_cold_low | 0.000 | 0.020 | 0.000 | 0.000 | -0.010 | -0.010 | 0.060 | 0.011 | 0 to 0 | 0 to 0 | 11.638 to 11.856 (+0.218) | 0 to 0 | 0.14629 to 0.14637 (+0.050%) | no |
-| ss_hot_low | 0.008 | 0.000 | 0.010 | 0.000 | 0.010 | 0.000 | 0.010 | -0.001 | 0 to 0 | 0 to 0 | 12.749 to 12.752 (+0.003) | 0 to 0 | 0.15994 to 0.15953 (-0.256%) | yes |
-| tt | -0.010 | 0.000 | 0.010 | 0.000 | 0.000 | 0.010 | -0.080 | 0.000 | 0 to 0 | 0 to 0 | 8.807 to 8.706 (-0.101) | 0 to 0 | 0.25783 to 0.25788 (+0.020%) | no |
-| ff_cold_high_vdd_5.0 | 0.010 | 0.010 | 0.010 | 0.000 | 0.010 | -0.010 | -0.230 | -0.001 | 0 to 0 | 0 to 0 | 3.939 to 3.940 (+0.001) | 0 to 0 | 1.10555 to 1.10686 (+0.118%) | no |
-| fs_hot_high_vdd_5.0 | 0.000 | -0.010 | 0.000 | 0.000 | -0.010 | 0.000 | 0.000 | -0.014 | 0 to 0 | 0 to 0 | 6.027 to 6.043 (+0.016) | 0 to 0 | 0.77379 to 0.77362 (-0.023%) | yes |
-| sf_cold_low_vdd_5.0 | 0.000 | -0.010 | 0.000 | 0.000 | -0.030 | 0.000 | 0.000 | 0.000 | 0 to 0 | 0 to 0 | 4.120 to 4.192 (+0.072) | 0 to 0 | 0.99704 to 0.99695 (-0.009%) | yes |
-| ss_cold_low_vdd_5.0 | -0.010 | 0.000 | 0.000 | 0.010 | 0.000 | 0.000 | 0.000 | 0.005 | 0 to 0 | 0 to 0 | 4.426 to 4.420 (-0.006) | 0 to 0 | 0.90942 to 0.91014 (+0.079%) | yes |
-| ss_hot_low_vdd_5.0 | 0.010 | 0.000 | 0.010 | 0.000 | 0.000 | 0.010 | 0.010 | 0.013 | 0 to 0 | 0 to 0 | 6.288 to 6.300 (+0.012) | 0 to 0 | 0.69715 to 0.69621 (-0.134%) | yes |
-| tt_vdd_5.0 | 0.000 | 0.010 | -0.010 | 0.000 | 0.010 | 0.010 | -0.240 | -0.019 | 0 to 0 | 0 to 0 | 4.661 to 4.667 (+0.006) | 0 to 0 | 0.88257 to 0.88254 (-0.003%) | no |
+| ff_cold_high | 0.010 | 0.030 | 0.010 | 0.010 | 0.000 | 0.000 | -0.100 | 0.000 | 0 to 0 | 0 to 0 | 5.706 to 5.704 (-0.002) | 0 to 0 | 0.42766 to 0.42788 (+0.051%) | no |
+| ff_cold_high_vdd_5.0 | 0.010 | 0.010 | 0.000 | 0.000 | 0.000 | 0.000 | 0.030 | -0.020 | 0 to 0 | 0 to 0 | 3.939 to 3.940 (+0.001) | 0 to 0 | 1.10555 to 1.10686 (+0.118%) | yes |
+| fs_hot_high | 0.010 | 0.000 | -0.010 | 0.000 | 0.000 | 0.010 | 0.000 | 0.000 | 0 to 0 | 0 to 0 | 8.564 to 8.569 (+0.005) | 0 to 0 | 0.32907 to 0.32898 (-0.028%) | yes |
+| fs_hot_high_vdd_5.0 | 0.000 | 0.010 | -0.010 | 0.000 | 0.000 | 0.000 | 0.000 | -0.004 | 0 to 0 | 0 to 0 | 6.027 to 6.043 (+0.016) | 0 to 0 | 0.77379 to 0.77362 (-0.023%) | yes |
+| sf_cold_low | 0.006 | -0.010 | 0.000 | 0.000 | 0.000 | 0.000 | 0.050 | 0.010 | 0 to 0 | 0 to 0 | 10.129 to 10.093 (-0.036) | 0 to 0 | 0.17387 to 0.17386 (-0.002%) | yes |
+| sf_cold_low_vdd_5.0 | 0.000 | -0.010 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 to 0 | 0 to 0 | 4.120 to 4.197 (+0.076) | 0 to 0 | 0.99704 to 0.99695 (-0.009%) | yes |
+| ss_cold_low | 0.000 | -0.010 | 0.000 | 0.000 | -0.010 | -0.010 | 0.060 | 0.011 | 0 to 0 | 0 to 0 | 11.639 to 11.855 (+0.217) | 0 to 0 | 0.14629 to 0.14637 (+0.050%) | no |
+| ss_cold_low_vdd_5.0 | 0.010 | 0.000 | 0.000 | 0.010 | 0.000 | 0.000 | 0.000 | 0.005 | 0 to 0 | 0 to 0 | 4.426 to 4.420 (-0.006) | 0 to 0 | 0.90942 to 0.91014 (+0.079%) | yes |
+| ss_hot_low | 0.009 | 0.000 | 0.010 | 0.000 | 0.010 | 0.000 | 0.010 | -0.001 | 0 to 0 | 0 to 0 | 12.749 to 12.752 (+0.003) | 0 to 0 | 0.15994 to 0.15953 (-0.256%) | yes |
+| ss_hot_low_vdd_5.0 | 0.000 | 0.000 | 0.010 | 0.000 | 0.000 | 0.000 | 0.000 | 0.002 | 0 to 0 | 0 to 0 | 6.288 to 6.300 (+0.012) | 0 to 0 | 0.69715 to 0.69621 (-0.134%) | yes |
+| tt | -0.010 | 0.000 | 0.010 | 0.000 | 0.000 | 0.010 | -0.080 | 0.000 | 0 to 0 | 0 to 0 | 8.806 to 8.706 (-0.101) | 0 to 0 | 0.25783 to 0.25788 (+0.020%) | no |
+| tt_vdd_5.0 | -0.010 | 0.010 | 0.000 | 0.000 | 0.000 | 0.000 | -0.240 | -0.008 | 0 to 0 | 0 to 0 | 4.661 to 4.667 (+0.006) | 0 to 0 | 0.88257 to 0.88254 (-0.003%) | no |
 
 Every code count, every glitch count, every window and every average current agrees. Three kinds of figure do not.
 
-**T7 in five runs.** The finest pass of T7 leaves code 6 at the same input in both decks, within 0.007 mV in all five runs. T7 is where code 7 first settles, and on the RC extraction the code can pass through a window of code 0 of 0.05 mV to 0.3 mV, or chatter between 0 and 7, before it does (Results). Whether it does so depends on the run and not on the deck. A probe ran one 0.01 mV/µs pass over T7 at tt on the extraction of an earlier `make bench-compare` at 6d19378, from operating points 0.1, 0.2, 0.3, 0.5 and 0.75 mV below 1.99898 V, and found the code-0 window from 0.2 mV and from 0.75 mV (where the old fine pass started) and not from the other three.
+**T7 in four runs.** The finest pass of T7 leaves code 6 at the same input in both decks, within 0.011 mV in all four runs. T7 is where code 7 first settles, and on the RC extraction the code can pass through a window of code 0 of 0.05 mV to 0.3 mV, or chatter between 0 and 7, before it does (Results). Whether it does so depends on the run and not on the deck. A probe ran one 0.01 mV/µs pass over T7 at tt on the RC extraction of a `signoff sim` at e619261, from operating points 0.1, 0.2, 0.3, 0.5 and 0.75 mV below 1.99898 V, and found the code-0 window from 0.2 mV and from 0.75 mV (where the old fine pass started) and not from the other three.
 
 | Run | Leaves code 6, old (V) | Leaves code 6, new (V) | T7 old (V) | T7 new (V) |
 |---|---|---|---|---|
 | tt | 1.998983 | 1.998984 | 1.99906 | 1.99898 |
 | ff_cold_high | 2.176193 | 2.176197 | 2.17630 | 2.17620 |
 | ss_cold_low | 1.664673 | 1.664677 | 1.66467 | 1.66473 |
-| tt_vdd_5.0 | 3.327833 | 3.327840 | 3.32811 | 3.32787 |
-| ff_cold_high_vdd_5.0 | 3.290083 | 3.290088 | 3.29035 | 3.29012 |
+| tt_vdd_5.0 | 3.327829 | 3.327840 | 3.32811 | 3.32787 |
 
 **The worst delay at ss_cold_low and at tt.** The staircase levels sit on code centres computed from each deck's own transitions, and the delay of the slowest step is steep in where its levels sit: at ss_cold_low step 10 (code 7 to 6, 49 mV of overdrive) it moves by about 0.6 ns for each millivolt. The old ramp placed the transitions up to 2.57 mV from the `ramp` bench's T_k and the new one up to 0.78 mV (Benches). A probe set the seven transitions of the `steps` deck of 6d19378 to the `ramp` bench's T_k of the same extraction, in place of its seven `meas` lines, on the extraction of the earlier `make bench-compare` at 6d19378:
 
@@ -191,7 +190,7 @@ Neither deck puts its levels exactly on the transitions, and both lie within 0.1
 
 The old decks are therefore replaced, and they stay at e619261 for this target.
 
-The time steps of the new `supply` staircase (20 ns) were checked against a run with a step ten times smaller, `signoff sim signoff/flash3.toml supply --corner tt --samples 0 --at tmax=2n` with the decks of 6d19378. It gave `iavg_ma` of 0.257828 mA at 3.3 V and 0.882546 mA at 5 V, against 0.257883 mA and 0.882538 mA with the 20 ns step in `make bench-compare`, on another extraction. The `steps` staircase keeps its 1 ns step, because its delays move with the step (Results).
+The time steps of the new `supply` staircase (20 ns) were checked against a run with a step ten times smaller, `signoff sim signoff/flash3.toml supply --corner tt --samples 0 --at tmax=2n` with the decks of 6d19378. It gave `iavg_ma` of 0.257828 mA at 3.3 V and 0.882546 mA at 5 V, against 0.257883 mA and 0.882538 mA with the 20 ns step in `make bench-compare`, on another extraction of the same layout. The `steps` staircase keeps its 1 ns step, because its delays move with the step (Results).
 
 ## Results
 
@@ -301,7 +300,7 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 
 ## Sign-off time
 
-The three staircase and ramp benches were timed side by side with the decks of e619261. The `run.sp` of each tt folder of the `make bench-compare` run above was run again with its `.spiceinit`, old and new at once on cores 4 and 5, three times, swapping the cores each time, on an otherwise idle machine.
+The three staircase and ramp benches were timed side by side with the decks of e619261. The `run.sp` of each tt folder of a `make bench-compare` run at 791ff89, with the decks of 6d19378, was run again with its `.spiceinit`, old and new at once on cores 4 and 5, three times, swapping the cores each time, on an otherwise idle machine.
 
 | Bench | e619261 (s) | 6d19378 (s) | New against old |
 |---|---|---|---|
@@ -315,7 +314,7 @@ On the same two cores, one run after the other, `.ci/run` on a clean clone took 
 
 | Run | Cores | Wall time | Processor time |
 |---|---|---|---|
-| `make bench-compare JOBS=7` (two `signoff sim` runs of six benches, 72 runs and two RC extractions) at 791ff89 under `taskset -c 1-7` | 7 | 3 min 9 s | 20.1 min |
+| `make bench-compare JOBS=6` (one `signoff sim` of six benches, 72 runs and one RC extraction) at 2830e86 under `taskset -c 2-7` | 6 | 2 min 57 s | 16.6 min |
 | `.ci/run` on a clean clone at 69168ff, empty HOME, under `taskset -c 0,1`, nothing else simulating (flash3: spec 438 s, faults 77 s; tiq: spec 26 s, faults 9 s) | 2 | 9 min 52 s | |
 | `.ci/run` on a clean clone at e619261, the same way, right after it (flash3: spec 833 s, faults 121 s; tiq: spec 24 s, faults 8 s) | 2 | 17 min 14 s | |
 | one `ramp` run at tt and 3.3 V on the capacitance-only extraction, ngspice alone | 1 | 10.1 s | |
