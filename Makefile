@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile blocks/sky130.magicrc
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-CONFIGS = signoff/tiq.toml signoff/flash3.toml
+CONFIGS = signoff/tiq.toml signoff/flash3.toml signoff/strongarm.toml
 
 TIQSIZE = $(TCLSH) tools/tiqsize/tiqsize.tcl
 TIQSIZE_PACKAGE = $(addprefix tools/tiqsize/,pkgIndex.tcl model.tcl files.tcl spice.tcl)
@@ -17,11 +17,13 @@ FLASH3_ENCODER = blocks/flash3/encoder.tcl blocks/flash3/table.tcl $(FLASH3_TABL
 FLASH3_LAYOUT = blocks/flash3/encoder_tile.tcl blocks/flash3/cells.tcl blocks/flash3/rom.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(FLASH3_ENCODER)
 FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/flash3/comparators.tcl $(FLASH3_LAYOUT)
 
-.PHONY: all build tiq-build flash3-build signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
+STRONGARM_NETLIST = blocks/strongarm/netlist.tcl blocks/strongarm/sizes.csv $(TIQSIZE_PACKAGE)
+
+.PHONY: all build tiq-build flash3-build strongarm-build strongarm-size-table pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
 
 all: build signoff
 
-build: tiq-build flash3-build
+build: tiq-build flash3-build strongarm-build
 
 tiq-build: build/tiq/tiq.gds build/tiq/tiq.spice build/sizing/fingers_even.csv
 
@@ -54,6 +56,20 @@ build/flash3/comparators.csv: build/sizing/fingers.csv blocks/flash3/comparators
 	mkdir -p build/flash3
 	$(TCLSH) blocks/flash3/comparators.tcl build/sizing/fingers.csv $@
 
+strongarm-build: build/strongarm/strongarm.spice
+
+build/strongarm/strongarm.spice: $(STRONGARM_NETLIST)
+	$(TCLSH) blocks/strongarm/netlist.tcl $@
+
+# offset sigma in 100 samples at tt and slowest decision at 1 mV of every candidate in
+# benches/strongarm/size_candidates.csv; simulates, signs off nothing
+strongarm-size-table:
+	$(TCLSH) benches/strongarm/size_table.tcl benches/strongarm/size_candidates.csv build/strongarm/size_table --jobs $(JOBS)
+
+# the sizing tool's pair Monte Carlo and Pelgrom fit at tt; simulates, signs off nothing
+pelgrom:
+	$(TCLSH) tools/tiqsize/pelgrom.tcl --out build/pelgrom --jobs $(JOBS)
+
 # tiq proof inverters and flash3 comparators sized at tt in one run, so the tt fit is
 # simulated once; sign-off compares the results with the committed fingers files
 SIZING_TARGETS = $(TIQ_TARGETS) blocks/flash3/targets.csv
@@ -64,6 +80,7 @@ build/sizing/fingers_even.csv build/sizing/fingers_uneven.csv build/sizing/finge
 netlists:
 	$(TCLSH) blocks/tiq/netlist.tcl
 	$(TCLSH) blocks/flash3/netlist.tcl
+	$(TCLSH) blocks/strongarm/netlist.tcl
 
 # rewrites the committed fingers and comparator files from a fresh sizing, then the netlists that read them
 fingers: build/sizing/fingers_even.csv build/flash3/comparators.csv

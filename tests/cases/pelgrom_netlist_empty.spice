@@ -1,0 +1,3 @@
+.subckt empty A B
+r1 A B 1k
+.ends empty

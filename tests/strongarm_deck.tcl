@@ -1,0 +1,70 @@
+# kit decks of the strongarm benches outside sign-off: the bench with its instance line
+# replaced, under the model files and switches that sign-off writes for a corner
+namespace eval strongarm_deck {
+    variable out build/tests/strongarm
+    variable models {
+        parameters_fet_%s.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
+        models_fet.spice
+    }
+}
+
+proc strongarm_deck::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc strongarm_deck::header {process mismatch seed} {
+    variable models
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "strongarm_deck: PDK_ROOT is not set"
+    }
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines [list ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach model $models {
+        lappend lines ".include [file join $kit continuous [format $model $process]]"
+    }
+    lappend lines ".include [file join $kit corners $process.spice]" ".option seed=$seed" ".temp 27" ".param vdd=3.3"
+    return $lines
+}
+
+# bench: a deck under benches/strongarm; replacements: {line new-lines ...}, each line exactly once
+proc strongarm_deck::run {name bench replacements {netlist blocks/strongarm/strongarm.spice} {mismatch 0} {seed 1}} {
+    variable out
+    set folder $out/$name
+    file delete -force $folder
+    file mkdir $folder
+    set lines [split [string trimright [read_text $bench]] \n]
+    foreach {line new} $replacements {
+        set found [lsearch -all -exact $lines $line]
+        if {[llength $found] != 1} {
+            error "strongarm_deck: $bench holds '$line' [llength $found] times, not once"
+        }
+        set lines [lreplace $lines $found $found {*}[split $new \n]]
+    }
+    set deck [concat [list [lindex $lines 0]] [header tt $mismatch $seed] \
+        [list ".include [file normalize $netlist]"] [lrange $lines 1 end]]
+    set channel [open $folder/deck.sp w]
+    puts $channel [join $deck \n]
+    close $channel
+    set channel [open $folder/.spiceinit w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    if {[catch {exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1} sh $folder} message]} {
+        error "strongarm_deck: ngspice failed in $folder: $message"
+    }
+    return $folder
+}
+
+# every "name = number" line of a run's log
+proc strongarm_deck::figures {folder} {
+    set figures [dict create]
+    foreach line [split [read_text $folder/run.log] \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
