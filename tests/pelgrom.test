@@ -117,11 +117,11 @@ set pelgrom_header " vdd [join [pelgrom::columns] { }]\n"
 set pelgrom_values " 3.3 1 2 3 4 5 6 7 8 9 10\n"
 foreach {name log data failure message} {
     clean   "Note: ok\n" values "" {1 2 3 4 5 6 7 8 9 10}
-    error   "Error: unknown subckt: xn1_a\n" values "" {pelgrom: ngspice failed in build/tests/pelgrom/read_error: Error: unknown subckt: xn1_a}
-    exit    "Note: ok\n" values "child process exited abnormally" {pelgrom: ngspice failed in build/tests/pelgrom/read_exit: child process exited abnormally}
-    no_data "Note: ok\n" "" "" {pelgrom: ngspice wrote no pairs.dat in build/tests/pelgrom/read_no_data}
+    error   "Error: unknown subckt: xn1_a\n" values "" {tiqsize: ngspice failed in build/tests/pelgrom/read_error: Error: unknown subckt: xn1_a}
+    exit    "Note: ok\n" values "child process exited abnormally" {tiqsize: ngspice failed in build/tests/pelgrom/read_exit: child process exited abnormally}
+    no_data "Note: ok\n" "" "" {tiqsize: ngspice wrote no gate differences in build/tests/pelgrom/read_no_data}
     nan     "Note: ok\n" nan "" {tiqsize: build/tests/pelgrom/read_nan/pairs.dat line 2 is unparsed: 3.3 1 2 3 4 nan 6 7 8 9 10}
-    no_log  "" values "" {tiqsize: cannot read build/tests/pelgrom/read_no_log/ngspice.log}
+    no_log  "" values "" {tiqsize: ngspice left no log in build/tests/pelgrom/read_no_log}
 } {
     test pelgrom-read-$name "a run folder with [string map {_ " "} $name] is read as expected" -setup {
         set folder $pelgrom_out/read_$name
@@ -134,7 +134,9 @@ foreach {name log data failure message} {
             pelgrom_write $folder/pairs.dat $pelgrom_header[expr {$data eq "nan" ? [string map {" 5 " " nan "} $pelgrom_values] : $pelgrom_values}]
         }
     } -body {
-        pelgrom::read_run $folder $failure
+        set tiqsize::exit_status($folder) $failure
+        tiqsize::check_run $folder {pairs.dat "gate differences"}
+        pelgrom::read_run $folder
     } -returnCodes [expr {$name eq "clean" ? "ok" : "error"}] -result $message
 }
 

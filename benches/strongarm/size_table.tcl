@@ -112,11 +112,7 @@ proc size_table::simulate {candidate out samples jobs} {
     file mkdir $folder
     set sizes [dict filter $candidate key ni nn np nt]
     set netlist [file join $folder strongarm.spice]
-    set text [strongarm::netlist $sizes]
-    tiqsize::check_multipliers $text $netlist
-    set channel [open $netlist w]
-    puts -nonewline $channel $text
-    close $channel
+    tiqsize::write_netlist $netlist [strongarm::netlist $sizes]
 
     # signoff sim exits with 1 where a row misses, so the logs decide
     set common [list -D netlist=$netlist --at cm=[dict get $candidate cm] -j $jobs --schematic]

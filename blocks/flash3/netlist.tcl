@@ -31,21 +31,14 @@ proc flash3::converter_netlist {comparators rows} {
     return "[join $lines \n]\n"
 }
 
-proc flash3::write_text {path text} {
-    tiqsize::check_multipliers $text $path
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # tclsh netlist.tcl ?FOLDER?: both netlists into FOLDER, or beside this script
 if {[catch {
     set folder [expr {$argc ? [lindex $argv 0] : $here}]
     file mkdir $folder
     set rows [flash3::read_table $flash3::fixture]
-    flash3::write_text [file join $folder flash3_encoder.spice] [flash3::netlist $rows]
+    tiqsize::write_netlist [file join $folder flash3_encoder.spice] [flash3::netlist $rows]
     set comparators [flash3::read_comparators [file join $here comparators.csv]]
-    flash3::write_text [file join $folder flash3.spice] [flash3::converter_netlist $comparators $rows]
+    tiqsize::write_netlist [file join $folder flash3.spice] [flash3::converter_netlist $comparators $rows]
 } message]} {
     puts stderr "netlist.tcl: $message"
     exit 1

@@ -65,12 +65,7 @@ if {[info script] eq $::argv0} {
     if {[catch {
         set sizes_path [expr {$argc > 1 ? [lindex $argv 1] : [file join $strongarm::here sizes.csv]}]
         set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $strongarm::here strongarm.spice]}]
-        set text [strongarm::netlist [strongarm::read_sizes $sizes_path]]
-        tiqsize::check_multipliers $text $path
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
+        tiqsize::write_netlist $path [strongarm::netlist [strongarm::read_sizes $sizes_path]]
     } message]} {
         puts stderr "netlist.tcl: $message"
         exit 1

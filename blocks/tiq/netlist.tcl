@@ -16,12 +16,7 @@ proc tiq::netlist {name inverters} {
 
 if {[catch {
     set path [expr {$argc ? [lindex $argv 0] : [file join $here tiq.spice]}]
-    set text [tiq::netlist tiq [tiq::inverters]]
-    tiqsize::check_multipliers $text $path
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    tiqsize::write_netlist $path [tiq::netlist tiq [tiq::inverters]]
 } message]} {
     puts stderr "netlist.tcl: $message"
     exit 1

@@ -87,73 +87,9 @@ proc pelgrom::deck {seed library} {
     return "[join $lines \n]\n"
 }
 
-# one ngspice run in each folder, at most jobs at once, with the exit message of each in failures
-proc pelgrom::run_all {folders jobs} {
-    variable running 0
-    variable finished {}
-    variable failures
-    array unset failures
-    set program [tiqsize::find_ngspice]
-    set queue $folders
-    while {[llength $queue] > 0 || $running > 0} {
-        while {[llength $queue] > 0 && $running < $jobs} {
-            set queue [lassign $queue folder]
-            start_run $program $folder
-        }
-        vwait [namespace current]::finished
-    }
-}
-
-proc pelgrom::start_run {program folder} {
-    variable running
-    variable output
-    set here [pwd]
-    cd $folder
-    set status [catch {open |[list $program -b deck.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        error "pelgrom: cannot start ngspice in $folder: $channel"
-    }
-    incr running
-    set output($folder) ""
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::end_run $channel $folder]
-}
-
-proc pelgrom::end_run {channel folder} {
-    variable running
-    variable finished
-    variable failures
-    variable output
-    append output($folder) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failures($folder) [expr {[catch {close $channel} message] ? $message : ""}]
-    set log [open [file join $folder ngspice.log] w]
-    puts -nonewline $log $output($folder)
-    close $log
-    unset output($folder)
-    incr running -1
-    lappend finished $folder
-}
-
 # the ten differences of a finished run in mV, in the order of columns
-proc pelgrom::read_run {folder {failure ""}} {
-    set log [file join $folder ngspice.log]
-    foreach line [split [tiqsize::read_text $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "pelgrom: ngspice failed in $folder: [string trim $line]"
-        }
-    }
-    if {$failure ne ""} {
-        error "pelgrom: ngspice failed in $folder: $failure"
-    }
+proc pelgrom::read_run {folder} {
     set path [file join $folder pairs.dat]
-    if {![file exists $path]} {
-        error "pelgrom: ngspice wrote no pairs.dat in $folder"
-    }
     set rows [tiqsize::read_data $path [columns]]
     if {[llength $rows] != 1} {
         error "pelgrom: $path holds [llength $rows] rows, not one"
@@ -167,14 +103,13 @@ proc pelgrom::simulate {out samples jobs} {
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lappend folders [tiqsize::prepare_run [file join $out runs seed_$seed] [deck $seed $library]]
     }
-    run_all $folders $jobs
+    tiqsize::run_all $folders $jobs {pairs.dat "gate differences"}
 
-    variable failures
     set rows {}
     set seed 0
     foreach folder $folders {
         incr seed
-        lappend rows [list $seed {*}[lmap value [read_run $folder $failures($folder)] {format %.6f $value}]]
+        lappend rows [list $seed {*}[lmap value [read_run $folder] {format %.6f $value}]]
     }
     set path [file join $out samples.csv]
     tiqsize::write_csv $path [list seed {*}[columns]] $rows

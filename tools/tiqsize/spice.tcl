@@ -8,6 +8,15 @@ namespace eval tiqsize {
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
+# a netlist file, after the multiplier check
+proc tiqsize::write_netlist {path text} {
+    check_multipliers $text $path
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # one kit device line; mult carries the finger count to the kit's mismatch, which never reads m
 proc tiqsize::device_line {name drain gate source bulk type fingers} {
     if {$type ni {nfet pfet}} {
@@ -158,8 +167,9 @@ proc tiqsize::find_ngspice {} {
     return [lindex $program 0]
 }
 
-# runs every folder, at most jobs at once, and fails on the first run that went wrong
-proc tiqsize::run_all {folders jobs} {
+# runs every folder, at most jobs at once, and fails on the first run that went wrong;
+# outputs holds each file that a run must write and what it holds
+proc tiqsize::run_all {folders jobs {outputs {op.dat "op points" sweep.dat sweep}}} {
     variable queue $folders
     variable running 0
     variable finished {}
@@ -176,7 +186,7 @@ proc tiqsize::run_all {folders jobs} {
         vwait [namespace current]::finished
     }
     foreach folder $folders {
-        check_run $folder
+        check_run $folder $outputs
     }
 }
 
@@ -215,12 +225,14 @@ proc tiqsize::end_run {channel folder} {
     lappend finished $folder
 }
 
-# a run went wrong if ngspice exited non-zero, printed an error, or wrote no op or sweep
-proc tiqsize::check_run {folder} {
+# a run went wrong if ngspice exited non-zero, printed an error, or left out its log or an output
+proc tiqsize::check_run {folder {outputs {op.dat "op points" sweep.dat sweep}}} {
     variable exit_status
     set log [file join $folder ngspice.log]
-    set text [expr {[file readable $log] ? [read_text $log] : ""}]
-    foreach line [split $text \n] {
+    if {![file readable $log]} {
+        error "tiqsize: ngspice left no log in $folder"
+    }
+    foreach line [split [read_text $log] \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             error "tiqsize: ngspice failed in $folder: [string trim $line]"
         }
@@ -228,7 +240,7 @@ proc tiqsize::check_run {folder} {
     if {$exit_status($folder) ne ""} {
         error "tiqsize: ngspice failed in $folder: $exit_status($folder)"
     }
-    foreach {name what} {op.dat "op points" sweep.dat sweep} {
+    foreach {name what} $outputs {
         if {![file exists [file join $folder $name]]} {
             error "tiqsize: ngspice wrote no $what in $folder"
         }
