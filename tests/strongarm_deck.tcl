@@ -30,7 +30,7 @@ proc strongarm_deck::header {process mismatch seed} {
     return $lines
 }
 
-# bench: a deck under benches/strongarm; replacements: {line new-lines ...}, each line exactly once
+# replacements pair a line of the bench, found exactly once, with its new lines
 proc strongarm_deck::run {name bench replacements {netlist blocks/strongarm/strongarm.spice} {mismatch 0} {seed 1}} {
     variable out
     set folder $out/$name

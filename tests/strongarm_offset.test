@@ -11,7 +11,7 @@ proc known_offset {name value} {
     list [strongarm_deck::figures $folder] [strongarm_deck::read_text $folder/run.log]
 }
 
-# the search resolves 160 mV / 1024; the schematic has no offset of its own beyond half of that
+# the search resolves 160 mV / 1024, and the schematic has no offset of its own beyond half of that
 foreach {name value expected} {
     plus-79   79m   -79
     minus-79  -79m  79

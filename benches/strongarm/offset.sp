@@ -22,7 +22,7 @@ let vd = 0
 let decided = 1
 let step = 0
 
-* the ends of the range must decide opposite ways at full swing; then ten halvings
+* ends of the range first, then ten halvings
 repeat 12
   setplot const
   if decided

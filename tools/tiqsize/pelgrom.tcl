@@ -38,8 +38,8 @@ proc pelgrom::area_factor {count} {
     expr {sqrt(2.0) / sqrt($width * $length * $count)}
 }
 
-# the tt_mm section of the kit's library with absolute include paths; ngspice reads the
-# section through .lib about twenty times slower (3.7 s against 0.2 s a run)
+# the tt_mm section of the kit's library, its includes made absolute, because ngspice reads
+# the section through .lib about twenty times slower (3.7 s against 0.2 s a run)
 proc pelgrom::library_lines {} {
     set path [tiqsize::library_path]
     set folder [file dirname $path]

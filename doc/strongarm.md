@@ -135,3 +135,5 @@ One sample of the `offset` bench (12 transients of 7.1 ns) took 0.76 s to 0.79 s
 | faults | not applicable, none built yet |
 
 The run at 79f98fd ends in `SIGNOFF OPEN`. It took 66 s on two cores (`taskset -c 0,1`), of which 65 s were the spec check: 106 runs of the `offset` bench and one of the `pelgrom` bench.
+
+`.ci/run` on a clean clone of 1132a08 (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 11 min 2 s. `make test` passed 618 tests with the one listed miss `slow-ramp-t1`, tiq and flash3 ended in `SIGNOFF PASS` (flash3 spec check 452 s), and strongarm in `SIGNOFF OPEN` with a spec check of 63 s. The same run at 27489b0, before the block, took 9 min 42 s.
