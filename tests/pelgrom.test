@@ -104,7 +104,7 @@ test pelgrom-kit-missing "a kit folder without its files is refused" -body {
 
 # deck
 test pelgrom-deck "one deck holds all twenty kit devices, nfets first, with mult equal to m" -body {
-    set deck [pelgrom::deck 7 [pelgrom::library_lines]]
+    set deck [pelgrom::deck 7 [tiqsize::library_lines tt_mm]]
     set names [regexp -all -inline -line {^x\S+} $deck]
     list [tiqsize::check_multipliers $deck deck] $names [regexp -all -line {^\.option seed=7$} $deck] \
         [regexp -all -line {^\.param MC_MM_SWITCH=1$} $deck] \

@@ -1,3 +1,6 @@
+lappend auto_path [file normalize tools/tiqsize]
+package require tiqsize
+
 # kit decks of the strongarm benches outside sign-off: the bench with its instance line
 # replaced, under the model files and switches that sign-off writes for a corner
 namespace eval strongarm_deck {
@@ -6,13 +9,6 @@ namespace eval strongarm_deck {
         parameters_fet_%s.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice
         models_fet.spice
     }
-}
-
-proc strongarm_deck::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc strongarm_deck::header {process mismatch seed} {
@@ -36,7 +32,7 @@ proc strongarm_deck::run {name bench replacements {netlist blocks/strongarm/stro
     set folder $out/$name
     file delete -force $folder
     file mkdir $folder
-    set lines [split [string trimright [read_text $bench]] \n]
+    set lines [split [string trimright [tiqsize::read_text $bench]] \n]
     foreach {line new} $replacements {
         set found [lsearch -all -exact $lines $line]
         if {[llength $found] != 1} {
@@ -61,8 +57,8 @@ proc strongarm_deck::run {name bench replacements {netlist blocks/strongarm/stro
 # every "name = number" line of a run's log
 proc strongarm_deck::figures {folder} {
     set figures [dict create]
-    foreach line [split [read_text $folder/run.log] \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
+    foreach line [split [tiqsize::read_text $folder/run.log] \n] {
+        if {[regexp {^(\w+)\s+=\s+([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)$} [string trim $line] -> name value]} {
             dict set figures $name $value
         }
     }

@@ -46,9 +46,10 @@ test strongarm-netlist-read "the committed sizes" -body {
 foreach {name message} {
     no_rows  {tests/cases/strongarm_sizes_no_rows.csv holds 0 rows of sizes, not one}
     two_rows {tests/cases/strongarm_sizes_two_rows.csv holds 2 rows of sizes, not one}
-    zero     {tests/cases/strongarm_sizes_zero.csv gives nn = '0', not a whole number of one or more}
-    text     {tests/cases/strongarm_sizes_text.csv gives nn = 'two', not a whole number of one or more}
-    short    {tests/cases/strongarm_sizes_short.csv has 3 sizes, not 4}
+    zero     {tests/cases/strongarm_sizes_zero.csv line 2: nn '0' is not a whole number of one or more}
+    text     {tests/cases/strongarm_sizes_text.csv line 2: nn 'two' is not a whole number of one or more}
+    hex      {tests/cases/strongarm_sizes_hex.csv line 2: nn '0x2' is not a whole number of one or more}
+    short    {tiqsize: tests/cases/strongarm_sizes_short.csv line 2: 3 fields where the header has 4}
     columns  {tests/cases/strongarm_sizes_columns.csv has columns 'ni,np,nn,nt', not 'ni,nn,np,nt'}
 } {
     test strongarm-netlist-sizes-$name "a sizes file with $name fails" -body {

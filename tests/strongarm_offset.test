@@ -8,7 +8,7 @@ proc known_offset {name value} {
     set instance "xdut VDD VSS CLK INP INN OUTP OUTN strongarm"
     set folder [strongarm_deck::run $name benches/strongarm/offset.sp [list $instance \
         "vknown INPX INP dc $value\nxdut VDD VSS CLK INPX INN OUTP OUTN strongarm"]]
-    list [strongarm_deck::figures $folder] [strongarm_deck::read_text $folder/run.log]
+    list [strongarm_deck::figures $folder] [tiqsize::read_text $folder/run.log]
 }
 
 # the search resolves 160 mV / 1024, and the schematic has no offset of its own beyond half of that
@@ -24,37 +24,33 @@ foreach {name value expected} {
     } -result {1 1}
 }
 
-# just past either end of the range the ends decide the same way, and no offset is printed
-foreach {name value message} {
-    plus-81   81m  {-80 mV does not set OUTN high at full swing}
-    minus-81  -81m {+80 mV does not set OUTP high at full swing}
+# just past either end of the range the ends decide the same way, no offset is printed,
+# and the run stops at the end that fails
+foreach {name value message steps} {
+    plus-81   81m  {-80 mV does not set OUTN high at full swing} 1
+    minus-81  -81m {+80 mV does not set OUTP high at full swing} 2
 } {
     test strongarm-offset-past-$name "a $value source voids the run" -body {
         lassign [known_offset past_$name $value] figures log
-        list [dict exists $figures offset_mv] [dict exists $figures abs_offset_mv] [string match "*$message*" $log]
-    } -result {0 0 1}
+        list [dict exists $figures offset_mv] [dict exists $figures abs_offset_mv] [string match "*$message*" $log] \
+            [regexp -all -line {^step \d+ } $log]
+    } -result [list 0 0 1 $steps]
 }
 
 # a clock that never rises leaves both outputs low
 test strongarm-offset-stuck "a latch that never evaluates voids the run" -body {
     set folder [strongarm_deck::run stuck benches/strongarm/offset.sp \
         [list "vclk CLK 0 pwl(0 0 100p 0 150p {vdd})" "vclk CLK 0 0"]]
-    set log [strongarm_deck::read_text $folder/run.log]
+    set log [tiqsize::read_text $folder/run.log]
     list [dict exists [strongarm_deck::figures $folder] offset_mv] \
         [string match "*-80 mV does not set OUTN high at full swing*" $log]
 } -result {0 1}
-
-# the run is cut short at the first end that fails
-test strongarm-offset-stops "a void run simulates no halving" -body {
-    set log [lindex [known_offset past_plus_81_steps 81m] 1]
-    regexp -all -line {^step \d+ } $log
-} -result 1
 
 # outputs that cannot swing within the transient: 1 pF on each output of a one-finger inverter
 test strongarm-offset-slow "outputs short of full swing at the end of the transient void the run" -body {
     set folder [strongarm_deck::run slow benches/strongarm/offset.sp \
         [list "cloadp OUTP 0 10f" "cloadp OUTP 0 1p" "cloadn OUTN 0 10f" "cloadn OUTN 0 1p"]]
-    set log [strongarm_deck::read_text $folder/run.log]
+    set log [tiqsize::read_text $folder/run.log]
     list [dict exists [strongarm_deck::figures $folder] offset_mv] \
         [string match "*-80 mV does not set OUTN high at full swing*" $log] [regexp -line {^step 0 input -0.08 V output (\S+) V$} $log -> swing] \
         [expr {$swing > -0.9 * 3.3 && $swing < 0}]

@@ -6,7 +6,7 @@ source tests/strongarm_deck.tcl
 # first time at which a two-column file of time and swing reaches level, interpolated
 proc settle_crossing {path level} {
     set previous {}
-    foreach line [lrange [split [string trim [strongarm_deck::read_text $path]] \n] 1 end] {
+    foreach line [lrange [split [string trim [tiqsize::read_text $path]] \n] 1 end] {
         lassign [regexp -all -inline {\S+} $line] time swing
         if {[llength $previous] == 2 && [lindex $previous 1] < $level && $swing >= $level} {
             lassign $previous t0 s0
@@ -40,6 +40,6 @@ foreach {name replacements} {
     test strongarm-settle-$name "a $name latch prints no settle_ns" -body {
         set folder [strongarm_deck::run settle_$name benches/strongarm/settle.sp $replacements]
         list [dict exists [strongarm_deck::figures $folder] settle_ns] \
-            [regexp {meas tran settled .* failed} [strongarm_deck::read_text $folder/run.log]]
+            [regexp {meas tran settled .* failed} [tiqsize::read_text $folder/run.log]]
     } -result {0 1}
 }

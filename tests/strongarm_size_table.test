@@ -34,31 +34,25 @@ test size-table-candidates "the committed candidates" -body {
 } -result {chosen nn4 nn8 np1 np4 nt2 nt8 cm1.2 cm1.65 cm2.0 ni3 ni4}
 
 foreach {name message} {
-    header {size_table: tests/cases/size_candidates_header.csv has columns 'name,cm,ni,np,nn,nt', not 'name,cm,ni,nn,np,nt'}
-    twice  {size_table: tests/cases/size_candidates_twice.csv has a candidate named 'chosen', which is not a new plain word}
-    cm     {size_table: tests/cases/size_candidates_cm.csv gives chosen a common mode of 'low'}
-    zero   {size_table: tests/cases/size_candidates_zero.csv gives chosen np = '0', not a whole number of one or more}
-    short  {size_table: tests/cases/size_candidates_short.csv has a row of 5 values: chosen,1.4,2,2,2}
-    empty  {size_table: tests/cases/size_candidates_empty.csv lists no candidate}
+    header  {tests/cases/size_candidates_header.csv has columns 'name,cm,ni,np,nn,nt', not 'name,cm,ni,nn,np,nt'}
+    twice   {size_table: tests/cases/size_candidates_twice.csv line 3: 'chosen' is not a new plain word}
+    cm      {tiqsize: tests/cases/size_candidates_cm.csv line 2: cm 'low' is not a number}
+    inf     {tiqsize: tests/cases/size_candidates_inf.csv line 2: cm 'Inf' is not a number}
+    cm_zero {size_table: tests/cases/size_candidates_cm_zero.csv line 2: cm 0 is not above 0 V}
+    zero    {tests/cases/size_candidates_zero.csv line 2: np '0' is not a whole number of one or more}
+    short   {tiqsize: tests/cases/size_candidates_short.csv line 2: 5 fields where the header has 6}
+    empty   {size_table: tests/cases/size_candidates_empty.csv lists no candidate}
 } {
     test size-table-candidates-$name "a candidates file with $name fails" -body {
         size_table::read_candidates tests/cases/size_candidates_$name.csv
     } -returnCodes error -result $message
 }
 
-# sample sigma of 1 2 3 4: mean 2.5, squares 2.25 0.25 0.25 2.25, sqrt(5 / 3) = 1.290994
+# -4, 0 and 4: mean 0, squares 16 0 16, sqrt(32 / 2) = 4
 test size-table-sigma "sigma of three samples, by hand" -body {
     size_runs hand {-4 0 4} {tt 3.29 fs_hot_high 4.79}
     format %.6f [size_table::offset_sigma $size_out/hand/offset 3]
 } -result 4.000000
-
-test size-table-sigma-four "sigma of 1 2 3 4" -body {
-    format %.6f [size_table::sigma {1 2 3 4}]
-} -result 1.290994
-
-test size-table-sigma-one "one value has no sigma" -body {
-    size_table::sigma {1}
-} -returnCodes error -result {size_table: a sigma needs two values or more, not 1}
 
 test size-table-count "a missing sample fails" -body {
     size_runs count {-4 0 4} {tt 3.29}

@@ -110,15 +110,16 @@ test tiqsize-cli-no-ngspice "the CLI stops when ngspice is not on PATH" -setup {
         tclsh tools/tiqsize/tiqsize.tcl --out build/tests/tiqsize_no_ngspice --corners tt tests/cases/tiqsize_targets_one.csv]
 } -result {1 {tiqsize: ngspice is not on PATH} {}}
 
-test tiqsize-cli-nokit "an ngspice error stops the CLI" -setup {
+# the decks name the kit's section files one by one, so an unknown process stops the tool
+# before ngspice runs; an ngspice error line is caught by tiqsize::check_run (pelgrom-read-error)
+test tiqsize-cli-nokit "a process that the kit's library lacks stops the CLI and leaves no fingers file" -setup {
     file delete -force build/tests/tiqsize_nokit
     write_file build/tests/tiqsize_nokit/fingers_stale.csv "stale\n"
 } -body {
     lassign [tiqsize_cli build/tests/tiqsize_nokit --limits tests/cases/tiqsize_limits_nokit.toml \
         tests/cases/tiqsize_targets_one.csv] status message fingers
-    set named [string match {tiqsize: ngspice failed in build/tests/tiqsize_nokit/runs/fit_tt: ERROR*section definition nokit not found} $message]
-    list $status [expr {$named ? "named" : $message}] $fingers
-} -result {1 named {}}
+    list $status [string map [list $::env(PDK_ROOT) PDK_ROOT] $message] $fingers
+} -result {1 {tiqsize: PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice has no nokit section} {}}
 
 # the tool's centred sweep against ngspice's own measure of a plain 0.1 mV sweep, run side by side;
 # the plain sweep spans 40 mV, because ngbehavior=hsa solves every point afresh

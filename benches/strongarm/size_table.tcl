@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. .. blocks strongarm netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools fit_table mismatch_table.tcl]
 
 namespace eval size_table {
     variable columns {name cm ni nn np nt}
@@ -7,35 +8,20 @@ namespace eval size_table {
 
 proc size_table::read_candidates {path} {
     variable columns
-    set lines [lsearch -all -inline -not -regexp [split [tiqsize::read_text $path] \n] {^\s*(#.*)?$}]
-    set header [split [string trim [lindex $lines 0]] ,]
-    if {$header ne $columns} {
-        error "size_table: $path has columns '[join $header ,]', not '[join $columns ,]'"
-    }
     set candidates {}
     set names {}
-    foreach line [lrange $lines 1 end] {
-        set values [split [string trim $line] ,]
-        if {[llength $values] != [llength $columns]} {
-            error "size_table: $path has a row of [llength $values] values: $line"
-        }
-        set candidate [dict create]
-        foreach column $columns value $values {
-            dict set candidate $column $value
-        }
-        set name [dict get $candidate name]
+    foreach row [strongarm::read_table $path $columns] {
+        set name [dict get $row name]
         if {![regexp {^[A-Za-z0-9_.]+$} $name] || $name in $names} {
-            error "size_table: $path has a candidate named '$name', which is not a new plain word"
+            error "size_table: $path line [dict get $row line]: '$name' is not a new plain word"
         }
         lappend names $name
-        if {![string is double -strict [dict get $candidate cm]] || [dict get $candidate cm] <= 0} {
-            error "size_table: $path gives $name a common mode of '[dict get $candidate cm]'"
+        set candidate [dict create name $name cm [tiqsize::number $path $row cm]]
+        if {[dict get $candidate cm] <= 0} {
+            error "size_table: $path line [dict get $row line]: cm [dict get $candidate cm] is not above 0 V"
         }
         foreach column {ni nn np nt} {
-            set value [dict get $candidate $column]
-            if {![string is integer -strict $value] || $value < 1} {
-                error "size_table: $path gives $name $column = '$value', not a whole number of one or more"
-            }
+            dict set candidate $column [strongarm::count $path $row $column]
         }
         lappend candidates $candidate
     }
@@ -62,26 +48,13 @@ proc size_table::figure {log name} {
     return [lindex $values 0]
 }
 
-proc size_table::sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "size_table: a sigma needs two values or more, not $count"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    expr {sqrt($sum / ($count - 1))}
-}
-
 # offset sigma of the mismatch samples under folder, which must hold exactly samples runs
 proc size_table::offset_sigma {folder samples} {
     set logs [glob -nocomplain -directory [file join $folder spec offset] tt_*sample_*/run.log]
     if {[llength $logs] != $samples} {
         error "size_table: $folder holds [llength $logs] offset samples, not $samples"
     }
-    sigma [lmap log $logs {figure $log offset_mv}]
+    mismatch_table::sigma [lmap log $logs {figure $log offset_mv}]
 }
 
 # slowest settle_ns under folder and the run that gave it

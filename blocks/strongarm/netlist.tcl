@@ -7,27 +7,37 @@ namespace eval strongarm {
     variable columns {ni nn np nt}
 }
 
+# rows of a CSV file whose header must be exactly columns
+proc strongarm::read_table {path columns} {
+    set rows [tiqsize::read_csv $path $columns]
+    foreach row $rows {
+        set header [lrange [dict keys $row] 1 end]
+        if {$header ne $columns} {
+            error "$path has columns '[join $header ,]', not '[join $columns ,]'"
+        }
+    }
+    return $rows
+}
+
+proc strongarm::count {path row column} {
+    set value [dict get $row $column]
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "$path line [dict get $row line]: $column '$value' is not a whole number of one or more"
+    }
+    return $value
+}
+
 # the one row of sizes.csv as a dict of whole finger counts
 proc strongarm::read_sizes {path} {
     variable columns
-    set lines [lsearch -all -inline -not -regexp [split [tiqsize::read_text $path] \n] {^\s*(#.*)?$}]
-    if {[llength $lines] != 2} {
-        error "$path holds [expr {[llength $lines] - 1}] rows of sizes, not one"
+    set rows [read_table $path $columns]
+    if {[llength $rows] != 1} {
+        error "$path holds [llength $rows] rows of sizes, not one"
     }
-    set header [split [string trim [lindex $lines 0]] ,]
-    if {$header ne $columns} {
-        error "$path has columns '[join $header ,]', not '[join $columns ,]'"
-    }
-    set values [split [string trim [lindex $lines 1]] ,]
-    if {[llength $values] != [llength $columns]} {
-        error "$path has [llength $values] sizes, not [llength $columns]"
-    }
+    set row [lindex $rows 0]
     set sizes [dict create]
-    foreach column $columns value $values {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$path gives $column = '$value', not a whole number of one or more"
-        }
-        dict set sizes $column $value
+    foreach column $columns {
+        dict set sizes $column [count $path $row $column]
     }
     return $sizes
 }

@@ -1,5 +1,6 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require tiqsize
+source [file join [file dirname [file normalize [info script]]] .. fit_table mismatch_table.tcl]
 
 namespace eval pelgrom {
     variable usage "usage: pelgrom.tcl ?--out DIR? ?--samples N? ?--jobs J? ?--fit FILE?"
@@ -36,23 +37,6 @@ proc pelgrom::area_factor {count} {
     variable width
     variable length
     expr {sqrt(2.0) / sqrt($width * $length * $count)}
-}
-
-# the tt_mm section of the kit's library, its includes made absolute, because ngspice reads
-# the section through .lib about twenty times slower (3.7 s against 0.2 s a run)
-proc pelgrom::library_lines {} {
-    set path [tiqsize::library_path]
-    set folder [file dirname $path]
-    lmap line [section $path tt_mm] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> file]} {
-            set file [file join $folder $file]
-            if {![file readable $file]} {
-                error "pelgrom: the tt_mm section of $path includes $file, which cannot be read"
-            }
-            set line ".include \"$file\""
-        }
-        set line
-    }
 }
 
 proc pelgrom::deck {seed library} {
@@ -98,7 +82,7 @@ proc pelgrom::read_run {folder} {
 }
 
 proc pelgrom::simulate {out samples jobs} {
-    set library [library_lines]
+    set library [tiqsize::library_lines tt_mm]
     set folders {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lappend folders [tiqsize::prepare_run [file join $out runs seed_$seed] [deck $seed $library]]
@@ -142,15 +126,7 @@ proc pelgrom::fit {path} {
     }
 
     set count [llength $rows]
-    set sigma [dict create]
-    dict for {column list} $values {
-        set mean [expr {[tcl::mathop::+ {*}$list] / double($count)}]
-        set sum 0.0
-        foreach value $list {
-            set sum [expr {$sum + ($value - $mean) ** 2}]
-        }
-        dict set sigma $column [expr {sqrt($sum / ($count - 1))}]
-    }
+    set sigma [dict map {column list} $values {mismatch_table::sigma $list}]
 
     set coefficient [dict create]
     foreach {letter type} $types {
@@ -164,43 +140,6 @@ proc pelgrom::fit {path} {
         dict set coefficient $letter [expr {$product / $square}]
     }
     dict create samples $count sigma $sigma a_mv_um $coefficient
-}
-
-# the lines of one kit file, with + continuations joined to their statement and * comments dropped
-proc pelgrom::statements {path} {
-    set statements {}
-    foreach line [split [tiqsize::read_text $path] \n] {
-        if {[string match {\**} [string trim $line]]} {
-            continue
-        }
-        if {[string match {+*} $line] && [llength $statements] > 0} {
-            lset statements end "[lindex $statements end] [string range $line 1 end]"
-        } else {
-            lappend statements $line
-        }
-    }
-    return $statements
-}
-
-# the statements of one .lib section of a kit library
-proc pelgrom::section {path name} {
-    set lines {}
-    set inside 0
-    foreach line [statements $path] {
-        if {[regexp -nocase {^\s*\.endl\M} $line]} {
-            set inside 0
-        }
-        if {$inside} {
-            lappend lines $line
-        }
-        if {[regexp -nocase "^\\s*\\.lib\\s+$name\\s*\$" $line]} {
-            set inside 1
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "pelgrom: $path has no $name section"
-    }
-    return $lines
 }
 
 # one plain number given as name = value somewhere in text
@@ -227,14 +166,14 @@ proc pelgrom::kit {root} {
     set paths [dict map {name parts} $kit_files {file join $root {*}$parts}]
 
     set path [dict get $paths global]
-    set text [join [statements $path] \n]
+    set text [join [tiqsize::statements $path] \n]
     set kit [dict create]
     foreach {letter type} $types {
         dict set kit $letter [kit_number $path $text sw_mm_vth0_sky130_fd_pr__${type}_g5v0d10v5]
     }
 
     set path [dict get $paths library]
-    set text [join [section $path tt_mm] \n]
+    set text [join [tiqsize::section $path tt_mm] \n]
     if {[kit_number $path $text MC_MM_SWITCH] != 1} {
         error "pelgrom: the tt_mm section of $path does not set MC_MM_SWITCH to 1"
     }
@@ -243,7 +182,7 @@ proc pelgrom::kit {root} {
     # a subcircuit with any other random draw is refused, because the kit figure is the sigma of
     # one device only while the sw_mm_vth0 term is its single draw
     set path [dict get $paths fet]
-    set statements [statements $path]
+    set statements [tiqsize::statements $path]
     foreach {letter type} $types {
         set name sky130_fd_pr__${type}_g5v0d10v5
         set start [lsearch -regexp $statements "^\\s*\\.subckt\\s+$name\\s"]
@@ -267,7 +206,7 @@ proc pelgrom::check_netlist {path} {
     variable types
     set models [lmap {letter type} $types {string cat sky130_fd_pr__ $type _g5v0d10v5}]
     set devices 0
-    foreach line [statements $path] {
+    foreach line [tiqsize::statements $path] {
         set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
         set model [lsearch -inline -nocase -regexp $words {^sky130_fd_pr__}]
         if {$model eq "" || ![regexp -nocase {^[xm]} [lindex $words 0]]} {

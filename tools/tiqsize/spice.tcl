@@ -104,6 +104,60 @@ proc tiqsize::library_path {} {
     return $path
 }
 
+# the lines of one kit file, with + continuations joined to their statement and * comments dropped
+proc tiqsize::statements {path} {
+    set statements {}
+    foreach line [split [read_text $path] \n] {
+        if {[string match {\**} [string trim $line]]} {
+            continue
+        }
+        if {[string match {+*} $line] && [llength $statements] > 0} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } else {
+            lappend statements $line
+        }
+    }
+    return $statements
+}
+
+# the statements of one .lib section of a kit library
+proc tiqsize::section {path name} {
+    set lines {}
+    set inside 0
+    foreach line [statements $path] {
+        if {[regexp -nocase {^\s*\.endl\M} $line]} {
+            set inside 0
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+        if {[regexp -nocase "^\\s*\\.lib\\s+$name\\s*\$" $line]} {
+            set inside 1
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "tiqsize: $path has no $name section"
+    }
+    return $lines
+}
+
+# one section of the kit's library, its includes made absolute, because ngspice reads a
+# section through .lib about twenty times slower (3.7 s against 0.2 s a run)
+proc tiqsize::library_lines {name} {
+    set path [library_path]
+    set folder [file dirname $path]
+    lmap line [section $path $name] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> file]} {
+            set file [file join $folder $file]
+            if {![file readable $file]} {
+                error "tiqsize: the $name section of $path includes $file, which cannot be read"
+            }
+            set line ".include \"$file\""
+        }
+        set line
+    }
+}
+
 # source lines of one inverter input: during the op the input follows its own output, and
 # afterwards it sits at its op point above the common offset node
 proc tiqsize::input_lines {tag} {
@@ -128,7 +182,7 @@ proc tiqsize::sweep_control {tags} {
 # a deck of inverters {tag np nn}, each input on its own sources from one offset node
 proc tiqsize::inverter_deck {title corner inverters} {
     set lines [list "tiqsize $title at [dict get $corner name]" \
-        ".lib \"[library_path]\" [dict get $corner process]" \
+        {*}[library_lines [dict get $corner process]] \
         ".temp [dict get $corner temp]" \
         "vdd VDD 0 [dict get $corner vdd]" "vss VSS 0 0" "voffset offset 0 0"]
     foreach inverter $inverters {

@@ -165,7 +165,7 @@ The full-sweep `fit` and proof decks swept 0 V to VDD in 1 mV steps and 0.2·VDD
 | `--corners` | every corner of the limits file | the corners to fit and check; tt must be among them when targets are given |
 | `--jobs` | the core count from `nproc` | ngspice processes at once |
 
-Every deck loads `libs.tech/combined/sky130.lib.spice` at the corner's process section and runs in batch mode with `set num_threads=1` and the kit's `ngbehavior=hsa`. The resistor and capacitor corners do not apply, because the decks hold transistors only. An inverter is one kit device a side with `w=1 l=1 mult=N m=N`. Its input is driven from a common offset node through a voltage-controlled source (`etie_<tag>`) and a 0 V source (`vin_<tag>`), as in the fit bench (Fit thresholds). Each deck first solves one `op` with every input following its own output, writes the op points to `op.dat`, holds every input at its op point and sweeps the offset node from −5 mV to +5 mV in 0.1 mV steps into `sweep.dat`. Vm is the input at which the output first falls through the input in that sweep, interpolated linearly between sweep points. An op point more than 0.1 mV from its crossing, or a sweep with no crossing inside its 10 mV, stops the tool.
+Every deck holds the lines of the corner's process section of `libs.tech/combined/sky130.lib.spice`, with each included file named by its full path, because ngspice reads a section through `.lib` about twenty times slower (3.7 s against 0.2 s a run). It runs in batch mode with `set num_threads=1` and the kit's `ngbehavior=hsa`. The resistor and capacitor corners do not apply, because the decks hold transistors only. An inverter is one kit device a side with `w=1 l=1 mult=N m=N`. Its input is driven from a common offset node through a voltage-controlled source (`etie_<tag>`) and a 0 V source (`vin_<tag>`), as in the fit bench (Fit thresholds). Each deck first solves one `op` with every input following its own output, writes the op points to `op.dat`, holds every input at its op point and sweeps the offset node from −5 mV to +5 mV in 0.1 mV steps into `sweep.dat`. Vm is the input at which the output first falls through the input in that sweep, interpolated linearly between sweep points. An op point more than 0.1 mV from its crossing, or a sweep with no crossing inside its 10 mV, stops the tool.
 
 1. **Fit.** At each corner one deck finds the thresholds of the nine fit inverters. Vtn, Vtp and the ratio r = βn/βp of one finger are fitted by least squares to the square-law threshold Vm = (Vtn + (VDD + Vtp)/sqrt(Kr)) / (1 + 1/sqrt(Kr)), with Kr = r·Nn/Np. The search is `math::optimize::nelderMead` over log(Vtn), log(-Vtp) and log(r), so Vtn > 0, Vtp < 0 and r > 0 hold for every trial point. It is restarted from its own result until the squared error stops falling, and a fit that has not settled after eight restarts is an error.
 2. **Invert.** The tt fit gives sqrt(Kr) = (VDD + Vtp - Vth)/(Vth - Vtn). A target outside the predicted thresholds of (1, 24) and (24, 1) is refused.
