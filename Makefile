@@ -19,7 +19,7 @@ FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/f
 
 STRONGARM_NETLIST = blocks/strongarm/netlist.tcl blocks/strongarm/sizes.csv $(TIQSIZE_PACKAGE)
 
-.PHONY: all build tiq-build flash3-build strongarm-build strongarm-size-table pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build strongarm-build strongarm-size-table strongarm-study strongarm-snapshot pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -56,15 +56,26 @@ build/flash3/comparators.csv: build/sizing/fingers.csv blocks/flash3/comparators
 	mkdir -p build/flash3
 	$(TCLSH) blocks/flash3/comparators.tcl build/sizing/fingers.csv $@
 
-strongarm-build: build/strongarm/strongarm.spice
+strongarm-build: build/strongarm/strongarm.spice build/strongarm/pick/sizes.csv
 
 build/strongarm/strongarm.spice: $(STRONGARM_NETLIST)
 	$(TCLSH) blocks/strongarm/netlist.tcl $@
+
+# the pick of the input pair from a fresh Pelgrom fit and sensitivities; sign-off compares its
+# sizes.csv with the committed one
+PREDICTION_SOURCES = tools/tiqsize/prediction.tcl tools/tiqsize/pelgrom.tcl tools/fit_table/mismatch_table.tcl tools/fit_table/run_logs.tcl $(STRONGARM_NETLIST)
+build/strongarm/pick/sizes.csv: $(PREDICTION_SOURCES)
+	$(TCLSH) tools/tiqsize/prediction.tcl pick --out build/strongarm/pick --jobs $(JOBS) > build/strongarm/pick.txt || { cat build/strongarm/pick.txt; exit 1; }
 
 # offset sigma in 100 samples at tt and slowest decision at 1 mV of every candidate in
 # benches/strongarm/size_candidates.csv; simulates, signs off nothing
 strongarm-size-table:
 	$(TCLSH) benches/strongarm/size_table.tcl benches/strongarm/size_candidates.csv build/strongarm/size_table --jobs $(JOBS)
+
+# 300 schematic samples of the sizes in benches/strongarm/study_sizes.csv, all in one deck a seed,
+# against the offset prediction; writes doc/strongarm_study.md, signs off nothing
+strongarm-study:
+	$(TCLSH) benches/strongarm/study.tcl benches/strongarm/study_sizes.csv build/strongarm/study doc/strongarm_study.md --jobs $(JOBS)
 
 # the sizing tool's pair Monte Carlo and Pelgrom fit at tt; simulates, signs off nothing
 pelgrom:
@@ -82,13 +93,16 @@ netlists:
 	$(TCLSH) blocks/flash3/netlist.tcl
 	$(TCLSH) blocks/strongarm/netlist.tcl
 
-# rewrites the committed fingers and comparator files from a fresh sizing, then the netlists that read them
-fingers: build/sizing/fingers_even.csv build/flash3/comparators.csv
+# rewrites the committed fingers, comparator and strongarm sizes files from a fresh sizing and pick,
+# then the netlists that read them
+fingers: build/sizing/fingers_even.csv build/flash3/comparators.csv build/strongarm/pick/sizes.csv
 	cp build/sizing/fingers_even.csv build/sizing/fingers_uneven.csv blocks/tiq/
 	cp build/sizing/fingers.csv blocks/flash3/
+	cp build/strongarm/pick/sizes.csv blocks/strongarm/
 	$(TCLSH) blocks/flash3/comparators.tcl
 	$(TCLSH) blocks/tiq/netlist.tcl
 	$(TCLSH) blocks/flash3/netlist.tcl
+	$(TCLSH) blocks/strongarm/netlist.tcl
 
 # fit and check tables of the sizing tool at every corner; simulates, signs off nothing
 sizing-table:
@@ -168,6 +182,12 @@ verilog:
 # sign-off run; simulates nothing
 staircase-table:
 	$(TCLSH) benches/flash3/staircase_table.tcl build/signoff/flash3
+
+# snapshot of the reports of a strongarm sign-off in doc/strongarm_run, which tests/prediction_fault.test
+# reads; simulates nothing
+STRONGARM_FOLDER ?= build/signoff/strongarm
+strongarm-snapshot:
+	$(TCLSH) tools/views/snapshot.tcl $(STRONGARM_FOLDER) doc/strongarm_run
 
 # datasheet of one flash3 sign-off: its reports are copied into doc/flash3_run, and the datasheet
 # and its plots are written into doc from that copy; simulates nothing

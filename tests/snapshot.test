@@ -83,3 +83,36 @@ test snapshot-replaces "an earlier snapshot is replaced whole" -body {
     snapshot::take $folder build/tests/snapshot/again_out
     file exists build/tests/snapshot/again_out/stale.txt
 } -result 0
+
+# a strongarm sign-off keeps the prediction files of the offset bench at tt
+proc snapshot_strongarm {name {change {}}} {
+    set folder build/tests/snapshot/$name
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy tests/cases/snapshot_strongarm $folder
+    file rename $folder/spec/offset/tt/post.txt $folder/spec/offset/tt/post.log
+    eval $change
+    return $folder
+}
+
+test snapshot-strongarm "the post log and the prediction files of the offset bench at tt are copied" -body {
+    set folder [snapshot_strongarm strongarm]
+    set count [snapshot::take $folder build/tests/snapshot/strongarm_out]
+    set files [lsort [lmap path [glob -directory build/tests/snapshot/strongarm_out * */* */*/*] {
+        string range $path [string length build/tests/snapshot/strongarm_out/] end
+    }]]
+    list $count [lsearch -all -inline -not -regexp $files {README|^offset$|^offset/tt$|^prediction$}] \
+        [lindex [split [snapshot_read build/tests/snapshot/strongarm_out/README] \n] 2]
+} -result {4 {offset/tt/post.txt prediction/fit.csv prediction/samples.csv prediction/sensitivities.csv run.txt table.md values.csv} {spec/values.csv, run.txt and post.log, sensitivities.csv, fit.csv, samples.csv of the offset bench at tt.}}
+
+test snapshot-strongarm-no-samples "a strongarm sign-off without the fit's samples fails and names the file" -body {
+    set folder [snapshot_strongarm no_samples {file delete $folder/spec/offset/tt/prediction/pelgrom/samples.csv}]
+    snapshot::take $folder build/tests/snapshot/no_samples_out
+} -returnCodes error -result {snapshot: build/tests/snapshot/no_samples/spec/offset/tt/prediction/pelgrom/samples.csv is missing}
+
+test snapshot-other-block "a sign-off of a configuration without a snapshot fails" -body {
+    set folder [snapshot_strongarm tiq {
+        snapshot_write $folder/run.txt "commit 0123456789abcdef0123456789abcdef01234567\ndate 2026-12-26 09:00 UTC\ncommand signoff run signoff/tiq.toml\n"
+    }]
+    snapshot::take $folder build/tests/snapshot/tiq_out
+} -returnCodes error -match glob -result {snapshot: build/tests/snapshot/tiq/run.txt names no sign-off of flash3 or strongarm: *}

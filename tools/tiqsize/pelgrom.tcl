@@ -81,14 +81,27 @@ proc pelgrom::read_run {folder} {
     return [lrange [lindex $rows 0] 1 end]
 }
 
-proc pelgrom::simulate {out samples jobs} {
+# run folders of seeds 1 to samples, to be run by tiqsize::run_all and read by collect
+proc pelgrom::prepare {out samples} {
     set library [tiqsize::library_lines tt_mm]
     set folders {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lappend folders [tiqsize::prepare_run [file join $out runs seed_$seed] [deck $seed $library]]
     }
-    tiqsize::run_all $folders $jobs {pairs.dat "gate differences"}
+    return $folders
+}
 
+proc pelgrom::simulate {out samples jobs} {
+    set folders [prepare $out $samples]
+    tiqsize::run_all $folders $jobs {pairs.dat "gate differences"}
+    collect $out $folders
+}
+
+# samples.csv from finished runs, one row a seed in the order of folders
+proc pelgrom::collect {out folders} {
+    foreach folder $folders {
+        tiqsize::check_run $folder {pairs.dat "gate differences"}
+    }
     set rows {}
     set seed 0
     foreach folder $folders {
@@ -229,6 +242,39 @@ proc pelgrom::check_netlist {path} {
     return $devices
 }
 
+# prints the figures of a fit against the kit's A, and writes fit.csv where a path is given
+proc pelgrom::report {fit kit csv} {
+    variable fingers
+    variable types
+    set figures [dict create]
+    set rows {}
+    foreach {letter type} $types {
+        set measured [dict get $fit a_mv_um $letter]
+        set expected [dict get $kit $letter]
+        dict set figures a${letter}_mv_um $measured
+        dict set figures a${letter}_kit_mv_um $expected
+        dict set figures a${letter}_ratio [expr {$measured / $expected}]
+        foreach count $fingers {
+            set x [area_factor $count]
+            lappend rows [list $type $count [format %.4f [dict get $fit sigma $letter$count]] \
+                [format %.4f [expr {$measured * $x}]] [format %.4f [expr {$expected * $x}]]]
+        }
+    }
+    if {$csv ne ""} {
+        tiqsize::write_csv $csv {type fingers sigma_mv predicted_mv kit_mv} $rows
+    }
+
+    foreach figure {mv_um kit_mv_um ratio} {
+        foreach {letter type} $types {
+            puts [format "a%s_%s = %.4f" $letter $figure [dict get $figures a${letter}_$figure]]
+        }
+    }
+    dict for {column sigma} [dict get $fit sigma] {
+        puts [format "sigma_%s_mv = %.4f" $column $sigma]
+    }
+    puts "samples = [dict get $fit samples]"
+}
+
 proc pelgrom::environment {name} {
     expr {[info exists ::env($name)] ? $::env($name) : ""}
 }
@@ -261,8 +307,6 @@ proc pelgrom::parse_options {argv} {
 }
 
 proc pelgrom::main {argv} {
-    variable fingers
-    variable types
     set options [parse_options $argv]
     set process [environment SIGNOFF_PROCESS]
     if {$process ne "" && $process ne "tt"} {
@@ -287,34 +331,12 @@ proc pelgrom::main {argv} {
         set path [simulate $out [dict get $options samples] $jobs]
     }
     set fit [fit $path]
-
-    set figures [dict create]
-    set rows {}
-    foreach {letter type} $types {
-        set measured [dict get $fit a_mv_um $letter]
-        set expected [dict get $kit $letter]
-        dict set figures a${letter}_mv_um $measured
-        dict set figures a${letter}_kit_mv_um $expected
-        dict set figures a${letter}_ratio [expr {$measured / $expected}]
-        foreach count $fingers {
-            set x [area_factor $count]
-            lappend rows [list $type $count [format %.4f [dict get $fit sigma $letter$count]] \
-                [format %.4f [expr {$measured * $x}]] [format %.4f [expr {$expected * $x}]]]
-        }
-    }
     if {[dict get $options fit] eq ""} {
-        tiqsize::write_csv [file join $out fit.csv] {type fingers sigma_mv predicted_mv kit_mv} $rows
+        set csv [file join $out fit.csv]
+    } else {
+        set csv ""
     }
-
-    foreach figure {mv_um kit_mv_um ratio} {
-        foreach {letter type} $types {
-            puts [format "a%s_%s = %.4f" $letter $figure [dict get $figures a${letter}_$figure]]
-        }
-    }
-    dict for {column sigma} [dict get $fit sigma] {
-        puts [format "sigma_%s_mv = %.4f" $column $sigma]
-    }
-    puts "samples = [dict get $fit samples]"
+    report $fit $kit $csv
     if {$netlist ne ""} {
         puts "netlist_fingers = $devices"
     }

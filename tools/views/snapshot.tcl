@@ -1,7 +1,22 @@
-# copies the reports of one flash3 sign-off that the datasheet and the Verilog model are
-# written from; post.log becomes post.txt because the repository ignores *.log
+# copies the reports of one sign-off that the views and tests are written from; post.log
+# becomes post.txt because the repository ignores *.log
 namespace eval snapshot {
-    variable benches {ramp steps supply}
+    # beside the tables: the post log of every run of some benches, or named files
+    variable contents {
+        flash3 {
+            targets {make datasheet, make verilog}
+            benches {ramp steps supply}
+        }
+        strongarm {
+            targets {make strongarm-snapshot}
+            files {
+                spec/offset/tt/post.log offset/tt/post.txt
+                spec/offset/tt/prediction/sensitivities.csv prediction/sensitivities.csv
+                spec/offset/tt/prediction/fit.csv prediction/fit.csv
+                spec/offset/tt/prediction/pelgrom/samples.csv prediction/samples.csv
+            }
+        }
+    }
 }
 
 proc snapshot::copy {from to} {
@@ -13,7 +28,7 @@ proc snapshot::copy {from to} {
 }
 
 proc snapshot::take {folder out} {
-    variable benches
+    variable contents
     if {![file isdirectory [file join $folder spec]]} {
         error "snapshot: $folder holds no spec folder"
     }
@@ -27,6 +42,10 @@ proc snapshot::take {folder out} {
     if {![regexp -line {^commit ([0-9a-f]{40})$} $run -> commit] || ![regexp -line {^date (.+)$} $run -> date]} {
         error "snapshot: $run_file names no clean commit and date: [string trim $run]"
     }
+    if {![regexp -line {^command signoff run signoff/(\w+)\.toml$} $run -> block] || ![dict exists $contents $block]} {
+        error "snapshot: $run_file names no sign-off of [join [dict keys $contents] " or "]: [string trim $run]"
+    }
+    set content [dict get $contents $block]
 
     # only an earlier snapshot is replaced
     if {[file exists $out] && [llength [glob -nocomplain -directory $out *]] > 0 && ![file isfile [file join $out run.txt]]} {
@@ -38,21 +57,32 @@ proc snapshot::take {folder out} {
     copy [file join $folder spec table.md] [file join $out table.md]
     copy [file join $folder spec values.csv] [file join $out values.csv]
     set count 0
-    foreach bench $benches {
-        set runs [lsort [glob -nocomplain -types d -directory [file join $folder spec $bench] *]]
-        if {[llength $runs] == 0} {
-            error "snapshot: $folder has no runs of $bench"
-        }
-        foreach path $runs {
-            copy [file join $path post.log] [file join $out $bench [file tail $path] post.txt]
+    if {[dict exists $content files]} {
+        foreach {from to} [dict get $content files] {
+            copy [file join $folder $from] [file join $out $to]
             incr count
         }
+        set what "and [join [lmap {from to} [dict get $content files] {file tail $from}] ", "] of the offset bench at tt"
+    }
+    if {[dict exists $content benches]} {
+        set benches [dict get $content benches]
+        foreach bench $benches {
+            set runs [lsort [glob -nocomplain -types d -directory [file join $folder spec $bench] *]]
+            if {[llength $runs] == 0} {
+                error "snapshot: $folder has no runs of $bench"
+            }
+            foreach path $runs {
+                copy [file join $path post.log] [file join $out $bench [file tail $path] post.txt]
+                incr count
+            }
+        }
+        set what "and the post.log of each of the $count runs of [join [lrange $benches 0 end-1] ", "] and [lindex $benches end]"
     }
 
     set channel [open [file join $out README] w]
-    puts $channel "Reports of the flash3 sign-off at commit $commit ($date), copied from its"
-    puts $channel "output folder by tools/views/snapshot.tcl (make datasheet, make verilog): spec/table.md,"
-    puts $channel "spec/values.csv, run.txt and the post.log of each of the $count runs of ramp, steps and supply."
+    puts $channel "Reports of the $block sign-off at commit $commit ($date), copied from its"
+    puts $channel "output folder by tools/views/snapshot.tcl ([dict get $content targets]): spec/table.md,"
+    puts $channel "spec/values.csv, run.txt $what."
     close $channel
     return $count
 }
