@@ -231,4 +231,5 @@ test prediction-pair-three "a cell with three devices on the inputs has no input
     }
     prediction::predictions [dict create 2 [dict create devices $devices sensitivities $sensitivities]] {n 8.2 p 12.0}
 } -returnCodes error -result {prediction: the candidate ni = 2 has 3 devices on INP and INN, not two}
+
 unset -nocomplain prediction_fit
