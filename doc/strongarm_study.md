@@ -1,11 +1,11 @@
 # strongarm offset prediction study
 
-Written by `benches/strongarm/study.tcl` (`make strongarm-study`) at commit c7e8448858096c4e002a92511e8083c94e28dcc9 with uncommitted changes, started 2026-12-26 07:40 UTC. Each of seeds 1 to 300 runs one schematic deck at tt that holds every size below, so the sizes draw their mismatch from different instance positions. One `op` reads the threshold shift of every device, and the offset bench's search then finds each cell's offset. The prediction uses the sensitivities from sources in series with the gates and the Pelgrom fit of the same tool (A_n = 8.875 mV·µm, A_p = 12.067 mV·µm, kit 8.2 and 12.0).
+Written by `benches/strongarm/study.tcl` (`make strongarm-study`) at commit bca51a9be0c19b33a2bb4cad010a946240b877e8, started 2026-12-26 07:48 UTC. Each of seeds 1 to 300 runs one schematic deck at tt that holds every size below, so the sizes draw their mismatch from different instance positions. One `op` reads the threshold shift of every device, and the offset bench's search then finds each cell's offset. The prediction uses the sensitivities from sources in series with the gates and the Pelgrom fit of the same tool (A_n = 8.875 mV·µm, A_p = 12.067 mV·µm, kit 8.2 and 12.0).
 
-| Size | Ni, Nn, Np, Nt | Predicted (mV) | σ, 300 samples (mV) | Ratio | Within 10% | σ of seeds 1–100, 101–200, 201–300 (mV) | Predicted from the drawn spreads (mV) | Sample by sample: RMS difference, slope |
+| Size | Ni, Nn, Np, Nt | Predicted (mV) | σ, 300 samples (mV) | Ratio | Within 10% | σ of seeds 1–100, 101–200, 201–300 (mV) | σ predicted from each sample's shifts (mV) | Sample by sample: RMS difference, slope |
 |---|---|---|---|---|---|---|---|---|
-| committed | 2, 2, 2, 4 | 9.055 | 9.748 | 1.076 | met | 10.64, 9.25, 9.32 | 8.994 | 2.6%, 1.0248 |
-| ni4 | 4, 2, 2, 4 | 6.432 | 6.076 | 0.945 | met | 6.15, 6.29, 5.79 | 6.027 | 2.6%, 1.0230 |
+| committed | 2, 2, 2, 4 | 9.055 | 9.748 | 1.076 | met | 10.64, 9.25, 9.32 | 9.511 | 2.6%, 1.0248 |
+| ni4 | 4, 2, 2, 4 | 6.432 | 6.076 | 0.945 | met | 6.15, 6.29, 5.79 | 5.939 | 2.6%, 1.0230 |
 
 The input pair's drawn threshold difference in the same samples:
 
