@@ -113,7 +113,7 @@ Fourth review
      - Dropping the sqrt(2) of the pair from the Pelgrom fit made the tool stop with an error, which is no catch, and with the error relaxed the tool picked Ni again while the layout kept the committed one, so the ratio stayed near 1.
      - A planted case that could not be caught.
      - The pick writes a committed ``sizes.csv``, and sign-off predicts at the committed sizes only. The fit against the kit is a figure with a goal (0.8 to 1.2), not an error. The planted case adds the sensitivity terms as sigmas instead of squares, in a unit test on a copy of the tool.
-     - Partly. The fit is a figure: the ``pelgrom`` bench prints ``an_ratio`` and ``ap_ratio`` (1.082 and 1.006), and the goals ``pelgrom_an_ratio`` and ``pelgrom_ap_ratio`` of ``signoff/strongarm.toml`` hold them (strongarm description, Pelgrom fit). ``blocks/strongarm/sizes.csv`` is committed and ``strongarm.spice`` is a rebuilt view. The prediction, the pick and the unit test are not built yet and are pending under ``strongarm:spec:offset_predicted*``.
+     - The test ``prediction-fault-sigmas`` applies ``tests/faults/prediction_sigmas.patch`` to a copy of the tool and predicts from the sensitivities and fit of the sign-off at 5912425 (``doc/strongarm_run``): 16.756 mV, a ratio of 0.635 to that run's 100-sample sigma of 10.641 mV, where the unpatched copy gives 9.0551 mV and 1.175. The pick writes ``sizes.csv`` (Ni = 2), ``make strongarm-build`` picks again under ``build/strongarm/pick``, and sign-off compares the two as a rebuilt view. In sign-off the post of the ``offset`` bench predicts at the committed sizes only. The fit is a figure: the same post prints ``an_ratio`` and ``ap_ratio`` (1.082 and 1.006), and the goals ``pelgrom_an_ratio`` and ``pelgrom_ap_ratio`` hold them (strongarm description, Pelgrom fit and Offset prediction).
    * - U2
      - Abutted fingers share a diffusion, so an abutted A B B A row of the input pair puts about 0.4 fF more on p than on q, and dummies on VSS short p to VSS. The n latch shares no net across its sides, so an abutted row shorts them.
      - LVS failure or a systematic offset beyond the 5 mV goal.
@@ -123,14 +123,14 @@ Fourth review
      - At Ni = 4, Nn = 4, Np = 2, Nt = 4, seeds 1 to 100 gave 8.25 mV and seeds 101 to 300 gave 7.32 mV, 1.15 times the prediction when pooled, and the excess was put down to the first seeds only.
      - The plan's own 10% check would have failed with no cause named.
      - A seed hands the same draws to the same positions, so every fit area is in one deck, the pair's S is measured, the model is checked sample by sample, and the drawn spread of the input pair is reported beside the ratio.
-     - The ``pelgrom`` bench runs all ten pairs in one deck. The ``draws`` bench reads each sample's drawn threshold differences, and in the sign-off's 100 samples the input pair drew 9.80 mV against the kit's 8.2 mV, next to an offset sigma of 10.64 mV (strongarm description, Results). The test ``strongarm-draws-area`` shows the position-by-position draw: at one seed the input pair's difference halves from 2 to 8 fingers a side while the latch pairs' stay the same. The sample-by-sample check is U4.
+     - The Pelgrom fit runs all ten pairs in one deck, and ``make strongarm-study`` puts its two sizes in one deck a seed. In its 300 samples the committed cell's sigma is 1.076 times the prediction with the input pair drawn 1.027 times the fit's spread, and (4, 2, 2, 4) gives 0.945 with 0.930 (``doc/strongarm_study.md``). The ``draws`` bench reads each sample's drawn threshold differences, and in the sign-off's 100 samples the input pair drew 9.80 mV against the kit's 8.2 mV, next to an offset sigma of 10.64 mV (strongarm description, Results). The test ``strongarm-draws-area`` shows the position-by-position draw: at one seed the input pair's difference halves from 2 to 8 fingers a side while the latch pairs' stay the same. The sample-by-sample check is U4.
    * - U4
      - A prediction from the input pair alone is 18% low at Ni = 4 and about 9% low at Ni = 2, both inside the proof's 25%, and the 10% check ran once before the layout, never in CI.
      - A wrong prediction could pass the proof.
      - ``make test`` holds the predicted offset of each of 60 schematic samples, the sum of S_i times that sample's threshold shifts, against its simulated offset (RMS difference under 15% of the sigma, slope 0.9 to 1.1).
-     - Not built yet. The test comes with the prediction, pending under ``strongarm:spec:offset_predicted*``. The ``draws`` bench that it needs exists.
+     - The test ``prediction-samples-model`` in ``make test``: 60 samples at the committed sizes, an RMS difference of 0.298 mV (2.7% of the 11.058 mV sigma) and a slope of 1.0265. Predicted from the input pair alone, the same samples give 18.4% and fail, so the check sees the latch terms at the 1.4 V common mode. The model check has cases just past and inside both limits in ``tests/prediction.test``.
    * - U5
      - Fourteen transients of 20 ns take 2.1 s a sample on the schematic, and an RC sample may take about 7 s, so the StrongARM could add about 16 minutes against the plan's 8.
      - The busy two-core CI could reach its 60 minutes.
      - The first RC sample is timed before the bench enters sign-off. The transient ends a fixed time after the slowest decision at the worst corner, ten halvings resolve 0.16 mV, the decision bench steps finely only around clock edges, the prediction fault is a unit test, and the converter's ramp is made cheaper first.
-     - Partly. The ``offset`` transient ends 7 ns after the clock edge, 2.2 ns after the slowest decision at 1 mV (4.79 ns at fs_hot_high and 3.6 V, ``settle`` bench), and runs 12 transients a sample. One schematic sample takes 0.76 s to 0.79 s on one core, the whole strongarm sign-off 66 s on two cores, and the two-core ``.ci/run`` time is kept with it (strongarm description, Results and Sign-off). The converter's benches were made cheaper first (flash3 converter description, Sign-off time). The RC sample and the decision bench wait for the layout and for the ``decide`` bench.
+     - Partly. The ``offset`` transient ends 7 ns after the clock edge, 2.2 ns after the slowest decision at 1 mV (4.79 ns at fs_hot_high and 3.6 V, ``settle`` bench), and runs 12 transients a sample. One schematic sample takes 0.76 s to 0.79 s on one core, the strongarm spec check with the prediction 48 s on two cores in ``.ci/run`` at 6f48a55, and the two-core ``.ci/run`` time is kept with it (strongarm description, Results and Sign-off). The prediction fault is the unit test ``prediction-fault-sigmas``. The converter's benches were made cheaper first (flash3 converter description, Sign-off time). The RC sample and the decision bench wait for the layout and for the ``decide`` bench.

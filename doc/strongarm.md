@@ -2,7 +2,7 @@
 
 `strongarm` is a clocked StrongARM latch on the 3.3 V devices, built from the leaf fingers of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm). While CLK is low, four reset pfets hold the drains of the input pair and the two latch nodes at VDD. On the rising edge the tail turns on, the input pair discharges its drains at rates set by the input difference, and the n and p cross-coupled pairs regenerate. The decision is valid from the regeneration until CLK falls. An inverter of one n and one p finger buffers each latch node.
 
-The cell exists as a schematic netlist so far. Its layout, the guard-ring check, the offset prediction and the decision bench are later work and stand in `signoff/pending`.
+The cell exists as a schematic netlist so far. The sizing tool predicts its offset sigma from the sensitivity of the offset to each device's threshold and picks the input pair from that prediction (Offset prediction). Its layout, the guard-ring check and the decision bench are later work and stand in `signoff/pending`.
 
 ## Ports
 
@@ -36,7 +36,7 @@ Bulks are tied to VSS (nfets) and VDD (pfets). When INP is above INN, p falls fa
 |---|---|---|---|---|
 | 2 | 2 | 2 | 4 | 1.4 V |
 
-Ni = 2 is an estimate. The pick of the input pair by the sizing tool's offset prediction will replace it. With the kit's coefficient, the input pair alone predicts 8.2 mV at Ni = 2 and 11.6 mV at Ni = 1, so Ni = 2 is the smallest pair that can meet the 10 mV target.
+Ni = 2 is the pick of the sizing tool's offset prediction, the smallest input pair in steps of two fingers a side whose predicted sigma is at most 10 mV (9.06 mV, Offset prediction). Nn, Np, Nt and the common mode were chosen by the designer as described below, and the pick reads them from `sizes.csv`.
 
 The other three sizes and the common mode were chosen from `make strongarm-size-table` at 79f98fd, which runs the `offset` bench in 100 samples at tt and the `settle` bench at every corner at 3.0 V and 3.6 V, for each row of `benches/strongarm/size_candidates.csv`. It took 2 min 15 s on six cores. Every candidate shares the same seeds, and a seed hands the same draws to the same device positions, so the rows differ by the circuit and not by the draws.
 
@@ -65,10 +65,9 @@ Every bench drives the inputs about the 1.4 V common mode (`.param cm`), clocks 
 
 | Bench | Deck | Prints | Row |
 |---|---|---|---|
-| `offset` | `benches/strongarm/offset.sp` | `offset_mv`, `abs_offset_mv` | `offset_sigma`, `offset_nominal` |
+| `offset` | `benches/strongarm/offset.sp` | `offset_mv`, `abs_offset_mv`; at tt without mismatch its post also prints the prediction and the fit | `offset_sigma`, `offset_nominal`, `offset_predicted`, `pelgrom_n`, `pelgrom_p` |
 | `settle` | `benches/strongarm/settle.sp` | `settle_ns` | none |
 | `draws` | `benches/strongarm/draws.sp` | `pair_mv`, `nlatch_mv`, `platch_mv` | none |
-| `pelgrom` | `tclsh tools/tiqsize/pelgrom.tcl` | the fit (Pelgrom fit) | `pelgrom_n`, `pelgrom_p` |
 
 The `offset` bench finds the input-referred offset of one sample by bisection over fresh transients. `alter` sets the two input sources to ±vd/2 about the common mode, a transient runs one clock from reset, and the sign of OUTP - OUTN at its end picks the half. Each transient ends 7 ns after the clock edge starts. The `settle` bench sets that time. Its slowest decision at 1 mV takes 4.79 ns from the middle of the clock edge, at fs_hot_high and 3.6 V, so 2.2 ns are left. The bench first runs -80 mV and +80 mV. Both must decide their own way with OUTP - OUTN beyond 90% of VDD, or the bench prints no offset and the run is void. Ten halvings over ±80 mV then leave an interval of 0.16 mV, and `offset_mv` is its middle. The mismatch of a run holds across `alter`. The decision at the last steps may still be short of full swing at the end of the transient, and only its sign is used.
 
@@ -78,9 +77,9 @@ The tests run the decks under the kit's models outside sign-off (`tests/strongar
 
 ## Pelgrom fit
 
-The sizing tool fits its own Pelgrom coefficients (`tools/tiqsize/pelgrom.tcl`). One deck holds diode-connected nfet and pfet pairs at 1, 2, 4, 8 and 16 fingers a side, each at 1 µA a finger, because separate decks with the same seed would repeat one set of draws at every area. The deck reads the kit's `tt_mm` section, whose include files it names one by one, because ngspice reads the section through `.lib` in 3.7 s a run against 0.2 s. Seeds 1 to 200 each run one `op`, and the gate differences go into `samples.csv`. The sample sigma of every area and a least-squares fit through the origin of σ = A·sqrt(2)/sqrt(W·L·N) give A_n and A_p. The tool reads the kit's coefficient at run time from `sw_mm_vth0_*` in the kit's global parameters and `mismatch_factor` of `tt_mm`, and checks that the threshold shift is the only random term of both devices. Under sign-off it also reads the netlist of the cell and refuses any kit device other than the two fitted fingers.
+The sizing tool fits its own Pelgrom coefficients (`tools/tiqsize/pelgrom.tcl`), which the offset prediction uses. One deck holds diode-connected nfet and pfet pairs at 1, 2, 4, 8 and 16 fingers a side, each at 1 µA a finger, because separate decks with the same seed would repeat one set of draws at every area. The deck reads the kit's `tt_mm` section, whose include files it names one by one, because ngspice reads the section through `.lib` in 3.7 s a run against 0.2 s. Seeds 1 to 200 each run one `op`, and the gate differences go into `samples.csv`. The sample sigma of every area and a least-squares fit through the origin of σ = A·sqrt(2)/sqrt(W·L·N) give A_n and A_p. The tool reads the kit's coefficient at run time from `sw_mm_vth0_*` in the kit's global parameters and `mismatch_factor` of `tt_mm`, and checks that the threshold shift is the only random term of both devices. Under sign-off it also reads the netlist of the cell and refuses any kit device other than the two fitted fingers.
 
-`make pelgrom` or the `pelgrom` bench of `signoff run signoff/strongarm.toml` at 79f98fd gave these figures. The run took 21 s on two cores.
+`make pelgrom` gives these figures, and so does the post of the `offset` bench at tt, which runs the same 200 seeds beside the sensitivities (`signoff run signoff/strongarm.toml` at 79f98fd and again at 5912425, where the fit moved into the post). Under sign-off the post runs on the one core that sign-off gives each run, and the 200 runs take about 40 s there.
 
 | Type | Fingers a side | σ(ΔVgs) (mV) | Fit (mV) | Kit (mV) |
 |---|---|---|---|---|
@@ -102,9 +101,74 @@ The sizing tool fits its own Pelgrom coefficients (`tools/tiqsize/pelgrom.tcl`).
 
 The planning probe gave 12.98 mV at one nfet finger a side and 6.02 mV at four, from 300 samples of a separate deck. The fit was also repeated from `samples.csv` by an independent script, which gave the same A_n and A_p to four decimals. The nfet's 8% excess is about three times the spread expected of a 200-sample fit. At seed 5 the gate difference of a pair equals its drawn `delvto` difference within 0.3%, so the excess lies in the draws of these seeds and not in the bias point. `tests/pelgrom.test` recovers a known A from made-up sigmas, gets the same fit with the areas in either column order, matches a hand calculation, and refuses a missing or garbled samples file and a netlist with a device the fit does not cover.
 
+## Offset prediction
+
+The kit's only mismatch term for these devices is a threshold shift, so the input-referred offset sigma is predicted from the sensitivity S_i of the offset to the threshold of each device i:
+
+σ_os² = Σ_i (S_i · A_i / sqrt(W·L·mult_i))²
+
+A_i is the fitted A_n or A_p of the device's type, and W·L·mult_i is its area in µm². `tools/tiqsize/prediction.tcl` measures S_i on the schematic without mismatch. One deck holds sixteen copies of the cell, written as a subcircuit with a source in series with every gate. One copy has no source set, and each of the others has 5 mV on the gate of one device. The offset bench's search runs on all sixteen copies on the same transients, with 19 halvings in place of 10, so each offset is resolved to 0.3 µV. A threshold shift of +d acts as a gate source of -d, so S_i is minus the shift of the offset per mV of gate source, and S is +1 on `xinp` and -1 on `xinq`. The deck takes 12 s on one core.
+
+The tool writes its own search for several cells at once, with the range, clock, loads, step and end checks of `benches/strongarm/offset.sp`. The test `prediction-search-bench` holds the two together: at seed 1 a cell under the tool's search and the offset bench give the same offset to the last digit (11.953 mV). `prediction-search-cells` runs three cells with sources of 30 mV on INP, 50 mV on INN and 81 mV on INP in one deck, and finds -30 mV and +50 mV within 0.16 mV and no offset for the third.
+
+The sensitivities at the committed sizes (2, 2, 2, 4), tt and a 1.4 V common mode, from the post of the `offset` bench in the sign-off at 5912425 (`doc/strongarm_run`), are given below. The threshold column is a second simulation by `make strongarm-study` at bca51a9, in which the kit's `delvto` of the device is changed by 5 mV with `alter` in place of the gate source. It agrees within 7% on every device whose term counts. The gate source underestimates the kit's threshold shift by 2.2% on the input pair and by 5% to 7% on the latches, because the model's mobility also depends on the threshold. The test `prediction-search-sensitivities` holds the two within 10% of each other and checks the signs, the mirror symmetry of the two sides and the exact S of the input pair.
+
+| Devices | Role | Fingers | S, gate source | S, threshold | σ(Vth) (mV) | Term (mV) |
+|---|---|---|---|---|---|---|
+| `xinp`, `xinq` | input pair | 2 | +1.0001, -1.0000 | +1.0220, -1.0221 | 6.276 | 6.276 |
+| `xnlp`, `xnlq` | n latch | 2 | +0.0844, -0.0843 | +0.0884, -0.0884 | 6.276 | 0.529 |
+| `xplp`, `xplq` | p latch | 2 | +0.1315, -0.1315 | +0.1404, -0.1404 | 8.533 | 1.122 |
+| `xrsp`, `xrsq` | reset of p and q | 1 | +0.0079, -0.0078 | +0.0077, -0.0078 | 12.067 | 0.095 |
+| `xrsxp`, `xrsxq` | reset of xp and xq | 1 | +0.0153, -0.0152 | +0.0145, -0.0145 | 12.067 | 0.184 |
+| `xbufpp`, `xbufpq` | buffer pfets | 1 | +0.0143, -0.0142 | +0.0150, -0.0150 | 12.067 | 0.172 |
+| `xbufnp`, `xbufnq` | buffer nfets | 1 | +0.0001, -0.0001 | +0.0001, -0.0001 | 8.875 | 0.001 |
+| `xtail` | tail | 4 | 0.0000 | -0.0001 | 4.438 | 0.000 |
+
+At a 1.4 V common mode the p latch matters more than the n latch, the reverse of the planning probe at 2.0 V. The buffer pfets load the latch nodes through their gate capacitance, which moves with their threshold, and they count as much as the reset pfets.
+
+### Prediction at the committed sizes
+
+The post prints `predicted_mv`, the share of the input pair (`predicted_pair_mv`), the share of everything else (`predicted_rest_mv`), the fit and every S_i. By hand from those figures, with A_n = 8.875 mV·µm and A_p = 12.067 mV·µm, each mirrored pair of terms adds twice the square of one term:
+
+| Devices | Term (mV) | Two squares (mV²) |
+|---|---|---|
+| input pair | 1.0000 × 8.875 / √2 = 6.276 | 78.77 |
+| n latch | 0.0843 × 6.276 = 0.529 | 0.560 |
+| p latch | 0.1315 × 12.067 / √2 = 1.122 | 2.518 |
+| reset of p and q | 0.0079 × 12.067 = 0.095 | 0.018 |
+| reset of xp and xq | 0.0152 × 12.067 = 0.184 | 0.068 |
+| buffer pfets | 0.0142 × 12.067 = 0.172 | 0.059 |
+| buffer nfets, tail | under 0.002 | 0.000 |
+| sum | | 81.99 |
+
+The square root of the sum is 9.055 mV, which is the printed `predicted_mv` of 9.0551 mV. The input pair alone gives 8.875 mV and everything else 1.795 mV.
+
+### Pick of the input pair
+
+`tclsh tools/tiqsize/prediction.tcl pick` reads Nn, Np and Nt from `blocks/strongarm/sizes.csv`, runs the Pelgrom fit, and measures the sensitivities of the candidates Ni = 2, 4, 6 and so on up to 32 in turn, because S changes with Ni (the n latch has 0.084 at Ni = 2 and 0.114 at Ni = 4). It stops at the first candidate whose prediction is at most 10 mV and writes `sizes.csv`, `candidates.csv` and `sensitivities.csv`. The step of two fingers a side is the unit of the input pair's layout, a two-row checkerboard with one finger of each side in each row. `make strongarm-build` runs the pick into `build/strongarm/pick`, and sign-off compares its `sizes.csv` with the committed one as a rebuilt view. Ni = 2 gives 9.055 mV, so the pick is (2, 2, 2, 4). In sign-off the prediction is made at the committed sizes only, by the post of the `offset` bench, on the netlist that sign-off gives the bench.
+
+`tests/prediction.test` checks the pick on made-up sensitivities with the fit of `tests/cases/pelgrom_exact.csv` (8.2 and 12 mV·µm). A candidate Ni = 2 of 10.001 mV moves the pick to Ni = 4 (8.149 mV), and one of 9.999 mV is picked, each with the candidates given in either order. A missing or garbled sensitivity, a device given twice, a candidate off the pair unit and a set in which no candidate reaches 10 mV all fail with a message. `prediction-sigma-hand` holds the sum of squares against a hand calculation (10.1607 mV).
+
+### Checks of the model
+
+The sample-by-sample test `prediction-samples-model` (`tests/prediction_samples.test`) runs 60 schematic samples at tt, seeds 1 to 60, at the committed sizes. In each sample one `op` reads the `delvto` of every device before the search, and the predicted offset is the sum of S_i times the device's shift from its value without mismatch. Against the simulated offsets the RMS difference must stay under 15% of their sigma and the slope of a fit through the origin within 0.9 to 1.1. The test gave a sigma of 11.058 mV, an RMS difference of 0.298 mV (2.7% of the sigma) and a slope of 1.0265. The same samples predicted from the input pair alone give 18.4% and fail, so the check sees the latch terms at this common mode. `prediction::model_check` has its own cases just past and just inside both limits, and a garbled, short or missing samples file fails.
+
+The planted case of the fourth review (U1) is `tests/faults/prediction_sigmas.patch`, which adds the terms as sigmas instead of squares. `prediction-fault-sigmas` applies it to a copy of the tool and predicts from the sensitivities and fit samples of the sign-off at 5912425 (`doc/strongarm_run`). The prediction rises to 16.756 mV, and the ratio to that run's 100-sample sigma of 10.641 mV falls to 0.635, outside 0.75 to 1.25. An unpatched copy gives back the run's 9.0551 mV and a ratio of 1.175.
+
+### Study of 300 samples
+
+`make strongarm-study` runs seeds 1 to 300 on the schematic at two sizes, the committed (2, 2, 2, 4) and (4, 2, 2, 4), with both cells in one deck a seed so that each draws from its own instance positions. It holds each 300-sample sigma within 10% of its prediction and writes `doc/strongarm_study.md`. The run at bca51a9 took 43 s on eight cores.
+
+| Size | Predicted (mV) | σ, 300 samples (mV) | Ratio | Input pair drawn over the fit | Input pair drawn over the kit |
+|---|---|---|---|---|---|
+| 2, 2, 2, 4 | 9.055 | 9.748 | 1.076 | 1.027 | 1.112 |
+| 4, 2, 2, 4 | 6.432 | 6.076 | 0.945 | 0.930 | 1.006 |
+
+Both sizes are within 10%. The ratios follow the spread that the input pair happened to draw. The committed cell's first 100 seeds are those of sign-off, with a sigma of 10.64 mV, and over seeds 1 to 100 its input pair drew 9.80 mV, the figure of the `draws` bench. The sample-by-sample check over 300 samples gives an RMS difference of 2.6% and slopes of 1.025 and 1.023, which is about the 2.2% by which the gate source underestimates the input pair's threshold term.
+
 ## Results
 
-All figures are from `signoff run signoff/strongarm.toml` at 79f98fd on the schematic.
+All figures are from `signoff run signoff/strongarm.toml` at 79f98fd on the schematic, and the prediction from the same run at 5912425, which gave the same offsets.
 
 | Corner | Offset without mismatch (mV) |
 |---|---|
@@ -117,23 +181,23 @@ All figures are from `signoff run signoff/strongarm.toml` at 79f98fd on the sche
 
 The schematic is exactly symmetric, so its offset without mismatch is the middle of the last interval on either side of zero. The goal `systematic_offset_mv` is for the extracted latch and waits for the layout.
 
-In 100 samples at tt (seeds 1 to 100) the offset sigma is 10.64 mV against the row's 12.5 mV. The mean is -1.31 mV, and the samples span -28.52 mV to +24.45 mV. The input pair's drawn threshold difference in the same samples has a sigma of 9.80 mV, 1.19 times the kit's 8.2 mV. The n latch's has 7.82 mV (0.95 times) and the p latch's 12.20 mV (1.02 times), from `signoff sim signoff/strongarm.toml draws --schematic --corner tt --samples 100`. The 100-sample sigma is thus above what the kit's coefficient gives for the input pair alone mainly because these seeds drew a wide input pair. A `draws` run is therefore reported beside every offset sigma.
+At tt without mismatch the prediction is 9.055 mV against the row's 10 mV. In 100 samples at tt (seeds 1 to 100) the offset sigma is 10.64 mV against the row's 12.5 mV, 1.175 times the prediction. The mean is -1.31 mV, and the samples span -28.52 mV to +24.45 mV. The input pair's drawn threshold difference in the same samples has a sigma of 9.80 mV, 1.19 times the kit's 8.2 mV. The n latch's has 7.82 mV (0.95 times) and the p latch's 12.20 mV (1.02 times), from `signoff sim signoff/strongarm.toml draws --schematic --corner tt --samples 100`. The 100-sample sigma is thus above what the kit's coefficient gives for the input pair alone mainly because these seeds drew a wide input pair. A `draws` run is therefore reported beside every offset sigma.
 
 One sample of the `offset` bench (12 transients of 7.1 ns) took 0.76 s to 0.79 s on one core, of which about 0.2 s is loading the models.
 
 ## Sign-off
 
-`signoff/strongarm.toml` includes the locked limits, names the schematic as the cell (`layout = ""`), and holds the `offset`, `settle`, `draws` and `pelgrom` benches, the project rows `pelgrom_n`, `pelgrom_p` and `offset_nominal` with their goals, and `strongarm.spice` as a rebuilt view. Until the cell has a layout, sign-off measures a row on the schematic as its item `ROW/schematic`, and the goals on the fit read `spec.pelgrom_n.schematic` and `spec.pelgrom_p.schematic`.
+`signoff/strongarm.toml` includes the locked limits, names the schematic as the cell (`layout = ""`), and holds the `offset`, `settle` and `draws` benches, the project rows `pelgrom_n`, `pelgrom_p` and `offset_nominal` with their goals, and `strongarm.spice` and `sizes.csv` as rebuilt views. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the netlist that sign-off gives the bench and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure. Until the cell has a layout, sign-off measures a row on the schematic as its item `ROW/schematic`. The locked goal `offset_over_prediction` reads the rows on the layout, so the project goal `offset_over_prediction_schematic` holds the same bounds of 0.75 to 1.25 on the schematic items.
 
 | Check | State |
 |---|---|
 | lock | pass |
 | drc, lvs, pex, lef | not applicable, no layout yet |
-| rebuilt | pass, `blocks/strongarm/strongarm.spice` |
-| spec | open. `offset_sigma` is met on the schematic (10.64 mV) and pending for the layout. `offset_predicted` is pending for the prediction. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006) and `offset_nominal` (0.078 mV) are met, and `wrong_decisions` has no `decide` bench yet. |
-| goals | open. `pelgrom_an_ratio` and `pelgrom_ap_ratio` pass. `offset_over_prediction` and `systematic_offset_mv` are pending. |
-| faults | not applicable, none built yet |
+| rebuilt | pass, `blocks/strongarm/strongarm.spice` and `blocks/strongarm/sizes.csv` |
+| spec | open. `offset_predicted` (9.055 mV) and `offset_sigma` (10.64 mV) are met on the schematic and pending for the layout. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006) and `offset_nominal` (0.078 mV) are met, and `wrong_decisions` has no `decide` bench yet. |
+| goals | open. `offset_over_prediction_schematic` (1.175), `pelgrom_an_ratio` and `pelgrom_ap_ratio` pass. `offset_over_prediction` and `systematic_offset_mv` are pending for the layout. |
+| faults | not applicable. The planted prediction fault is the unit test `prediction-fault-sigmas` (Checks of the model), and the ring-gap fault waits for the layout. |
 
-The run at 79f98fd ends in `SIGNOFF OPEN`. It took 66 s on two cores (`taskset -c 0,1`), of which 65 s were the spec check: 106 runs of the `offset` bench and one of the `pelgrom` bench.
+The run at 5912425 ends in `SIGNOFF OPEN`, with the figures above. In `.ci/run` at 6f48a55 its spec check took 48 s on two cores: 106 runs of the `offset` bench, of which the one at tt carries the post. Under sign-off the post gets one core, where the sensitivity deck takes 12 s and the 200 fit runs about 40 s, so the post is the longest single run of the check.
 
-`.ci/run` on a clean clone of 1132a08 (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 11 min 2 s. `make test` passed 618 tests with the one listed miss `slow-ramp-t1`, tiq and flash3 ended in `SIGNOFF PASS` (flash3 spec check 452 s), and strongarm in `SIGNOFF OPEN` with a spec check of 63 s. The same run at 27489b0, before the block, took 9 min 42 s.
+`.ci/run` on a clean clone of 6f48a55 (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 13 min 16 s. `make build` with the pick took about 26 s, `make test` 72 s for 694 tests with the one listed miss `slow-ramp-t1`, tiq 49 s and flash3 10 min 0 s (spec 524 s, faults 76 s), both `SIGNOFF PASS`, and strongarm 49 s in `SIGNOFF OPEN`. The run at fa529cf took 10 min 40 s. Of the 2 min 36 s more, tiq and flash3, which this change leaves alone, took 114 s (tiq 29 s and flash3 506 s then), so most of the difference lies in the speed of the host, and the strongarm sign-off took 14 s less. Of `make test`, the prediction tests took about 35 s (20 s for the 60 samples and 13 s for the search and sensitivity decks, run alone on two cores).
