@@ -187,7 +187,7 @@ One sample of the `offset` bench (12 transients of 7.1 ns) took 0.76 s to 0.79 s
 
 ## Sign-off
 
-`signoff/strongarm.toml` includes the locked limits, names the schematic as the cell (`layout = ""`), and holds the `offset`, `settle` and `draws` benches, the project rows `pelgrom_n`, `pelgrom_p` and `offset_nominal` with their goals, and `strongarm.spice` and `sizes.csv` as rebuilt views. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the netlist that sign-off gives the bench and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure. Until the cell has a layout, sign-off measures a row on the schematic as its item `ROW/schematic`. The locked goal `offset_over_prediction` reads the rows on the layout, so the project goal `offset_over_prediction_schematic` holds the same bounds of 0.75 to 1.25 on the schematic items.
+`signoff/strongarm.toml` includes the locked limits, names the schematic as the cell (`layout = ""`), and holds the `offset`, `settle` and `draws` benches, the project rows `pelgrom_n`, `pelgrom_p` and `offset_nominal` with their goals, and `strongarm.spice` and `sizes.csv` as rebuilt views. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the netlist that sign-off gives the bench and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure. The post finds the devices of the cell by their schematic names, so on an RC extraction, whose devices are renumbered, it stops with an error, and the layout must point it at the schematic netlist. Until the cell has a layout, sign-off measures a row on the schematic as its item `ROW/schematic`. The locked goal `offset_over_prediction` reads the rows on the layout, so the project goal `offset_over_prediction_schematic` holds the same bounds of 0.75 to 1.25 on the schematic items.
 
 | Check | State |
 |---|---|
