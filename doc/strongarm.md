@@ -124,7 +124,7 @@ The sensitivities at the committed sizes (2, 2, 2, 4), tt and a 1.4 V common mod
 | `xbufnp`, `xbufnq` | buffer nfets | 1 | +0.0001, -0.0001 | +0.0001, -0.0001 | 8.875 | 0.001 |
 | `xtail` | tail | 4 | 0.0000 | -0.0001 | 4.438 | 0.000 |
 
-At a 1.4 V common mode the p latch matters more than the n latch, the reverse of the planning probe at 2.0 V. The buffer pfets load the latch nodes through their gate capacitance, which moves with their threshold, and they count as much as the reset pfets.
+At a 1.4 V common mode the p latch matters more than the n latch, the reverse of the planning probe at 2.0 V. The buffer pfets on the latch nodes count as much as the reset pfets, and the buffer nfets and the tail not at all.
 
 ### Prediction at the committed sizes
 
