@@ -204,7 +204,8 @@ foreach {name environment arguments message} {
     jobs      {} {pick --jobs 0} {prediction: --jobs 0 is not a whole number above 0}
     no_fit    {} {pick --sensitivities tests/cases/prediction_over_up.csv} {prediction: --sensitivities takes --fit\n$prediction::usage}
     two_sizes {} {predict --sensitivities tests/cases/prediction_over_up.csv --fit tests/cases/pelgrom_exact.csv} {prediction: tests/cases/prediction_over_up.csv holds 2 sizes, not one}
-    no_input  {} {predict} {prediction: predict needs --netlist or --sensitivities\n$prediction::usage}
+    no_input  {} {predict} {prediction: predict takes --sensitivities and --fit\n$prediction::usage}
+    netlist   {} {predict --netlist blocks/strongarm/strongarm.spice} {prediction: unknown argument --netlist\n$prediction::usage}
     post_args {} {post --out x} {prediction: post takes no arguments\n$prediction::usage}
     post_dir  {SIGNOFF_PROCESS=tt SIGNOFF_SEED= SIGNOFF_DIR=} {post} {prediction: SIGNOFF_DIR is not set}
     post_kit  {SIGNOFF_PROCESS=tt SIGNOFF_SEED= SIGNOFF_DIR=build/tests/prediction/post SIGNOFF_NETLIST=tests/cases/pelgrom_netlist_thin.spice SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3} {post} {pelgrom: tests/cases/pelgrom_netlist_thin.spice holds xrsq, a sky130_fd_pr__pfet_01v8, which the fit does not cover}

@@ -8,24 +8,13 @@ namespace eval study {
     variable agreement 0.10
 }
 
+# the names become node names of the deck, so they are lower-case words
 proc study::read_sizes {path} {
     variable columns
-    set sizes {}
-    foreach row [strongarm::read_table $path $columns] {
-        set name [dict get $row name]
-        if {![regexp {^[a-z][a-z0-9]*$} $name] || $name in [lmap size $sizes {dict get $size name}]} {
-            error "study: $path line [dict get $row line]: '$name' is not a new lower-case word"
-        }
-        set size [dict create name $name]
-        foreach column {ni nn np nt} {
-            dict set size $column [strongarm::count $path $row $column]
-        }
-        lappend sizes $size
+    lmap entry [strongarm::read_named $path $columns {^[a-z][a-z0-9]*$} study size] {
+        lassign $entry name row counts
+        dict create name $name {*}$counts
     }
-    if {[llength $sizes] == 0} {
-        error "study: $path lists no size"
-    }
-    return $sizes
 }
 
 # the 300-sample sigma against its prediction
@@ -109,7 +98,7 @@ proc study::main {argv} {
     }
     set fit_runs [prediction::fit_folders $fit $out]
     tiqsize::run_all [concat $folders $fit_runs] $jobs {}
-    set coefficients [prediction::fit_coefficients $fit $out $fit_runs]
+    set coefficients [dict get [prediction::fit_result $fit $out $fit_runs] a_mv_um]
     set kit [pelgrom::kit $::env(PDK_ROOT)]
 
     set nominal [prediction::sample_read [file join $out nominal] $cells]

@@ -3,7 +3,7 @@ package require tiqsize
 source [file join [file dirname [file normalize [info script]]] pelgrom.tcl]
 
 namespace eval prediction {
-    variable usage "usage: prediction.tcl post | predict --netlist FILE ?--fit FILE? ?--out DIR? ?--jobs J? | predict --sensitivities FILE --fit FILE | pick ?--sizes FILE? ?--fit FILE? ?--out DIR? ?--jobs J? | pick --sensitivities FILE --fit FILE"
+    variable usage "usage: prediction.tcl post | predict --sensitivities FILE --fit FILE | pick ?--sizes FILE? ?--fit FILE? ?--out DIR? ?--jobs J? | pick --sensitivities FILE --fit FILE"
     variable cell strongarm
     variable ports {VDD VSS CLK INP INN OUTP OUTN}
     variable fets {n nfet p pfet}
@@ -563,10 +563,6 @@ proc prediction::model_check {path} {
         slope $slope pass [expr {[llength $failures] == 0}] failures $failures
 }
 
-proc prediction::environment {name} {
-    expr {[info exists ::env($name)] ? $::env($name) : ""}
-}
-
 # the fit of the pair Monte Carlo, from a samples file or from runs that go beside the others
 proc prediction::fit_folders {fit out} {
     variable fit_samples
@@ -576,30 +572,38 @@ proc prediction::fit_folders {fit out} {
     pelgrom::prepare [file join $out pelgrom] $fit_samples
 }
 
-proc prediction::fit_coefficients {fit out folders} {
+# the whole fit, from the file or from the finished runs
+proc prediction::fit_result {fit out folders} {
     if {$fit eq ""} {
         set fit [pelgrom::collect [file join $out pelgrom] $folders]
     }
-    read_fit $fit
+    set result [pelgrom::fit $fit]
+    check_coefficients [dict get $result a_mv_um]
+    return $result
+}
+
+# sensitivities of one netlist, with the fit runs, where given, beside its deck
+proc prediction::measure {netlist folder jobs fit_runs {process tt} {temp 27} {vdd 3.3}} {
+    lassign [gate_run $netlist $folder $process $temp $vdd] run devices
+    tiqsize::run_all [list $run {*}$fit_runs] $jobs {}
+    dict create devices $devices sensitivities [sensitivity_read $run $devices]
 }
 
 # sensitivities and prediction at the sizes of one netlist
 proc prediction::predict {netlist out jobs fit {process tt} {temp 27} {vdd 3.3}} {
     file delete -force $out
     file mkdir $out
-    lassign [gate_run $netlist [file join $out sensitivities] $process $temp $vdd] folder devices
     set fit_runs [fit_folders $fit $out]
-    tiqsize::run_all [list $folder {*}$fit_runs] $jobs {}
-    set coefficients [fit_coefficients $fit $out $fit_runs]
+    set candidate [measure $netlist [file join $out sensitivities] $jobs $fit_runs $process $temp $vdd]
+    set result [fit_result $fit $out $fit_runs]
 
-    set pair [pair $devices]
+    set pair [pair [dict get $candidate devices]]
     if {[llength $pair] != 2} {
         error "prediction: $netlist has [llength $pair] devices on INP and INN, not two"
     }
-    set ni [lindex $pair 0 6]
-    set candidates [dict create $ni [dict create devices $devices sensitivities [sensitivity_read $folder $devices]]]
+    set candidates [dict create [lindex $pair 0 6] $candidate]
     write_sensitivities [file join $out sensitivities.csv] $candidates
-    list $candidates $coefficients [lindex [predictions $candidates $coefficients] 0]
+    list $candidates $result [lindex [predictions $candidates [dict get $result a_mv_um]] 0]
 }
 
 proc prediction::report {candidates coefficients entry} {
@@ -628,6 +632,7 @@ proc prediction::pick {sizes_path out jobs fit} {
     file delete -force $out
     file mkdir $out
 
+    # the fit runs beside the first candidate
     set fit_runs [fit_folders $fit $out]
     set coefficients ""
     set candidates [dict create]
@@ -638,14 +643,11 @@ proc prediction::pick {sizes_path out jobs fit} {
         set netlist [file join $folder strongarm.spice]
         file mkdir $folder
         tiqsize::write_netlist $netlist [strongarm::netlist $sizes]
-        lassign [gate_run $netlist [file join $folder sensitivities]] run devices
-        tiqsize::run_all [list $run {*}$fit_runs] $jobs {}
-        # the fit runs beside the first candidate
+        dict set candidates $ni [measure $netlist [file join $folder sensitivities] $jobs $fit_runs]
         if {$coefficients eq ""} {
-            set coefficients [fit_coefficients $fit $out $fit_runs]
+            set coefficients [dict get [fit_result $fit $out $fit_runs] a_mv_um]
             set fit_runs {}
         }
-        dict set candidates $ni [dict create devices $devices sensitivities [sensitivity_read $run $devices]]
         write_sensitivities [file join $out sensitivities.csv] $candidates
         set predictions [predictions $candidates $coefficients]
         if {[lindex $predictions end 1] <= $target_mv} {
@@ -662,7 +664,7 @@ proc prediction::pick {sizes_path out jobs fit} {
     }
     dict set sizes ni [lindex $chosen 0]
     tiqsize::write_csv [file join $out sizes.csv] $strongarm::columns [list [lmap column $strongarm::columns {dict get $sizes $column}]]
-    list $candidates $coefficients $chosen
+    list $candidates $coefficients $predictions $chosen
 }
 
 proc prediction::parse_options {argv allowed defaults} {
@@ -692,26 +694,27 @@ proc prediction::parse_options {argv allowed defaults} {
 # simulated beside it; other runs of the bench get no prediction
 proc prediction::post {} {
     variable cm
-    if {[environment SIGNOFF_SEED] ne "" || [environment SIGNOFF_PROCESS] ne "tt"} {
+    if {[pelgrom::environment SIGNOFF_SEED] ne "" || [pelgrom::environment SIGNOFF_PROCESS] ne "tt"} {
         puts "prediction: made at tt without mismatch only"
         return
     }
     foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD PDK_ROOT} {
-        if {[environment $name] eq ""} {
+        if {[pelgrom::environment $name] eq ""} {
             error "prediction: $name is not set"
         }
     }
-    if {[environment SIGNOFF_CM] ne ""} {
-        set cm [environment SIGNOFF_CM]
+    if {[pelgrom::environment SIGNOFF_CM] ne ""} {
+        set cm [pelgrom::environment SIGNOFF_CM]
     }
-    set netlist [environment SIGNOFF_NETLIST]
+    set netlist [pelgrom::environment SIGNOFF_NETLIST]
     pelgrom::check_netlist $netlist
     set kit [pelgrom::kit $::env(PDK_ROOT)]
-    set out [file join [environment SIGNOFF_DIR] prediction]
-    lassign [predict $netlist $out [tiqsize::cores] "" tt [environment SIGNOFF_TEMP] [environment SIGNOFF_VDD]] \
-        candidates coefficients entry
-    pelgrom::report [pelgrom::fit [file join $out pelgrom samples.csv]] $kit [file join $out fit.csv]
-    report $candidates $coefficients $entry
+    set out [file join [pelgrom::environment SIGNOFF_DIR] prediction]
+    set temp [pelgrom::environment SIGNOFF_TEMP]
+    set vdd [pelgrom::environment SIGNOFF_VDD]
+    lassign [predict $netlist $out [tiqsize::cores] "" tt $temp $vdd] candidates fit entry
+    pelgrom::report $fit $kit [file join $out fit.csv]
+    report $candidates [dict get $fit a_mv_um] $entry
 }
 
 proc prediction::main {argv} {
@@ -726,26 +729,16 @@ proc prediction::main {argv} {
             post
         }
         predict {
-            set options [parse_options $argv {--netlist --fit --out --jobs --sensitivities} \
-                {netlist "" fit "" out build/prediction jobs "" sensitivities ""}]
-            if {[dict get $options sensitivities] ne ""} {
-                if {[dict get $options fit] eq "" || [dict get $options netlist] ne ""} {
-                    error "prediction: --sensitivities takes --fit and no --netlist\n$usage"
-                }
-                set candidates [read_sensitivities [dict get $options sensitivities]]
-                if {[dict size $candidates] != 1} {
-                    error "prediction: [dict get $options sensitivities] holds [dict size $candidates] sizes, not one"
-                }
-                set coefficients [read_fit [dict get $options fit]]
-                set entry [lindex [predictions $candidates $coefficients] 0]
-            } else {
-                if {[dict get $options netlist] eq ""} {
-                    error "prediction: predict needs --netlist or --sensitivities\n$usage"
-                }
-                lassign [predict [dict get $options netlist] [dict get $options out] [dict get $options jobs] \
-                    [dict get $options fit]] candidates coefficients entry
+            set options [parse_options $argv {--sensitivities --fit} {sensitivities "" fit "" jobs ""}]
+            if {[dict get $options sensitivities] eq "" || [dict get $options fit] eq ""} {
+                error "prediction: predict takes --sensitivities and --fit\n$usage"
             }
-            report $candidates $coefficients $entry
+            set candidates [read_sensitivities [dict get $options sensitivities]]
+            if {[dict size $candidates] != 1} {
+                error "prediction: [dict get $options sensitivities] holds [dict size $candidates] sizes, not one"
+            }
+            set coefficients [read_fit [dict get $options fit]]
+            report $candidates $coefficients [lindex [predictions $candidates $coefficients] 0]
         }
         pick {
             set options [parse_options $argv {--sizes --fit --out --jobs --sensitivities} \
@@ -760,8 +753,7 @@ proc prediction::main {argv} {
                 set chosen [choose $predictions $target_mv $prediction::pair_unit]
             } else {
                 lassign [pick [dict get $options sizes] [dict get $options out] [dict get $options jobs] \
-                    [dict get $options fit]] candidates coefficients chosen
-                set predictions [predictions $candidates $coefficients]
+                    [dict get $options fit]] candidates coefficients predictions chosen
             }
             foreach entry $predictions {
                 lassign $entry ni predicted pair
