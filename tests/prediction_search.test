@@ -38,30 +38,4 @@ test prediction-search-cells "cells that share a deck keep their own searches" -
         [catch {prediction::offsets $log {a b c}} message] $message
 } -result [list 1 1 0 1 1 "prediction: $prediction_out/search_cells/ngspice.log gives no offset for c, so its search was void"]
 
-# sensitivities at the committed sizes from sources on the gates, against the same from the kit's
-# own threshold parameter in a second deck, which catches a wrong sign or a factor of two
-test prediction-search-sensitivities "gate-source sensitivities are exact on the input pair, mirrored, and within 10% of the threshold ones" -body {
-    lassign [prediction::gate_run $prediction_netlist $prediction_out/gate] gate devices
-    lassign [prediction::threshold_run $prediction_netlist $prediction_out/threshold] threshold
-    tiqsize::run_all [list $gate $threshold] [expr {min(2, [tiqsize::cores])}] {}
-    set by_gate [prediction::sensitivity_read $gate $devices]
-    set by_threshold [prediction::sensitivity_read $threshold $devices]
-    set far {}
-    dict for {name value} $by_gate {
-        set other [dict get $by_threshold $name]
-        if {abs($value) >= 0.005 && ($other / $value < 0.9 || $other / $value > 1.1)} {
-            lappend far $name
-        }
-    }
-    set unmirrored {}
-    foreach {p q} {xinp xinq xnlp xnlq xplp xplq xrsp xrsq xrsxp xrsxq xbufpp xbufpq xbufnp xbufnq} {
-        if {abs([dict get $by_gate $p] + [dict get $by_gate $q]) > 2e-4} {
-            lappend unmirrored $p
-        }
-    }
-    list [expr {abs([dict get $by_gate xinp] - 1) < 2e-4}] [expr {abs([dict get $by_gate xinq] + 1) < 2e-4}] \
-        [expr {abs([dict get $by_gate xtail]) < 2e-4}] $unmirrored $far \
-        [expr {[dict get $by_gate xnlp] > 0.01 && [dict get $by_gate xplp] > 0.01}]
-} -result {1 1 1 {} {} 1}
-
 unset -nocomplain prediction_out prediction_netlist

@@ -111,7 +111,7 @@ A_i is the fitted A_n or A_p of the device's type, and W·L·mult_i is its area 
 
 The tool writes its own search for several cells at once, with the range, clock, loads, step and end checks of `benches/strongarm/offset.sp`. The test `prediction-search-bench` holds the two together: at seed 1 a cell under the tool's search and the offset bench give the same offset to the last digit (11.953 mV). `prediction-search-cells` runs three cells with sources of 30 mV on INP, 50 mV on INN and 81 mV on INP in one deck, and finds -30 mV and +50 mV within 0.16 mV and no offset for the third.
 
-The sensitivities at the committed sizes (2, 2, 2, 4), tt and a 1.4 V common mode, from the post of the `offset` bench in the sign-off at 5912425 (`doc/strongarm_run`), are given below. The threshold column is a second simulation by `make strongarm-study` at bca51a9, in which the kit's `delvto` of the device is changed by 5 mV with `alter` in place of the gate source. It agrees within 7% on every device whose term counts. The gate source underestimates the kit's threshold shift by 2.2% on the input pair and by 5% to 7% on the latches, because the kit's models of both devices degrade the mobility with Vgsteff + 2·Vth (mobmod = 0), so a threshold shift also moves the mobility and a gate source does not. The test `prediction-search-sensitivities` holds the two within 10% of each other and checks the signs, the mirror symmetry of the two sides and the exact S of the input pair.
+The sensitivities at the committed sizes (2, 2, 2, 4), tt and a 1.4 V common mode, from the post of the `offset` bench in the sign-off at 5912425 (`doc/strongarm_run`), are given below. The threshold column is a second simulation by `make strongarm-study` at bca51a9, in which the kit's `delvto` of the device is changed by 5 mV with `alter` in place of the gate source. It agrees within 7% on every device whose term counts. The gate source underestimates the kit's threshold shift by 2.2% on the input pair and by 5% to 7% on the latches, because the kit's models of both devices degrade the mobility with Vgsteff + 2·Vth (mobmod = 0), so a threshold shift also moves the mobility and a gate source does not. The test `prediction-samples-sensitivities` holds the two within 10% of each other and checks the signs, the mirror symmetry of the two sides and the exact S of the input pair.
 
 | Devices | Role | Fingers | S, gate source | S, threshold | σ(Vth) (mV) | Term (mV) |
 |---|---|---|---|---|---|---|
