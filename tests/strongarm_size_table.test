@@ -35,7 +35,7 @@ test size-table-candidates "the committed candidates" -body {
 
 foreach {name message} {
     header  {tests/cases/size_candidates_header.csv has columns 'name,cm,ni,np,nn,nt', not 'name,cm,ni,nn,np,nt'}
-    twice   {size_table: tests/cases/size_candidates_twice.csv line 3: 'chosen' is not a new plain word}
+    twice   {size_table: tests/cases/size_candidates_twice.csv line 3: 'chosen' is not a new candidate name}
     cm      {tiqsize: tests/cases/size_candidates_cm.csv line 2: cm 'low' is not a number}
     inf     {tiqsize: tests/cases/size_candidates_inf.csv line 2: cm 'Inf' is not a number}
     cm_zero {size_table: tests/cases/size_candidates_cm_zero.csv line 2: cm 0 is not above 0 V}

@@ -19,7 +19,7 @@ test strongarm-study-sizes "the committed study sizes read as two named rows" -b
 } -result {{committed 2 2 2 4} {ni4 4 2 2 4}}
 
 foreach {name message} {
-    name    {study: tests/cases/study_sizes_name.csv line 3: 'Committed' is not a new lower-case word}
+    name    {study: tests/cases/study_sizes_name.csv line 3: 'Committed' is not a new size name}
     garbled {tests/cases/study_sizes_garbled.csv line 3: np 'two' is not a whole number of one or more}
     no_nt   {tiqsize: tests/cases/study_sizes_no_nt.csv has no nt column}
     none    {tiqsize: cannot read tests/cases/study_sizes_none.csv}

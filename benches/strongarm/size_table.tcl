@@ -8,27 +8,14 @@ namespace eval size_table {
 
 proc size_table::read_candidates {path} {
     variable columns
-    set candidates {}
-    set names {}
-    foreach row [strongarm::read_table $path $columns] {
-        set name [dict get $row name]
-        if {![regexp {^[A-Za-z0-9_.]+$} $name] || $name in $names} {
-            error "size_table: $path line [dict get $row line]: '$name' is not a new plain word"
+    lmap entry [strongarm::read_named $path $columns {^[A-Za-z0-9_.]+$} size_table candidate] {
+        lassign $entry name row counts
+        set cm [tiqsize::number $path $row cm]
+        if {$cm <= 0} {
+            error "size_table: $path line [dict get $row line]: cm $cm is not above 0 V"
         }
-        lappend names $name
-        set candidate [dict create name $name cm [tiqsize::number $path $row cm]]
-        if {[dict get $candidate cm] <= 0} {
-            error "size_table: $path line [dict get $row line]: cm [dict get $candidate cm] is not above 0 V"
-        }
-        foreach column {ni nn np nt} {
-            dict set candidate $column [strongarm::count $path $row $column]
-        }
-        lappend candidates $candidate
+        dict create name $name cm $cm {*}$counts
     }
-    if {[llength $candidates] == 0} {
-        error "size_table: $path lists no candidate"
-    }
-    return $candidates
 }
 
 # the one value printed as "name = number" in a run log

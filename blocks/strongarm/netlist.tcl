@@ -27,6 +27,29 @@ proc strongarm::count {path row column} {
     return $value
 }
 
+# rows of a table of named sizes, each {name row counts}: a new name that matches pattern, the
+# CSV row, and the whole finger counts of ni, nn, np and nt; who and noun go into the messages
+proc strongarm::read_named {path columns pattern who noun} {
+    set entries {}
+    set names {}
+    foreach row [read_table $path $columns] {
+        set name [dict get $row name]
+        if {![regexp $pattern $name] || $name in $names} {
+            error "$who: $path line [dict get $row line]: '$name' is not a new $noun name"
+        }
+        lappend names $name
+        set counts [dict create]
+        foreach column {ni nn np nt} {
+            dict set counts $column [count $path $row $column]
+        }
+        lappend entries [list $name $row $counts]
+    }
+    if {[llength $entries] == 0} {
+        error "$who: $path lists no $noun"
+    }
+    return $entries
+}
+
 # the one row of sizes.csv as a dict of whole finger counts
 proc strongarm::read_sizes {path} {
     variable columns
