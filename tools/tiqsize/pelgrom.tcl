@@ -93,11 +93,12 @@ proc pelgrom::prepare {out samples} {
 
 proc pelgrom::simulate {out samples jobs} {
     set folders [prepare $out $samples]
-    tiqsize::run_all $folders $jobs {pairs.dat "gate differences"}
+    tiqsize::run_all $folders $jobs {}
     collect $out $folders
 }
 
-# samples.csv from finished runs, one row a seed in the order of folders
+# samples.csv from finished runs, one row a seed in the order of folders; every run must have
+# written its gate differences
 proc pelgrom::collect {out folders} {
     foreach folder $folders {
         tiqsize::check_run $folder {pairs.dat "gate differences"}
