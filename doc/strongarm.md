@@ -200,4 +200,4 @@ One sample of the `offset` bench (12 transients of 7.1 ns) took 0.76 s to 0.79 s
 
 The run at 5912425 ends in `SIGNOFF OPEN`, with the figures above. In `.ci/run` at 6f48a55 its spec check took 48 s on two cores: 106 runs of the `offset` bench, of which the one at tt carries the post. Under sign-off the post gets one core, where the sensitivity deck takes 12 s and the 200 fit runs about 40 s, so the post is the longest single run of the check.
 
-`.ci/run` on a clean clone of 6f48a55 (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 13 min 16 s. `make build` with the pick took about 26 s, `make test` 72 s for 694 tests with the one listed miss `slow-ramp-t1`, tiq 49 s and flash3 10 min 0 s (spec 524 s, faults 76 s), both `SIGNOFF PASS`, and strongarm 49 s in `SIGNOFF OPEN`. The run at fa529cf took 10 min 40 s. Of the 2 min 36 s more, 98 s are the spec checks of tiq and flash3, which this change leaves alone (36 s against 29 s and 524 s against 433 s), so most of the difference lies in the speed of the host. The strongarm spec check took 15 s less than its 63 s then. Of `make test`, the prediction tests took about 35 s (20 s for the 60 samples and 13 s for the search and sensitivity decks, run alone on two cores).
+`.ci/run` on a clean clone of 6f48a55 (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 13 min 16 s. `make build` with the pick took about 26 s, `make test` 72 s for 694 tests with the one listed miss `slow-ramp-t1`, tiq 49 s and flash3 10 min 0 s (spec 524 s, faults 76 s), both `SIGNOFF PASS`, and strongarm 49 s in `SIGNOFF OPEN`. The run at fa529cf took 10 min 40 s. Of the 2 min 36 s more, 98 s are the spec checks of tiq and flash3, which this change leaves alone (36 s against 29 s and 524 s against 433 s), so most of the difference lies in the speed of the host. The strongarm spec check took 15 s less than its 63 s then. Of `make test`, the prediction tests then took about 35 s. Since bb2774a the sensitivity comparison shares the gate deck of the sample-by-sample test, and `prediction_samples.test` with `prediction_search.test` took 30 s run alone on two cores.
