@@ -1,5 +1,6 @@
 MAGIC ?= magic
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile blocks/sky130.magicrc
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -19,7 +20,7 @@ FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/f
 
 STRONGARM_NETLIST = blocks/strongarm/netlist.tcl blocks/strongarm/sizes.csv $(TIQSIZE_PACKAGE)
 
-.PHONY: all build tiq-build flash3-build strongarm-build strongarm-size-table strongarm-study strongarm-snapshot pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build strongarm-build strongarm-picture strongarm-caps strongarm-size-table strongarm-study strongarm-snapshot pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
 
 all: build signoff
 
@@ -56,7 +57,14 @@ build/flash3/comparators.csv: build/sizing/fingers.csv blocks/flash3/comparators
 	mkdir -p build/flash3
 	$(TCLSH) blocks/flash3/comparators.tcl build/sizing/fingers.csv $@
 
-strongarm-build: build/strongarm/strongarm.spice build/strongarm/pick/sizes.csv
+strongarm-build: build/strongarm/strongarm.gds build/strongarm/strongarm.spice build/strongarm/pick/sizes.csv
+
+STRONGARM_LAYOUT = blocks/strongarm/tile.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(STRONGARM_NETLIST)
+build/strongarm/strongarm.gds: $(STRONGARM_LAYOUT) blocks/sky130.magicrc
+	mkdir -p build/strongarm
+	rm -f build/strongarm/*.mag build/strongarm/strongarm.gds
+	$(MAGIC_BATCH) blocks/strongarm/tile.tcl > build/strongarm-layout.log 2>&1 || { tail -20 build/strongarm-layout.log; exit 1; }
+	test -s $@
 
 build/strongarm/strongarm.spice: $(STRONGARM_NETLIST)
 	$(TCLSH) blocks/strongarm/netlist.tcl $@
@@ -76,6 +84,17 @@ strongarm-size-table:
 # against the offset prediction; writes doc/strongarm_study.md, signs off nothing
 strongarm-study:
 	$(TCLSH) benches/strongarm/study.tcl benches/strongarm/study_sizes.csv build/strongarm/study doc/strongarm_study.md --jobs $(JOBS)
+
+# picture of the built layout for the block description, drawn by KLayout with the kit's layer colours
+strongarm-picture: build/strongarm/strongarm.gds
+	$(PYTHON_EXE) tools/views/layout_picture.py build/strongarm/strongarm.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/strongarm_layout.png 560
+
+# wiring capacitance of the latch nodes read from the RC extraction, which signoff extract writes;
+# simulates, signs off nothing
+strongarm-caps: build/strongarm/strongarm.gds
+	$(SIGNOFF) extract signoff/strongarm.toml strongarm
+	{ printf 'Written by make strongarm-caps (tools/views/node_caps.tcl) from the RC extraction build/extracted/strongarm.spice of commit %s.\n\n' "$$(git rev-parse --short HEAD)"; \
+		$(TCLSH) tools/views/node_caps.tcl build/extracted/strongarm.spice p/q xp/xq --mirror INP/INN --mirror OUTP/OUTN; } > doc/strongarm_caps.md
 
 # the sizing tool's pair Monte Carlo and Pelgrom fit at tt; simulates, signs off nothing
 pelgrom:

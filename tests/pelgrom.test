@@ -118,6 +118,7 @@ set pelgrom_values " 3.3 1 2 3 4 5 6 7 8 9 10\n"
 foreach {name log data failure message} {
     clean   "Note: ok\n" values "" {1 2 3 4 5 6 7 8 9 10}
     error   "Error: unknown subckt: xn1_a\n" values "" {tiqsize: ngspice failed in build/tests/pelgrom/read_error: Error: unknown subckt: xn1_a}
+    inline_error "Reference value :  0.00000e+00Error: no such device\n" values "" {tiqsize: ngspice failed in build/tests/pelgrom/read_inline_error: Reference value :  0.00000e+00Error: no such device}
     exit    "Note: ok\n" values "child process exited abnormally" {tiqsize: ngspice failed in build/tests/pelgrom/read_exit: child process exited abnormally}
     no_data "Note: ok\n" "" "" {tiqsize: ngspice wrote no gate differences in build/tests/pelgrom/read_no_data}
     nan     "Note: ok\n" nan "" {tiqsize: build/tests/pelgrom/read_nan/pairs.dat line 2 is unparsed: 3.3 1 2 3 4 nan 6 7 8 9 10}

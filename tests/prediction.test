@@ -206,9 +206,10 @@ foreach {name environment arguments message} {
     two_sizes {} {predict --sensitivities tests/cases/prediction_over_up.csv --fit tests/cases/pelgrom_exact.csv} {prediction: tests/cases/prediction_over_up.csv holds 2 sizes, not one}
     no_input  {} {predict} {prediction: predict takes --sensitivities and --fit\n$prediction::usage}
     netlist   {} {predict --netlist blocks/strongarm/strongarm.spice} {prediction: unknown argument --netlist\n$prediction::usage}
-    post_args {} {post --out x} {prediction: post takes no arguments\n$prediction::usage}
-    post_dir  {SIGNOFF_PROCESS=tt SIGNOFF_SEED= SIGNOFF_DIR=} {post} {prediction: SIGNOFF_DIR is not set}
-    post_kit  {SIGNOFF_PROCESS=tt SIGNOFF_SEED= SIGNOFF_DIR=build/tests/prediction/post SIGNOFF_NETLIST=tests/cases/pelgrom_netlist_thin.spice SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3} {post} {pelgrom: tests/cases/pelgrom_netlist_thin.spice holds xrsq, a sky130_fd_pr__pfet_01v8, which the fit does not cover}
+    post_args {} {post --out x} {prediction: post takes --schematic FILE\n$prediction::usage}
+    post_none {} {post} {prediction: post takes --schematic FILE\n$prediction::usage}
+    post_dir  {SIGNOFF_PROCESS=tt SIGNOFF_SEED= SIGNOFF_DIR=} {post --schematic blocks/strongarm/strongarm.spice} {prediction: SIGNOFF_DIR is not set}
+    post_kit  {SIGNOFF_PROCESS=tt SIGNOFF_SEED= SIGNOFF_DIR=build/tests/prediction/post SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3} {post --schematic tests/cases/pelgrom_netlist_thin.spice} {pelgrom: tests/cases/pelgrom_netlist_thin.spice holds xrsq, a sky130_fd_pr__pfet_01v8, which the fit does not cover}
 } {
     test prediction-cli-$name "the command line refuses its $name case" -body {
         prediction_cli $environment {*}$arguments
@@ -220,7 +221,7 @@ foreach {name environment} {
     corner  {SIGNOFF_PROCESS=ss SIGNOFF_SEED=}
 } {
     test prediction-cli-post-$name "the post of a $name run prints no figure" -body {
-        prediction_cli $environment post
+        prediction_cli $environment post --schematic blocks/strongarm/strongarm.spice
     } -result {0 {prediction: made at tt without mismatch only}}
 }
 

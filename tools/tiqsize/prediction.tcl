@@ -3,7 +3,7 @@ package require tiqsize
 source [file join [file dirname [file normalize [info script]]] pelgrom.tcl]
 
 namespace eval prediction {
-    variable usage "usage: prediction.tcl post | predict --sensitivities FILE --fit FILE | pick ?--sizes FILE? ?--fit FILE? ?--out DIR? ?--jobs J? | pick --sensitivities FILE --fit FILE"
+    variable usage "usage: prediction.tcl post --schematic FILE | predict --sensitivities FILE --fit FILE | pick ?--sizes FILE? ?--fit FILE? ?--out DIR? ?--jobs J? | pick --sensitivities FILE --fit FILE"
     variable cell strongarm
     variable ports {VDD VSS CLK INP INN OUTP OUTN}
     variable fets {n nfet p pfet}
@@ -691,14 +691,15 @@ proc prediction::parse_options {argv allowed defaults} {
 }
 
 # the offset bench's post under sign-off: the prediction at tt without mismatch, with the fit
-# simulated beside it; other runs of the bench get no prediction
-proc prediction::post {} {
+# simulated beside it; other runs of the bench get no prediction. The sensitivities are those
+# of the schematic netlist at the committed sizes, whichever netlist the bench simulates.
+proc prediction::post {netlist} {
     variable cm
     if {[pelgrom::environment SIGNOFF_SEED] ne "" || [pelgrom::environment SIGNOFF_PROCESS] ne "tt"} {
         puts "prediction: made at tt without mismatch only"
         return
     }
-    foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD PDK_ROOT} {
+    foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD PDK_ROOT} {
         if {[pelgrom::environment $name] eq ""} {
             error "prediction: $name is not set"
         }
@@ -706,7 +707,6 @@ proc prediction::post {} {
     if {[pelgrom::environment SIGNOFF_CM] ne ""} {
         set cm [pelgrom::environment SIGNOFF_CM]
     }
-    set netlist [pelgrom::environment SIGNOFF_NETLIST]
     pelgrom::check_netlist $netlist
     set kit [pelgrom::kit $::env(PDK_ROOT)]
     set out [file join [pelgrom::environment SIGNOFF_DIR] prediction]
@@ -723,10 +723,10 @@ proc prediction::main {argv} {
     set argv [lassign $argv mode]
     switch -- $mode {
         post {
-            if {[llength $argv] > 0} {
-                error "prediction: post takes no arguments\n$usage"
+            if {[llength $argv] != 2 || [lindex $argv 0] ne "--schematic"} {
+                error "prediction: post takes --schematic FILE\n$usage"
             }
-            post
+            post [lindex $argv 1]
         }
         predict {
             set options [parse_options $argv {--sensitivities --fit} {sensitivities "" fit "" jobs ""}]

@@ -286,8 +286,9 @@ proc tiqsize::check_run {folder {outputs {op.dat "op points" sweep.dat sweep}}} 
     if {![file readable $log]} {
         error "tiqsize: ngspice left no log in $folder"
     }
+    # ngspice can print an error in the middle of a line, after a value it was printing
     foreach line [split [read_text $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)|(error|fatal)\s*:} $line]} {
             error "tiqsize: ngspice failed in $folder: [string trim $line]"
         }
     }

@@ -1,0 +1,3 @@
+* ports of the labelled ring case
+.subckt guardring_ports VDD VSS
+.ends guardring_ports

@@ -1,0 +1,4 @@
+* a port that the labelled ring case does not label
+.subckt guardring_ports VDD VSS
++ OUT
+.ends guardring_ports

@@ -1,0 +1,7 @@
+* strongarm whose second INN finger has lost its source
+.subckt strongarm VDD VSS CLK INP INN OUTP OUTN
+X0 tail__label11xt3 INN__label4xt0 q__label8xt3 VSS__label0xt0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X1 p__label7xt4 INP__label3xt0 tail__label11xt1 VSS__label0xt2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X2 q__label8xt2 INN__label4xt1 VSS__label0xt2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X3 tail__label11xt7 INP__label3xt1 p__label7xt3 VSS__label0xt0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends strongarm

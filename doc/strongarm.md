@@ -59,6 +59,59 @@ The common mode is 1.4 V. A lower common mode gives the input pair less overdriv
 
 Nn = 2 is the smallest n latch that forms a common-centroid row of single-finger units. At 1.4 V the n latch adds little offset, so a larger one does not lower the sigma (10.74 mV at Nn = 4, 10.92 mV at Nn = 8). It only loads the latch nodes, which slows the decision to 5.80 ns and 7.71 ns. Np = 2 follows the same layout rule. Np = 1 decides 0.5 ns faster but cannot be split into a common-centroid row, and Np = 4 is 0.6 ns slower. Nt = 4 decides 0.55 ns faster than Nt = 2. Nt = 8 would save another 0.3 ns at twice the tail area.
 
+## Layout
+
+`blocks/strongarm/tile.tcl` draws the cell in Magic from the leaf fingers of the `tiq` block and the sizes in `sizes.csv`, and `make strongarm-build` writes `build/strongarm/strongarm.gds`. The picture is drawn by KLayout with the kit's layer colours (`make strongarm-picture`, `tools/views/layout_picture.py`).
+
+![strongarm layout](strongarm_layout.png)
+
+The cell is mirror-symmetric about a vertical axis, with side p on the left. Every row carries its fingers as separate islands 0.4 µm apart, so no diffusion is shared, and a dummy finger at each end. A dummy has its drain strapped to its rail and its gate tied to its source through local interconnect, so every terminal is on VSS, or on VDD in the n-well. Rows are listed from the bottom.
+
+| Row | Devices | Fingers in the row | Arrangement |
+|---|---|---|---|
+| tail | `xtail` | 4 and 2 dummies | two fingers each side of the axis, gates on one poly bar with the CLK contact on the axis |
+| input quad | `xinp`, `xinq` | 2 and 2 dummies in each of two rows | A B over B A |
+| n latch quad | `xnlp`, `xnlq` | 2 and 2 dummies in each of two rows | A B over B A |
+| n buffers | `xbufnp`, `xbufnq` | 2 and 2 dummies | one each side |
+| reset (n-well) | `xrsp`, `xrsxp`, `xrsxq`, `xrsq` | 4 and 2 dummies | p and q next to the axis, xp and xq outside them, gates on one poly bar |
+| p latch quad (n-well) | `xplp`, `xplq` | 2 and 2 dummies in each of two rows | A B over B A |
+| p buffers (n-well) | `xbufpp`, `xbufpq` | 2 and 2 dummies | one each side |
+
+In a quad, A is the side-p device and B its partner. The bottom row holds A left of the axis and B right of it, and the top row the reverse, so the centroid of each side is the centre of the quad and the mirror about the axis maps A onto B. The top row faces the bottom row across a routing channel of 2.84 µm.
+
+Vertical metal 2 spines carry the split nets through the cell, each mirrored about the axis: p and q at 1.0 µm from the axis, xp and xq (and INP and INN in the input quad) at 6.2 µm, OUTP and OUTN at 7.0 µm. CLK runs on the axis from the tail row to the reset row, and the tail net rises over the outer source columns of the input pair. In each quad the fingers of a side that lie in the other half reach their spine by crossing the axis once. The input quad's drains cross with p on metal 3 and q on metal 1, and the n latch's sources cross the other way round, so each net has the same length of each metal. The latch nodes cross in the n latch with xq on metal 3 and in the p latch with xp on metal 3. There the bottom gate and the top drain of each side are one node, joined on metal 1 before they cross. The gates of the input quad cross on local interconnect, INP below INN.
+
+A p-tap ring of 0.41 µm of tap, contacted along its middle and covered by local interconnect and metal 1, encloses the whole cell. The tap rails of the nfet rows join it as bars. The n-well holds an n-tap ring of the same build, 0.33 µm inside the well edge, and the pfet rows' rails join that ring. The p-tap ring keeps at least 0.79 µm from the n-tap ring, against the rule's 0.76 µm. The labels of the seven ports are on metal in the top cell, on the rings for VSS and VDD and on the spines for the others.
+
+| Figure | Value |
+|---|---|
+| Area (sign-off's `strongarm.area_um2`) | 735.5 µm² |
+| Outline of the p-tap ring | 19.22 µm × 37.03 µm |
+| Devices in the extraction | 44 fingers, of which 12 are dummies |
+| DRC, Magic's full rules and the kit's KLayout deck | no violation |
+| LVS | 15 devices and 7 ports match, the dummies dropped |
+
+`tile.tcl` draws the quads for two fingers a side only. A `sizes.csv` with Ni, Nn or Np other than 2, or an odd Nt, stops the build with an error, and the four-finger checkerboard (A B A B over B A B A) stands in `signoff/pending`.
+
+### Guard-ring check
+
+`tools/guardring/check.tcl` is the project's own check of the rings, run in Magic: `tclsh tools/guardring/check.tcl ?--netlist NETLIST? LAYOUT ?CELL?`. It reads a GDS or `.mag` layout, flattens the cell and maps the layout onto a grid cut at every rectangle edge. From outside the cell's box it floods every cell that is not p-tap, with diagonal steps, so that two tap pieces touching only at a corner leave a gap. Every nfet diffusion must stay unreached, and exactly one p-tap piece may face the outside. The n-tap and the pfet diffusion are checked in the same way after the p-tap. Tap bars inside the ring, such as the finger rails, are allowed. The check prints `guard_ring = 1`, or a line that names the gap or the first device outside with its place in µm followed by `guard_ring = 0`. A missing or unreadable file, a missing cell, a cell without devices and a Magic error end with exit status 1 and no figure. With `--netlist` every port of the netlist's subcircuit must also be labelled in the layout, so that the rings judged belong to the circuit that sign-off simulates.
+
+`tests/guardring.test` runs the check on small layouts in `tests/cases/`. Only the closed rings, the rings with bars across them, and the GDS of the bars case pass. A gap of one tap width in either ring, two tap pieces that touch only at a corner, a finger outside the ring and a layout without a ring give `guard_ring = 0`. A missing file, a garbled file, a missing subcell, a missing cell and a netlist port without a label end with status 1. On the built cell the check takes 0.6 s.
+
+### Extraction
+
+Sign-off extracts the cell with resistance (`parasitics = "rc"`): 2,270 resistors and 204 capacitors. `make strongarm-caps` reads the wiring capacitance of each latch node from that netlist with `tools/views/node_caps.tcl`, which sums every capacitor with one terminal on a net and writes `doc/strongarm_caps.md`. The figures below are from the extraction at PLACEHOLDER_COMMIT.
+
+| Net | Capacitance (fF) | Partner | Capacitance (fF) | Difference (fF) |
+|---|---|---|---|---|
+| p | 5.536 | q | 5.637 | -0.101 |
+| xp | 14.626 | xq | 14.546 | +0.080 |
+
+The biggest terms of the p and q difference are the couplings that the crossings leave unequal: p to xq against q to xp (-0.062 fF), p to INP against q to INN (-0.039 fF) and p to xp against q to xq (-0.029 fF). In a probe without mismatch, 0.1 fF on p alone gave 4.6 mV of offset at tt. The offset of the extracted cell without mismatch stays under 0.55 mV at every corner (Results), because the unequal terms are couplings to nodes that move together with p and q, not a load on one side alone.
+
+A hand estimate of p from the drawn shapes and the kit's coefficients in Magic's tech file checks the size of these figures. The spine on metal 2 is 18.48 µm long and 0.3 µm wide: 5.54 µm² at 17.5 aF/µm² is 0.10 fF, its 37.6 µm of edge at 37.76 aF/µm another 1.42 fF, and its crossings of metal 1 rails and wires, about 0.88 µm² at 133.86 aF/µm², 0.12 fF. The CLK spine runs beside it for 17.9 µm at 0.7 µm, which at 50 aF/µm / (0.7 + 0.3) gives 0.90 fF. The metal 1 of the drain, source and reset columns and their wires, about 5.6 µm² with 31 µm of edge, adds 0.14 fF and 1.26 fF, and the metal 3 of the crossing 0.25 fF. The sum is 4.2 fF against the extraction's 5.54 fF, which also counts the couplings between the crossing wires and to the neighbouring latch nodes that the estimate leaves out.
+
 ## Benches
 
 Every bench drives the inputs about the 1.4 V common mode (`.param cm`), clocks CLK from 0 V to VDD between 100 ps and 150 ps, and loads OUTP and OUTN with 10 fF each. The transient step is 20 ps.
