@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. A third review, of the change to the bench method after the first converter sign-off, found T1 to T3 by reading (Design review of the radixquant plan, Third review). A fourth review, of the sense amplifier's plan, found U1 to U5 with schematic offset probes (Design review of the radixquant plan, Fourth review: the sense amplifier). Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
+The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. A third review, of the change to the bench method after the first converter sign-off, found T1 to T3 by reading (Design review of the radixquant plan, Third review). A fourth review, of the sense amplifier's plan, found U1 to U5 with schematic offset probes (Design review of the radixquant plan, Fourth review: the sense amplifier), and a probe after the fifth review found U6 (Design review of the radixquant plan, A finding after the fifth review). Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
 
 First review
 ------------
@@ -118,7 +118,7 @@ Fourth review
      - Abutted fingers share a diffusion, so an abutted A B B A row of the input pair puts about 0.4 fF more on p than on q, and dummies on VSS short p to VSS. The n latch shares no net across its sides, so an abutted row shorts them.
      - LVS failure or a systematic offset beyond the 5 mV goal.
      - No diffusion is shared across the two sides. A unit is a single finger or two fingers with the drain in the middle, and the dummies are separate islands.
-     - Not built yet. The layout is pending under ``strongarm:spec:offset_sigma`` and the goal under ``strongarm:goals:systematic_offset_mv``. The common mode of 1.4 V was chosen in part to lower the offset per femtofarad of imbalance (strongarm description, Sizes and common mode).
+     - LVS of ``signoff run signoff/strongarm.toml``, which matches 15 devices and 7 ports with the 12 dummies dropped, and the goal ``systematic_offset_mv`` on the RC extraction: at most 0.55 mV without mismatch at the six corners (strongarm description, Layout and Results). Every finger of ``blocks/strongarm/tile.tcl`` is its own island 0.4 µm from the next, and every dummy is a separate island with all terminals on its rail. The common mode of 1.4 V was chosen in part to lower the offset per femtofarad of imbalance (strongarm description, Sizes and common mode).
    * - U3
      - At Ni = 4, Nn = 4, Np = 2, Nt = 4, seeds 1 to 100 gave 8.25 mV and seeds 101 to 300 gave 7.32 mV, 1.15 times the prediction when pooled, and the excess was put down to the first seeds only.
      - The plan's own 10% check would have failed with no cause named.
@@ -133,4 +133,22 @@ Fourth review
      - Fourteen transients of 20 ns take 2.1 s a sample on the schematic, and an RC sample may take about 7 s, so the StrongARM could add about 16 minutes against the plan's 8.
      - The busy two-core CI could reach its 60 minutes.
      - The first RC sample is timed before the bench enters sign-off. The transient ends a fixed time after the slowest decision at the worst corner, ten halvings resolve 0.16 mV, the decision bench steps finely only around clock edges, the prediction fault is a unit test, and the converter's ramp is made cheaper first.
-     - Partly. The ``offset`` transient ends 7 ns after the clock edge, 2.2 ns after the slowest decision at 1 mV (4.79 ns at fs_hot_high and 3.6 V, ``settle`` bench), and runs 12 transients a sample. One schematic sample takes 0.76 s to 0.79 s on one core, the strongarm spec check with the prediction 48 s on two cores in ``.ci/run`` at 6f48a55, and the two-core ``.ci/run`` time is kept with it (strongarm description, Results and Sign-off). The prediction fault is the unit test ``prediction-fault-sigmas``. The converter's benches were made cheaper first (flash3 converter description, Sign-off time). The RC sample and the decision bench wait for the layout and for the ``decide`` bench.
+     - Partly. The ``offset`` transient ends 7 ns after the clock edge, 2.2 ns after the slowest decision at 1 mV (4.79 ns at fs_hot_high and 3.6 V, ``settle`` bench), and runs 12 transients a sample. One RC sample was timed at 5.8 s on one idle core before the bench was signed off on the extraction, against 0.8 s on the schematic, and the strongarm sign-off time on two cores is kept with the two-core ``.ci/run`` time (strongarm description, Results and Sign-off). The prediction fault is the unit test ``prediction-fault-sigmas``. The converter's benches were made cheaper first (flash3 converter description, Sign-off time). The decision bench waits for the ``decide`` bench (``radixquant:strongarm:views`` in ``signoff/pending``).
+
+A finding after the fifth review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U6
+     - At (2, 2, 2, 4) and 1.4 V without mismatch, 0.1 fF more on p than on q gave 4.6 mV of offset at tt (3.8 mV to 5.7 mV over the corners) and 0.1 fF on xp 1.95 mV. The mirror of an ABBA row maps each side onto itself, so the wire that joins its two outer fingers has no partner on the other side.
+     - The systematic-offset goal of 5 mV at every corner on the RC extraction.
+     - The input pair and both latch pairs are checkerboards of two rows, A B over B A, whose mirror about the axis swaps the sides. Every other device is placed in mirror pairs, CLK and the tail run on the axis, and in each quad the two nets of a pair cross once, each on the upper metal in one of the two quads that it crosses in.
+     - The goal ``systematic_offset_mv`` on the RC extraction, at most 0.55 mV at the six corners, and LVS. ``make strongarm-caps`` reads p at 5.536 fF against q at 5.637 fF and xp at 14.626 fF against xq at 14.546 fF from the extraction (strongarm description, Layout and Extraction).

@@ -14,7 +14,7 @@ proc node_caps_cli {args} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
         regsub {\n?child process exited abnormally$} $output "" output
     }
-    list $status [string trim $output] [string trim [node_caps::read_text $errors]]
+    list $status [string trim $output] [string trim [tiqsize::read_text $errors]]
 }
 
 # totals of the tiny pair by hand: p has 2.0 to VSS, 0.5 to q, 0.3 to INP and 0.1 to INN (2.9 fF),
@@ -104,7 +104,7 @@ cap_diff_p_q_ff = 1.000} {}}
 # faults
 foreach {name arguments message} {
     missing         {tests/cases/node_caps_none.spice p/q}
-        {node_caps: cannot read tests/cases/node_caps_none.spice}
+        {tiqsize: cannot read tests/cases/node_caps_none.spice}
     fields          {tests/cases/node_caps_garbled_fields.spice p/q}
         {node_caps: tests/cases/node_caps_garbled_fields.spice line 3 is not a capacitor of two nodes and a value: C1 q VSS}
     value           {tests/cases/node_caps_garbled_value.spice p/q}

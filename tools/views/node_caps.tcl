@@ -1,3 +1,6 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tiqsize]
+package require tiqsize
+
 namespace eval node_caps {
     # ngspice scale factors, meg ahead of m
     variable scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
@@ -8,21 +11,11 @@ proc node_caps::fail {message} {
     error "node_caps: $message"
 }
 
-proc node_caps::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # statements with the number of their first line, + continuations joined and * comments dropped
 proc node_caps::statements {path} {
     set statements {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [tiqsize::read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {

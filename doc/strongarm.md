@@ -2,7 +2,7 @@
 
 `strongarm` is a clocked StrongARM latch on the 3.3 V devices, built from the leaf fingers of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm). While CLK is low, four reset pfets hold the drains of the input pair and the two latch nodes at VDD. On the rising edge the tail turns on, the input pair discharges its drains at rates set by the input difference, and the n and p cross-coupled pairs regenerate. The decision is valid from the regeneration until CLK falls. An inverter of one n and one p finger buffers each latch node.
 
-The cell exists as a schematic netlist so far. The sizing tool predicts its offset sigma from the sensitivity of the offset to each device's threshold and picks the input pair from that prediction (Offset prediction). Its layout, the guard-ring check and the decision bench are later work and stand in `signoff/pending`.
+The layout is drawn from the same leaf fingers, with the input pair and both latch pairs as cross-quad checkerboards, a dummy at each end of every row, and tap rings around the nfets and the n-well, and the cell is signed off on its RC extraction. The sizing tool predicts its offset sigma from the sensitivity of the offset to each device's threshold and picks the input pair from that prediction (Offset prediction). The decision bench, the symbol, the LEF, the Verilog model and the datasheet are later work and stand in `signoff/pending`.
 
 ## Ports
 
@@ -121,10 +121,12 @@ Every bench drives the inputs about the 1.4 V common mode (`.param cm`), clocks 
 | `offset` | `benches/strongarm/offset.sp` | `offset_mv`, `abs_offset_mv`; at tt without mismatch its post also prints the prediction and the fit | `offset_sigma`, `offset_nominal`, `offset_predicted`, `pelgrom_n`, `pelgrom_p` |
 | `settle` | `benches/strongarm/settle.sp` | `settle_ns` | none |
 | `draws` | `benches/strongarm/draws.sp` | `pair_mv`, `nlatch_mv`, `platch_mv` | none |
+| `pair_draws` | `tclsh benches/strongarm/pair_draws.tcl` | `pair_mv`, `pair_fingers` | none |
+| `guardring` | `tclsh tools/guardring/check.tcl` | `guard_ring` | `guard_ring` |
 
 The `offset` bench finds the input-referred offset of one sample by bisection over fresh transients. `alter` sets the two input sources to ±vd/2 about the common mode, a transient runs one clock from reset, and the sign of OUTP - OUTN at its end picks the half. Each transient ends 7 ns after the clock edge starts. The `settle` bench sets that time. Its slowest decision at 1 mV takes 4.79 ns from the middle of the clock edge, at fs_hot_high and 3.6 V, so 2.2 ns are left. The bench first runs -80 mV and +80 mV. Both must decide their own way with OUTP - OUTN beyond 90% of VDD, or the bench prints no offset and the run is void. Ten halvings over ±80 mV then leave an interval of 0.16 mV, and `offset_mv` is its middle. The mismatch of a run holds across `alter`. The decision at the last steps may still be short of full swing at the end of the transient, and only its sign is used.
 
-The `settle` bench applies 1 mV (`.param dv`) and prints the time from the middle of the clock edge until OUTP and OUTN are 90% of VDD apart. The `draws` bench reads the threshold shift (`delvto`) that the mismatch model gave each device of the input pair and the two latch pairs, and prints side p less side q in mV. It addresses devices by their schematic names, so it runs with `--schematic` only.
+The `settle` bench applies 1 mV (`.param dv`) and prints the time from the middle of the clock edge until OUTP and OUTN are 90% of VDD apart. The `draws` bench reads the threshold shift (`delvto`) that the mismatch model gave each device of the input pair and the two latch pairs, and prints side p less side q in mV. It addresses devices by their schematic names, so it runs with `--schematic` only. The `pair_draws` command reads the input pair's figure on any netlist. It finds the input-pair fingers by the base name of their gate net (INP or INN, before the `__` of an extracted piece), writes a deck that instantiates the cell first and alone, so that a seed gives it the offset bench's draws, reads every finger's `delvto` with one `op`, and prints the mean of the INP fingers less the mean of the INN fingers. At seed 7 on the schematic it agrees with `draws` to 1e-6 mV (`tests/strongarm_pair_draws.test`).
 
 The tests run the decks under the kit's models outside sign-off (`tests/strongarm_deck.tcl`). `tests/strongarm_offset.test` places a source in series with INP. At ±79 mV the bench finds ∓79 mV within 0.16 mV, and at ±81 mV, a latch whose clock never rises, or outputs loaded with 1 pF, it prints no offset. `tests/strongarm_settle.test` holds `settle_ns` against the crossing read from the written waveform within 0.01 ns. `tests/strongarm_draws.test` checks that at one seed the input pair's difference halves from 2 to 8 fingers a side while the latch pairs' stay the same, which is the position-by-position draw of a seed.
 
@@ -221,36 +223,43 @@ Both sizes are within 10%. The ratios follow the spread that the input pair happ
 
 ## Results
 
-All figures are from `signoff run signoff/strongarm.toml` at 79f98fd on the schematic, and the prediction from the same run at 5912425, which gave the same offsets.
+All figures are from `signoff run signoff/strongarm.toml` at ad2f91a on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run.
 
 | Corner | Offset without mismatch (mV) |
 |---|---|
-| tt | +0.078 |
-| ss_cold_low | -0.078 |
-| ss_hot_low | -0.078 |
-| ff_cold_high | +0.078 |
-| sf_cold_low | +0.078 |
-| fs_hot_high | +0.078 |
+| tt | RC_TT |
+| ss_cold_low | RC_SSC |
+| ss_hot_low | RC_SSH |
+| ff_cold_high | RC_FFC |
+| sf_cold_low | RC_SFC |
+| fs_hot_high | RC_FSH |
 
-The schematic is exactly symmetric, so its offset without mismatch is the middle of the last interval on either side of zero. The goal `systematic_offset_mv` is for the extracted latch and waits for the layout.
+The worst is RC_WORST mV at RC_WORST_CORNER, against the goal `systematic_offset_mv` of 5 mV. The schematic gave ±0.078 mV at every corner, the middle of the last interval on either side of zero.
 
-At tt without mismatch the prediction is 9.055 mV against the row's 10 mV. In 100 samples at tt (seeds 1 to 100) the offset sigma is 10.64 mV against the row's 12.5 mV, 1.175 times the prediction. The mean is -1.31 mV, and the samples span -28.52 mV to +24.45 mV. The input pair's drawn threshold difference in the same samples has a sigma of 9.80 mV, 1.19 times the kit's 8.2 mV. The n latch's has 7.82 mV (0.95 times) and the p latch's 12.20 mV (1.02 times), from `signoff sim signoff/strongarm.toml draws --schematic --corner tt --samples 100`. The 100-sample sigma is thus above what the kit's coefficient gives for the input pair alone mainly because these seeds drew a wide input pair. A `draws` run is therefore reported beside every offset sigma.
+At tt without mismatch the prediction is 9.055 mV against the row's 10 mV. In 100 samples at tt (seeds 1 to 100) the offset sigma is 8.285 mV against the row's 12.5 mV, 0.915 times the prediction, inside the locked goal's 0.75 to 1.25. The mean is +0.63 mV, and the samples span -20.70 mV to +22.42 mV. The input pair's drawn threshold difference in the same 100 samples has a sigma of 8.05 mV, 0.98 times the kit's 8.2 mV and 0.91 times the fit's 8.875 mV, from `signoff sim signoff/strongarm.toml pair_draws --corner tt --samples 100` at ad2f91a. The ratio thus follows the spread that the input pair happened to draw, as in the study of 300 samples.
 
-One sample of the `offset` bench (12 transients of 7.1 ns) took 0.76 s to 0.79 s on one core, of which about 0.2 s is loading the models.
+The same seeds gave 10.64 mV on the schematic, with the input pair drawn at 9.80 mV. A seed hands its draws to the instances in netlist order, and the extraction lists every finger and every dummy as its own instance in another order, so the RC cell and the schematic draw different samples from the same seeds.
+
+One RC sample of the `offset` bench (12 transients of 7.1 ns) took 5.8 s on one idle core before the bench was signed off on the extraction, against 0.76 s to 0.79 s on the schematic. The corner runs take about as long.
 
 ## Sign-off
 
-`signoff/strongarm.toml` includes the locked limits, names the schematic as the cell (`layout = ""`), and holds the `offset`, `settle` and `draws` benches, the project rows `pelgrom_n`, `pelgrom_p` and `offset_nominal` with their goals, and `strongarm.spice` and `sizes.csv` as rebuilt views. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the netlist that sign-off gives the bench and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure. The post finds the devices of the cell by their schematic names, so on an RC extraction, whose devices are renumbered, it stops with an error, and the layout must point it at the schematic netlist. Until the cell has a layout, sign-off measures a row on the schematic as its item `ROW/schematic`. The locked goal `offset_over_prediction` reads the rows on the layout, so the project goal `offset_over_prediction_schematic` holds the same bounds of 0.75 to 1.25 on the schematic items.
+`signoff/strongarm.toml` includes the locked limits and names the built layout and the schematic netlist as the cell, extracted with resistance. It holds the `offset`, `settle`, `draws`, `pair_draws` and `guardring` benches, the project rows `pelgrom_n`, `pelgrom_p`, `offset_nominal` and `guard_ring` with their goals, `strongarm.spice` and `sizes.csv` as rebuilt views, and the ring-gap fault. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post --schematic blocks/strongarm/strongarm.spice`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the schematic at the committed sizes, whichever netlist the bench simulates, and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure.
+
+The guard-ring check runs once, at tt, as the command bench `guardring` with `--netlist "$SIGNOFF_NETLIST"`. Sign-off takes figures from a command bench only when the command has read the cell's netlist, and the check uses it to require a label for every port. Sign-off also takes no fault on a goal, so the figure is held by the binding project row `guard_ring` (at least 1) and by the goal of the same name. The fault `pring_gap` (`tests/faults/pring_gap.patch`, built with `make strongarm-build`) cuts a gap of one tap width through the left side of the p-tap ring, and the check then prints `guardring: gap in the p-tap ring near (-9.55, 1.705) um` and `guard_ring = 0`.
 
 | Check | State |
 |---|---|
 | lock | pass |
-| drc, lvs, pex, lef | not applicable, no layout yet |
+| drc | pass, no violation in the kit's deck |
+| lvs | pass, 15 devices and 7 ports |
+| pex | pass, RC |
+| lef | not applicable, no LEF yet |
 | rebuilt | pass, `blocks/strongarm/strongarm.spice` and `blocks/strongarm/sizes.csv` |
-| spec | open. `offset_predicted` (9.055 mV) and `offset_sigma` (10.64 mV) are met on the schematic and pending for the layout. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006) and `offset_nominal` (0.078 mV) are met, and `wrong_decisions` has no `decide` bench yet. |
-| goals | open. `offset_over_prediction_schematic` (1.175), `pelgrom_an_ratio` and `pelgrom_ap_ratio` pass. `offset_over_prediction` and `systematic_offset_mv` are pending for the layout. |
-| faults | not applicable. The planted prediction fault is the unit test `prediction-fault-sigmas` (Checks of the model), and the ring-gap fault waits for the layout. |
+| spec | SPEC_STATE |
+| goals | GOALS_STATE |
+| faults | FAULTS_STATE |
 
-The run at 5912425 ends in `SIGNOFF OPEN`, with the figures above. In `.ci/run` at 6f48a55 its spec check took 48 s on two cores: 106 runs of the `offset` bench, of which the one at tt carries the post. Under sign-off the post gets one core, where the sensitivity deck takes 12 s and the 200 fit runs about 40 s, so the post is the longest single run of the check.
+SIGNOFF_TIME
 
-`.ci/run` on a clean clone of 6f48a55 (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 13 min 16 s. `make build` with the pick took about 26 s, `make test` 72 s for 694 tests with the one listed miss `slow-ramp-t1`, tiq 49 s and flash3 10 min 0 s (spec 524 s, faults 76 s), both `SIGNOFF PASS`, and strongarm 49 s in `SIGNOFF OPEN`. The run at fa529cf took 10 min 40 s. Of the 2 min 36 s more, 98 s are the spec checks of tiq and flash3, which this change leaves alone (36 s against 29 s and 524 s against 433 s), so most of the difference lies in the speed of the host. The strongarm spec check took 15 s less than its 63 s then. Of `make test`, the prediction tests then took about 35 s. Since bb2774a the sensitivity comparison shares the gate deck of the sample-by-sample test, and `prediction_samples.test` with `prediction_search.test` took 30 s run alone on two cores.
+The planted prediction fault stays the unit test `prediction-fault-sigmas`, which reads the sensitivities, fit samples and 100-sample sigma of the named run in `doc/strongarm_run`. Against this run's 8.285 mV the patched copy's 16.756 mV gives a ratio of 0.494, outside 0.75 to 1.25, and the unpatched copy's 9.055 mV gives 0.915.
