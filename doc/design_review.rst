@@ -113,7 +113,7 @@ Fourth review
      - Dropping the sqrt(2) of the pair from the Pelgrom fit made the tool stop with an error, which is no catch, and with the error relaxed the tool picked Ni again while the layout kept the committed one, so the ratio stayed near 1.
      - A planted case that could not be caught.
      - The pick writes a committed ``sizes.csv``, and sign-off predicts at the committed sizes only. The fit against the kit is a figure with a goal (0.8 to 1.2), not an error. The planted case adds the sensitivity terms as sigmas instead of squares, in a unit test on a copy of the tool.
-     - The test ``prediction-fault-sigmas`` applies ``tests/faults/prediction_sigmas.patch`` to a copy of the tool and predicts from the sensitivities and fit of the sign-off at 5912425 (``doc/strongarm_run``): 16.756 mV, a ratio of 0.635 to that run's 100-sample sigma of 10.641 mV, where the unpatched copy gives 9.0551 mV and 1.175. The pick writes ``sizes.csv`` (Ni = 2), ``make strongarm-build`` picks again under ``build/strongarm/pick``, and sign-off compares the two as a rebuilt view. In sign-off the post of the ``offset`` bench predicts at the committed sizes only. The fit is a figure: the same post prints ``an_ratio`` and ``ap_ratio`` (1.082 and 1.006), and the goals ``pelgrom_an_ratio`` and ``pelgrom_ap_ratio`` hold them (strongarm description, Pelgrom fit and Offset prediction).
+     - The test ``prediction-fault-sigmas`` applies ``tests/faults/prediction_sigmas.patch`` to a copy of the tool and predicts from the sensitivities and fit of the named sign-off in ``doc/strongarm_run``, the RC run at 97deede: 16.756 mV, a ratio of 0.494 to that run's 100-sample sigma of 8.285 mV, where the unpatched copy gives 9.0551 mV and 0.915. The pick writes ``sizes.csv`` (Ni = 2), ``make strongarm-build`` picks again under ``build/strongarm/pick``, and sign-off compares the two as a rebuilt view. In sign-off the post of the ``offset`` bench predicts at the committed sizes only. The fit is a figure: the same post prints ``an_ratio`` and ``ap_ratio`` (1.082 and 1.006), and the goals ``pelgrom_an_ratio`` and ``pelgrom_ap_ratio`` hold them (strongarm description, Pelgrom fit and Offset prediction).
    * - U2
      - Abutted fingers share a diffusion, so an abutted A B B A row of the input pair puts about 0.4 fF more on p than on q, and dummies on VSS short p to VSS. The n latch shares no net across its sides, so an abutted row shorts them.
      - LVS failure or a systematic offset beyond the 5 mV goal.
@@ -123,7 +123,7 @@ Fourth review
      - At Ni = 4, Nn = 4, Np = 2, Nt = 4, seeds 1 to 100 gave 8.25 mV and seeds 101 to 300 gave 7.32 mV, 1.15 times the prediction when pooled, and the excess was put down to the first seeds only.
      - The plan's own 10% check would have failed with no cause named.
      - A seed hands the same draws to the same positions, so every fit area is in one deck, the pair's S is measured, the model is checked sample by sample, and the drawn spread of the input pair is reported beside the ratio.
-     - The Pelgrom fit runs all ten pairs in one deck, and ``make strongarm-study`` puts its two sizes in one deck a seed. In its 300 samples the committed cell's sigma is 1.076 times the prediction with the input pair drawn 1.027 times the fit's spread, and (4, 2, 2, 4) gives 0.945 with 0.930 (``doc/strongarm_study.md``). The ``draws`` bench reads each sample's drawn threshold differences, and in the sign-off's 100 samples the input pair drew 9.80 mV against the kit's 8.2 mV, next to an offset sigma of 10.64 mV (strongarm description, Results). The test ``strongarm-draws-area`` shows the position-by-position draw: at one seed the input pair's difference halves from 2 to 8 fingers a side while the latch pairs' stay the same. The sample-by-sample check is U4.
+     - The Pelgrom fit runs all ten pairs in one deck, and ``make strongarm-study`` puts its two sizes in one deck a seed. In its 300 samples the committed cell's sigma is 1.076 times the prediction with the input pair drawn 1.027 times the fit's spread, and (4, 2, 2, 4) gives 0.945 with 0.930 (``doc/strongarm_study.md``). The ``draws`` bench reads each sample's drawn threshold differences, and in the schematic sign-off's 100 samples the input pair drew 9.80 mV against the kit's 8.2 mV, next to an offset sigma of 10.64 mV. On the RC extraction the ``pair_draws`` bench reads the same figure, and in sign-off's 100 samples at 97deede the input pair drew 8.05 mV, next to an offset sigma of 8.285 mV and a ratio of 0.915 (strongarm description, Results). The test ``strongarm-draws-area`` shows the position-by-position draw: at one seed the input pair's difference halves from 2 to 8 fingers a side while the latch pairs' stay the same. The sample-by-sample check is U4.
    * - U4
      - A prediction from the input pair alone is 18% low at Ni = 4 and about 9% low at Ni = 2, both inside the proof's 25%, and the 10% check ran once before the layout, never in CI.
      - A wrong prediction could pass the proof.

@@ -91,7 +91,7 @@ A p-tap ring of 0.41 µm of tap, contacted along its middle and covered by local
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS | 15 devices and 7 ports match, the dummies dropped |
 
-`tile.tcl` draws the quads for two fingers a side only. A `sizes.csv` with Ni, Nn or Np other than 2, or an odd Nt, stops the build with an error, and the four-finger checkerboard (A B A B over B A B A) stands in `signoff/pending`.
+`tile.tcl` draws the quads for two fingers a side only. A `sizes.csv` with Ni, Nn or Np other than 2, or an odd Nt, stops the build with an error. The four-finger checkerboard of the plan (A B A B over B A B A) is not drawn. Its own and crossing wires need about twice the channel tracks, and in the latch quads the crossings of the outer columns collide on metal 1, so each quad would need four metal 3 tracks. `tests/strongarm_tile.test` runs the script in a copy with four fingers a side on every test run, and prints the result as the listed miss `strongarm-tile-four`. The locked pending list takes no new project row, so the miss is where the gap is recorded.
 
 ### Guard-ring check
 
@@ -101,7 +101,7 @@ A p-tap ring of 0.41 µm of tap, contacted along its middle and covered by local
 
 ### Extraction
 
-Sign-off extracts the cell with resistance (`parasitics = "rc"`): 2,270 resistors and 204 capacitors. `make strongarm-caps` reads the wiring capacitance of each latch node from that netlist with `tools/views/node_caps.tcl`, which sums every capacitor with one terminal on a net and writes `doc/strongarm_caps.md`. The figures below are from the extraction at PLACEHOLDER_COMMIT.
+Sign-off extracts the cell with resistance (`parasitics = "rc"`): 2,270 resistors and 204 capacitors. `make strongarm-caps` reads the wiring capacitance of each latch node from that netlist with `tools/views/node_caps.tcl`, which sums every capacitor with one terminal on a net and writes `doc/strongarm_caps.md`. The figures below are from the extraction at 97deede.
 
 | Net | Capacitance (fF) | Partner | Capacitance (fF) | Difference (fF) |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ The tests run the decks under the kit's models outside sign-off (`tests/strongar
 
 The sizing tool fits its own Pelgrom coefficients (`tools/tiqsize/pelgrom.tcl`), which the offset prediction uses. One deck holds diode-connected nfet and pfet pairs at 1, 2, 4, 8 and 16 fingers a side, each at 1 µA a finger, because separate decks with the same seed would repeat one set of draws at every area. The deck reads the kit's `tt_mm` section, whose include files it names one by one, because ngspice reads the section through `.lib` in 3.7 s a run against 0.2 s. Seeds 1 to 200 each run one `op`, and the gate differences go into `samples.csv`. The sample sigma of every area and a least-squares fit through the origin of σ = A·sqrt(2)/sqrt(W·L·N) give A_n and A_p. The tool reads the kit's coefficient at run time from `sw_mm_vth0_*` in the kit's global parameters and `mismatch_factor` of `tt_mm`, and checks that the threshold shift is the only random term of both devices. Under sign-off it also reads the netlist of the cell and refuses any kit device other than the two fitted fingers.
 
-`make pelgrom` gives these figures, and so does the post of the `offset` bench at tt, which runs the same 200 seeds beside the sensitivities (`signoff run signoff/strongarm.toml` at 79f98fd and again at 5912425, where the fit moved into the post). Under sign-off the post runs on the one core that sign-off gives each run, and the 200 runs take about 40 s there.
+`make pelgrom` gives these figures, and so does the post of the `offset` bench at tt, which runs the same 200 seeds beside the sensitivities (`signoff run signoff/strongarm.toml` at 79f98fd, again at 5912425, where the fit moved into the post, and at 97deede on the RC extraction, where the post still predicts on the schematic). Under sign-off the post runs on the one core that sign-off gives each run, and the 200 runs take about 40 s there.
 
 | Type | Fingers a side | σ(ΔVgs) (mV) | Fit (mV) | Kit (mV) |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ A_i is the fitted A_n or A_p of the device's type, and W·L·mult_i is its area 
 
 The tool writes its own search for several cells at once, with the range, clock, loads, step and end checks of `benches/strongarm/offset.sp`. The test `prediction-search-bench` holds the two together: at seed 1 a cell under the tool's search and the offset bench give the same offset to the last digit (11.953 mV). `prediction-search-cells` runs three cells with sources of 30 mV on INP, 50 mV on INN and 81 mV on INP in one deck, and finds -30 mV and +50 mV within 0.16 mV and no offset for the third.
 
-The sensitivities at the committed sizes (2, 2, 2, 4), tt and a 1.4 V common mode, from the post of the `offset` bench in the sign-off at 5912425 (`doc/strongarm_run`), are given below. The threshold column is a second simulation by `make strongarm-study` at bca51a9, in which the kit's `delvto` of the device is changed by 5 mV with `alter` in place of the gate source. It agrees within 7% on every device whose term counts. The gate source underestimates the kit's threshold shift by 2.2% on the input pair and by 5% to 7% on the latches, because the kit's models of both devices degrade the mobility with Vgsteff + 2·Vth (mobmod = 0), so a threshold shift also moves the mobility and a gate source does not. The test `prediction-samples-sensitivities` holds the two within 10% of each other and checks the signs, the mirror symmetry of the two sides and the exact S of the input pair.
+The sensitivities at the committed sizes (2, 2, 2, 4), tt and a 1.4 V common mode, from the post of the `offset` bench in the sign-offs at 5912425 and 97deede, which gave the same figures to the last digit (`doc/strongarm_run` holds the second), are given below. The threshold column is a second simulation by `make strongarm-study` at bca51a9, in which the kit's `delvto` of the device is changed by 5 mV with `alter` in place of the gate source. It agrees within 7% on every device whose term counts. The gate source underestimates the kit's threshold shift by 2.2% on the input pair and by 5% to 7% on the latches, because the kit's models of both devices degrade the mobility with Vgsteff + 2·Vth (mobmod = 0), so a threshold shift also moves the mobility and a gate source does not. The test `prediction-samples-sensitivities` holds the two within 10% of each other and checks the signs, the mirror symmetry of the two sides and the exact S of the input pair.
 
 | Devices | Role | Fingers | S, gate source | S, threshold | σ(Vth) (mV) | Term (mV) |
 |---|---|---|---|---|---|---|
@@ -208,7 +208,7 @@ The square root of the sum is 9.055 mV, which is the printed `predicted_mv` of 9
 
 The sample-by-sample test `prediction-samples-model` (`tests/prediction_samples.test`) runs 60 schematic samples at tt, seeds 1 to 60, at the committed sizes. In each sample one `op` reads the `delvto` of every device before the search, and the predicted offset is the sum of S_i times the device's shift from its value without mismatch. Against the simulated offsets the RMS difference must stay under 15% of their sigma and the slope of a fit through the origin within 0.9 to 1.1. The test gave a sigma of 11.058 mV, an RMS difference of 0.298 mV (2.7% of the sigma) and a slope of 1.0265. The same samples predicted from the input pair alone give 18.4% and fail, so the check sees the latch terms at this common mode. `prediction::model_check` has its own cases just past and just inside both limits, and a garbled, short or missing samples file fails.
 
-The planted case of the fourth review (U1) is `tests/faults/prediction_sigmas.patch`, which adds the terms as sigmas instead of squares. `prediction-fault-sigmas` applies it to a copy of the tool and predicts from the sensitivities and fit samples of the sign-off at 5912425 (`doc/strongarm_run`). The prediction rises to 16.756 mV, and the ratio to that run's 100-sample sigma of 10.641 mV falls to 0.635, outside 0.75 to 1.25. An unpatched copy gives back the run's 9.0551 mV and a ratio of 1.175.
+The planted case of the fourth review (U1) is `tests/faults/prediction_sigmas.patch`, which adds the terms as sigmas instead of squares. `prediction-fault-sigmas` applies it to a copy of the tool and predicts from the sensitivities and fit samples of the named sign-off in `doc/strongarm_run`, now the RC run at 97deede. The prediction rises to 16.756 mV, and the ratio to that run's 100-sample sigma of 8.285 mV falls to 0.494, outside 0.75 to 1.25. An unpatched copy gives back the run's 9.0551 mV and a ratio of 0.915. Against the schematic run at 5912425 (10.641 mV) the same patch gave 0.635.
 
 ### Study of 300 samples
 
@@ -219,24 +219,24 @@ The planted case of the fourth review (U1) is `tests/faults/prediction_sigmas.pa
 | 2, 2, 2, 4 | 9.055 | 9.748 | 1.076 | 1.027 | 1.112 |
 | 4, 2, 2, 4 | 6.432 | 6.076 | 0.945 | 0.930 | 1.006 |
 
-Both sizes are within 10%. The ratios follow the spread that the input pair happened to draw. The committed cell's first 100 seeds are those of sign-off, with a sigma of 10.64 mV, and over seeds 1 to 100 its input pair drew 9.80 mV, the figure of the `draws` bench. The sample-by-sample check over 300 samples gives an RMS difference of 2.6% and slopes of 1.025 and 1.023, which is about the 2.2% by which the gate source underestimates the input pair's threshold term.
+Both sizes are within 10%. The ratios follow the spread that the input pair happened to draw. The schematic's first 100 seeds are those of the schematic sign-off at 5912425, with a sigma of 10.64 mV, and over seeds 1 to 100 its input pair drew 9.80 mV, the figure of the `draws` bench. The sample-by-sample check over 300 samples gives an RMS difference of 2.6% and slopes of 1.025 and 1.023, which is about the 2.2% by which the gate source underestimates the input pair's threshold term.
 
 ## Results
 
-All figures are from `signoff run signoff/strongarm.toml` at ad2f91a on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run.
+All figures are from `signoff run signoff/strongarm.toml` at 97deede on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run.
 
 | Corner | Offset without mismatch (mV) |
 |---|---|
-| tt | RC_TT |
-| ss_cold_low | RC_SSC |
-| ss_hot_low | RC_SSH |
-| ff_cold_high | RC_FFC |
-| sf_cold_low | RC_SFC |
-| fs_hot_high | RC_FSH |
+| tt | -0.234 |
+| ss_cold_low | -0.078 |
+| ss_hot_low | -0.391 |
+| ff_cold_high | -0.234 |
+| sf_cold_low | -0.078 |
+| fs_hot_high | -0.547 |
 
-The worst is RC_WORST mV at RC_WORST_CORNER, against the goal `systematic_offset_mv` of 5 mV. The schematic gave ±0.078 mV at every corner, the middle of the last interval on either side of zero.
+The worst is 0.547 mV at fs_hot_high, against the goal `systematic_offset_mv` of 5 mV. The schematic gave ±0.078 mV at every corner, the middle of the last interval on either side of zero.
 
-At tt without mismatch the prediction is 9.055 mV against the row's 10 mV. In 100 samples at tt (seeds 1 to 100) the offset sigma is 8.285 mV against the row's 12.5 mV, 0.915 times the prediction, inside the locked goal's 0.75 to 1.25. The mean is +0.63 mV, and the samples span -20.70 mV to +22.42 mV. The input pair's drawn threshold difference in the same 100 samples has a sigma of 8.05 mV, 0.98 times the kit's 8.2 mV and 0.91 times the fit's 8.875 mV, from `signoff sim signoff/strongarm.toml pair_draws --corner tt --samples 100` at ad2f91a. The ratio thus follows the spread that the input pair happened to draw, as in the study of 300 samples.
+At tt without mismatch the prediction is 9.055 mV against the row's 10 mV. In 100 samples at tt (seeds 1 to 100) the offset sigma is 8.285 mV against the row's 12.5 mV, 0.915 times the prediction, inside the locked goal's 0.75 to 1.25. The mean is +0.63 mV, and the samples span -20.70 mV to +22.42 mV. The input pair's drawn threshold difference in the same 100 samples has a sigma of 8.05 mV, 0.98 times the kit's 8.2 mV and 0.91 times the fit's 8.875 mV, from `signoff sim signoff/strongarm.toml pair_draws --corner tt --samples 100` at ad2f91a, whose layout and netlist are those of 97deede. The ratio thus follows the spread that the input pair happened to draw, as in the study of 300 samples.
 
 The same seeds gave 10.64 mV on the schematic, with the input pair drawn at 9.80 mV. A seed hands its draws to the instances in netlist order, and the extraction lists every finger and every dummy as its own instance in another order, so the RC cell and the schematic draw different samples from the same seeds.
 
@@ -256,10 +256,10 @@ The guard-ring check runs once, at tt, as the command bench `guardring` with `--
 | pex | pass, RC |
 | lef | not applicable, no LEF yet |
 | rebuilt | pass, `blocks/strongarm/strongarm.spice` and `blocks/strongarm/sizes.csv` |
-| spec | SPEC_STATE |
-| goals | GOALS_STATE |
-| faults | FAULTS_STATE |
+| spec | pass. `offset_predicted` 9.055 mV, `offset_sigma` 8.285 mV and the project row `guard_ring` 1 are met. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006) and `offset_nominal` (0.547 mV) are met, and `wrong_decisions` is not measured, because the `decide` bench is not built yet. |
+| goals | pass. `offset_over_prediction` 0.915, `systematic_offset_mv` 0.547 mV, `guard_ring` 1, `pelgrom_an_ratio` 1.082 and `pelgrom_ap_ratio` 1.006. |
+| faults | pass. `pring_gap` fails `guard_ring`. |
 
-SIGNOFF_TIME
+The run at 97deede ends in `SIGNOFF PASS`. It took 3 min 0 s on six cores of an otherwise idle host. The same configuration at ad2f91a, whose checks differ only in the pending list, took 7 min 54 s on two cores (`taskset -c 0,1 make signoff CONFIGS=signoff/strongarm.toml`), of which the spec check took 405 s for 106 runs of the `offset` bench on the RC extraction (the one at tt with the post) and the guard-ring check, and the ring-gap fault 68 s. That run ended in `SIGNOFF FAIL` on the lock check alone, for two project rows that the locked pending list does not take, and the rows were removed for 97deede.
 
 The planted prediction fault stays the unit test `prediction-fault-sigmas`, which reads the sensitivities, fit samples and 100-sample sigma of the named run in `doc/strongarm_run`. Against this run's 8.285 mV the patched copy's 16.756 mV gives a ratio of 0.494, outside 0.75 to 1.25, and the unpatched copy's 9.055 mV gives 0.915.

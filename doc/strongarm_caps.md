@@ -1,4 +1,4 @@
-Written by make strongarm-caps (tools/views/node_caps.tcl) from the RC extraction build/extracted/strongarm.spice of commit 53621be.
+Written by make strongarm-caps (tools/views/node_caps.tcl) from the RC extraction build/extracted/strongarm.spice of commit 97deede.
 
 | Net a | Net b | a (fF) | b (fF) | a − b (fF) |
 |---|---|---:|---:|---:|
