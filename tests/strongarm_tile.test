@@ -1,8 +1,6 @@
 package require tcltest
 namespace import -force tcltest::*
 
-source tests/misses.tcl
-
 # the layout script runs in a copy of the sources that it reads, with the given sizes.csv, and
 # writes under the copy's own build folder
 proc strongarm_tile {name sizes} {
@@ -26,10 +24,15 @@ test strongarm-tile-odd-tail "an odd tail count stops the build" -body {
     strongarm_tile odd_tail tests/cases/strongarm_sizes_odd_tail.csv
 } -result {1 {{tile.tcl: strongarm::sizes: nt = 3; the tail is drawn as an even count}} 0}
 
-# the plan draws four fingers a side as A B A B over B A B A, which the script does not yet
-misses::listed_miss strongarm-tile-four "four fingers a side give a layout" {
-    lassign [strongarm_tile four tests/cases/strongarm_sizes_four.csv] status errors written
-    dict create pass [expr {$status == 0 && $written}] figure [expr {$written ? "a layout" : "no layout, [lindex $errors 0]"}]
-}
+test strongarm-tile-six "six fingers a side stop the build" -body {
+    strongarm_tile six tests/cases/strongarm_sizes_six.csv
+} -result {1 {{tile.tcl: strongarm::sizes: ni = 6; the checkerboard quads are drawn for two or four fingers a side}} 0}
+
+# four fingers a side are two-finger units, whose rings the project's check reads
+test strongarm-tile-four "four fingers a side give a layout with closed rings" -body {
+    set result [strongarm_tile four tests/cases/strongarm_sizes_four.csv]
+    set output [exec tclsh tools/guardring/check.tcl build/tests/strongarm_tile/four/build/strongarm/strongarm.gds strongarm 2>/dev/null]
+    lappend result [regexp -all -inline -line {^guard_ring = \d$} $output]
+} -result {0 {} 1 {{guard_ring = 1}}}
 
 rename strongarm_tile {}

@@ -10,10 +10,11 @@ namespace eval strongarm {
     variable centre 1.5
 
     # vertical metal 2 spines: P and Q, xp and xq (and INP and INN in the input quad),
-    # OUTP and OUTN; the left one of each pair, the right one at +x
+    # OUTP and OUTN; the left one of each pair, the right one at +x. The outer two and the
+    # rings are placed by the width of the quads.
     variable spine_pq 1.0
-    variable spine_x 6.2
-    variable spine_out 7.0
+    variable spine_x
+    variable spine_out
 
     # rows and quads in um above their rail; a quad's top row is its bottom row mirrored
     variable quad_height 7.0
@@ -21,8 +22,8 @@ namespace eval strongarm {
 
     # tap rings: width, and the inner edges of the p-tap ring and the n-tap ring
     variable ring 0.41
-    variable pring_x 9.2
-    variable nring_x 7.95
+    variable pring_x
+    variable nring_x
     variable nwell_over 0.33
 
     # the routine that paints mirrors x about the axis when flip is set, and adds base to y
@@ -98,6 +99,47 @@ proc strongarm::inner {k} { expr {[slot $k] + $tiq::width - 0.145} }
 proc strongarm::outer {k} { expr {[slot $k] + 0.145} }
 proc strongarm::gate {k} { expr {[slot $k] + $tiq::width / 2.0} }
 
+# A quad side is one unit next to the axis: a single finger, or for four fingers a side two
+# fingers that share the drain in the middle, with the source on both outer diffusions.
+# Its columns are the inner one, the one that the latch routing takes outward (the single
+# finger's outer column, or the shared drain), the outer edge, and the contacted gate.
+namespace eval strongarm {
+    variable unit 1
+}
+
+proc strongarm::unit_width {} {
+    variable unit
+    expr {$unit == 1 ? $tiq::width : $tiq::width + $tiq::pitch}
+}
+
+proc strongarm::unit_left {} {
+    variable centre
+    expr {-($centre + [unit_width])}
+}
+
+proc strongarm::quad_inner {} { expr {[unit_left] + [unit_width] - 0.145} }
+proc strongarm::quad_outer {} {
+    variable unit
+    expr {[unit_left] + ($unit == 1 ? 0.145 : $tiq::pitch + 0.145)}
+}
+proc strongarm::quad_edge {} { expr {[unit_left] + 0.145} }
+proc strongarm::quad_gate {} { expr {[unit_left] + [unit_width] - $tiq::width / 2.0} }
+
+# left edge of the dummy outside the unit, and the outer edge of a quad of a given unit
+proc strongarm::quad_dummy {} {
+    variable gap
+    expr {[unit_left] - $gap - $tiq::width}
+}
+
+proc strongarm::quad_extent {count} {
+    variable unit
+    set saved $unit
+    set unit [expr {$count / 2}]
+    set extent [expr {-[quad_dummy]}]
+    set unit $saved
+    return $extent
+}
+
 # bounding box of a drawn cell in internal units, kept for placement; measuring loads the
 # cell, so every cell is measured before the cell that places it is loaded
 proc strongarm::measure {cell} {
@@ -164,13 +206,55 @@ proc strongarm::dummy {type} {
     measure $cell
 }
 
-# a quad row of the checkerboard: one side's finger next to the axis, a dummy outside it
+# a finger with its left edge at x in both halves of a row, mirrored onto the right
+proc strongarm::place_pair {cell orient x y facing} {
+    set right [expr {-$x - $tiq::width}]
+    set mirror [dict get {"" h h ""} $orient]
+    if {$facing eq "down"} {
+        set orient [dict get {"" v h 180} $orient]
+        set mirror [dict get {"" v h 180} $mirror]
+    }
+    place $cell $orient [expr {$orient in {h 180} ? $x + $tiq::width : $x}] $y
+    place $cell $mirror [expr {$mirror in {h 180} ? $right + $tiq::width : $right}] $y
+}
+
+# a quad row of the checkerboard: one side's unit next to the axis, a dummy outside it. A
+# single finger takes orient; the two fingers of a unit face each other across their drain.
+proc strongarm::quad_row {finger dummy orient y facing} {
+    variable unit
+    if {$unit == 1} {
+        place_pair $finger $orient [unit_left] $y $facing
+    } else {
+        place_pair $finger "" [unit_left] $y $facing
+        place_pair $finger h [expr {[unit_left] + $tiq::pitch}] $y $facing
+        bridge [expr {$facing eq "up" ? 0 : 1}]
+    }
+    place_pair $dummy "" [quad_dummy] $y $facing
+}
+
 proc strongarm::quad_rows {finger dummy orient y} {
     variable quad_height
-    pair $finger 1 $orient $y
-    pair $dummy 2 "" $y
-    pair $finger 1 $orient [expr {$y + $quad_height}] down
-    pair $dummy 2 "" [expr {$y + $quad_height}] down
+    variable base
+    set base $y
+    quad_row $finger $dummy $orient $y up
+    quad_row $finger $dummy $orient [expr {$y + $quad_height}] down
+}
+
+# poly joining the two gates of a unit just past the finger tops, in both halves
+proc strongarm::bridge {top} {
+    variable flip
+    variable quad_height
+    set low [expr {[tiq::finger_top] - 0.1}]
+    set high [expr {[tiq::finger_top] + 0.22}]
+    if {$top} {
+        lassign [list [expr {$quad_height - $high}] [expr {$quad_height - $low}]] low high
+    }
+    set outer [expr {[unit_left] + $tiq::width / 2.0 - 0.5}]
+    set saved $flip
+    foreach flip {0 1} {
+        paint poly $outer $low [expr {[quad_gate] + 0.5}] $high
+    }
+    set flip $saved
 }
 
 # gate poly of a bottom-row finger centred on x, up to a contact at y; a top-row one reaches down
@@ -219,13 +303,12 @@ proc strongarm::top_to_spine {x y x_spine} {
     via1 $x_spine $y
 }
 
-# the crossing of a net pair on the inner columns of the top row: the right column goes left
-# on metal 3 to the left spine, the left column right on metal 1 to the right spine
-proc strongarm::cross_inner {} {
+# the crossing of a net pair on the column at x of the top row (x left of the axis): the right
+# column goes left on metal 3 to the left spine, the left column right on metal 1 to the right one
+proc strongarm::cross {x} {
     variable quad_height
     variable cross_high
     variable spine_pq
-    set x [inner 1]
     set y $cross_high
 
     riser metal1 [expr {-$x}] [expr {$y - 0.145}] [expr {$quad_height - 1.7}]
@@ -246,8 +329,8 @@ proc strongarm::latch_cross {} {
     variable join
     variable gate_high
     variable spine_x
-    set outer [outer 1]
-    set gate [gate 1]
+    set outer [quad_outer]
+    set gate [quad_gate]
 
     gate_up $gate $join
     mcon $gate $join
@@ -276,10 +359,18 @@ proc strongarm::latch_cross {} {
     }
 }
 
-# input quad: sources outer on the tail risers, drains inner to P and Q, gates to INP and INN
-proc strongarm::input_quad {y} {
+# source columns of an input unit, on the tail risers: a single finger's outer column, or
+# both outer diffusions of a unit
+proc strongarm::tail_columns {} {
+    variable unit
+    expr {$unit == 1 ? [list [quad_outer]] : [list [quad_edge] [quad_inner]]}
+}
+
+# input quad: sources on the tail risers, drains to P and Q, gates to INP and INN
+proc strongarm::input_quad {count y} {
     variable base
     variable flip
+    variable unit
     variable quad_height
     variable own
     variable gate_low
@@ -287,15 +378,19 @@ proc strongarm::input_quad {y} {
     variable gate_high
     variable spine_pq
     variable spine_x
+    set unit [expr {$count / 2}]
     quad_rows tiq_nfinger_free strongarm_ndummy "" $y
     set base $y
-    set gate [gate 1]
+    set gate [quad_gate]
+    set drain [expr {$unit == 1 ? [quad_inner] : [quad_outer]}]
     set middle [expr {[tiq::diff_bottom] + $tiq::diff_w / 2.0}]
 
     foreach flip {0 1} {
-        to_spine [inner 1] $own -$spine_pq
-        via1 [outer 1] $middle
-        via1 [outer 1] [expr {$quad_height - $middle}]
+        to_spine $drain $own -$spine_pq
+        foreach x [tail_columns] {
+            via1 $x $middle
+            via1 $x [expr {$quad_height - $middle}]
+        }
         gate_up $gate $gate_low
         wire locali $gate -$spine_x $gate_low 0.085
         mcon -$spine_x $gate_low
@@ -318,43 +413,60 @@ proc strongarm::input_quad {y} {
     }
 
     # P takes metal 3 here and metal 1 in the n latch
-    cross_inner
+    cross $drain
+    set unit 1
 }
 
-# n latch: sources inner to P and Q, drains outer to xp and xq; here xq takes metal 3
-proc strongarm::nlatch_quad {y} {
+# n latch: sources inner to P and Q, drains outer to xp and xq; here xq takes metal 3. The two
+# sources of a unit are strapped on metal 2 over the fingers.
+proc strongarm::nlatch_quad {count y} {
     variable base
     variable flip
+    variable unit
+    variable quad_height
     variable own
     variable spine_pq
     variable spine_x
+    set unit [expr {$count / 2}]
     quad_rows tiq_nfinger_free strongarm_ndummy h $y
     set base $y
+    set middle [expr {[tiq::diff_bottom] + $tiq::diff_w / 2.0}]
     foreach flip {0 1} {
-        to_spine [inner 1] $own -$spine_pq
-        to_spine [outer 1] $own -$spine_x
+        to_spine [quad_inner] $own -$spine_pq
+        to_spine [quad_outer] $own -$spine_x
+        if {$unit == 2} {
+            foreach height [list $middle [expr {$quad_height - $middle}]] {
+                via1 [quad_edge] $height
+                via1 [quad_inner] $height
+                wire metal2 [quad_edge] [quad_inner] $height 0.15
+            }
+        }
     }
     set flip 0
     latch_cross
     set flip 1
-    cross_inner
+    cross [quad_inner]
     set flip 0
+    set unit 1
 }
 
 # p latch: sources on the rail, drains outer to xp and xq; mirrored, so xp takes metal 3
-proc strongarm::platch_quad {y} {
+proc strongarm::platch_quad {count y} {
     variable base
     variable flip
+    variable unit
     variable own
     variable spine_x
+    set unit [expr {$count / 2}]
     quad_rows tiq_pfinger strongarm_pdummy h $y
     set base $y
     foreach flip {0 1} {
-        to_spine [outer 1] $own -$spine_x
+        to_spine [quad_outer] $own -$spine_x
     }
     set flip 1
     latch_cross
     set flip 0
+    set unit 1
 }
 
 # output buffer row: source on the rail, drain outer to the output riser, gate to xp or xq
@@ -403,7 +515,7 @@ proc strongarm::clock_bar {last} {
 }
 
 # tail row: the clock on every gate, drains inner on one track joined to the tail risers
-proc strongarm::tail_row {count y} {
+proc strongarm::tail_row {count y risers} {
     variable base
     variable clock_track
     set finger tiq_nfinger
@@ -419,9 +531,12 @@ proc strongarm::tail_row {count y} {
             riser metal1 [expr {$sign * [inner $k]}] [expr {[bottom_top] - 0.1}] [expr {$clock_track + 0.145}]
         }
     }
-    wire metal1 [expr {[inner $half] - 0.145}] [expr {-[inner $half] + 0.145}] $clock_track
-    foreach sign {-1 1} {
-        via1 [expr {$sign * [outer 1]}] $clock_track
+    set reach [expr {max(0.145 - [inner $half], [tcl::mathfunc::max {*}[lmap x $risers {expr {0.2 - $x}}]])}]
+    wire metal1 -$reach $reach $clock_track
+    foreach x $risers {
+        foreach sign {-1 1} {
+            via1 [expr {$sign * $x}] $clock_track
+        }
     }
 }
 
@@ -489,8 +604,8 @@ proc strongarm::spine {x y1 y2} {
 proc strongarm::sizes {file} {
     set table [read_sizes $file]
     foreach name {ni nn np} {
-        if {[dict get $table $name] != 2} {
-            error "strongarm::sizes: $name = [dict get $table $name]; the checkerboard quads are drawn for two fingers a side"
+        if {[dict get $table $name] ni {2 4}} {
+            error "strongarm::sizes: $name = [dict get $table $name]; the checkerboard quads are drawn for two or four fingers a side"
         }
     }
     set nt [dict get $table nt]
@@ -516,6 +631,23 @@ proc strongarm::cell {name table} {
     variable clock_track
     variable bar
 
+    variable unit
+    variable gap
+    set ni [dict get $table ni]
+    set nn [dict get $table nn]
+    set np [dict get $table np]
+    set nt [dict get $table nt]
+
+    # the outer spines clear the widest quad, the n-tap ring clears them and the widest pfet
+    # row, and the p-tap ring clears the n-well and the widest nfet row
+    set spine_x [expr {max([quad_extent $ni], [quad_extent $nn], [quad_extent $np]) + 0.72}]
+    set spine_out [expr {$spine_x + 0.8}]
+    set nring_x [expr {max($spine_out + 0.95, max(-[slot 3], [quad_extent $np]) + 0.28)}]
+    set pring_x [expr {max($nring_x + $ring + $nwell_over + 0.51, -[slot [expr {$nt / 2 + 1}]] + 0.6)}]
+    set unit [expr {$ni / 2}]
+    set tails [tail_columns]
+    set unit 1
+
     # every leaf is drawn and measured before the top cell is loaded
     dummy n
     dummy p
@@ -536,12 +668,12 @@ proc strongarm::cell {name table} {
     set well_top [expr {$nring_top + $ring + $nwell_over}]
     set pring_top [expr {$nring_top + $ring + 0.79}]
 
-    tail_row [dict get $table nt] $tail
-    input_quad $input
-    nlatch_quad $nlatch
+    tail_row $nt $tail $tails
+    input_quad $ni $input
+    nlatch_quad $nn $nlatch
     buffer_row n $nbuffer
     reset_row $reset
-    platch_quad $platch
+    platch_quad $np $platch
     buffer_row p $pbuffer
     set base 0
 
@@ -567,7 +699,9 @@ proc strongarm::cell {name table} {
         spine [expr {$sign * $spine_x}] [expr {$nlatch + $own - 0.2}] [expr {$pbuffer + $gate_low + 0.2}]
         spine [expr {$sign * $spine_out}] [expr {$nbuffer + $own - 0.2}] [expr {$pbuffer + $own + 0.2}]
         set middle [expr {[tiq::diff_bottom] + $tiq::diff_w / 2.0}]
-        spine [expr {$sign * [outer 1]}] [expr {$tail + $clock_track - 0.2}] [expr {$input + $quad_height - $middle + 0.2}]
+        foreach x $tails {
+            spine [expr {$sign * $x}] [expr {$tail + $clock_track - 0.2}] [expr {$input + $quad_height - $middle + 0.2}]
+        }
     }
 
     # ports and the inner nodes
@@ -582,7 +716,7 @@ proc strongarm::cell {name table} {
     tiq::label_um q metal2 $spine_pq [expr {$nbuffer + 1.0}]
     tiq::label_um xp metal2 -$spine_x [expr {$nbuffer + 1.0}]
     tiq::label_um xq metal2 $spine_x [expr {$nbuffer + 1.0}]
-    tiq::label_um tail metal2 [outer 1] [expr {$input + 1.0}]
+    tiq::label_um tail metal2 [lindex $tails 0] [expr {$input + 1.0}]
     return $name
 }
 
