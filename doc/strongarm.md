@@ -91,7 +91,7 @@ A p-tap ring of 0.41 µm of tap, contacted along its middle and covered by local
 | DRC, Magic's full rules and the kit's KLayout deck | no violation |
 | LVS | 15 devices and 7 ports match, the dummies dropped |
 
-`tile.tcl` draws a quad for two or four fingers a side. With four, each side of a row is one unit of two fingers that share the drain in the middle and hold the source on both outer diffusions, which the U2 fix allows for a multiple of 4. A quad is then a cross-quad of units, A A B B over B B A A in fingers, and not the interleaved A B A B over B A B A of single fingers that the plan names for four. Its centroid is common and its mirror swaps the sides in the same way, and the routing is that of two fingers a side on the same columns: the shared drain takes the single finger's outer column, and the gates of a unit are joined in poly past the finger tops. The input pair's two sources sit on tail risers, and the n latch's are strapped on metal 2 over the fingers. A wider quad moves the outer spines and both rings outward. At (4, 2, 2, 4), (2, 4, 2, 4), (2, 2, 4, 4), (4, 4, 2, 2), (4, 4, 4, 4), (4, 2, 4, 6) and (2, 2, 2, 8) the layout was clean in Magic's full DRC and in sign-off's `drc` and `lvs`, and the guard-ring check passed (scratch builds at PLACEHOLDER_FOUR). On the RC extraction of (4, 2, 2, 4) the offset without mismatch was -0.547 mV at tt, -0.703 mV at ss_hot_low and -0.859 mV at fs_hot_high, with a prediction of 6.43 mV (`signoff sim signoff/strongarm.toml offset --samples 0` in the scratch build). The committed (2, 2, 2, 4) layout is unchanged by the units, to the last shape (KLayout's layout comparison of the GDS before and after). A `sizes.csv` with Ni, Nn or Np other than 2 or 4, or an odd Nt, stops the build with an error. `tests/strongarm_tile.test` builds the committed sizes, (4, 2, 2, 4) with the guard-ring check, and the two refused cases in a copy of the sources.
+`tile.tcl` draws a quad for two or four fingers a side. With four, each side of a row is one unit of two fingers that share the drain in the middle and hold the source on both outer diffusions, which the U2 fix allows for a multiple of 4. A quad is then a cross-quad of units, A A B B over B B A A in fingers, and not the interleaved A B A B over B A B A of single fingers that the plan names for four. Its centroid is common and its mirror swaps the sides in the same way, and the routing is that of two fingers a side on the same columns: the shared drain takes the single finger's outer column, and the gates of a unit are joined in poly past the finger tops. The input pair's two sources sit on tail risers, and the n latch's are strapped on metal 2 over the fingers. A wider quad moves the outer spines and both rings outward. At (4, 2, 2, 4), (2, 4, 2, 4), (2, 2, 4, 4), (4, 4, 2, 2), (4, 4, 4, 4), (4, 2, 4, 6) and (2, 2, 2, 8) the layout was clean in Magic's full DRC and in sign-off's `drc` and `lvs`, and the guard-ring check passed (scratch builds of the tile.tcl of bd4f405). On the RC extraction of (4, 2, 2, 4) the offset without mismatch was -0.547 mV at tt, -0.703 mV at ss_hot_low and -0.859 mV at fs_hot_high, with a prediction of 6.43 mV (`signoff sim signoff/strongarm.toml offset --samples 0` in the scratch build). The committed (2, 2, 2, 4) layout is unchanged by the units, to the last shape (KLayout's layout comparison of the GDS before and after). A `sizes.csv` with Ni, Nn or Np other than 2 or 4, or an odd Nt, stops the build with an error. `tests/strongarm_tile.test` builds the committed sizes, (4, 2, 2, 4) with the guard-ring check, and the two refused cases in a copy of the sources.
 
 ### Guard-ring check
 
