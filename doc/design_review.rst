@@ -118,7 +118,7 @@ Fourth review
      - Abutted fingers share a diffusion, so an abutted A B B A row of the input pair puts about 0.4 fF more on p than on q, and dummies on VSS short p to VSS. The n latch shares no net across its sides, so an abutted row shorts them.
      - LVS failure or a systematic offset beyond the 5 mV goal.
      - No diffusion is shared across the two sides. A unit is a single finger or two fingers with the drain in the middle, and the dummies are separate islands.
-     - LVS of ``signoff run signoff/strongarm.toml``, which matches 15 devices and 7 ports with the 12 dummies dropped, and the goal ``systematic_offset_mv`` on the RC extraction: at most 0.55 mV without mismatch at the six corners (strongarm description, Layout and Results). Every finger of ``blocks/strongarm/tile.tcl`` is its own island 0.4 µm from the next, and every dummy is a separate island with all terminals on its rail. The common mode of 1.4 V was chosen in part to lower the offset per femtofarad of imbalance (strongarm description, Sizes and common mode).
+     - LVS of ``signoff run signoff/strongarm.toml``, which matches 15 devices and 7 ports with the 12 dummies dropped, and the goal ``systematic_offset_mv`` on the RC extraction: at most 0.55 mV without mismatch at the six corners (strongarm description, Layout and Results). Every unit of ``blocks/strongarm/tile.tcl`` is its own island 0.4 µm from the next, a single finger at two fingers a side and two fingers with the drain in the middle at four, and every dummy is a separate island with all terminals on its rail. ``tests/strongarm_tile.test`` builds four fingers a side and runs the guard-ring check on it, and scratch builds of seven mixed sizes passed DRC and LVS (strongarm description, Layout). The common mode of 1.4 V was chosen in part to lower the offset per femtofarad of imbalance (strongarm description, Sizes and common mode).
    * - U3
      - At Ni = 4, Nn = 4, Np = 2, Nt = 4, seeds 1 to 100 gave 8.25 mV and seeds 101 to 300 gave 7.32 mV, 1.15 times the prediction when pooled, and the excess was put down to the first seeds only.
      - The plan's own 10% check would have failed with no cause named.
