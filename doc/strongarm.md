@@ -108,7 +108,7 @@ Sign-off extracts the cell with resistance (`parasitics = "rc"`): 2,270 resistor
 | p | 5.536 | q | 5.637 | -0.101 |
 | xp | 14.626 | xq | 14.546 | +0.080 |
 
-The biggest terms of the p and q difference are the couplings that the crossings leave unequal: p to xq against q to xp (-0.062 fF), p to INP against q to INN (-0.039 fF) and p to xp against q to xq (-0.029 fF). In a probe without mismatch, 0.1 fF on p alone gave 4.6 mV of offset at tt. The offset of the extracted cell without mismatch stays under 0.55 mV at every corner (Results), because the unequal terms are couplings to nodes that move together with p and q, not a load on one side alone.
+The biggest terms of the p and q difference are the couplings that the crossings leave unequal: p to xq against q to xp (-0.062 fF), p to INP against q to INN (-0.039 fF) and p to xp against q to xq (-0.029 fF). The planning probe put 4.6 mV of offset on 0.1 fF of load on p alone at tt, and 1.95 mV on 0.1 fF on xp (radixquant architecture, StrongARM sense amplifier, Layout). As loads, the two differences would thus give a few millivolts, while the extracted cell's offset without mismatch is at most 0.547 mV (Results). Most of each difference is coupling between the two sides' nodes and to the inputs rather than load to a supply, which that probe does not model, and no run here separates the two effects.
 
 A hand estimate of p from the drawn shapes and the kit's coefficients in Magic's tech file checks the size of these figures. The spine on metal 2 is 18.48 µm long and 0.3 µm wide: 5.54 µm² at 17.5 aF/µm² is 0.10 fF, its 37.6 µm of edge at 37.76 aF/µm another 1.42 fF, and its crossings of metal 1 rails and wires, about 0.88 µm² at 133.86 aF/µm², 0.12 fF. The CLK spine runs beside it for 17.9 µm at 0.7 µm, which at 50 aF/µm / (0.7 + 0.3) gives 0.90 fF. The metal 1 of the drain, source and reset columns and their wires, about 5.6 µm² with 31 µm of edge, adds 0.14 fF and 1.26 fF, and the metal 3 of the crossing 0.25 fF. The sum is 4.2 fF against the extraction's 5.54 fF, which also counts the couplings between the crossing wires and to the neighbouring latch nodes that the estimate leaves out.
 
