@@ -178,17 +178,7 @@ proc strongarm::place {cell orient x y} {
 # finger in slot k of both halves of a row whose rail is at y; facing = down puts the rail on
 # top. orient is that of the left finger, which keeps its source on the left when it is ""
 proc strongarm::pair {cell k orient y {facing up}} {
-    set left [slot $k]
-    set right [expr {-$left - $tiq::width}]
-    set mirror [dict get {"" h h ""} $orient]
-    if {$facing eq "down"} {
-        set orient [dict get {"" v h 180} $orient]
-        set mirror [dict get {"" v h 180} $mirror]
-    }
-    set xl [expr {$orient in {h 180} ? $left + $tiq::width : $left}]
-    set xr [expr {$mirror in {h 180} ? $right + $tiq::width : $right}]
-    place $cell $orient $xl $y
-    place $cell $mirror $xr $y
+    place_pair $cell $orient [slot $k] $y $facing
 }
 
 # dummy finger: drain strapped to the rail, gate to the source through local interconnect
