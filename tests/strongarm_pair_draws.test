@@ -72,16 +72,8 @@ test strongarm-pair-draws-failed-run "a run without the kit's models fails with 
     list $status [regexp {^tiqsize: ngspice failed in .*pair_draws: Error: unknown subckt} $output]
 } -result {1 1}
 
-test strongarm-pair-draws-no-init "a SPICE_USERINIT_DIR without a .spiceinit is refused" -setup {
-    set init $strongarm_deck::out/pair_draws_no_init
-    file delete -force $init
-    file mkdir $init
-} -body {
-    pair_draws_netlist blocks/strongarm/strongarm.spice SPICE_USERINIT_DIR $init
-} -result {1 {pair_draws: SPICE_USERINIT_DIR is set, but build/tests/strongarm/pair_draws_no_init/.spiceinit cannot be read}}
-
-# the run fails only if ngspice reads this .spiceinit and the command wrote none of its own
-test strongarm-pair-draws-no-hsa "a run under a .spiceinit without ngbehavior=hsa fails" -setup {
+# ngspice reads the run folder's .spiceinit and not the one in SPICE_USERINIT_DIR
+test strongarm-pair-draws-user-init "a SPICE_USERINIT_DIR whose .spiceinit lacks ngbehavior=hsa leaves the kit's mode on" -setup {
     set init $strongarm_deck::out/pair_draws_no_hsa
     file delete -force $init
     file mkdir $init
@@ -89,8 +81,14 @@ test strongarm-pair-draws-no-hsa "a run under a .spiceinit without ngbehavior=hs
     puts $channel "set num_threads=1"
     close $channel
 } -body {
-    pair_draws_netlist blocks/strongarm/strongarm.spice SPICE_USERINIT_DIR $init
-} -result {1 {pair_draws: ngspice ran without ngbehavior=hsa in build/tests/strongarm/pair_draws/pair_draws}}
+    lassign [pair_draws_netlist blocks/strongarm/strongarm.spice SPICE_USERINIT_DIR $init] status output
+    list $status [regexp -all -line {^pair_mv = } $output] \
+        [regexp -line {^Note: Compatibility modes selected: hs a} [tiqsize::read_text $pair_draws_dir/pair_draws/ngspice.log]]
+} -result {0 1 1}
+
+test strongarm-pair-draws-no-hsa "a log without the kit's compatibility mode fails" -body {
+    pair_draws::means tests/cases/pair_draws_no_hsa.txt {INP {{xa 1}} INN {{xb 1}}}
+} -returnCodes error -result {pair_draws: ngspice ran without ngbehavior=hsa in tests/cases}
 
 # reading the log
 set pair_draws_mixed {INP {{xa 2} {xb 1}} INN {{x0 1} {x1 1} {x2 1}}}

@@ -145,9 +145,6 @@ proc pair_draws::means {log pair} {
 
     set values [dict create]
     foreach line [split $text \n] {
-        if {[string match -nocase *error:* $line]} {
-            error "pair_draws: ngspice failed in [file dirname $log]: [string trim $line]"
-        }
         if {[regexp {^delvto_([0-9]+) = ([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)$} [string trim $line] -> index value]} {
             if {[dict exists $values $index]} {
                 error "pair_draws: $log prints delvto_$index twice"
@@ -171,12 +168,6 @@ proc pair_draws::means {log pair} {
     return $means
 }
 
-proc pair_draws::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc pair_draws::main {} {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -186,20 +177,9 @@ proc pair_draws::main {} {
         error "pair_draws: cannot read $header"
     }
 
-    file delete -force $folder
-    file mkdir $folder
-    write [file join $folder deck.sp] [deck $header $netlist $pair]
-
-    # ngspice reads a .spiceinit in its own folder ahead of the one in SPICE_USERINIT_DIR, so the
-    # kit's settings are written only where sign-off gives none
-    if {[info exists ::env(SPICE_USERINIT_DIR)] && $::env(SPICE_USERINIT_DIR) ne ""} {
-        set init [file join $::env(SPICE_USERINIT_DIR) .spiceinit]
-        if {![file isfile $init] || ![file readable $init]} {
-            error "pair_draws: SPICE_USERINIT_DIR is set, but $init cannot be read"
-        }
-    } else {
-        write [file join $folder .spiceinit] $tiqsize::spiceinit
-    }
+    # ngspice reads the run folder's .spiceinit and then no other, so the kit's settings of
+    # prepare_run hold under sign-off too
+    tiqsize::prepare_run $folder [deck $header $netlist $pair]
     tiqsize::run_all [list $folder] 1 {}
     lassign [means [file join $folder ngspice.log] $pair] inp inn
 
