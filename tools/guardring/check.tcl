@@ -1,3 +1,6 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tiqsize]
+package require tiqsize
+
 namespace eval guardring {
     variable script [file normalize [info script]]
     variable root [file dirname [file dirname [file dirname $script]]]
@@ -562,16 +565,12 @@ proc guardring::read_layout {path cell} {
     return $cell
 }
 
-# ports of the subcircuit cell in a SPICE netlist, continuation lines joined
+# ports of the subcircuit cell in a SPICE netlist
 proc guardring::netlist_ports {path cell} {
     if {![file isfile $path]} {
         error "no netlist $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
+    foreach line [tiqsize::statements $path] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             set ports [lsearch -all -inline -not -regexp [lrange $words 2 end] {=}]
