@@ -107,9 +107,10 @@ namespace eval strongarm {
     variable unit 1
 }
 
-proc strongarm::unit_width {} {
+proc strongarm::unit_width {{fingers ""}} {
     variable unit
-    expr {$unit == 1 ? $tiq::width : $tiq::width + $tiq::pitch}
+    set count [expr {$fingers eq "" ? $unit : $fingers / 2}]
+    expr {$count == 1 ? $tiq::width : $tiq::width + $tiq::pitch}
 }
 
 proc strongarm::unit_left {} {
@@ -131,13 +132,10 @@ proc strongarm::quad_dummy {} {
     expr {[unit_left] - $gap - $tiq::width}
 }
 
-proc strongarm::quad_extent {count} {
-    variable unit
-    set saved $unit
-    set unit [expr {$count / 2}]
-    set extent [expr {-[quad_dummy]}]
-    set unit $saved
-    return $extent
+proc strongarm::quad_extent {fingers} {
+    variable centre
+    variable gap
+    expr {$centre + [unit_width $fingers] + $gap + $tiq::width}
 }
 
 # bounding box of a drawn cell in internal units, kept for placement; measuring loads the
