@@ -91,19 +91,44 @@ proc snapshot_strongarm {name {change {}}} {
     file mkdir [file dirname $folder]
     file copy tests/cases/snapshot_strongarm $folder
     file rename $folder/spec/offset/tt/post.txt $folder/spec/offset/tt/post.log
+    foreach path [glob -directory $folder spec/*/*/run.txt] {
+        file rename $path [file join [file dirname $path] run.log]
+    }
     eval $change
     return $folder
 }
 
-test snapshot-strongarm "the post log and the prediction files of the offset bench at tt are copied" -body {
+test snapshot-strongarm "the prediction files at tt and the figure lines of every offset and decide run are copied" -body {
     set folder [snapshot_strongarm strongarm]
     set count [snapshot::take $folder build/tests/snapshot/strongarm_out]
-    set files [lsort [lmap path [glob -directory build/tests/snapshot/strongarm_out * */* */*/*] {
+    set files [lsort [lmap path [glob -types f -directory build/tests/snapshot/strongarm_out * */* */*/*] {
         string range $path [string length build/tests/snapshot/strongarm_out/] end
     }]]
-    list $count [lsearch -all -inline -not -regexp $files {README|^offset$|^offset/tt$|^prediction$}] \
-        [lindex [split [snapshot_read build/tests/snapshot/strongarm_out/README] \n] 2]
-} -result {4 {offset/tt/post.txt prediction/fit.csv prediction/samples.csv prediction/sensitivities.csv run.txt table.md values.csv} {spec/values.csv, run.txt and post.log, sensitivities.csv, fit.csv, samples.csv of the offset bench at tt.}}
+    list $count [lsearch -all -inline -not $files README] \
+        [lindex [split [snapshot_read build/tests/snapshot/strongarm_out/README] \n] 2] \
+        [snapshot_read build/tests/snapshot/strongarm_out/decide/tt/figures.txt]
+} -result {7 {decide/tt/figures.txt offset/tt/figures.txt offset/tt/post.txt offset/tt_sample_1/figures.txt prediction/fit.csv prediction/samples.csv prediction/sensitivities.csv run.txt table.md values.csv} {spec/values.csv, run.txt and post.log, sensitivities.csv, fit.csv, samples.csv of the offset bench at tt, and the figure lines of the run.log of each of the 3 runs of offset and decide as figures.txt.} {read_outp = 3.300024e+00
+wrong_decisions = 0.00000000e+00
+charge_fc = 3.27970000e+02
+wrong_1mv = 0.00000000e+00
+delay_30mv_ns = 4.03630000e+00
+delay_1mv_ns = 5.72170000e+00
+}}
+
+test snapshot-strongarm-no-figures "a run log without a figure fails and names it" -body {
+    set folder [snapshot_strongarm no_figures {snapshot_write $folder/spec/offset/tt_sample_1/run.log "step 0 input -0.08 V\n"}]
+    snapshot::take $folder build/tests/snapshot/no_figures_out
+} -returnCodes error -result {snapshot: build/tests/snapshot/no_figures/spec/offset/tt_sample_1/run.log holds no figure}
+
+test snapshot-strongarm-no-log "a run without its log fails and names it" -body {
+    set folder [snapshot_strongarm no_log {file delete $folder/spec/decide/tt/run.log}]
+    snapshot::take $folder build/tests/snapshot/no_log_out
+} -returnCodes error -result {snapshot: build/tests/snapshot/no_log/spec/decide/tt/run.log is missing}
+
+test snapshot-strongarm-no-decide "a strongarm sign-off without decide runs fails" -body {
+    set folder [snapshot_strongarm no_decide {file delete -force $folder/spec/decide}]
+    snapshot::take $folder build/tests/snapshot/no_decide_out
+} -returnCodes error -result {snapshot: build/tests/snapshot/no_decide has no runs of decide}
 
 test snapshot-strongarm-no-samples "a strongarm sign-off without the fit's samples fails and names the file" -body {
     set folder [snapshot_strongarm no_samples {file delete $folder/spec/offset/tt/prediction/pelgrom/samples.csv}]

@@ -1,7 +1,8 @@
 # copies the reports of one sign-off that the views and tests are written from; post.log
 # becomes post.txt because the repository ignores *.log
 namespace eval snapshot {
-    # beside the tables: the post log of every run of some benches, or named files
+    # beside the tables: the post log of every run of some benches, the figure lines of the run
+    # log of every run of others, or named files
     variable contents {
         flash3 {
             targets {make datasheet, make verilog}
@@ -9,6 +10,7 @@ namespace eval snapshot {
         }
         strongarm {
             targets {make strongarm-snapshot}
+            figures {offset decide}
             files {
                 spec/offset/tt/post.log offset/tt/post.txt
                 spec/offset/tt/prediction/sensitivities.csv prediction/sensitivities.csv
@@ -25,6 +27,29 @@ proc snapshot::copy {from to} {
     }
     file mkdir [file dirname $to]
     file copy -force $from $to
+}
+
+# the "name = number" lines of a run log, which are the figures that sign-off reads
+proc snapshot::figures {from to} {
+    if {![file isfile $from]} {
+        error "snapshot: $from is missing"
+    }
+    set channel [open $from r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            lappend lines "$name = $value"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "snapshot: $from holds no figure"
+    }
+    file mkdir [file dirname $to]
+    set channel [open $to w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 proc snapshot::take {folder out} {
@@ -63,6 +88,22 @@ proc snapshot::take {folder out} {
             incr count
         }
         set what "and [join [lmap {from to} [dict get $content files] {file tail $from}] ", "] of the offset bench at tt"
+    }
+    if {[dict exists $content figures]} {
+        set benches [dict get $content figures]
+        set runs 0
+        foreach bench $benches {
+            set paths [lsort [glob -nocomplain -types d -directory [file join $folder spec $bench] *]]
+            if {[llength $paths] == 0} {
+                error "snapshot: $folder has no runs of $bench"
+            }
+            foreach path $paths {
+                figures [file join $path run.log] [file join $out $bench [file tail $path] figures.txt]
+                incr count
+                incr runs
+            }
+        }
+        append what ", and the figure lines of the run.log of each of the $runs runs of [join $benches " and "] as figures.txt"
     }
     if {[dict exists $content benches]} {
         set benches [dict get $content benches]
