@@ -98,7 +98,7 @@ proc snapshot_strongarm {name {change {}}} {
     return $folder
 }
 
-test snapshot-strongarm "the prediction files at tt and the figure lines of every offset and decide run are copied" -body {
+test snapshot-strongarm "the prediction files at tt and the figure lines of every offset and decide run are kept" -body {
     set folder [snapshot_strongarm strongarm]
     set count [snapshot::take $folder build/tests/snapshot/strongarm_out]
     set files [lsort [lmap path [glob -types f -directory build/tests/snapshot/strongarm_out * */* */*/*] {
@@ -106,13 +106,20 @@ test snapshot-strongarm "the prediction files at tt and the figure lines of ever
     }]]
     list $count [lsearch -all -inline -not $files README] \
         [lindex [split [snapshot_read build/tests/snapshot/strongarm_out/README] \n] 2] \
-        [snapshot_read build/tests/snapshot/strongarm_out/decide/tt/figures.txt]
-} -result {7 {decide/tt/figures.txt offset/tt/figures.txt offset/tt/post.txt offset/tt_sample_1/figures.txt prediction/fit.csv prediction/samples.csv prediction/sensitivities.csv run.txt table.md values.csv} {spec/values.csv, run.txt and post.log, sensitivities.csv, fit.csv, samples.csv of the offset bench at tt, and the figure lines of the run.log of each of the 3 runs of offset and decide as figures.txt.} {read_outp = 3.300024e+00
-wrong_decisions = 0.00000000e+00
-charge_fc = 3.27970000e+02
-wrong_1mv = 0.00000000e+00
-delay_30mv_ns = 4.03630000e+00
-delay_1mv_ns = 5.72170000e+00
+        [snapshot_read build/tests/snapshot/strongarm_out/decide/figures.csv] \
+        [snapshot_read build/tests/snapshot/strongarm_out/offset/figures.csv]
+} -result {6 {decide/figures.csv offset/figures.csv offset/tt/post.txt prediction/fit.csv prediction/samples.csv prediction/sensitivities.csv run.txt table.md values.csv} {spec/values.csv, run.txt and post.log, sensitivities.csv, fit.csv, samples.csv of the offset bench at tt, and the figure lines of the run.log of each of the 3 runs of offset and decide in figures.csv of each bench.} {run,figure,value
+tt,read_outp,3.300024e+00
+tt,wrong_decisions,0.00000000e+00
+tt,charge_fc,3.27970000e+02
+tt,wrong_1mv,0.00000000e+00
+tt,delay_30mv_ns,4.03630000e+00
+tt,delay_1mv_ns,5.72170000e+00
+} {run,figure,value
+tt,offset_mv,-2.3437500e-01
+tt,abs_offset_mv,2.3437500e-01
+tt_sample_1,offset_mv,2.2421875e+01
+tt_sample_1,abs_offset_mv,2.2421875e+01
 }}
 
 test snapshot-strongarm-no-figures "a run log without a figure fails and names it" -body {

@@ -29,27 +29,25 @@ proc snapshot::copy {from to} {
     file copy -force $from $to
 }
 
-# the "name = number" lines of a run log, which are the figures that sign-off reads
-proc snapshot::figures {from to} {
+# the "name = number" lines of a run log, which are the figures that sign-off reads, as rows
+# of run, figure and value
+proc snapshot::figures {from run} {
     if {![file isfile $from]} {
         error "snapshot: $from is missing"
     }
     set channel [open $from r]
     set text [read $channel]
     close $channel
-    set lines {}
+    set rows {}
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
-            lappend lines "$name = $value"
+            lappend rows "$run,$name,$value"
         }
     }
-    if {[llength $lines] == 0} {
+    if {[llength $rows] == 0} {
         error "snapshot: $from holds no figure"
     }
-    file mkdir [file dirname $to]
-    set channel [open $to w]
-    puts $channel [join $lines \n]
-    close $channel
+    return $rows
 }
 
 proc snapshot::take {folder out} {
@@ -97,13 +95,18 @@ proc snapshot::take {folder out} {
             if {[llength $paths] == 0} {
                 error "snapshot: $folder has no runs of $bench"
             }
+            set rows [list run,figure,value]
             foreach path $paths {
-                figures [file join $path run.log] [file join $out $bench [file tail $path] figures.txt]
-                incr count
+                lappend rows {*}[figures [file join $path run.log] [file tail $path]]
                 incr runs
             }
+            file mkdir [file join $out $bench]
+            set channel [open [file join $out $bench figures.csv] w]
+            puts $channel [join $rows \n]
+            close $channel
+            incr count
         }
-        append what ", and the figure lines of the run.log of each of the $runs runs of [join $benches " and "] as figures.txt"
+        append what ", and the figure lines of the run.log of each of the $runs runs of [join $benches " and "] in figures.csv of each bench"
     }
     if {[dict exists $content benches]} {
         set benches [dict get $content benches]
