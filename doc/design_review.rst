@@ -133,7 +133,7 @@ Fourth review
      - Fourteen transients of 20 ns take 2.1 s a sample on the schematic, and an RC sample may take about 7 s, so the StrongARM could add about 16 minutes against the plan's 8.
      - The busy two-core CI could reach its 60 minutes.
      - The first RC sample is timed before the bench enters sign-off. The transient ends a fixed time after the slowest decision at the worst corner, ten halvings resolve 0.16 mV, the decision bench steps finely only around clock edges, the prediction fault is a unit test, and the converter's ramp is made cheaper first.
-     - Partly. The ``offset`` transient ends 7 ns after the clock edge, 2.2 ns after the slowest decision at 1 mV (4.79 ns at fs_hot_high and 3.6 V, ``settle`` bench), and runs 12 transients a sample. One RC sample was timed at 5.8 s on one idle core before the bench was signed off on the extraction, against 0.8 s on the schematic, and the strongarm sign-off time on two cores is kept with the two-core ``.ci/run`` time (strongarm description, Results and Sign-off). The prediction fault is the unit test ``prediction-fault-sigmas``. The converter's benches were made cheaper first (flash3 converter description, Sign-off time). The decision bench waits for the ``decide`` bench (``radixquant:strongarm:views`` in ``signoff/pending``).
+     - The ``offset`` transient ends 7 ns after the clock edge, 2.2 ns after the slowest decision at 1 mV on the schematic (4.79 ns at fs_hot_high and 3.6 V, ``settle`` bench), and runs 12 transients a sample. On the RC extraction that decision takes 8.78 ns, and a transient ended at 11 ns gave the same offsets to the last digit at the six corners and in 20 samples (strongarm description, Benches). One RC sample was timed at 5.8 s on one idle core before the bench was signed off on the extraction, against 0.8 s on the schematic, and the strongarm sign-off time on two cores is kept with the two-core ``.ci/run`` time (strongarm description, Results and Sign-off). The prediction fault is the unit test ``prediction-fault-sigmas``. The converter's benches were made cheaper first (flash3 converter description, Sign-off time). The ``decide`` bench steps at most 1 ns between clock edges and at most 0.2 ns for 12 ns after each rising edge, about 11 s an RC run, and its delays and charge are within 0.26% of a run at a tenth of the step (strongarm description, Decision bench).
 
 A finding after the fifth review
 --------------------------------

@@ -2,7 +2,7 @@
 
 `strongarm` is a clocked StrongARM latch on the 3.3 V devices, built from the leaf fingers of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm). While CLK is low, four reset pfets hold the drains of the input pair and the two latch nodes at VDD. On the rising edge the tail turns on, the input pair discharges its drains at rates set by the input difference, and the n and p cross-coupled pairs regenerate. The decision is valid from the regeneration until CLK falls. An inverter of one n and one p finger buffers each latch node.
 
-The layout is drawn from the same leaf fingers, with the input pair and both latch pairs as cross-quad checkerboards, a dummy at each end of every row, and tap rings around the nfets and the n-well, and the cell is signed off on its RC extraction. The sizing tool predicts its offset sigma from the sensitivity of the offset to each device's threshold and picks the input pair from that prediction (Offset prediction). The decision bench, the symbol, the LEF, the Verilog model and the datasheet are later work and stand in `signoff/pending`.
+The layout is drawn from the same leaf fingers, with the input pair and both latch pairs as cross-quad checkerboards, a dummy at each end of every row, and tap rings around the nfets and the n-well, and the cell is signed off on its RC extraction. The sizing tool predicts its offset sigma from the sensitivity of the offset to each device's threshold and picks the input pair from that prediction (Offset prediction). A decision bench clocks the extracted cell at 10 MHz for the stretch row on wrong decisions and gives the delays and the supply charge per decision.
 
 ## Ports
 
@@ -114,17 +114,51 @@ A hand estimate of p from the drawn shapes and the kit's coefficients in Magic's
 
 ## Benches
 
-Every bench drives the inputs about the 1.4 V common mode (`.param cm`), clocks CLK from 0 V to VDD between 100 ps and 150 ps, and loads OUTP and OUTN with 10 fF each. The transient step is 20 ps.
+Every bench drives the inputs about the 1.4 V common mode (`.param cm`), clocks CLK from 0 V to VDD in 50 ps, and loads OUTP and OUTN with 10 fF each. The single-clock benches start the edge at 100 ps and step at most 20 ps.
 
 | Bench | Deck | Prints | Row |
 |---|---|---|---|
 | `offset` | `benches/strongarm/offset.sp` | `offset_mv`, `abs_offset_mv`; at tt without mismatch its post also prints the prediction and the fit | `offset_sigma`, `offset_nominal`, `offset_predicted`, `pelgrom_n`, `pelgrom_p` |
+| `decide` | `benches/strongarm/decide.sp` | `wrong_decisions`, `delay_30mv_ns`, `wrong_1mv`, `delay_1mv_ns`, `charge_fc` | `wrong_decisions` (stretch) |
 | `settle` | `benches/strongarm/settle.sp` | `settle_ns` | none |
 | `draws` | `benches/strongarm/draws.sp` | `pair_mv`, `nlatch_mv`, `platch_mv` | none |
 | `pair_draws` | `tclsh benches/strongarm/pair_draws.tcl` | `pair_mv`, `pair_fingers` | none |
 | `guardring` | `tclsh tools/guardring/check.tcl` | `guard_ring` | `guard_ring` |
 
-The `offset` bench finds the input-referred offset of one sample by bisection over fresh transients. `alter` sets the two input sources to ±vd/2 about the common mode, a transient runs one clock from reset, and the sign of OUTP - OUTN at its end picks the half. Each transient ends 7 ns after the clock edge starts. The `settle` bench sets that time. Its slowest decision at 1 mV takes 4.79 ns from the middle of the clock edge, at fs_hot_high and 3.6 V, so 2.2 ns are left. The bench first runs -80 mV and +80 mV. Both must decide their own way with OUTP - OUTN beyond 90% of VDD, or the bench prints no offset and the run is void. Ten halvings over ±80 mV then leave an interval of 0.16 mV, and `offset_mv` is its middle. The mismatch of a run holds across `alter`. The decision at the last steps may still be short of full swing at the end of the transient, and only its sign is used.
+The `offset` bench finds the input-referred offset of one sample by bisection over fresh transients. `alter` sets the two input sources to ±vd/2 about the common mode, a transient runs one clock from reset, and the sign of OUTP - OUTN at its end picks the half. Each transient ends 7 ns after the clock edge starts. The `settle` bench set that time on the schematic, whose slowest decision at 1 mV takes 4.79 ns from the middle of the clock edge, at fs_hot_high and 3.6 V. On the RC extraction the same bench gives 8.78 ns at fs_hot_high, 8.15 ns at ss_hot_low and 6.31 ns at tt (`signoff sim signoff/strongarm.toml settle --samples 0` on the layout of 5358279), because the drawn drains add junction and wiring capacitance that the schematic lacks. The transient then ends before the slowest decisions at 1 mV reach full swing, and the last halvings read the sign of a partial swing (0.64 mV of OUTP - OUTN at the eleventh step at fs_hot_high). A copy of the deck with the transient ended 11 ns after the edge gave the same offsets to the last digit at the six corners and in 20 samples at tt, on the same extraction, so the 7 ns stay and the sign-off time with them. The bench first runs -80 mV and +80 mV. Both must decide their own way with OUTP - OUTN beyond 90% of VDD, or the bench prints no offset and the run is void. Ten halvings over ±80 mV then leave an interval of 0.16 mV, and `offset_mv` is its middle. The mismatch of a run holds across `alter`. The decision at the last steps may still be short of full swing at the end of the transient, and only its sign is used.
+
+### Decision bench
+
+The `decide` bench clocks the cell at 10 MHz. CLK rises at 50 ns and every 100 ns after, in 50 ps, and falls 50 ns later. The input difference is +30 mV for the first clock (`.param dv`) and changes sign in the middle of each reset, in 1 ns. Each decision is read 1 ns before CLK falls. It is right when OUTP - OUTN has the sign of the input and exceeds 90% of VDD, so a decision short of full swing counts as wrong. `wrong_decisions` counts the wrong ones of 20 clocks. The delay of a right decision runs from the middle of the CLK edge to the first crossing of half the supply by the output that rises, and `delay_30mv_ns` is the slowest of the 20. A second transient repeats two clocks at 1 mV, for `wrong_1mv` and `delay_1mv_ns`. `charge_fc` is the charge drawn from VDD over the 20 periods from the first rising edge, divided by 20, so it holds every evaluation and the reset after it. A transient that ends before its last period prints no figure, and where every decision is wrong no delay is printed.
+
+Between the edges the step may grow to 1 ns. A voltage source of 0 V with a corner every 0.2 ns for 12 ns after each rising edge (`vgrid`) holds the step to 0.2 ns through every decision, because ngspice steps to each corner of a source. ngspice's own step control is not enough there. On the schematic at tt, 1 ns steps gave 2.43 ns at 1 mV against 2.80 ns at 10 ps steps, and `.options trtol=1` gave 2.67 ns. The grid gives 2.78 ns. One RC run takes about 11 s on one core (67 s of CPU for the six corners).
+
+The delays and the charge were compared once with a second run at a tenth of the step (`tran 2p` with a largest step of 19 ps throughout, a copy of the deck in `signoff sim` on the same extraction). A largest step of exactly 20 ps stopped with ngspice's "timestep too small" at a corner of the input source, hence 19 ps. The reference run took 126 s a corner.
+
+| Corner | Delay at 30 mV (ns) | Tenth step | Delay at 1 mV (ns) | Tenth step | Charge (fC) | Tenth step |
+|---|---|---|---|---|---|---|
+| tt | 4.036 | 4.039 | 5.722 | 5.730 | 327.97 | 327.13 |
+| ss_hot_low | 5.109 | 5.112 | 7.670 | 7.671 | 302.57 | 302.39 |
+| fs_hot_high | 5.557 | 5.560 | 8.635 | 8.640 | 391.36 | 390.95 |
+
+The bench is within 0.15% of the reference on every delay and 0.26% on the charge.
+
+The charge was also compared with a hand calculation from the switched capacitance at tt. The waveform of the RC run shows p, q and the winning latch node going from VDD to 0 V in every decision, the losing latch node dipping to 2.06 V before its pfet restores it, the tail node precharging to 0.61 V to 0.91 V during reset, and one output rising to VDD. The node capacitances below add the extraction's wiring (`tools/views/node_caps.tcl`) to the devices. A drain or source diffusion of one finger (0.395 µm², 2.79 µm) gives 0.41 fF (nfet) and 0.46 fF (pfet) averaged over a 3.3 V swing, from the kit's junction coefficients, and a gate gives C_ox·W·(L - 2·dlc) of 2.58 fF (nfet) and 2.67 fF (pfet) when inverted, with 0.55 fF and 0.39 fF of overlap. A gate on xp counts in proportion to the part of the swing over which its channel is inverted: about 75% for the buffer nfet, 70% for the pfets whose source is VDD, and 30% for the n latch, whose source q is also at VDD during reset. The tail swings only 0.76 V, so its diffusions count at 90% of their zero-bias 0.54 fF.
+
+| Node | Wiring (fF) | Devices (fF) | Total (fF) | Swing (V) | Charge (fC) |
+|---|---|---|---|---|---|
+| p | 5.54 | 4 n and 1 p diffusions, 5 overlaps: 3.40 | 8.94 | 3.3 | 29.5 |
+| q | 5.64 | the same: 3.40 | 9.04 | 3.3 | 29.8 |
+| winning latch node | 14.63 | 2 n and 3 p diffusions 2.21, 6 gates 11.92 | 28.76 | 3.3 | 94.9 |
+| tail | 4.90 | 8 n diffusions 3.92, 8 overlaps 2.20 | 11.02 | 0.76 | 8.4 |
+| reset phase | | | | | 162.6 |
+| rising output | 4.10 | 10 fF load, 2 diffusions 0.87, buffer overlaps twice 1.88 | 16.85 | 3.3 | 55.6 |
+| losing latch node | 14.55 | as the winning node | 28.68 | 1.24 | 35.6 |
+| evaluation phase | | | | | 91.2 |
+
+The simulated charge over clocks 2 and 3 splits into 174 fC while CLK is low and 155 fC while it is high. In the reset phase no path joins VDD to VSS, so that charge is capacitive, and the hand calculation is 7% under it. In the evaluation the capacitive part is 91 fC, and the remaining 64 fC flows from VDD to VSS through the p latch and the losing side's buffer while the latch regenerates, which a capacitance sum does not hold. The hand calculation of the whole, 254 fC, is thus 77% of the 328 fC of the bench.
+
+`tests/strongarm_decide.test` runs the bench on the schematic at tt. The wrong decisions, the slowest delays and the charge agree with figures read again from the written waveforms within 0.005 ns and 0.2%, and the delays and the charge at 19 ps steps throughout are within 1% of the bench's. An input of the wrong sign at the fourth clock gives one wrong decision and no delay for that clock. 5 mV at the first or at the last clock makes that clock's delay the printed slowest. Swapped inputs give 20 and 2 wrong decisions, a clock held low the same, and neither prints a delay. A transient ended at 1 µs prints no figure, and a netlist without the cell fails the run.
 
 The `settle` bench applies 1 mV (`.param dv`) and prints the time from the middle of the clock edge until OUTP and OUTN are 90% of VDD apart. The `draws` bench reads the threshold shift (`delvto`) that the mismatch model gave each device of the input pair and the two latch pairs, and prints side p less side q in mV. It addresses devices by their schematic names, so it runs with `--schematic` only. The `pair_draws` command reads the input pair's figure on any netlist. It finds the input-pair fingers by the base name of their gate net (INP or INN, before the `__` of an extracted piece), writes a deck that instantiates the cell first and alone, so that a seed gives it the offset bench's draws, reads every finger's `delvto` with one `op`, and prints the mean of the INP fingers less the mean of the INN fingers. At seed 7 on the schematic it agrees with `draws` to 1e-6 mV (`tests/strongarm_pair_draws.test`).
 
@@ -223,7 +257,7 @@ Both sizes are within 10%. The ratios follow the spread that the input pair happ
 
 ## Results
 
-All figures are from `signoff run signoff/strongarm.toml` at 97deede on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run.
+All figures are from `signoff run signoff/strongarm.toml` at 5358279 on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run. The run at 97deede, before the `decide` bench, gave the same offsets to the last digit, because the layout and the seeds are the same.
 
 | Corner | Offset without mismatch (mV) |
 |---|---|
@@ -240,11 +274,22 @@ At tt without mismatch the prediction is 9.055 mV against the row's 10 mV. In 10
 
 The same seeds gave 10.64 mV on the schematic, with the input pair drawn at 9.80 mV. A seed hands its draws to the instances in netlist order, and the extraction lists every finger and every dummy as its own instance in another order, so the RC cell and the schematic draw different samples from the same seeds.
 
-One RC sample of the `offset` bench (12 transients of 7.1 ns) took 5.8 s on one idle core before the bench was signed off on the extraction, against 0.76 s to 0.79 s on the schematic. The corner runs take about as long.
+| Corner | Wrong decisions at 30 mV | Delay at 30 mV (ns) | Delay at 1 mV (ns) | Charge per decision (fC) | Supply current at 10 MHz (µA) |
+|---|---|---|---|---|---|
+| tt | 0 | 4.04 | 5.72 | 328.0 | 3.28 |
+| ss_cold_low | 0 | 4.28 | 5.77 | 276.2 | 2.76 |
+| ss_hot_low | 0 | 5.11 | 7.67 | 302.6 | 3.03 |
+| ff_cold_high | 0 | 3.21 | 4.55 | 357.0 | 3.57 |
+| sf_cold_low | 0 | 3.04 | 4.29 | 279.2 | 2.79 |
+| fs_hot_high | 0 | 5.56 | 8.64 | 391.4 | 3.91 |
+
+The `decide` bench decides all 20 clocks right at every corner, against the stretch row's limit of none wrong, and both clocks at 1 mV. The slowest decision is at fs_hot_high, 5.56 ns at 30 mV and 8.64 ns at 1 mV, well inside the 50 ns of the evaluation phase at 10 MHz. The charge is largest there too, at 3.6 V.
+
+One RC sample of the `offset` bench (12 transients of 7.1 ns) took 5.8 s on one idle core before the bench was signed off on the extraction, against 0.76 s to 0.79 s on the schematic. The corner runs take about as long. One RC run of the `decide` bench takes about 11 s.
 
 ## Sign-off
 
-`signoff/strongarm.toml` includes the locked limits and names the built layout and the schematic netlist as the cell, extracted with resistance. It holds the `offset`, `settle`, `draws`, `pair_draws` and `guardring` benches, the project rows `pelgrom_n`, `pelgrom_p`, `offset_nominal` and `guard_ring` with their goals, `strongarm.spice` and `sizes.csv` as rebuilt views, and the ring-gap fault. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post --schematic blocks/strongarm/strongarm.spice`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the schematic at the committed sizes, whichever netlist the bench simulates, and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure.
+`signoff/strongarm.toml` includes the locked limits and names the built layout and the schematic netlist as the cell, extracted with resistance. It holds the `offset`, `decide`, `settle`, `draws`, `pair_draws` and `guardring` benches, the project rows `pelgrom_n`, `pelgrom_p`, `offset_nominal` and `guard_ring` with their goals, `strongarm.spice` and `sizes.csv` as rebuilt views, and the ring-gap fault. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post --schematic blocks/strongarm/strongarm.spice`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the schematic at the committed sizes, whichever netlist the bench simulates, and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure.
 
 The guard-ring check runs once, at tt, as the command bench `guardring` with `--netlist "$SIGNOFF_NETLIST"`. Sign-off takes figures from a command bench only when the command has read the cell's netlist, and the check uses it to require a label for every port. Sign-off also takes no fault on a goal, so the figure is held by the binding project row `guard_ring` (at least 1) and by the goal of the same name. The fault `pring_gap` (`tests/faults/pring_gap.patch`, built with `make strongarm-build`) cuts a gap of one tap width through the left side of the p-tap ring, and the check then prints `guardring: gap in the p-tap ring near (-9.55, 1.705) um` and `guard_ring = 0`.
 
@@ -256,11 +301,11 @@ The guard-ring check runs once, at tt, as the command bench `guardring` with `--
 | pex | pass, RC |
 | lef | not applicable, no LEF yet |
 | rebuilt | pass, `blocks/strongarm/strongarm.spice` and `blocks/strongarm/sizes.csv` |
-| spec | pass. `offset_predicted` 9.055 mV, `offset_sigma` 8.285 mV and the project row `guard_ring` 1 are met. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006) and `offset_nominal` (0.547 mV) are met, and `wrong_decisions` is not measured, because the `decide` bench is not built yet. |
+| spec | pass. `offset_predicted` 9.055 mV, `offset_sigma` 8.285 mV and the project row `guard_ring` 1 are met. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006), `offset_nominal` (0.547 mV) and `wrong_decisions` (0 at every corner) are met. |
 | goals | pass. `offset_over_prediction` 0.915, `systematic_offset_mv` 0.547 mV, `guard_ring` 1, `pelgrom_an_ratio` 1.082 and `pelgrom_ap_ratio` 1.006. |
 | faults | pass. `pring_gap` fails `guard_ring`. |
 
-The run at 97deede ends in `SIGNOFF PASS`. It took 3 min 0 s on six cores of an otherwise idle host. The same configuration at ad2f91a, whose checks differ only in the pending list, took 7 min 54 s on two cores (`taskset -c 0,1 make signoff CONFIGS=signoff/strongarm.toml`), of which the spec check took 405 s for 106 runs of the `offset` bench on the RC extraction (the one at tt with the post) and the guard-ring check, and the ring-gap fault 68 s. That run ended in `SIGNOFF FAIL` on the lock check alone, for two project rows that the locked pending list does not take, and the rows were removed for 97deede.
+The run at 5358279 ends in `SIGNOFF PASS`. It took 1 min 54 s on eight cores, of which the spec check took 109 s for the 106 runs of `offset`, the six of `decide` and the guard-ring check. The run at 97deede, without `decide`, took 3 min 0 s on six cores of an otherwise idle host. The same configuration at ad2f91a, whose checks differ only in the pending list, took 7 min 54 s on two cores (`taskset -c 0,1 make signoff CONFIGS=signoff/strongarm.toml`), of which the spec check took 405 s for 106 runs of the `offset` bench on the RC extraction (the one at tt with the post) and the guard-ring check, and the ring-gap fault 68 s. That run ended in `SIGNOFF FAIL` on the lock check alone, for two project rows that the locked pending list does not take, and the rows were removed for 97deede.
 
 `.ci/run` on a clean clone of a0f5eed (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 23 min 24 s, against 11 min 26 s for the schematic-only cell at 53621be. `make test` passed 779 tests with the one listed miss `slow-ramp-t1`. The strongarm spec check took 414 s and its fault 5 s, because the copy's build had nothing to remake. The flash3 spec check, which this change leaves alone, took 734 s against 454 s at 53621be, so the host was slower than in that run.
 
