@@ -208,6 +208,11 @@ STRONGARM_FOLDER ?= build/signoff/strongarm
 strongarm-snapshot:
 	$(TCLSH) tools/views/snapshot.tcl $(STRONGARM_FOLDER) doc/strongarm_run
 
+# the Verilog model written from the snapshot in doc/strongarm_run, which make strongarm-snapshot
+# takes; simulates nothing
+strongarm-verilog:
+	$(TCLSH) tools/views/strongarm_verilog.tcl doc/strongarm_run blocks/strongarm/strongarm.v
+
 # datasheet of one flash3 sign-off: its reports are copied into doc/flash3_run, and the datasheet
 # and its plots are written into doc from that copy; simulates nothing
 SIGNOFF_FOLDER ?= build/signoff/flash3

@@ -1,38 +1,9 @@
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches flash3 bench_files.tcl]
+source [file join [file dirname [file normalize [info script]]] model_files.tcl]
 namespace eval verilog {
     variable corners {tt ss_cold_low ss_hot_low ff_cold_high sf_cold_low fs_hot_high}
     variable ramp_counts {missing_codes code_reversals dnl_worst_step}
     variable steps_counts {delay_step glitches}
-}
-
-# commit and date of the sign-off; a tree with uncommitted changes has no commit to name
-proc verilog::read_run {snapshot} {
-    set path [file join $snapshot run.txt]
-    set run [dict create]
-    set line_number 0
-    foreach line [split [bench_files::read_text verilog $path] \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^([a-z]+) (\S.*?)\s*$} $line -> name value]} {
-            error "verilog: $path line $line_number is not 'name value': [string trim $line]"
-        }
-        if {[dict exists $run $name]} {
-            error "verilog: $path line $line_number: $name appears twice"
-        }
-        dict set run $name $value
-    }
-    if {![dict exists $run commit]} {
-        error "verilog: $path names no commit"
-    }
-    if {![regexp {^[0-9a-f]{40}$} [dict get $run commit]]} {
-        error "verilog: $path names no clean commit: [dict get $run commit]"
-    }
-    if {![dict exists $run date]} {
-        error "verilog: $path names no date"
-    }
-    return $run
 }
 
 proc verilog::transitions {snapshot} {
@@ -116,16 +87,9 @@ proc verilog::model {run transitions delay} {
 }
 
 proc verilog::main {argv} {
-    if {[llength $argv] != 2 || [string match -* [lindex $argv 0]]} {
-        error "usage: verilog.tcl SNAPSHOT OUT.v"
-    }
-    lassign $argv snapshot out
-    set text [model [read_run $snapshot] [transitions $snapshot] [worst_delay $snapshot]]
-
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel $text
-    close $channel
+    lassign [model_files::arguments verilog.tcl $argv] snapshot out
+    set text [model [model_files::read_run verilog $snapshot] [transitions $snapshot] [worst_delay $snapshot]]
+    model_files::write $out $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
