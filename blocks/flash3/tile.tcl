@@ -13,22 +13,6 @@ namespace eval flash3 {
     variable marker_over 0.185
 }
 
-# turns the top cell's label text into a port: index is its place on the .subckt line, and
-# class and use become the LEF pin's DIRECTION and USE. lef write -hide makes the pin of a
-# point label from the largest rectangle of its layer around it, which on a bus ends at the
-# next via; an area x1 y1 x2 y2 (um) widens the label over a whole wire, which then is the pin
-proc flash3::make_port {text index class use {area {}}} {
-    findlabel $text
-    if {$area ne {}} {
-        select area labels
-        setlabel box {*}[lmap v $area {expr {round($v * 200)}}]
-        select clear
-    }
-    port make $index
-    port class $class
-    port use $use
-}
-
 proc flash3::inverter_right {np nn} {
     expr {(max($np, $nn) - 1) * $tiq::pitch + $tiq::width}
 }
@@ -126,37 +110,28 @@ proc flash3::converter {comparators} {
         tiq::paint_um metal1 $input_x [expr {$y - 0.145}] -0.49 [expr {$y + 0.145}]
     }
     tiq::label_um VIN metal2 $input_x [expr {($bottom + $top) / 2.0}]
-    make_port VIN 3 input analog [list [expr {$input_x - $half}] [expr {$bottom - $half}] [expr {$input_x + $half}] [expr {$top + $half}]]
+    tiq::make_port VIN 3 input analog [list [expr {$input_x - $half}] [expr {$bottom - $half}] [expr {$input_x + $half}] [expr {$top + $half}]]
 
     # outputs over the encoder's output straps
     set y [tiq::stack_y 7 $mid]
     foreach bit {2 1 0} index {4 5 6} {
         set x [expr {$encoder_x + [output_x $bit] + $tiq::pitch}]
         tiq::label_pad D$bit $x $y
-        make_port D$bit $index output signal [list $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]]
+        tiq::make_port D$bit $index output signal [list $x [expr {$y - 0.145}] [expr {$x + 0.29}] [expr {$y + 0.145}]]
     }
 
     # metal 2 supply buses left of the bank, joined to the encoder's through every rail
     tiq::supply_buses $rows $converter_vss_bus $converter_vdd_bus
     set top [expr {$rows * $height}]
     foreach net {VDD VSS} index {1 2} use {power ground} bus [list $converter_vdd_bus $converter_vss_bus] {
-        make_port $net $index bidirectional $use [list [lindex $bus 0] 0 [lindex $bus 1] $top]
+        tiq::make_port $net $index bidirectional $use [list [lindex $bus 0] 0 [lindex $bus 1] $top]
     }
     return $cell
 }
 
-# LEF of the converter: a pin for each port, and the rest of each layer under obstructions.
-# Its size is the GDS's, thick-oxide marker and all, so that nothing placed beside it
-# comes nearer the marker than the LEF shows
 proc flash3::write_lef {out} {
     variable marker_over
-    load flash3
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set over [expr {round($marker_over * 200)}]
-    property FIXED_BBOX "$x1 [expr {$y1 - $over}] $x2 [expr {$y2 + $over}]"
-    lef write [file join $out flash3.lef] -hide
+    tiq::write_lef flash3 [file join $out flash3.lef] 0 $marker_over
 }
 
 # magic keeps running after a script error, so the error is turned into an exit status

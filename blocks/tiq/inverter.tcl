@@ -152,6 +152,52 @@ proc tiq::label_um {text layer x y} {
     label $text c $layer
 }
 
+# turns the top cell's label text into a port: index is its place on the .subckt line, and
+# class and use become the LEF pin's DIRECTION and USE. lef write -hide makes the pin of a
+# point label from the largest rectangle of its layer around it, which on a bus ends at the
+# next via; an area x1 y1 x2 y2 (um) widens the label over a whole wire, which then is the pin.
+# Magic moves a label painted over a contact onto the contact, whose pin would take the area
+# on the lower layer too, so layer puts it back.
+proc tiq::make_port {text index class use {area {}} {layer {}}} {
+    findlabel $text
+    if {$area ne {} || $layer ne {}} {
+        select area labels
+        if {$area ne {}} {
+            setlabel box {*}[lmap v $area {expr {round($v * 200)}}]
+        }
+        if {$layer ne {}} {
+            setlabel layer $layer
+        }
+        select clear
+    }
+    port make $index
+    port class $class
+    port use $use
+}
+
+# LEF of a cell: a pin for each port, and the rest of each layer under obstructions. The
+# macro is the cell's box grown on each side by x_over and y_over (um) to the extent of the
+# GDS, where the kit's output grows markers past the paint, so that nothing placed beside it
+# comes nearer them than the LEF shows. A note goes on the first line as a comment.
+proc tiq::write_lef {cell path {x_over 0} {y_over 0} {note {}}} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set dx [expr {round($x_over * 200)}]
+    set dy [expr {round($y_over * 200)}]
+    property FIXED_BBOX "[expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]"
+    lef write $path -hide
+    if {$note ne {}} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set channel [open $path w]
+        puts -nonewline $channel "# $note\n$text"
+        close $channel
+    }
+}
+
 # a supply strap joining the rails at y1..y2 to the bus of that net
 proc tiq::rail_tap {bus y1 y2} {
     variable rail_left
