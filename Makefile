@@ -57,14 +57,16 @@ build/flash3/comparators.csv: build/sizing/fingers.csv blocks/flash3/comparators
 	mkdir -p build/flash3
 	$(TCLSH) blocks/flash3/comparators.tcl build/sizing/fingers.csv $@
 
-strongarm-build: build/strongarm/strongarm.gds build/strongarm/strongarm.spice build/strongarm/pick/sizes.csv
+strongarm-build: build/strongarm/strongarm.gds build/strongarm/strongarm.lef build/strongarm/strongarm.spice build/strongarm/pick/sizes.csv
 
+# one Magic run draws the latch and writes its GDS, then its LEF
 STRONGARM_LAYOUT = blocks/strongarm/tile.tcl blocks/tiq/leaf.tcl blocks/tiq/inverter.tcl $(STRONGARM_NETLIST)
-build/strongarm/strongarm.gds: $(STRONGARM_LAYOUT) blocks/sky130.magicrc
+build/strongarm/strongarm.gds build/strongarm/strongarm.lef &: $(STRONGARM_LAYOUT) blocks/sky130.magicrc
 	mkdir -p build/strongarm
-	rm -f build/strongarm/*.mag build/strongarm/strongarm.gds
+	rm -f build/strongarm/*.mag build/strongarm/strongarm.gds build/strongarm/strongarm.lef
 	$(MAGIC_BATCH) blocks/strongarm/tile.tcl > build/strongarm-layout.log 2>&1 || { tail -20 build/strongarm-layout.log; exit 1; }
-	test -s $@
+	test -s build/strongarm/strongarm.gds
+	test -s build/strongarm/strongarm.lef
 
 build/strongarm/strongarm.spice: $(STRONGARM_NETLIST)
 	$(TCLSH) blocks/strongarm/netlist.tcl $@

@@ -29,6 +29,18 @@ namespace eval strongarm {
     # the routine that paints mirrors x about the axis when flip is set, and adds base to y
     variable flip 0
     variable base 0.0
+
+    # class and use of each port, which the LEF gives as DIRECTION and USE, and the layer
+    # and wire (x1 y1 x2 y2 in um) of each pin in the cell drawn last
+    variable port_kinds {
+        VDD {bidirectional power} VSS {bidirectional ground} CLK {input clock}
+        INP {input analog} INN {input analog} OUTP {output signal} OUTN {output signal}
+    }
+    variable pins {}
+
+    # the kit's GDS output grows the thick-oxide marker (75/20) up to this far past the outer
+    # tap ring
+    variable marker_over 0.215
 }
 
 proc strongarm::paint {layer x1 y1 x2 y2} {
@@ -586,7 +598,18 @@ proc strongarm::rail {type x y} {
 }
 
 proc strongarm::spine {x y1 y2} {
-    tiq::paint_um metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    tiq::paint_um metal2 {*}[spine_area $x [list $y1 $y2]]
+}
+
+proc strongarm::spine_area {x span} {
+    list [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
+}
+
+# a port's label, and the wire x1 y1 x2 y2 (um) under it that its LEF pin covers
+proc strongarm::port_label {text layer x y area} {
+    variable pins
+    tiq::label_um $text $layer $x $y
+    dict set pins $text [list $layer $area]
 }
 
 proc strongarm::sizes {file} {
@@ -616,8 +639,11 @@ proc strongarm::cell {name table} {
     variable spine_out
     variable own
     variable gate_low
+    variable gate_mid
+    variable gate_high
     variable clock_track
     variable bar
+    variable pins
 
     variable unit
     variable gap
@@ -635,6 +661,7 @@ proc strongarm::cell {name table} {
     set unit [expr {$ni / 2}]
     set tails [tail_columns]
     set unit 1
+    set pins {}
 
     # every leaf is drawn and measured before the top cell is loaded
     dummy n
@@ -681,25 +708,34 @@ proc strongarm::cell {name table} {
 
     # spines
     set clock [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
-    spine 0 [expr {$tail + $clock - 0.2}] [expr {$reset + $clock + 0.2}]
+    set clock_span [list [expr {$tail + $clock - 0.2}] [expr {$reset + $clock + 0.2}]]
+    set out_span [list [expr {$nbuffer + $own - 0.2}] [expr {$pbuffer + $own + 0.2}]]
+    spine 0 {*}$clock_span
     foreach sign {-1 1} {
         spine [expr {$sign * $spine_pq}] [expr {$input + $own - 0.2}] [expr {$reset + $clock_track + 0.2}]
         spine [expr {$sign * $spine_x}] [expr {$nlatch + $own - 0.2}] [expr {$pbuffer + $gate_low + 0.2}]
-        spine [expr {$sign * $spine_out}] [expr {$nbuffer + $own - 0.2}] [expr {$pbuffer + $own + 0.2}]
+        spine [expr {$sign * $spine_out}] {*}$out_span
         set middle [expr {[tiq::diff_bottom] + $tiq::diff_w / 2.0}]
         foreach x $tails {
             spine [expr {$sign * $x}] [expr {$tail + $clock_track - 0.2}] [expr {$input + $quad_height - $middle + 0.2}]
         }
     }
 
-    # ports and the inner nodes
-    tiq::label_um VSS metal1 0 [expr {-$ring / 2.0}]
-    tiq::label_um VDD metal1 0 [expr {$nring_top + $ring / 2.0}]
-    tiq::label_um CLK metal2 0 [expr {$input + 1.0}]
-    tiq::label_um INP metal2 -$spine_x [expr {$input + 3.25}]
-    tiq::label_um INN metal2 $spine_x [expr {$input + 3.25}]
-    tiq::label_um OUTP metal2 -$spine_out [expr {$platch + 1.0}]
-    tiq::label_um OUTN metal2 $spine_out [expr {$platch + 1.0}]
+    # ports on the p-tap ring's bottom band, the n-tap ring's top band, the clock spine, the
+    # input risers and the output spines; then the inner nodes
+    set pring_outer [expr {$pring_x + $ring}]
+    set nring_outer [expr {$nring_x + $ring}]
+    set input_low [expr {$input + $gate_low - 0.2}]
+    port_label VSS metal1 0 [expr {-$ring / 2.0}] [list -$pring_outer -$ring $pring_outer 0]
+    port_label VDD metal1 0 [expr {$nring_top + $ring / 2.0}] \
+        [list -$nring_outer $nring_top $nring_outer [expr {$nring_top + $ring}]]
+    port_label CLK metal2 0 [expr {$input + 1.0}] [spine_area 0 $clock_span]
+    port_label INP metal2 -$spine_x [expr {$input + 3.25}] \
+        [spine_area -$spine_x [list $input_low [expr {$input + $gate_mid + 0.2}]]]
+    port_label INN metal2 $spine_x [expr {$input + 3.25}] \
+        [spine_area $spine_x [list $input_low [expr {$input + $gate_high + 0.2}]]]
+    port_label OUTP metal2 -$spine_out [expr {$platch + 1.0}] [spine_area -$spine_out $out_span]
+    port_label OUTN metal2 $spine_out [expr {$platch + 1.0}] [spine_area $spine_out $out_span]
     tiq::label_um p metal2 -$spine_pq [expr {$nbuffer + 1.0}]
     tiq::label_um q metal2 $spine_pq [expr {$nbuffer + 1.0}]
     tiq::label_um xp metal2 -$spine_x [expr {$nbuffer + 1.0}]
@@ -720,10 +756,29 @@ proc strongarm::write {name out} {
     writeall force
 }
 
+# The ports are made only once the GDS and the .mag files are written. Made before, they
+# would add the kit's pin shapes and a boundary to the GDS and move its labels.
+proc strongarm::write_lef {name path} {
+    variable ports
+    variable port_kinds
+    variable pins
+    variable marker_over
+    load $name
+    foreach port $ports {
+        if {![dict exists $pins $port]} {
+            error "strongarm::write_lef: port $port has no label"
+        }
+        lassign [dict get $pins $port] layer area
+        tiq::make_port $port [expr {[lsearch -exact $ports $port] + 1}] {*}[dict get $port_kinds $port] $area $layer
+    }
+    tiq::write_lef $name $path $marker_over $marker_over "written by blocks/strongarm/tile.tcl from sizes.csv"
+}
+
 # magic keeps running after a script error, so the error is turned into an exit status
 if {[catch {
     strongarm::cell strongarm [strongarm::sizes [file join $here sizes.csv]]
     strongarm::write strongarm build/strongarm
+    strongarm::write_lef strongarm build/strongarm/strongarm.lef
 } message]} {
     puts stderr "tile.tcl: $message"
     exit 1
