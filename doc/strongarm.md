@@ -287,9 +287,36 @@ The `decide` bench decides all 20 clocks right at every corner, against the stre
 
 One RC sample of the `offset` bench (12 transients of 7.1 ns) took 5.8 s on one idle core before the bench was signed off on the extraction, against 0.76 s to 0.79 s on the schematic. The corner runs take about as long. One RC run of the `decide` bench takes about 11 s.
 
+## Views
+
+| View | File | Written by |
+|---|---|---|
+| schematic netlist | `blocks/strongarm/strongarm.spice` | `blocks/strongarm/netlist.tcl` from `sizes.csv` |
+| layout | `build/strongarm/strongarm.gds` | `make strongarm-build` (`blocks/strongarm/tile.tcl`) |
+| LEF | `blocks/strongarm/strongarm.lef` | the same Magic run, a copy of `build/strongarm/strongarm.lef` |
+| symbol | `blocks/strongarm/strongarm.sym` | drawn in xschem's format |
+| Verilog model | `blocks/strongarm/strongarm.v` | `make strongarm-verilog` (`tools/views/strongarm_verilog.tcl`) from `doc/strongarm_run` |
+| datasheet | `doc/strongarm_datasheet.md`, `doc/strongarm_offset.svg` | `make strongarm-datasheet` (`tools/views/strongarm_datasheet.tcl`) from `doc/strongarm_run` |
+
+The LEF is written with `lef write -hide` after the GDS, because the ports that it needs would otherwise add pin shapes and a boundary to the GDS. It holds one macro of class BLOCK, 19.65 µm × 37.46 µm, which is the painted box grown by 0.215 µm on every side, as far as the kit's GDS output grows the thick-oxide marker past the tap ring. Everything that is not a pin is under OBS. Each pin covers the whole wire of its port, because Magic's point labels alone gave INP a metal 2 pin 0.34 µm tall. Sign-off's `lef` check passes, and fails with "the port OUTN has no PIN" when that pin is cut from the built file (`signoff run signoff/strongarm.toml --only lef,rebuilt,drc,lvs` at e2bfc9a).
+
+| Pin | Direction | Use | Layer | Shape (µm) |
+|---|---|---|---|---|
+| VDD | INOUT | POWER | met1 | top band of the n-tap ring, -8.36 to 8.36 at 35.01 to 35.42 |
+| VSS | INOUT | GROUND | met1 | bottom band of the p-tap ring, -9.61 to 9.61 at -0.41 to 0 |
+| CLK | INPUT | CLOCK | met2 | clock spine on the axis, 2.15 to 23.89 |
+| INP | INPUT | ANALOG | met2 | input riser at -6.2, 6.05 to 7.05 |
+| INN | INPUT | ANALOG | met2 | input riser at 6.2, 6.05 to 7.55 |
+| OUTP | OUTPUT | SIGNAL | met2 | output spine at -7.0, 19.55 to 34.29 |
+| OUTN | OUTPUT | SIGNAL | met2 | output spine at 7.0, 19.55 to 34.29 |
+
+The symbol has VDD on top, VSS at the bottom, CLK, INP and INN on the left and OUTP and OUTN on the right, with its pins in the order of the `.subckt` line. `tests/strongarm_symbol.test` netlists a one-instance schematic with xschem in batch mode and holds the instance line against the `.subckt` line. A copy with INP and INN swapped gives a mismatch, a copy with only their names swapped fails the pin order, and xschem writing no netlist fails. `tests/strongarm_tile.test` holds the built LEF's pins against the netlist's ports with their directions and uses, at the committed sizes and at four fingers a side.
+
+The Verilog model samples INP - INN on the rising CLK edge and, `delay_ns` later, sets OUTP if the difference in mV exceeds `offset_mv`, or else OUTN. A falling edge sets both outputs low at once and drops a decision still pending. The cell's outputs fall 1.12 ns after the middle of the falling edge at tt (waveform of the `decide` bench on the RC extraction at 5358279). The model of the committed run has `offset_mv` = -0.234375 mV, the offset without mismatch at tt, and `delay_ns` = 5.557 ns, the slowest 30 mV delay of the six corners, at fs_hot_high. An instance can take its own `offset_mv`, for example a Monte Carlo sample's. At 1 mV the cell is slower than the model, up to 8.64 ns at fs_hot_high. `tests/strongarm_verilog.test` clocks the model in Icarus Verilog at 10 MHz with INP - INN 0.5 mV either side of its offset at a 1.4 V common mode, and checks each decision 1 ps before and 1 ps after `delay_ns` and both outputs low in reset. Copies with the offset moved by +1 mV or by -1 mV give 10 wrong decisions each, and copies with the outputs swapped, the delay 2 ps long or short, no reset or no cancelled decision fail too. The generator fails on a run.txt with uncommitted changes, a corner without its delay, a garbled or non-positive value, and picks the slowest corner wherever it stands in the file.
+
 ## Sign-off
 
-`signoff/strongarm.toml` includes the locked limits and names the built layout and the schematic netlist as the cell, extracted with resistance. It holds the `offset`, `decide`, `settle`, `draws`, `pair_draws` and `guardring` benches, the project rows `pelgrom_n`, `pelgrom_p`, `offset_nominal` and `guard_ring` with their goals, `strongarm.spice` and `sizes.csv` as rebuilt views, and the ring-gap fault. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post --schematic blocks/strongarm/strongarm.spice`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the schematic at the committed sizes, whichever netlist the bench simulates, and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure.
+`signoff/strongarm.toml` includes the locked limits and names the built layout and the schematic netlist as the cell, extracted with resistance. It holds the `offset`, `decide`, `settle`, `draws`, `pair_draws` and `guardring` benches, the project rows `pelgrom_n`, `pelgrom_p`, `offset_nominal` and `guard_ring` with their goals, `strongarm.spice`, `sizes.csv` and `strongarm.lef` as rebuilt views, and the ring-gap fault. The post of the `offset` bench, `tclsh tools/tiqsize/prediction.tcl post --schematic blocks/strongarm/strongarm.spice`, runs at tt without mismatch only. There it runs the Pelgrom fit and the sensitivity deck on the schematic at the committed sizes, whichever netlist the bench simulates, and prints `predicted_mv` with the fit's figures, which `offset_predicted`, `pelgrom_n` and `pelgrom_p` read. In every other run of the bench it prints no figure.
 
 The guard-ring check runs once, at tt, as the command bench `guardring` with `--netlist "$SIGNOFF_NETLIST"`. Sign-off takes figures from a command bench only when the command has read the cell's netlist, and the check uses it to require a label for every port. Sign-off also takes no fault on a goal, so the figure is held by the binding project row `guard_ring` (at least 1) and by the goal of the same name. The fault `pring_gap` (`tests/faults/pring_gap.patch`, built with `make strongarm-build`) cuts a gap of one tap width through the left side of the p-tap ring, and the check then prints `guardring: gap in the p-tap ring near (-9.55, 1.705) um` and `guard_ring = 0`.
 
@@ -299,8 +326,8 @@ The guard-ring check runs once, at tt, as the command bench `guardring` with `--
 | drc | pass, no violation in the kit's deck |
 | lvs | pass, 15 devices and 7 ports |
 | pex | pass, RC |
-| lef | not applicable, no LEF yet |
-| rebuilt | pass, `blocks/strongarm/strongarm.spice` and `blocks/strongarm/sizes.csv` |
+| lef | pass, 7 pins, everything else under OBS |
+| rebuilt | pass, `blocks/strongarm/strongarm.spice`, `blocks/strongarm/sizes.csv` and `blocks/strongarm/strongarm.lef` |
 | spec | pass. `offset_predicted` 9.055 mV, `offset_sigma` 8.285 mV and the project row `guard_ring` 1 are met. The stretch rows `pelgrom_n` (1.082), `pelgrom_p` (1.006), `offset_nominal` (0.547 mV) and `wrong_decisions` (0 at every corner) are met. |
 | goals | pass. `offset_over_prediction` 0.915, `systematic_offset_mv` 0.547 mV, `guard_ring` 1, `pelgrom_an_ratio` 1.082 and `pelgrom_ap_ratio` 1.006. |
 | faults | pass. `pring_gap` fails `guard_ring`. |
