@@ -1,12 +1,12 @@
 namespace eval datasheet {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
-source [file join $datasheet::root benches flash3 bench_files.tcl]
-source [file join $datasheet::root tools tiqsize files.tcl]
+source [file join $datasheet::root tools views sheet.tcl]
 source [file join $datasheet::root tools views svg.tcl]
-package require csv
 
 namespace eval datasheet {
+    namespace import ::sheet::*
+
     variable limits_file signoff/flash3.limits.toml
     variable netlist_file blocks/flash3/flash3.spice
     variable benches {ramp steps supply}
@@ -44,118 +44,21 @@ proc datasheet::read_text {path} {
     bench_files::read_text datasheet $path
 }
 
-# commit, date and command of the sign-off
 proc datasheet::read_run {path} {
-    set run [dict create]
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
+    sheet::read_run datasheet $path {commit date}
+}
+
+# the area row of signoff's values
+proc datasheet::read_values {path} {
+    set area {}
+    foreach entry [sheet::read_values datasheet $path] {
+        if {[dict get $entry row] ne "area"} {
             continue
         }
-        if {![regexp {^(commit|date|command) (\S.*)$} $line -> key value] || [dict exists $run $key]} {
-            fail "$path line $number is not a commit, date or command line: $line"
+        if {[llength $area]} {
+            fail "$path line [dict get $entry line]: a second area row"
         }
-        dict set run $key [string trim $value]
-    }
-    foreach key {commit date} {
-        if {![dict exists $run $key]} {
-            fail "$path has no $key line"
-        }
-    }
-    if {![regexp {^[0-9a-f]{40}$} [dict get $run commit]]} {
-        fail "$path names no clean commit: [dict get $run commit]"
-    }
-    return $run
-}
-
-# cells of a markdown table line; an escaped bar stays in its cell
-proc datasheet::cells {line} {
-    set line [string map {\\| \x01} [string trim $line]]
-    if {[string index $line 0] ne "|" || [string index $line end] ne "|"} {
-        return {}
-    }
-    lmap cell [split [string range $line 1 end-1] |] {
-        string map {\x01 |} [string trim $cell]
-    }
-}
-
-# bounds of a limit as signoff prints it, each a sense and a number
-proc datasheet::bounds {limit} {
-    set bounds {}
-    foreach part [split $limit ,] {
-        if {![regexp {^\s*at (least|most) (\S+)\s*$} $part -> sense bar] || ![bench_files::is_number $bar]} {
-            return {}
-        }
-        lappend bounds $sense $bar
-    }
-    return $bounds
-}
-
-# rows of signoff's table, each with its limit, worst value, unit, place and status
-proc datasheet::read_table {path} {
-    set header {Row Limit Worst Unit Where Least Greatest Status}
-    set lines [split [string trimright [read_text $path]] \n]
-    if {[cells [lindex $lines 0]] ne $header} {
-        fail "$path line 1 is not the header of signoff's table: [lindex $lines 0]"
-    }
-    if {![regexp {^(\|---)+\|$} [string trim [lindex $lines 1]]]} {
-        fail "$path line 2 is not the rule under the header: [lindex $lines 1]"
-    }
-    set rows {}
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set cells [cells $line]
-        if {[llength $cells] != [llength $header]} {
-            fail "$path line $number is not a row of [llength $header] cells: $line"
-        }
-        lassign $cells row limit worst unit where least greatest status
-        if {$worst eq ""} {
-            fail "$path line $number: row '$row' has no value ($status)"
-        }
-        if {![bench_files::is_number $worst]} {
-            fail "$path line $number: row '$row' has the value '$worst', not a number"
-        }
-        if {[llength [bounds $limit]] == 0} {
-            fail "$path line $number: row '$row' has the limit '$limit', not 'at most' or 'at least' a number"
-        }
-        lappend rows [dict create row $row limit $limit worst $worst unit $unit where $where status $status]
-    }
-    if {[llength $rows] == 0} {
-        fail "$path has no rows"
-    }
-    return $rows
-}
-
-# the area row of signoff's values; every value must be of the extracted layout
-proc datasheet::read_values {path} {
-    set columns {row where value unit netlist}
-    set lines [split [string trimright [read_text $path]] \n]
-    if {[csv::split [lindex $lines 0]] ne $columns} {
-        fail "$path line 1 is not the header '[join $columns ,]': [lindex $lines 0]"
-    }
-    set area {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != [llength $columns]} {
-            fail "$path line $number has [llength $fields] fields, not [llength $columns]: $line"
-        }
-        lassign $fields row where value unit netlist
-        if {![bench_files::is_number $value]} {
-            fail "$path line $number: the $row value '$value' is not a number"
-        }
-        if {$netlist ne "layout"} {
-            fail "$path line $number: the $row value at $where was measured on the $netlist netlist, not the layout"
-        }
-        if {$row eq "area"} {
-            if {[llength $area]} {
-                fail "$path line $number: a second area row"
-            }
-            set area [dict create value $value unit $unit where $where]
-        }
+        set area [dict remove $entry row line]
     }
     if {[llength $area] == 0} {
         fail "$path has no area row"
@@ -163,23 +66,9 @@ proc datasheet::read_values {path} {
     return $area
 }
 
-# port names in the order of the .subckt line of the converter
 proc datasheet::read_ports {path} {
     variable ports
-    set text [read_text $path]
-    if {![regexp -line {^\.subckt\s+flash3\s+(.*)$} $text -> names]} {
-        fail "$path has no .subckt flash3 line"
-    }
-    set names [regexp -all -inline {\S+} $names]
-    if {[llength $names] == 0} {
-        fail "$path: .subckt flash3 has no ports"
-    }
-    foreach name $names {
-        if {![dict exists $ports $name]} {
-            fail "$path: port $name of flash3 has no description in the datasheet script"
-        }
-    }
-    return $names
+    sheet::read_ports datasheet $path flash3 $ports
 }
 
 # corner, supply ("" for the corner's own) and sample number of a run folder name
@@ -296,8 +185,7 @@ proc datasheet::label {supply corners {corner ""}} {
     if {$corner ne ""} {
         return "[format %.1f [dict get $corners $corner vdd]] V"
     }
-    set values [lsort -real [lmap name [dict keys $corners] {dict get $corners $name vdd}]]
-    format "%.1f V to %.1f V" [lindex $values 0] [lindex $values end]
+    sheet::supply_range $corners
 }
 
 proc datasheet::load {snapshot} {
@@ -307,63 +195,18 @@ proc datasheet::load {snapshot} {
     if {![file isdirectory $snapshot]} {
         fail "$snapshot is not a folder"
     }
-    set corners [dict create]
-    if {[catch {tiqsize::read_corners [file join $root $limits_file]} list]} {
-        fail $list
-    }
-    foreach corner $list {
-        dict set corners [dict get $corner name] $corner
-    }
+    set corners [sheet::read_corners datasheet [file join $root $limits_file]]
     set data [dict create corners $corners]
     dict set data run [read_run [file join $snapshot run.txt]]
-    dict set data table [read_table [file join $snapshot table.md]]
+    dict set data table [sheet::read_table datasheet [file join $snapshot table.md]]
     dict set data area [read_values [file join $snapshot values.csv]]
     dict set data ports [read_ports [file join $root $netlist_file]]
     dict set data posts [read_runs $snapshot $corners]
     return $data
 }
 
-# number of decimals of a plain decimal, or "" for an exponent form
-proc datasheet::places {text} {
-    if {[regexp {[eE]} $text]} {
-        return ""
-    }
-    set point [string first . $text]
-    expr {$point < 0 ? 0 : [string length $text] - $point - 1}
-}
-
-proc datasheet::percent {value} {
-    if {$value == 0} {
-        return 0.0
-    }
-    if {abs($value) >= 0.1} {
-        return [format %.1f $value]
-    }
-    format %.2g $value
-}
-
-# margin of a worst value to its limit, positive inside, and its percentage of the limit.
-# A row with both bounds takes the nearer one, and a limit of zero has no percentage.
 proc datasheet::margin {limit worst} {
-    set best ""
-    foreach {sense bar} [bounds $limit] {
-        set margin [expr {$sense eq "most" ? $bar - $worst : $worst - $bar}]
-        if {$best eq "" || $margin < $best} {
-            set best $margin
-            set nearest $bar
-        }
-    }
-    if {$best eq ""} {
-        fail "the limit '$limit' is not 'at most' or 'at least' a number"
-    }
-    set places [list [places $nearest] [places $worst]]
-    if {"" in $places} {
-        set text [format %.5g $best]
-    } else {
-        set text [format %.*f [tcl::mathfunc::max {*}$places] $best]
-    }
-    set share [expr {$nearest == 0 ? "" : [percent [expr {100.0 * $best / abs($nearest)}]]}]
-    list $text $share
+    sheet::margin datasheet $limit $worst
 }
 
 # the corners with the least and the greatest span, the earlier corner on a tie
@@ -397,25 +240,6 @@ proc datasheet::pick {posts runs name {sense 1}} {
     list $best [sample_number $chosen]
 }
 
-# mean and sample standard deviation (n - 1)
-proc datasheet::spread {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    list $mean [expr {sqrt($sum / ($count - 1))}]
-}
-
-proc datasheet::row {cells} {
-    return "| [join $cells { | }] |"
-}
-
-proc datasheet::rule {count} {
-    return "[string repeat |--- $count]|"
-}
-
 proc datasheet::notes {posts bench runs} {
     set lines {}
     foreach run $runs {
@@ -431,44 +255,20 @@ proc datasheet::notes {posts bench runs} {
 
 proc datasheet::description {data} {
     set corners [dict get $data corners]
-    set temperatures [lsort -real [lmap name [dict keys $corners] {dict get $corners $name temp}]]
-    set lines [list \
-        "`flash3` is a 3-bit flash analog-to-digital converter on the SKY130 3.3 V devices (`nfet_g5v0d10v5` and `pfet_g5v0d10v5`). Seven threshold-inverter comparators compare the input VIN with seven switching thresholds, and a NOR-ROM encoder turns their thermometer code into the binary code D2 D1 D0. The converter is specified from [label "" $corners] and from [format %g [lindex $temperatures 0]] °C to [format %g [lindex $temperatures end]] °C." \
+    list \
+        "`flash3` is a 3-bit flash analog-to-digital converter on the SKY130 3.3 V devices (`nfet_g5v0d10v5` and `pfet_g5v0d10v5`). Seven threshold-inverter comparators compare the input VIN with seven switching thresholds, and a NOR-ROM encoder turns their thermometer code into the binary code D2 D1 D0. The converter is specified from [sheet::supply_range $corners] and from [sheet::temperature_range $corners]." \
         "" \
         "Every figure below was simulated by the sign-off on the extracted layout at the corners in the table, with the input driven through 1 kΩ and 20 fF on each output. The 5 V figures are taken at the same corners with VDD at 5 V and belong to stretch rows, which gate nothing." \
-        "" \
-        "| Corner | Process | VDD (V) | Temperature (°C) | Wire R and C |" \
-        [rule 5]]
-    foreach name [dict keys $corners] {
-        set corner [dict get $corners $name]
-        set wiring [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
-        lappend lines [row [list $name [dict get $corner process] [format %.1f [dict get $corner vdd]] [format %g [dict get $corner temp]] $wiring]]
-    }
-    return $lines
+        "" {*}[sheet::corner_table $corners]
 }
 
 proc datasheet::ports_section {data} {
     variable ports
-    set lines [list "## Ports" "" "The ports are in the order of the SPICE netlist." "" \
-        "| Port | Direction | Layer | Description |" [rule 4]]
-    foreach name [dict get $data ports] {
-        lassign [dict get $ports $name] direction layer text
-        lappend lines [row [list $name $direction $layer $text]]
-    }
-    return $lines
+    sheet::ports_section $ports [dict get $data ports] {Direction Layer Description}
 }
 
 proc datasheet::specification {data} {
-    set lines [list "## Specification" "" \
-        "The margin is the limit minus the worst value for an upper limit and the worst value minus the limit for a lower one. Its percentage is taken of the limit, so a limit of zero has none." \
-        "" \
-        "| Row | Limit | Worst | Unit | Where | Margin | Margin (%) | Status |" [rule 8]]
-    foreach entry [dict get $data table] {
-        dict with entry {}
-        lassign [margin $limit $worst] margin share
-        lappend lines [row [list [string map {| \\|} $row] $limit $worst $unit $where $margin $share $status]]
-    }
-    return $lines
+    sheet::specification datasheet [dict get $data table]
 }
 
 proc datasheet::transitions {data} {
@@ -545,20 +345,12 @@ proc datasheet::mismatch {data} {
 }
 
 proc datasheet::area_section {data} {
-    set area [dict get $data area]
-    set unit [string map {um2 µm²} [dict get $area unit]]
-    list "## Area" "" "The layout occupies [format %.1f [dict get $area value]] $unit ([dict get $area where])."
+    sheet::area_section [dict get $data area]
 }
 
 proc datasheet::views_section {} {
     variable views
-    set lines [list "## Views" "" \
-        "The GDS is built by `make flash3-build`, the SPICE netlist by `make netlists` and the extracted netlist by `make signoff`." \
-        "" "| View | File |" [rule 2]]
-    foreach {view file} $views {
-        lappend lines [row [list $view "`$file`"]]
-    }
-    return $lines
+    sheet::views_section $views "The GDS is built by `make flash3-build`, the SPICE netlist by `make netlists` and the extracted netlist by `make signoff`."
 }
 
 # the transfer curve at tt and at the corners with the least and the greatest span
@@ -664,13 +456,6 @@ proc datasheet::plots_section {data transfer} {
         "" "!\[flash3 transfer curve\]([dict get $outputs transfer])" "" \
         "DNL of every code and INL at every transition at tt." \
         "" "!\[flash3 DNL and INL at tt\]([dict get $outputs dnl_inl])"
-}
-
-proc datasheet::write_file {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc datasheet::write {snapshot out} {

@@ -3,12 +3,15 @@ namespace eval mc500 {
 }
 source [file join $mc500::root benches flash3 bench_files.tcl]
 source [file join $mc500::root tools views svg.tcl]
+source [file join $mc500::root tools views sheet.tcl]
 source [file join $mc500::root tools views config.tcl]
 source [file join $mc500::root tools fit_table mismatch_table.tcl]
 lappend auto_path [file join $mc500::root tools tiqsize]
 package require tiqsize
 
 namespace eval mc500 {
+    namespace import ::sheet::nice ::sheet::write_file
+
     variable config_file signoff/flash3.toml
     variable limits_file signoff/flash3.limits.toml
     variable tiq_limits_file signoff/tiq.limits.toml
@@ -558,17 +561,6 @@ proc mc500::explanation {missed inverters share samples} {
     return $lines
 }
 
-# the smallest 1, 2 or 5 times a power of ten at or above value
-proc mc500::nice {value} {
-    set base [expr {10.0 ** floor(log10($value))}]
-    foreach factor {1 2 5 10} {
-        set step [expr {$factor * $base}]
-        if {$step >= $value * (1 - 1e-9)} {
-            return $step
-        }
-    }
-}
-
 # stepped outlines of the DNL counts of every corner, with the limit as a vertical line
 proc mc500::histogram {entries limit comment} {
     variable histogram_reach
@@ -621,13 +613,6 @@ proc mc500::histogram {entries limit comment} {
         y [dict create min 0 max $count_high step $count_step label "Samples per [format %g $width] LSB"] \
         series $series]
     dict create chart $chart width $width high $high over $over
-}
-
-proc mc500::write_file {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc mc500::write {folder mismatch out} {
