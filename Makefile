@@ -208,6 +208,11 @@ STRONGARM_FOLDER ?= build/signoff/strongarm
 strongarm-snapshot:
 	$(TCLSH) tools/views/snapshot.tcl $(STRONGARM_FOLDER) doc/strongarm_run
 
+# datasheet and offset histogram of the strongarm sign-off in doc/strongarm_run, written into doc
+# from the snapshot that make strongarm-snapshot takes; simulates nothing
+strongarm-datasheet:
+	$(TCLSH) tools/views/strongarm_datasheet.tcl doc/strongarm_run doc
+
 # datasheet of one flash3 sign-off: its reports are copied into doc/flash3_run, and the datasheet
 # and its plots are written into doc from that copy; simulates nothing
 SIGNOFF_FOLDER ?= build/signoff/flash3
