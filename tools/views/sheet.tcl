@@ -162,13 +162,16 @@ proc sheet::temperature_range {corners} {
     format "%g °C to %g °C" {*}[corner_range $corners temp]
 }
 
+# the res and cap of a corner select the kit's resistor and capacitor models only, and the
+# extracted wiring is the same at every corner
 proc sheet::corner_table {corners} {
-    set lines [list "| Corner | Process | VDD (V) | Temperature (°C) | Wire R and C |" [rule 5]]
+    set lines [list "| Corner | Process | VDD (V) | Temperature (°C) | Kit resistor and capacitor models |" [rule 5]]
     foreach name [dict keys $corners] {
         set corner [dict get $corners $name]
-        set wiring [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
-        lappend lines [row [list $name [dict get $corner process] [format %.1f [dict get $corner vdd]] [format %g [dict get $corner temp]] $wiring]]
+        set models [expr {[dict exists $corner res] ? [dict get $corner res] : "nominal"}]
+        lappend lines [row [list $name [dict get $corner process] [format %.1f [dict get $corner vdd]] [format %g [dict get $corner temp]] $models]]
     }
+    lappend lines "" "The last column selects the kit's resistor and capacitor models. No corner scales the R and C of the extracted wiring."
     return $lines
 }
 

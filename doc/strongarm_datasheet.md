@@ -24,14 +24,16 @@ The ports are in the order of the SPICE netlist.
 
 The latch is specified from 3.0 V to 3.6 V and from -40 °C to 125 °C, and it is signed off at the corners below. The inputs are driven about a common mode of 1.4 V, and each output is loaded with 10 fF.
 
-| Corner | Process | VDD (V) | Temperature (°C) | Wire R and C |
+| Corner | Process | VDD (V) | Temperature (°C) | Kit resistor and capacitor models |
 |---|---|---|---|---|
-| tt | tt | 3.3 | 27 | typical |
+| tt | tt | 3.3 | 27 | nominal |
 | ss_cold_low | ss | 3.0 | -40 | high |
 | ss_hot_low | ss | 3.0 | 125 | high |
 | ff_cold_high | ff | 3.6 | -40 | low |
 | sf_cold_low | sf | 3.0 | -40 | high |
 | fs_hot_high | fs | 3.6 | 125 | low |
+
+The last column selects the kit's resistor and capacitor models. No corner scales the R and C of the extracted wiring.
 
 ## Specification
 
