@@ -6,9 +6,9 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
 | `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder, with its LEF (`blocks/flash3/flash3.lef`), xschem symbol (`blocks/flash3/flash3.sym`) and behavioural Verilog model (`blocks/flash3/flash3.v`) | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; datasheet in `doc/flash3_datasheet.md` |
-| `strongarm` | clocked StrongARM sense amplifier with cross-quad input and latch pairs, dummies and tap rings, drawn from `blocks/strongarm/sizes.csv`, whose input pair the sizing tool picks from its offset prediction | `signoff/strongarm.toml` | signed off on its RC extraction: predicted offset sigma 9.06 mV, 100-sample sigma 8.28 mV, ratio 0.915, offset without mismatch at most 0.55 mV, guard-ring check passed; symbol, LEF, Verilog model, datasheet and decision bench not built |
+| `strongarm` | clocked StrongARM sense amplifier with cross-quad input and latch pairs, dummies and tap rings, drawn from `blocks/strongarm/sizes.csv`, whose input pair the sizing tool picks from its offset prediction, with its LEF (`blocks/strongarm/strongarm.lef`), xschem symbol (`blocks/strongarm/strongarm.sym`) and behavioural Verilog model with an `offset_mv` parameter (`blocks/strongarm/strongarm.v`) | `signoff/strongarm.toml` | signed off on its RC extraction: predicted offset sigma 9.06 mV, 100-sample sigma 8.28 mV, ratio 0.915, offset without mismatch at most 0.55 mV, no wrong decision at 30 mV and 10 MHz at any corner, slowest decision 5.56 ns at 30 mV, guard-ring check passed; datasheet in `doc/strongarm_datasheet.md` |
 
-The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`, `doc/strongarm.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. The flash3 datasheet (`doc/flash3_datasheet.md`) is written by `make datasheet` from a copy of one sign-off's reports in `doc/flash3_run`, and its two plots are written as SVG by a small Tcl writer (`tools/views/svg.tcl`), so no gnuplot is needed. What is not met or not built yet is listed in `signoff/pending`.
+The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`, `doc/strongarm.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. The flash3 datasheet (`doc/flash3_datasheet.md`) is written by `make datasheet` from a copy of one sign-off's reports in `doc/flash3_run`, and the strongarm datasheet (`doc/strongarm_datasheet.md`) by `make strongarm-datasheet` from the copy in `doc/strongarm_run`. Their plots are written as SVG by a small Tcl writer (`tools/views/svg.tcl`), so no gnuplot is needed. What is not met or not built yet is listed in `signoff/pending`.
 
 The sizing tool `tools/tiqsize/` turns a list of target thresholds into finger counts (Np, Nn). It fits a square-law threshold model to the fit inverters at every corner, snaps each target to whole fingers at tt, and checks the chosen inverters in ngspice. Its use and outputs are described in `doc/tiq.md` (Sizing tool). Its pair Monte Carlo, `tools/tiqsize/pelgrom.tcl`, fits the Pelgrom coefficients of both devices, and `tools/tiqsize/prediction.tcl` predicts the sense amplifier's offset sigma from the sensitivity of the offset to every device's threshold and picks its input pair (`doc/strongarm.md`, Pelgrom fit and Offset prediction).
 
@@ -23,12 +23,12 @@ The guard-ring check `tools/guardring/check.tcl` runs in Magic and prints `guard
 | Tool | Version | Used for |
 |---|---|---|
 | ngspice | 45 | every bench |
-| Magic | 8.3 | layout scripts, the flash3 LEF, extraction |
+| Magic | 8.3 | layout scripts, the flash3 and strongarm LEFs, extraction |
 | netgen | 1.5 | LVS, through `signoff` |
 | KLayout | 0.30 | DRC, through `signoff`; the strongarm layout picture, through its Python module (`$PYTHON_EXE`) |
 | tclsh | 8.6, with tcllib | netlist scripts, tools and tests |
-| Icarus Verilog | 13.0 | the testbench of the flash3 Verilog model (`iverilog -g2012`, `vvp`) |
-| xschem | 3.4.7 | the flash3 symbol, netlisted in batch mode by `tests/flash3_symbol.test` |
+| Icarus Verilog | 13.0 | the testbenches of the flash3 and strongarm Verilog models (`iverilog -g2012`, `vvp`) |
+| xschem | 3.4.7 | the flash3 and strongarm symbols, netlisted in batch mode by `tests/flash3_symbol.test` and `tests/strongarm_symbol.test` |
 | SKY130 PDK | `sky130A` under `$PDK_ROOT` | models, Magic technology, DRC decks |
 | `signoff` | on `PATH` | the project's sign-off |
 
@@ -66,7 +66,9 @@ On a fresh machine two commands do all the set-up and the work:
 | `make strongarm-study` | runs 300 schematic samples of the strongarm at the two sizes of `benches/strongarm/study_sizes.csv`, both in one deck a seed, holds each sigma within 10% of the prediction, and writes `doc/strongarm_study.md`; signs off nothing |
 | `make strongarm-picture` | draws `doc/strongarm_layout.png` from the built strongarm layout with KLayout (`tools/views/layout_picture.py`); simulates nothing |
 | `make strongarm-caps` | extracts the strongarm layout with `signoff extract` and writes the wiring capacitance of p, q, xp and xq with their couplings to `doc/strongarm_caps.md` (`tools/views/node_caps.tcl`); signs off nothing |
-| `make strongarm-snapshot` | copies the reports and prediction files of the strongarm sign-off in `STRONGARM_FOLDER` (`build/signoff/strongarm` by default) into `doc/strongarm_run`, which the test of the planted prediction fault reads; simulates nothing |
+| `make strongarm-snapshot` | copies the reports, the prediction files and the figures of every `offset` and `decide` run of the strongarm sign-off in `STRONGARM_FOLDER` (`build/signoff/strongarm` by default) into `doc/strongarm_run`, which the Verilog model, the datasheet and the test of the planted prediction fault read; simulates nothing |
+| `make strongarm-verilog` | writes the strongarm Verilog model `blocks/strongarm/strongarm.v` from `doc/strongarm_run`; simulates nothing |
+| `make strongarm-datasheet` | writes `doc/strongarm_datasheet.md` and its offset histogram `doc/strongarm_offset.svg` from `doc/strongarm_run`; simulates nothing |
 | `make strongarm-size-table` | runs the strongarm `offset` bench in 100 samples at tt and the `settle` bench at every corner at 3.0 V and 3.6 V for each candidate of `benches/strongarm/size_candidates.csv`, and prints the table; simulates, signs off nothing |
 | `make lock` | copies the locked specification into `signoff/` |
 
