@@ -257,7 +257,7 @@ Both sizes are within 10%. The ratios follow the spread that the input pair happ
 
 ## Results
 
-All figures are from `signoff run signoff/strongarm.toml` at 5358279 on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run. The run at 97deede, before the `decide` bench, gave the same offsets to the last digit, because the layout and the seeds are the same.
+All figures are from `signoff run signoff/strongarm.toml` at 482afd1 on the RC extraction (`make signoff`, reports in `doc/strongarm_run`), unless a line names another run. The run at 5358279, before the LEF, gave every figure to the last digit, and the run at 97deede, before the `decide` bench, the same offsets, because the layout and the seeds are the same.
 
 | Corner | Offset without mismatch (mV) |
 |---|---|
@@ -312,7 +312,7 @@ The LEF is written with `lef write -hide` after the GDS, because the ports that 
 
 The symbol has VDD on top, VSS at the bottom, CLK, INP and INN on the left and OUTP and OUTN on the right, with its pins in the order of the `.subckt` line. `tests/strongarm_symbol.test` netlists a one-instance schematic with xschem in batch mode and holds the instance line against the `.subckt` line. A copy with INP and INN swapped gives a mismatch, a copy with only their names swapped fails the pin order, and xschem writing no netlist fails. `tests/strongarm_tile.test` holds the built LEF's pins against the netlist's ports with their directions and uses, at the committed sizes and at four fingers a side.
 
-The Verilog model samples INP - INN on the rising CLK edge and, `delay_ns` later, sets OUTP if the difference in mV exceeds `offset_mv`, or else OUTN. A falling edge sets both outputs low at once and drops a decision still pending. The cell's outputs fall 1.12 ns after the middle of the falling edge at tt (waveform of the `decide` bench on the RC extraction at 5358279). The model of the committed run has `offset_mv` = -0.234375 mV, the offset without mismatch at tt, and `delay_ns` = 5.557 ns, the slowest 30 mV delay of the six corners, at fs_hot_high. An instance can take its own `offset_mv`, for example a Monte Carlo sample's. At 1 mV the cell is slower than the model, up to 8.64 ns at fs_hot_high. `tests/strongarm_verilog.test` clocks the model in Icarus Verilog at 10 MHz with INP - INN 0.5 mV either side of its offset at a 1.4 V common mode, and checks each decision 1 ps before and 1 ps after `delay_ns` and both outputs low in reset. Copies with the offset moved by +1 mV or by -1 mV give 10 wrong decisions each, and copies with the outputs swapped, the delay 2 ps long or short, no reset or no cancelled decision fail too. The generator fails on a run.txt with uncommitted changes, a corner without its delay, a garbled or non-positive value, and picks the slowest corner wherever it stands in the file.
+The Verilog model samples INP - INN on the rising CLK edge and, `delay_ns` later, sets OUTP if the difference in mV exceeds `offset_mv`, or else OUTN. A falling edge sets both outputs low at once and drops a decision still pending. The cell's outputs fall through half the supply 1.12 ns after the middle of the falling edge at tt, in all 20 clocks (the `decide` deck run outside sign-off under `tests/strongarm_deck.tcl` on the RC extraction of 5358279, with its waveform written, which gave the sign-off's 327.97 fC). The model of the committed run has `offset_mv` = -0.234375 mV, the offset without mismatch at tt, and `delay_ns` = 5.557 ns, the slowest 30 mV delay of the six corners, at fs_hot_high. An instance can take its own `offset_mv`, for example a Monte Carlo sample's. At 1 mV the cell is slower than the model, up to 8.64 ns at fs_hot_high. `tests/strongarm_verilog.test` clocks the model in Icarus Verilog at 10 MHz with INP - INN 0.5 mV either side of its offset at a 1.4 V common mode, and checks each decision 1 ps before and 1 ps after `delay_ns` and both outputs low in reset. Copies with the offset moved by +1 mV or by -1 mV give 10 wrong decisions each, and copies with the outputs swapped, the delay 2 ps long or short, no reset or no cancelled decision fail too. The generator fails on a run.txt with uncommitted changes, a corner without its delay, a garbled or non-positive value, and picks the slowest corner wherever it stands in the file.
 
 ## Sign-off
 
@@ -332,7 +332,7 @@ The guard-ring check runs once, at tt, as the command bench `guardring` with `--
 | goals | pass. `offset_over_prediction` 0.915, `systematic_offset_mv` 0.547 mV, `guard_ring` 1, `pelgrom_an_ratio` 1.082 and `pelgrom_ap_ratio` 1.006. |
 | faults | pass. `pring_gap` fails `guard_ring`. |
 
-The run at 5358279 ends in `SIGNOFF PASS`. It took 1 min 54 s on eight cores, of which the spec check took 109 s for the 106 runs of `offset`, the six of `decide` and the guard-ring check. The run at 97deede, without `decide`, took 3 min 0 s on six cores of an otherwise idle host. The same configuration at ad2f91a, whose checks differ only in the pending list, took 7 min 54 s on two cores (`taskset -c 0,1 make signoff CONFIGS=signoff/strongarm.toml`), of which the spec check took 405 s for 106 runs of the `offset` bench on the RC extraction (the one at tt with the post) and the guard-ring check, and the ring-gap fault 68 s. That run ended in `SIGNOFF FAIL` on the lock check alone, for two project rows that the locked pending list does not take, and the rows were removed for 97deede.
+The run at 482afd1 ends in `SIGNOFF PASS` with nine checks passed. It took 3 min 34 s on four cores (`taskset -c 0,1,6,7 make signoff CONFIGS=signoff/strongarm.toml`) while another run used four more, of which the spec check took 207 s. The run at 5358279 took 1 min 54 s on eight cores, the spec check 109 s for the 106 runs of `offset`, the six of `decide` and the guard-ring check. The run at 97deede, without `decide`, took 3 min 0 s on six cores of an otherwise idle host. The same configuration at ad2f91a, whose checks differ only in the pending list, took 7 min 54 s on two cores (`taskset -c 0,1 make signoff CONFIGS=signoff/strongarm.toml`), of which the spec check took 405 s for 106 runs of the `offset` bench on the RC extraction (the one at tt with the post) and the guard-ring check, and the ring-gap fault 68 s. That run ended in `SIGNOFF FAIL` on the lock check alone, for two project rows that the locked pending list does not take, and the rows were removed for 97deede.
 
 `.ci/run` on a clean clone of a0f5eed (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 23 min 24 s, against 11 min 26 s for the schematic-only cell at 53621be. `make test` passed 779 tests with the one listed miss `slow-ramp-t1`. The strongarm spec check took 414 s and its fault 5 s, because the copy's build had nothing to remake. The flash3 spec check, which this change leaves alone, took 734 s against 454 s at 53621be, so the host was slower than in that run.
 
