@@ -294,6 +294,29 @@ mc500: flash3-build tiq-build
 	$(TCLSH) tools/views/mc500.tcl $(MC500) $(MISMATCH_EXTRACTED) doc || exit 1; \
 	if [ $$status -ne 0 ]; then echo "mc500: a sample missed a row or a run failed, see $(MC500)/*.txt" >&2; exit 1; fi
 
+# offset and the input pair's drawn thresholds in 500 mismatch samples at tt and at ss_cold_low on
+# the RC extraction, each corner's run.txt, and the report in doc; simulates for half an hour, signs
+# off nothing. signoff sim exits with 1 at ss_cold_low, where the rows taken at tt have no figure,
+# so the report judges the samples itself; it is written before the target fails on a miss.
+STRONGARM_MC = build/strongarm_mc
+STRONGARM_MC_SAMPLES = 500
+STRONGARM_MC_CORNERS = tt:3.3 ss_cold_low:3.0
+strongarm-mc: strongarm-build
+	rm -rf $(STRONGARM_MC)
+	mkdir -p $(STRONGARM_MC)
+	@commit=$$(git rev-parse HEAD); \
+	if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
+	cores=$$(nproc); [ $$cores -le $(JOBS) ] || cores=$(JOBS); \
+	for entry in $(STRONGARM_MC_CORNERS); do \
+		corner=$${entry%%:*}; \
+		command="$(SIGNOFF) sim signoff/strongarm.toml offset pair_draws --corner $$corner --samples $(STRONGARM_MC_SAMPLES) --at vdd=$${entry#*:} --out $(STRONGARM_MC)/$$corner -j $(JOBS)"; \
+		echo "$$command"; \
+		started=$$(date +%s); \
+		$$command > $(STRONGARM_MC)/$$corner.txt || echo "strongarm-mc: signoff sim exited with $$? at $$corner, see $(STRONGARM_MC)/$$corner.txt"; \
+		printf 'commit %s\ncommand %s\ncores %s\nseconds %s\n' "$$commit" "$$command" "$$cores" "$$(($$(date +%s) - started))" > $(STRONGARM_MC)/$$corner/run.txt; \
+	done
+	$(TCLSH) tools/views/strongarm_mc.tcl $(STRONGARM_MC) doc/strongarm_mc500.md
+
 # run.txt names the commit and time of each sign-off for the datasheet and the Verilog model;
 # a tree with uncommitted changes is marked, because no commit then holds what was signed off
 signoff:
