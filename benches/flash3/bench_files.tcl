@@ -125,6 +125,27 @@ proc bench_files::read_log {owner path counts} {
     dict create figures $figures notes $notes
 }
 
+# the named figures of a simulator log, each printed once as "name = number" (print, echo, meas);
+# a name that is not printed is left out, and one printed twice or not as a number fails
+proc bench_files::printed {owner path names} {
+    set figures [dict create]
+    set line_number 0
+    foreach line [split [read_text $owner $path] \n] {
+        incr line_number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $names} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            error "$owner: $path line $line_number: $name is printed twice"
+        }
+        if {![is_number $value]} {
+            error "$owner: $path line $line_number: $name '$value' is not a number"
+        }
+        dict set figures $name [scan $value %g]
+    }
+    return $figures
+}
+
 # name = number lines of a figures dict, then its notes; signoff reads only the former,
 # so a note stays in the post log
 proc bench_files::report {figures} {

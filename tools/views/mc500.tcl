@@ -4,6 +4,7 @@ namespace eval mc500 {
 source [file join $mc500::root benches flash3 bench_files.tcl]
 source [file join $mc500::root tools views svg.tcl]
 source [file join $mc500::root tools views config.tcl]
+source [file join $mc500::root tools views monte_carlo.tcl]
 source [file join $mc500::root tools fit_table mismatch_table.tcl]
 lappend auto_path [file join $mc500::root tools tiqsize]
 package require tiqsize
@@ -113,49 +114,6 @@ proc mc500::read_limits {} {
     return $limits
 }
 
-proc mc500::read_corners {path} {
-    variable root
-    set corners [dict create]
-    foreach corner [tiqsize::read_corners [file join $root $path]] {
-        dict set corners [dict get $corner name] $corner
-    }
-    return $corners
-}
-
-# commit, command, cores and seconds of one corner's run
-proc mc500::read_run {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing; it must give the commit, command, cores and seconds of the run"
-    }
-    set run [dict create]
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^(commit|command|cores|seconds) (\S.*)$} $line -> key value] || [dict exists $run $key]} {
-            fail "$path line $number is not a new commit, command, cores or seconds line: $line"
-        }
-        dict set run $key [string trim $value]
-    }
-    foreach key {commit command cores seconds} {
-        if {![dict exists $run $key]} {
-            fail "$path has no $key line"
-        }
-    }
-    if {![regexp {^[0-9a-f]{40}( with uncommitted changes)?$} [dict get $run commit]]} {
-        fail "$path names no commit: [dict get $run commit]"
-    }
-    if {![regexp {^[1-9][0-9]*$} [dict get $run cores]]} {
-        fail "$path: cores '[dict get $run cores]' is not a whole number above 0"
-    }
-    if {![regexp {^[0-9]+$} [dict get $run seconds]]} {
-        fail "$path: seconds '[dict get $run seconds]' is not a whole number"
-    }
-    return $run
-}
-
 # figures of one sample; a transition may be missing only where a note gives the reason
 proc mc500::read_post {path} {
     variable counts
@@ -175,79 +133,14 @@ proc mc500::read_post {path} {
 }
 
 # the sample runs of one corner folder in number order, which must run from 1 without a gap
-proc mc500::read_samples {folder corner corners} {
-    set base [file join $folder spec ramp]
-    if {![file isdirectory $base]} {
-        fail "$base is not a folder"
-    }
-    set found [dict create]
-    set supplies {}
-    foreach path [glob -nocomplain -types d -directory $base *] {
-        set run [file tail $path]
-
-        # the run without mismatch that signoff sim adds
-        if {$run eq $corner || [regexp "^${corner}_vdd_\[0-9.\]+\$" $run]} {
-            continue
-        }
-        if {![regexp "^${corner}(?:_vdd_(\[0-9.\]+))?_sample_(\[0-9\]+)\$" $run -> supply number]} {
-            fail "$base holds $run, which is not a sample of $corner"
-        }
-        if {$supply eq ""} {
-            set supply [dict get $corners $corner vdd]
-        }
-        if {[format %g $supply] ni $supplies} {
-            lappend supplies [format %g $supply]
-        }
-        dict set found [scan $number %d] $path
-    }
-    if {[dict size $found] == 0} {
-        fail "$base holds no sample runs of $corner"
-    }
-    if {[llength $supplies] > 1} {
-        fail "$base holds samples at [join [lsort -real $supplies] { V and }] V"
-    }
-
+proc mc500::read_samples {corners folder corner} {
+    set found [monte_carlo::sample_runs mc500 [file join $folder spec ramp] $corner [dict get $corners $corner vdd]]
     set samples {}
-    set expected 1
-    foreach number [lsort -integer [dict keys $found]] {
-        if {$number != $expected} {
-            fail "$base holds samples up to [lindex [lsort -integer [dict keys $found]] end] but not sample $expected"
-        }
-        incr expected
-        set path [file join [dict get $found $number] post.log]
+    dict for {number run} [dict get $found runs] {
+        set path [file join $run post.log]
         lappend samples [dict merge [read_post $path] [dict create number $number path $path]]
     }
-    dict create supply [lindex $supplies 0] samples $samples
-}
-
-# every corner folder under the Monte Carlo folder, in the order of the limits file
-proc mc500::read_corner_folders {folder corners} {
-    if {![file isdirectory $folder]} {
-        fail "$folder is not a folder"
-    }
-    set present [lmap path [glob -nocomplain -types d -directory $folder *] {file tail $path}]
-    foreach name $present {
-        if {![dict exists $corners $name]} {
-            fail "$folder/$name is not a corner of the limits"
-        }
-    }
-    set result {}
-    foreach name [dict keys $corners] {
-        if {$name ni $present} {
-            continue
-        }
-        set corner_folder [file join $folder $name]
-        set run [read_run [file join $corner_folder run.txt]]
-        set data [read_samples $corner_folder $name $corners]
-        lappend result [dict merge $data [dict create corner $name run $run folder $corner_folder]]
-    }
-    if {[llength $result] == 0} {
-        fail "$folder holds no corner folder"
-    }
-    if {"tt" ni [lmap entry $result {dict get $entry corner}]} {
-        fail "$folder has no tt folder, which the prediction needs"
-    }
-    return $result
+    dict create supply [dict get $found supply] samples $samples
 }
 
 proc mc500::passes {sense bar value} {
@@ -281,24 +174,6 @@ proc mc500::yields {samples limits} {
     return $result
 }
 
-# the greatest value of a figure, or the least with sense -1, and its sample; the lower number on a tie
-proc mc500::worst {samples figure sense} {
-    set best ""
-    foreach sample $samples {
-        set value [dict get $sample figures $figure]
-        set number [dict get $sample number]
-        if {$best eq "" || $sense * ($value - $best) > 0 || ($value == $best && $number < $chosen)} {
-            set best $value
-            set chosen $number
-        }
-    }
-    list $best $chosen
-}
-
-proc mc500::mean {values} {
-    expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
-}
-
 # mean (V) and sigma (mV) of each transition over the samples that have it
 proc mc500::transitions {samples} {
     set result [dict create]
@@ -312,7 +187,7 @@ proc mc500::transitions {samples} {
         if {[llength $values] < 2} {
             fail "T$k is given by [llength $values] samples, too few for a sigma"
         }
-        dict set result $k [list [mean $values] [expr {1000.0 * [mismatch_table::sigma $values]}] [llength $values]]
+        dict set result $k [list [monte_carlo::mean $values] [expr {1000.0 * [mismatch_table::sigma $values]}] [llength $values]]
     }
     return $result
 }
@@ -352,11 +227,6 @@ proc mc500::outside {ratio} {
     expr {abs($ratio - 1.0) > $agreement}
 }
 
-# relative standard error of a sigma over count samples
-proc mc500::sigma_error {count} {
-    expr {1.0 / sqrt(2.0 * ($count - 1))}
-}
-
 # mean threshold and sigma of each fit inverter, the tt fit of their means, An and Ap, and
 # the prediction of every comparator against the Monte Carlo sigma of its transition
 proc mc500::prediction {folder transitions count} {
@@ -368,11 +238,11 @@ proc mc500::prediction {folder transitions count} {
     set inverters {}
     foreach pair $tiqsize::fit_pairs name $names {
         set values [dict values [dict get $runs $name]]
-        lappend inverters [list {*}$pair [mean $values] [expr {1000.0 * [mismatch_table::sigma $values]}]]
+        lappend inverters [list {*}$pair [monte_carlo::mean $values] [expr {1000.0 * [mismatch_table::sigma $values]}]]
     }
     set samples [llength [dict values [dict get $runs [lindex $names 0]]]]
 
-    set corners [read_corners $tiq_limits_file]
+    set corners [monte_carlo::read_corners $tiq_limits_file]
     if {![dict exists $corners tt]} {
         fail "$tiq_limits_file has no tt corner"
     }
@@ -405,22 +275,6 @@ proc mc500::prediction {folder transitions count} {
     dict create folder $folder samples $samples fit $fit combined $combined an $an inverters $fitted comparators $comparators mc_samples $count
 }
 
-proc mc500::row {cells} {
-    return "| [join $cells { | }] |"
-}
-
-proc mc500::rule {count} {
-    return "[string repeat |--- $count]|"
-}
-
-proc mc500::duration {seconds} {
-    set minutes [expr {($seconds + 30) / 60}]
-    if {$minutes < 60} {
-        return "$minutes min"
-    }
-    format "%d h %02d min" [expr {$minutes / 60}] [expr {$minutes % 60}]
-}
-
 proc mc500::limit_text {limit} {
     lassign $limit label sense bar unit
     string trim "at $sense $bar $unit"
@@ -431,53 +285,39 @@ proc mc500::pattern {figure} {
     dict get {missing_codes %d code_reversals %d dnl_lsb %.3f inl_lsb %.3f span_v %.3f window_mv %.3f} $figure
 }
 
-proc mc500::header_lines {entries} {
-    set commits [lsort -unique [lmap entry $entries {dict get $entry run commit}]]
-    if {[llength $commits] == 1} {
-        set source "the runs at commit [lindex $commits 0]"
-    } else {
-        set source "the runs at commits [join [lmap entry $entries {string cat [dict get $entry run commit] " ([dict get $entry corner])"}] { and }]"
-    }
-    set lines [list "Generated by `tools/views/mc500.tcl` from $source:" ""]
-    foreach entry $entries {
-        lappend lines "    [dict get $entry run command]"
-    }
-    return $lines
-}
-
 proc mc500::corner_section {entry limits} {
     variable dnl_yield
     dict with entry {}
     set count [llength $samples]
     set yields [yields $samples $limits]
     set lines [list "## $corner at [format %.1f $supply] V" "" \
-        "The run took [duration [dict get $run seconds]] on [dict get $run cores] cores ($count samples, numbered 1 to $count)." "" \
-        "| Row | Limit | Samples within | Yield (%) |" [rule 4]]
+        "The run took [monte_carlo::duration [dict get $run seconds]] on [dict get $run cores] cores ($count samples, numbered 1 to $count)." "" \
+        "| Row | Limit | Samples within | Yield (%) |" [monte_carlo::rule 4]]
     dict for {figure limit} $limits {
-        lappend lines [row [list [lindex $limit 0] [limit_text $limit] [dict get $yields $figure] [percent [dict get $yields $figure] $count]]]
+        lappend lines [monte_carlo::row [list [lindex $limit 0] [limit_text $limit] [dict get $yields $figure] [percent [dict get $yields $figure] $count]]]
     }
-    lappend lines [row [list "all rows" "" [dict get $yields all] [percent [dict get $yields all] $count]]]
+    lappend lines [monte_carlo::row [list "all rows" "" [dict get $yields all] [percent [dict get $yields all] $count]]]
 
     set passing [dict get $yields dnl_lsb]
     set verdict [expr {[reaches $passing $count $dnl_yield] ? "met" : "not met"}]
     lappend lines "" "Row 2 asks that $dnl_yield% of the samples meet it. $passing of $count samples ([percent $passing $count]%) do, so row 2 is $verdict at $corner."
 
-    lappend lines "" "| Figure | Worst | Sample |" [rule 3]
+    lappend lines "" "| Figure | Worst | Sample |" [monte_carlo::rule 3]
     foreach {words figure sense} {
         {Largest DNL (LSB)} dnl_lsb 1
         {Largest INL (LSB)} inl_lsb 1
         {Widest window (mV)} window_mv 1
         {Least span (V)} span_v -1
     } {
-        lassign [worst $samples $figure $sense] value number
-        lappend lines [row [list $words [format [pattern $figure] $value] $number]]
+        lassign [monte_carlo::worst $samples $figure $sense] value number
+        lappend lines [monte_carlo::row [list $words [format [pattern $figure] $value] $number]]
     }
 
     set spread [transitions $samples]
-    lappend lines "" "| Transition | Samples | Mean (V) | \u03c3 (mV) |" [rule 4]
+    lappend lines "" "| Transition | Samples | Mean (V) | \u03c3 (mV) |" [monte_carlo::rule 4]
     dict for {k values} $spread {
         lassign $values mean sigma given
-        lappend lines [row [list T$k $given [format %.4f $mean] [format %.2f $sigma]]]
+        lappend lines [monte_carlo::row [list T$k $given [format %.4f $mean] [format %.2f $sigma]]]
     }
     foreach sample $samples {
         foreach note [dict get $sample notes] {
@@ -504,15 +344,15 @@ proc mc500::prediction_section {prediction} {
         [format "A least-squares fit to the σ² of the fit inverters over the %d samples in `%s` gives sqrt(r · An² + Ap²) = %.2f mV·µm. With An = Ap, both are %.2f mV·µm. An can be at most %.2f mV·µm (with Ap = 0) and Ap at most %.2f mV·µm (with An = 0)." \
             $samples $folder $combined $an [expr {$combined / sqrt([dict get $fit r])}] $combined] \
         "" \
-        "| Np:Nn | Measured σ(Vm) (mV) | Model σ(Vm) (mV) | Model / measured |" [rule 4]]
+        "| Np:Nn | Measured σ(Vm) (mV) | Model σ(Vm) (mV) | Model / measured |" [monte_carlo::rule 4]]
     foreach row $inverters {
         lassign $row np nn measured model
-        lappend lines [row [list $np:$nn [format %.2f $measured] [format %.2f $model] [format %.2f [expr {$model / $measured}]]]]
+        lappend lines [monte_carlo::row [list $np:$nn [format %.2f $measured] [format %.2f $model] [format %.2f [expr {$model / $measured}]]]]
     }
 
     lappend lines "" [format "A sigma over %d samples carries a relative standard error of about %.0f%%, and over %d samples about %.0f%%. A comparator agrees when its Monte Carlo σ(T_k) lies within %d%% of the prediction." \
-            $samples [expr {100 * [sigma_error $samples]}] $mc_samples [expr {100 * [sigma_error $mc_samples]}] $share] \
-        "" "| Comparator | Np:Nn | Predicted σ (mV) | Monte Carlo σ(T_k) (mV) | Monte Carlo / predicted | Within $share% |" [rule 6]
+            $samples [expr {100 * [monte_carlo::sigma_error $samples]}] $mc_samples [expr {100 * [monte_carlo::sigma_error $mc_samples]}] $share] \
+        "" "| Comparator | Np:Nn | Predicted σ (mV) | Monte Carlo σ(T_k) (mV) | Monte Carlo / predicted | Within $share% |" [monte_carlo::rule 6]
     set missed {}
     foreach row $comparators {
         lassign $row k np nn predicted measured ratio
@@ -520,7 +360,7 @@ proc mc500::prediction_section {prediction} {
         if {$within eq "no"} {
             lappend missed $row
         }
-        lappend lines [row [list $k $np:$nn [format %.2f $predicted] [format %.2f $measured] [format %.2f $ratio] $within]]
+        lappend lines [monte_carlo::row [list $k $np:$nn [format %.2f $predicted] [format %.2f $measured] [format %.2f $ratio] $within]]
     }
     lappend lines "" {*}[explanation $missed $inverters $share $samples]
     return $lines
@@ -547,7 +387,7 @@ proc mc500::explanation {missed inverters share samples} {
         }
         lassign $nearest fit_np fit_nn fit_measured fit_model
         set error [expr {$fit_measured / $fit_model}]
-        if {($ratio - 1) * ($error - 1) > 0 && abs($error - 1) > [sigma_error $samples]} {
+        if {($ratio - 1) * ($error - 1) > 0 && abs($error - 1) > [monte_carlo::sigma_error $samples]} {
             set cause "The model errs in the same direction there, so its square-law fit accounts for part of the gap."
         } else {
             set cause "The model does not err that way there, so the gap is not the model's fit at this ratio but lies with the comparator in the converter."
@@ -623,24 +463,17 @@ proc mc500::histogram {entries limit comment} {
     dict create chart $chart width $width high $high over $over
 }
 
-proc mc500::write_file {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc mc500::write {folder mismatch out} {
     variable limits_file
     variable outputs
-    set corners [read_corners $limits_file]
+    set corners [monte_carlo::read_corners $limits_file]
     set limits [read_limits]
-    set entries [read_corner_folders $folder $corners]
+    set entries [monte_carlo::corner_folders mc500 $folder $corners [list mc500::read_samples $corners]]
     set tt [lindex $entries [lsearch -exact [lmap entry $entries {dict get $entry corner}] tt]]
     set tt_samples [dict get $tt samples]
     set prediction [prediction $mismatch [transitions $tt_samples] [llength $tt_samples]]
 
-    set lines [header_lines $entries]
+    set lines [monte_carlo::header_lines tools/views/mc500.tcl $entries]
     lappend lines "" "# flash3 Monte Carlo" "" \
         "The `ramp` bench was run on the extracted layout of `flash3` in every mismatch sample below. Each sample draws the mismatch of every transistor with its own fixed seed. The limits are those of the specification rows at the corner supply, and the window is held to its goal. σ is the sample standard deviation (n - 1)." ""
     foreach entry $entries {
@@ -662,8 +495,8 @@ proc mc500::write {folder mismatch out} {
     lappend lines {*}[prediction_section $prediction] ""
 
     file mkdir $out
-    write_file [file join $out [dict get $outputs markdown]] [join $lines \n]
-    write_file [file join $out [dict get $outputs histogram]] [svg::chart [dict get $histogram chart]]
+    monte_carlo::write_file [file join $out [dict get $outputs markdown]] [join $lines \n]
+    monte_carlo::write_file [file join $out [dict get $outputs histogram]] [svg::chart [dict get $histogram chart]]
     lmap {key name} $outputs {file join $out $name}
 }
 
