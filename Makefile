@@ -251,7 +251,7 @@ CROSSINGS_SIM_3V0 = $(call crossings_sim,3.0,$(CROSSINGS_3V0))
 CROSSINGS_SIM_3V6 = $(call crossings_sim,3.6,$(CROSSINGS_3V6))
 
 # signoff sim exits with 1 when a crossing misses a row, so both supplies run and the report is
-# written before the target fails
+# written before the target fails; the sense amplifier's crossings run after the converter's either way
 crossings: flash3-build
 	rm -rf build/crossings
 	mkdir -p build/crossings
@@ -265,8 +265,34 @@ crossings: flash3-build
 	$(CROSSINGS_SIM_3V6) > build/crossings/vdd_3.6.txt || status=1; \
 	printf 'commit %s\ncommand %s\ncommand %s\ncores %s\nelapsed %s\n' "$$commit" '$(CROSSINGS_SIM_3V0)' '$(CROSSINGS_SIM_3V6)' \
 		$(JOBS) $$(( $$(date +%s) - started )) > build/crossings/run.txt; \
-	$(TCLSH) tools/views/crossings.tcl build/crossings doc/flash3_crossings.md || exit 1; \
-	if [ $$status -ne 0 ]; then echo "crossings: a row was missed or a run failed, see build/crossings/vdd_*.txt" >&2; exit 1; fi
+	$(TCLSH) tools/views/crossings.tcl build/crossings doc/flash3_crossings.md || status=1; \
+	if [ $$status -ne 0 ]; then echo "crossings: a row was missed or a run failed, see build/crossings/vdd_*.txt" >&2; touch build/crossings/missed; fi
+	$(MAKE) --no-print-directory strongarm-crossings || touch build/crossings/missed
+	test ! -e build/crossings/missed
+
+# offset and decide once at each crossing on the RC extraction of the sense amplifier, then
+# doc/strongarm_crossings.md. signoff sim exits with 1 at every crossing, where the rows taken at
+# tt have no figure, so the report judges the crossings; it is written before the target fails on a miss.
+STRONGARM_CROSSINGS = build/strongarm_crossings
+strongarm_crossings_sim = $(SIGNOFF) sim signoff/strongarm_crossings.toml offset decide --corner $(subst $(space),$(comma),$(strip $(2))) \
+	--samples 0 --at vdd=$(1) -j $(JOBS) --out $(STRONGARM_CROSSINGS)/vdd_$(1)
+STRONGARM_CROSSINGS_SIM_3V0 = $(call strongarm_crossings_sim,3.0,$(CROSSINGS_3V0))
+STRONGARM_CROSSINGS_SIM_3V6 = $(call strongarm_crossings_sim,3.6,$(CROSSINGS_3V6))
+strongarm-crossings: strongarm-build
+	rm -rf $(STRONGARM_CROSSINGS)
+	mkdir -p $(STRONGARM_CROSSINGS)
+	@commit=$$(git rev-parse HEAD); \
+	if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
+	started=$$(date +%s); \
+	echo '$(STRONGARM_CROSSINGS_SIM_3V0)'; \
+	$(STRONGARM_CROSSINGS_SIM_3V0) > $(STRONGARM_CROSSINGS)/vdd_3.0.txt || echo "strongarm-crossings: signoff sim exited with $$? at 3.0 V"; \
+	echo '$(STRONGARM_CROSSINGS_SIM_3V6)'; \
+	$(STRONGARM_CROSSINGS_SIM_3V6) > $(STRONGARM_CROSSINGS)/vdd_3.6.txt || echo "strongarm-crossings: signoff sim exited with $$? at 3.6 V"; \
+	printf 'commit %s\ncommand %s\ncommand %s\ncores %s\nelapsed %s\n' "$$commit" '$(STRONGARM_CROSSINGS_SIM_3V0)' '$(STRONGARM_CROSSINGS_SIM_3V6)' \
+		$(JOBS) $$(( $$(date +%s) - started )) > $(STRONGARM_CROSSINGS)/run.txt; \
+	verdict=$$($(TCLSH) tools/views/crossings.tcl $(STRONGARM_CROSSINGS) doc/strongarm_crossings.md) || exit 1; \
+	echo "$$verdict"; \
+	case "$$verdict" in "Every crossing"*) ;; *) echo "strongarm-crossings: see doc/strongarm_crossings.md" >&2; exit 1 ;; esac
 
 # ramp in 500 mismatch samples at tt and at ss_cold_low on the extracted layout, each corner's
 # run.txt, and the report with its DNL histogram in doc; simulates for hours, signs off nothing.
