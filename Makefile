@@ -20,7 +20,7 @@ FLASH3_CONVERTER = blocks/flash3/tile.tcl blocks/flash3/comparators.csv blocks/f
 
 STRONGARM_NETLIST = blocks/strongarm/netlist.tcl blocks/strongarm/sizes.csv $(TIQSIZE_PACKAGE)
 
-.PHONY: all build tiq-build flash3-build strongarm-build strongarm-picture strongarm-caps strongarm-size-table strongarm-study strongarm-snapshot strongarm-verilog strongarm-datasheet pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
+.PHONY: all build tiq-build flash3-build strongarm-build strongarm-picture strongarm-caps strongarm-size-table strongarm-study strongarm-snapshot strongarm-verilog strongarm-datasheet strongarm-mc strongarm-crossings pelgrom signoff test lock netlists fingers fit-table mismatch-table solver-table method-table encoder-table ramp-table verilog staircase-table datasheet ramp-compare bench-compare crossings mc500 sizing-table sizing-runs clean
 
 all: build signoff
 

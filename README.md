@@ -58,8 +58,10 @@ On a fresh machine two commands do all the set-up and the work:
 | `make datasheet` | copies the reports of the flash3 sign-off in `SIGNOFF_FOLDER` (`build/signoff/flash3` by default) into `doc/flash3_run` and writes the flash3 datasheet and its plots into `doc/` from that copy; simulates nothing |
 | `make ramp-compare` | runs the transient `ramp` bench and the DC sweep `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in five samples at tt, and prints their differences |
 | `make bench-compare OLD=COMMIT` | runs `ramp`, `steps` and `supply` beside their decks and figure scripts at COMMIT (e619261 by default) on the RC extraction at every corner at its own supply and at 5 V, and prints their differences; simulates, signs off nothing |
-| `make crossings` | runs `ramp` once at each of the 28 crossings of process, supply and temperature at its own supply, and writes `doc/flash3_crossings.md` with the margin of every figure; simulates, signs off nothing |
+| `make crossings` | runs the flash3 `ramp` once at each of the 28 crossings of process, supply and temperature at its own supply and writes `doc/flash3_crossings.md` with the margin of every figure, then `make strongarm-crossings`; simulates, signs off nothing |
+| `make strongarm-crossings` | runs the strongarm `offset` and `decide` benches once at each of the 28 crossings on the RC extraction and writes `doc/strongarm_crossings.md`; simulates, signs off nothing |
 | `make mc500` | runs the `ramp` bench in 500 mismatch samples at tt and at ss_cold_low on the extracted layout, and writes the Monte Carlo report and its DNL histogram into `doc/`; the extracted run of `make mismatch-table` is made first where it has not finished |
+| `make strongarm-mc` | runs the strongarm `offset` and `pair_draws` benches in 500 mismatch samples at tt and at ss_cold_low on the RC extraction, and writes `doc/strongarm_mc500.md` with the offset sigma against the prediction and the input pair's drawn spread; simulates for about half an hour on four cores, signs off nothing |
 | `make sizing-table` | runs the sizing tool at every corner and prints its fit and check tables |
 | `make sizing-runs` | counts the tool's ngspice runs against a sweep of every legal finger pair |
 | `make pelgrom` | runs the sizing tool's pair Monte Carlo (200 seeds at tt) and prints the fitted Pelgrom coefficients against the kit's |

@@ -287,6 +287,25 @@ The `decide` bench decides all 20 clocks right at every corner, against the stre
 
 One RC sample of the `offset` bench (12 transients of 7.1 ns) took 5.8 s on one idle core before the bench was signed off on the extraction, against 0.76 s to 0.79 s on the schematic. The corner runs take about as long. One RC run of the `decide` bench takes about 11 s.
 
+## Long runs
+
+`make strongarm-mc` runs the `offset` and `pair_draws` benches in 500 mismatch samples on the RC extraction at tt (3.3 V) and at ss_cold_low (3.0 V), and writes `doc/strongarm_mc500.md` with `tools/views/strongarm_mc.tcl`. Both benches see the same draws in a sample, so the input pair's drawn threshold difference stands beside each offset. The prediction is the `predicted_mv` of the run's own offset post at tt, and both corners are held to the bars that the specification states at tt. The run at 4fc572b took 28 min 23 s on four cores.
+
+| Figure | tt | ss_cold_low |
+|---|---|---|
+| Offset σ, 500 samples (mV) | 8.48 ± 0.27 | 8.29 ± 0.26 |
+| σ over the prediction of 9.055 mV | 0.936 ± 0.030 | 0.915 ± 0.029 |
+| Mean (mV) | +0.45 ± 0.38 | +0.50 ± 0.37 |
+| Input pair drawn σ (mV) | 8.18 ± 0.26 | 8.18 ± 0.26 |
+| Drawn σ over the kit's 8.20 mV | 0.997 ± 0.032 | 0.997 ± 0.032 |
+| Largest offset (mV) | -24.92, sample 324 | -24.30, sample 324 |
+
+Over 500 samples the input pair draws the kit's spread within its sampling error, and the offset sigma is 0.936 of the prediction at tt. The 100 samples of sign-off gave 0.915 with the pair drawn at 0.98 of the kit's spread. The prediction is thus about 7% high, close to the 8% by which the fitted A_n exceeds the kit's coefficient (Pelgrom fit).
+
+`make crossings` runs the converter's crossings and then `make strongarm-crossings`, which runs the `offset` and `decide` benches once at each of the 28 crossings of process, supply (3.0 V, 3.6 V) and temperature (-40 °C, 125 °C), and at ss and ff with the kit's resistor and capacitor models flipped, on the RC extraction without mismatch (`signoff/strongarm_crossings.toml`). `tools/views/crossings.tcl` writes `doc/strongarm_crossings.md` from the benches and rows of the configuration. `offset` is the shortest bench that a row reads, and it prints no offset where ±80 mV does not decide at full swing, so a crossing that stops deciding shows there. `decide` carries the stretch row on wrong decisions at about 10 s a run. The run at 54340a7 took 2 min 48 s on three cores.
+
+Every crossing decides, with no wrong decision at 30 mV or at 1 mV. The largest offset without mismatch is 0.547 mV at tt_3v0_125, ff_3v0_125, ff_3v6_125, sf_3v0_125 and fs_hot_high, against the 5 mV of the goal. The slowest decision is that of fs_hot_high, 5.56 ns at 30 mV and 8.64 ns at 1 mV, and the largest charge 399 fC a decision at ff_3v6_125. The crossings with flipped resistor and capacitor models give the figures of their unflipped partners exactly, because those models leave the extracted wiring alone (the `tool:` row `radixquant:flash3:wire_corners` in `signoff/pending` holds the same for the converter).
+
 ## Views
 
 | View | File | Written by |
