@@ -295,17 +295,17 @@ proc mc500::corner_section {entry limits} {
     set yields [yields $samples $limits]
     set lines [list "## $corner at [format %.1f $supply] V" "" \
         "The run took [monte_carlo::duration [dict get $run seconds]] on [dict get $run cores] cores ($count samples, numbered 1 to $count)." "" \
-        "| Row | Limit | Samples within | Yield (%) |" [monte_carlo::rule 4]]
+        "| Row | Limit | Samples within | Yield (%) |" [sheet::rule 4]]
     dict for {figure limit} $limits {
-        lappend lines [monte_carlo::row [list [lindex $limit 0] [limit_text $limit] [dict get $yields $figure] [percent [dict get $yields $figure] $count]]]
+        lappend lines [sheet::row [list [lindex $limit 0] [limit_text $limit] [dict get $yields $figure] [percent [dict get $yields $figure] $count]]]
     }
-    lappend lines [monte_carlo::row [list "all rows" "" [dict get $yields all] [percent [dict get $yields all] $count]]]
+    lappend lines [sheet::row [list "all rows" "" [dict get $yields all] [percent [dict get $yields all] $count]]]
 
     set passing [dict get $yields dnl_lsb]
     set verdict [expr {[reaches $passing $count $dnl_yield] ? "met" : "not met"}]
     lappend lines "" "Row 2 asks that $dnl_yield% of the samples meet it. $passing of $count samples ([percent $passing $count]%) do, so row 2 is $verdict at $corner."
 
-    lappend lines "" "| Figure | Worst | Sample |" [monte_carlo::rule 3]
+    lappend lines "" "| Figure | Worst | Sample |" [sheet::rule 3]
     foreach {words figure sense} {
         {Largest DNL (LSB)} dnl_lsb 1
         {Largest INL (LSB)} inl_lsb 1
@@ -313,14 +313,14 @@ proc mc500::corner_section {entry limits} {
         {Least span (V)} span_v -1
     } {
         lassign [monte_carlo::worst $samples $figure $sense] value number
-        lappend lines [monte_carlo::row [list $words [format [pattern $figure] $value] $number]]
+        lappend lines [sheet::row [list $words [format [pattern $figure] $value] $number]]
     }
 
     set spread [transitions $samples]
-    lappend lines "" "| Transition | Samples | Mean (V) | \u03c3 (mV) |" [monte_carlo::rule 4]
+    lappend lines "" "| Transition | Samples | Mean (V) | \u03c3 (mV) |" [sheet::rule 4]
     dict for {k values} $spread {
         lassign $values mean sigma given
-        lappend lines [monte_carlo::row [list T$k $given [format %.4f $mean] [format %.2f $sigma]]]
+        lappend lines [sheet::row [list T$k $given [format %.4f $mean] [format %.2f $sigma]]]
     }
     foreach sample $samples {
         foreach note [dict get $sample notes] {
@@ -347,15 +347,15 @@ proc mc500::prediction_section {prediction} {
         [format "A least-squares fit to the σ² of the fit inverters over the %d samples in `%s` gives sqrt(r · An² + Ap²) = %.2f mV·µm. With An = Ap, both are %.2f mV·µm. An can be at most %.2f mV·µm (with Ap = 0) and Ap at most %.2f mV·µm (with An = 0)." \
             $samples $folder $combined $an [expr {$combined / sqrt([dict get $fit r])}] $combined] \
         "" \
-        "| Np:Nn | Measured σ(Vm) (mV) | Model σ(Vm) (mV) | Model / measured |" [monte_carlo::rule 4]]
+        "| Np:Nn | Measured σ(Vm) (mV) | Model σ(Vm) (mV) | Model / measured |" [sheet::rule 4]]
     foreach row $inverters {
         lassign $row np nn measured model
-        lappend lines [monte_carlo::row [list $np:$nn [format %.2f $measured] [format %.2f $model] [format %.2f [expr {$model / $measured}]]]]
+        lappend lines [sheet::row [list $np:$nn [format %.2f $measured] [format %.2f $model] [format %.2f [expr {$model / $measured}]]]]
     }
 
     lappend lines "" [format "A sigma over %d samples carries a relative standard error of about %.0f%%, and over %d samples about %.0f%%. A comparator agrees when its Monte Carlo σ(T_k) lies within %d%% of the prediction." \
             $samples [expr {100 * [monte_carlo::sigma_error $samples]}] $mc_samples [expr {100 * [monte_carlo::sigma_error $mc_samples]}] $share] \
-        "" "| Comparator | Np:Nn | Predicted σ (mV) | Monte Carlo σ(T_k) (mV) | Monte Carlo / predicted | Within $share% |" [monte_carlo::rule 6]
+        "" "| Comparator | Np:Nn | Predicted σ (mV) | Monte Carlo σ(T_k) (mV) | Monte Carlo / predicted | Within $share% |" [sheet::rule 6]
     set missed {}
     foreach row $comparators {
         lassign $row k np nn predicted measured ratio
@@ -363,7 +363,7 @@ proc mc500::prediction_section {prediction} {
         if {$within eq "no"} {
             lappend missed $row
         }
-        lappend lines [monte_carlo::row [list $k $np:$nn [format %.2f $predicted] [format %.2f $measured] [format %.2f $ratio] $within]]
+        lappend lines [sheet::row [list $k $np:$nn [format %.2f $predicted] [format %.2f $measured] [format %.2f $ratio] $within]]
     }
     lappend lines "" {*}[explanation $missed $inverters $share $samples]
     return $lines
@@ -487,8 +487,8 @@ proc mc500::write {folder mismatch out} {
     lappend lines {*}[prediction_section $prediction] ""
 
     file mkdir $out
-    monte_carlo::write_file [file join $out [dict get $outputs markdown]] [join $lines \n]
-    monte_carlo::write_file [file join $out [dict get $outputs histogram]] [svg::chart [dict get $histogram chart]]
+    sheet::write_file [file join $out [dict get $outputs markdown]] [join $lines \n]
+    sheet::write_file [file join $out [dict get $outputs histogram]] [svg::chart [dict get $histogram chart]]
     lmap {key name} $outputs {file join $out $name}
 }
 

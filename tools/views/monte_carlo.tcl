@@ -2,6 +2,7 @@ namespace eval monte_carlo {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 source [file join $monte_carlo::root benches flash3 bench_files.tcl]
+source [file join $monte_carlo::root tools views sheet.tcl]
 lappend auto_path [file join $monte_carlo::root tools tiqsize]
 package require tiqsize
 
@@ -154,14 +155,6 @@ proc monte_carlo::sigma_error {count} {
     expr {1.0 / sqrt(2.0 * ($count - 1))}
 }
 
-proc monte_carlo::row {cells} {
-    return "| [join $cells { | }] |"
-}
-
-proc monte_carlo::rule {count} {
-    return "[string repeat |--- $count]|"
-}
-
 proc monte_carlo::duration {seconds} {
     set minutes [expr {($seconds + 30) / 60}]
     if {$minutes < 60} {
@@ -183,11 +176,4 @@ proc monte_carlo::header_lines {script entries} {
         lappend lines "    [dict get $entry run command]"
     }
     return $lines
-}
-
-proc monte_carlo::write_file {path text} {
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
 }

@@ -222,11 +222,11 @@ proc strongarm_mc::write {folder out} {
             "[monte_carlo::duration [dict get $entry run seconds]] on [dict get $entry run cores] cores"]
         lappend misses {*}[misses $corner $figures $bounds]
     }
-    lappend lines [monte_carlo::row $heading] [monte_carlo::rule [llength $heading]]
+    lappend lines [sheet::row $heading] [sheet::rule [llength $heading]]
     set index 0
     foreach words [list Samples "Offset σ ($unit)" "Offset σ / prediction" "Offset mean ($unit)" \
             "Input pair drawn σ ($unit)" "Drawn σ / expected" "Largest offset ($unit)" "Sample of the largest offset" "Run time"] {
-        lappend lines [monte_carlo::row [list $words {*}[lmap column $columns {lindex $column $index}]]]
+        lappend lines [sheet::row [list $words {*}[lmap column $columns {lindex $column $index}]]]
         incr index
     }
 
@@ -236,7 +236,7 @@ proc strongarm_mc::write {folder out} {
     } else {
         lappend lines {*}$misses
     }
-    monte_carlo::write_file $out "[join $lines \n]\n"
+    sheet::write_file $out "[join $lines \n]\n"
     return $misses
 }
 
