@@ -353,6 +353,6 @@ The guard-ring check runs once, at tt, as the command bench `guardring` with `--
 
 The run at 482afd1 ends in `SIGNOFF PASS` with nine checks passed. It took 3 min 34 s on four cores (`taskset -c 0,1,6,7 make signoff CONFIGS=signoff/strongarm.toml`) while another run used four more, of which the spec check took 207 s. The run at 5358279 took 1 min 54 s on eight cores, the spec check 109 s for the 106 runs of `offset`, the six of `decide` and the guard-ring check. The run at 97deede, without `decide`, took 3 min 0 s on six cores of an otherwise idle host. The same configuration at ad2f91a, whose checks differ only in the pending list, took 7 min 54 s on two cores (`taskset -c 0,1 make signoff CONFIGS=signoff/strongarm.toml`), of which the spec check took 405 s for 106 runs of the `offset` bench on the RC extraction (the one at tt with the post) and the guard-ring check, and the ring-gap fault 68 s. That run ended in `SIGNOFF FAIL` on the lock check alone, for two project rows that the locked pending list does not take, and the rows were removed for 97deede.
 
-`.ci/run` on a clean clone of a0f5eed (empty HOME, `taskset -c 0,1`, nothing else simulating) ended green in 23 min 24 s, against 11 min 26 s for the schematic-only cell at 53621be. `make test` passed 779 tests with the one listed miss `slow-ramp-t1`. The strongarm spec check took 414 s and its fault 5 s, because the copy's build had nothing to remake. The flash3 spec check, which this change leaves alone, took 734 s against 454 s at 53621be, so the host was slower than in that run.
+`.ci/run` on a clean clone of d26e7cc, with the `decide` bench, the LEF and the views (empty HOME, `taskset -c 0,1`, nothing else simulating), ended green in 18 min 49 s against the 60-minute limit. `make test` passed 929 tests with the one listed miss `slow-ramp-t1`, and the strongarm spec check took 366 s for the 106 runs of `offset`, the six of `decide` and the guard-ring check, with its fault 5 s (tiq spec 36 s, flash3 spec 515 s). Before the decision bench, a clean clone of a0f5eed ended green in 23 min 24 s, against 11 min 26 s for the schematic-only cell at 53621be. `make test` passed 779 tests with the one listed miss `slow-ramp-t1`. The strongarm spec check took 414 s and its fault 5 s, because the copy's build had nothing to remake. The flash3 spec check, which this change leaves alone, took 734 s against 454 s at 53621be, so the host was slower than in that run.
 
 The planted prediction fault stays the unit test `prediction-fault-sigmas`, which reads the sensitivities, fit samples and 100-sample sigma of the named run in `doc/strongarm_run`. Against this run's 8.285 mV the patched copy's 16.756 mV gives a ratio of 0.494, outside 0.75 to 1.25, and the unpatched copy's 9.055 mV gives 0.915.
