@@ -131,7 +131,7 @@ proc flash3::converter {comparators} {
 
 proc flash3::write_lef {out} {
     variable marker_over
-    tiq::write_lef flash3 [file join $out flash3.lef] 0 $marker_over
+    tiq::write_lef flash3 [file join $out flash3.lef] 0 $marker_over "written by blocks/flash3/tile.tcl from comparators.csv"
 }
 
 # magic keeps running after a script error, so the error is turned into an exit status
