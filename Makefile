@@ -115,7 +115,7 @@ netlists:
 	$(TCLSH) blocks/strongarm/netlist.tcl
 
 # rewrites the committed fingers, comparator and strongarm sizes files from a fresh sizing and pick,
-# then the netlists that read them
+# then the netlists and the LEFs of the layouts that read them
 fingers: build/sizing/fingers_even.csv build/flash3/comparators.csv build/strongarm/pick/sizes.csv
 	cp build/sizing/fingers_even.csv build/sizing/fingers_uneven.csv blocks/tiq/
 	cp build/sizing/fingers.csv blocks/flash3/
@@ -124,6 +124,9 @@ fingers: build/sizing/fingers_even.csv build/flash3/comparators.csv build/strong
 	$(TCLSH) blocks/tiq/netlist.tcl
 	$(TCLSH) blocks/flash3/netlist.tcl
 	$(TCLSH) blocks/strongarm/netlist.tcl
+	$(MAKE) --no-print-directory build/flash3/flash3.lef build/strongarm/strongarm.lef
+	cp build/flash3/flash3.lef blocks/flash3/
+	cp build/strongarm/strongarm.lef blocks/strongarm/
 
 # fit and check tables of the sizing tool at every corner; simulates, signs off nothing
 sizing-table:

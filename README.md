@@ -45,7 +45,7 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Target | What it does |
 |---|---|
-| `make fingers` | rewrites the committed fingers files, `blocks/flash3/comparators.csv`, `blocks/strongarm/sizes.csv` and the netlists from a fresh sizing and pick |
+| `make fingers` | rewrites the committed fingers files, `blocks/flash3/comparators.csv`, `blocks/strongarm/sizes.csv`, the netlists and the flash3 and strongarm LEFs from a fresh sizing and pick |
 | `make netlists` | rewrites the committed netlists (`tiq.spice`, `flash3_encoder.spice`, `flash3.spice`, `strongarm.spice`) from their scripts |
 | `make fit-table` | prints the fit-inverter thresholds, schematic against extracted |
 | `make mismatch-table` | prints σ of every fit-inverter threshold over 40 fixed-seed samples at tt, schematic against extracted |
