@@ -26,23 +26,8 @@ proc monte_carlo::read_run {owner path} {
     if {![file isfile $path]} {
         fail $owner "$path is missing; it must give the commit, command, cores and seconds of the run"
     }
-    set run [dict create]
-    set number 0
-    foreach line [split [bench_files::read_text $owner $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^(commit|command|cores|seconds) (\S.*)$} $line -> key value] || [dict exists $run $key]} {
-            fail $owner "$path line $number is not a new commit, command, cores or seconds line: $line"
-        }
-        dict set run $key [string trim $value]
-    }
-    foreach key {commit command cores seconds} {
-        if {![dict exists $run $key]} {
-            fail $owner "$path has no $key line"
-        }
-    }
+    set keys {commit command cores seconds}
+    set run [sheet::read_keyed $owner $path $keys $keys]
     if {![regexp {^[0-9a-f]{40}( with uncommitted changes)?$} [dict get $run commit]]} {
         fail $owner "$path names no commit: [dict get $run commit]"
     }

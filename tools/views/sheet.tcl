@@ -7,8 +7,9 @@ source [file join $sheet::root benches flash3 bench_files.tcl]
 source [file join $sheet::root tools tiqsize files.tcl]
 package require csv
 
-# commit, date and command of the sign-off
-proc sheet::read_run {owner path required} {
+# "key value" lines of a run.txt, each key one of keys and given once, and every required key given
+proc sheet::read_keyed {owner path keys required} {
+    set words "[join [lrange $keys 0 end-1] {, }] or [lindex $keys end]"
     set run [dict create]
     set number 0
     foreach line [split [bench_files::read_text $owner $path] \n] {
@@ -16,8 +17,8 @@ proc sheet::read_run {owner path required} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^(commit|date|command) (\S.*)$} $line -> key value] || [dict exists $run $key]} {
-            error "$owner: $path line $number is not a commit, date or command line: $line"
+        if {![regexp {^(\w+) (\S.*)$} $line -> key value] || $key ni $keys || [dict exists $run $key]} {
+            error "$owner: $path line $number is not a $words line: $line"
         }
         dict set run $key [string trim $value]
     }
@@ -26,6 +27,12 @@ proc sheet::read_run {owner path required} {
             error "$owner: $path has no $key line"
         }
     }
+    return $run
+}
+
+# commit, date and command of the sign-off
+proc sheet::read_run {owner path required} {
+    set run [read_keyed $owner $path {commit date command} $required]
     if {![regexp {^[0-9a-f]{40}$} [dict get $run commit]]} {
         error "$owner: $path names no clean commit: [dict get $run commit]"
     }
