@@ -34,39 +34,6 @@ proc strongarm_decide::read_wave {path} {
     return $rows
 }
 
-# a column linearly interpolated at a time
-proc strongarm_decide::at {rows column time} {
-    set previous {}
-    foreach row $rows {
-        if {[lindex $row 0] >= $time} {
-            if {$previous eq ""} {
-                return [lindex $row $column]
-            }
-            lassign [list [lindex $previous 0] [lindex $previous $column] [lindex $row 0] [lindex $row $column]] t0 v0 t1 v1
-            return [expr {$t1 == $t0 ? $v1 : $v0 + ($time - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
-        }
-        set previous $row
-    }
-    error "at: no sample at $time"
-}
-
-# the first time after from at which a column rises through level
-proc strongarm_decide::rise {rows column level from} {
-    set previous {}
-    foreach row $rows {
-        if {[lindex $row 0] <= $from} {
-            set previous $row
-            continue
-        }
-        if {$previous ne "" && [lindex $previous $column] < $level && [lindex $row $column] >= $level} {
-            lassign [list [lindex $previous 0] [lindex $previous $column] [lindex $row 0] [lindex $row $column]] t0 v0 t1 v1
-            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-        }
-        set previous $row
-    }
-    return ""
-}
-
 # wrong decisions, the delay of each right one in ns and the supply charge per decision in fC
 # from a waveform, with the decision of clock k expected positive for even k
 proc strongarm_decide::from_wave {path clocks {vdd 3.3}} {
@@ -77,13 +44,13 @@ proc strongarm_decide::from_wave {path clocks {vdd 3.3}} {
         set edge [expr {50e-9 + $k * 100e-9}]
         set read [expr {$edge + 49e-9}]
         set sign [expr {$k % 2 ? -1 : 1}]
-        set swing [expr {$sign * ([at $rows 2 $read] - [at $rows 3 $read])}]
+        set swing [expr {$sign * ([strongarm_deck::at $rows 2 $read] - [strongarm_deck::at $rows 3 $read])}]
         if {$swing < 0.9 * $vdd} {
             incr wrong
             lappend delays ""
             continue
         }
-        set crossing [rise $rows [expr {$sign > 0 ? 2 : 3}] [expr {$vdd / 2}] $edge]
+        set crossing [strongarm_deck::rise $rows [expr {$sign > 0 ? 2 : 3}] [expr {$vdd / 2}] $edge]
         lappend delays [expr {($crossing - $edge - 25e-12) * 1e9}]
     }
     set charge 0.0

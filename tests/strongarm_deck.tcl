@@ -64,3 +64,36 @@ proc strongarm_deck::figures {folder} {
     }
     return $figures
 }
+
+# a column linearly interpolated at a time
+proc strongarm_deck::at {rows column time} {
+    set previous {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $time} {
+            if {$previous eq ""} {
+                return [lindex $row $column]
+            }
+            lassign [list [lindex $previous 0] [lindex $previous $column] [lindex $row 0] [lindex $row $column]] t0 v0 t1 v1
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($time - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
+        }
+        set previous $row
+    }
+    error "at: no sample at $time"
+}
+
+# the first time after from at which a column rises through level
+proc strongarm_deck::rise {rows column level from} {
+    set previous {}
+    foreach row $rows {
+        if {[lindex $row 0] <= $from} {
+            set previous $row
+            continue
+        }
+        if {$previous ne "" && [lindex $previous $column] < $level && [lindex $row $column] >= $level} {
+            lassign [list [lindex $previous 0] [lindex $previous $column] [lindex $row 0] [lindex $row $column]] t0 v0 t1 v1
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set previous $row
+    }
+    return ""
+}

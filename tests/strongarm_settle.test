@@ -3,25 +3,12 @@ namespace import -force tcltest::*
 
 source tests/strongarm_deck.tcl
 
-# first time at which a two-column file of time and swing reaches level, interpolated
-proc settle_crossing {path level} {
-    set previous {}
-    foreach line [lrange [split [string trim [tiqsize::read_text $path]] \n] 1 end] {
-        lassign [regexp -all -inline {\S+} $line] time swing
-        if {[llength $previous] == 2 && [lindex $previous 1] < $level && $swing >= $level} {
-            lassign $previous t0 s0
-            return [expr {$t0 + ($level - $s0) * ($time - $t0) / ($swing - $s0)}]
-        }
-        set previous [list $time $swing]
-    }
-    error "settle_crossing: $path never reaches $level"
-}
-
 test strongarm-settle-waveform "settle_ns agrees with the crossing read from the waveform, from the middle of the clock edge" -body {
     set folder [strongarm_deck::run settle_waveform benches/strongarm/settle.sp \
         [list "print settle_ns" "print settle_ns\nset wr_singlescale\nwrdata swing.dat swing"]]
     set figure [dict get [strongarm_deck::figures $folder] settle_ns]
-    set crossing [expr {([settle_crossing $folder/swing.dat [expr {0.9 * 3.3}]] - 125e-12) * 1e9}]
+    set rows [lmap line [split [string trim [tiqsize::read_text $folder/swing.dat]] \n] {regexp -all -inline {\S+} $line}]
+    set crossing [expr {([strongarm_deck::rise $rows 1 [expr {0.9 * 3.3}] 0] - 125e-12) * 1e9}]
     list [expr {abs($figure - $crossing) < 0.01}] [expr {$figure > 2.0 && $figure < 5.0}]
 } -result {1 1}
 
