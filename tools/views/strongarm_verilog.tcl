@@ -93,7 +93,7 @@ proc strongarm_verilog::model {run offset delay corner} {
         "        #(delay_ns) {OUTP, OUTN} = {high, !high};" \
         "    end" \
         "" \
-        "    // the outputs of the cell fall about 1 ns after the falling edge (1.12 ns at tt), and the" \
+        "    // the outputs of the cell fall about a nanosecond after the falling edge, and the" \
         "    // model resets them at once, dropping a decision that is still pending" \
         "    always @(negedge CLK) begin" \
         "        disable evaluate;" \
