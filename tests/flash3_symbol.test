@@ -24,8 +24,8 @@ test flash3-symbol-netlist "xschem netlists x1 with the subcircuit's ports in th
 # a copy with the pins D2 and D0 swapped, whole lines and so places too, which puts D0 before
 # D2 in @pinlist, so that the instance line misconnects the outputs
 test flash3-symbol-swapped "a symbol with D2 and D0 swapped gives a mismatch" -body {
-    set text [symbol::swap_pins [symbol::read_file blocks/flash3/flash3.sym] D2 D0]
-    symbol::write_file build/tests/flash3_symbol/swapped_symbol/flash3.sym $text
+    set text [symbol::swap_pins [test_files::read blocks/flash3/flash3.sym] D2 D0]
+    test_files::write build/tests/flash3_symbol/swapped_symbol/flash3.sym $text
     set netlist [symbol::netlist tests/cases/flash3_symbol/top.sch build/tests/flash3_symbol/swapped_symbol build/tests/flash3_symbol/swapped]
     symbol::compare flash3 blocks/flash3/flash3.spice $netlist
 } -result {mismatch: 'x1 VDD VSS VIN D0 D1 D2 flash3' against '.subckt flash3 VDD VSS VIN D2 D1 D0'}
@@ -33,8 +33,8 @@ test flash3-symbol-swapped "a symbol with D2 and D0 swapped gives a mismatch" -b
 # only the names swapped keep the pins' order and places, so the netlist of the case stays
 # right and only the pin names show it
 test flash3-symbol-renamed "a symbol with the names D2 and D0 swapped fails the pin order" -body {
-    set text [string map {name=D2 name=D0 name=D0 name=D2} [symbol::read_file blocks/flash3/flash3.sym]]
-    symbol::write_file build/tests/flash3_symbol/renamed_symbol/flash3.sym $text
+    set text [string map {name=D2 name=D0 name=D0 name=D2} [test_files::read blocks/flash3/flash3.sym]]
+    test_files::write build/tests/flash3_symbol/renamed_symbol/flash3.sym $text
     symbol::in_order build/tests/flash3_symbol/renamed_symbol/flash3.sym flash3 blocks/flash3/flash3.spice
 } -result 0
 

@@ -20,16 +20,16 @@ test strongarm-symbol-netlist "xschem netlists x1 with the subcircuit's ports in
 
 # whole lines swapped put INN before INP in @pinlist, so the inputs are crossed
 test strongarm-symbol-swapped "a symbol with INP and INN swapped gives a mismatch" -body {
-    set text [symbol::swap_pins [symbol::read_file blocks/strongarm/strongarm.sym] INP INN]
-    symbol::write_file build/tests/strongarm_symbol/swapped_symbol/strongarm.sym $text
+    set text [symbol::swap_pins [test_files::read blocks/strongarm/strongarm.sym] INP INN]
+    test_files::write build/tests/strongarm_symbol/swapped_symbol/strongarm.sym $text
     set netlist [symbol::netlist tests/cases/strongarm_symbol/top.sch build/tests/strongarm_symbol/swapped_symbol build/tests/strongarm_symbol/swapped]
     symbol::compare strongarm blocks/strongarm/strongarm.spice $netlist
 } -result {mismatch: 'x1 VDD VSS CLK INN INP OUTP OUTN strongarm' against '.subckt strongarm VDD VSS CLK INP INN OUTP OUTN'}
 
 # the names alone swapped leave the netlist of the case right
 test strongarm-symbol-renamed "a symbol with the names INP and INN swapped fails the pin order" -body {
-    set text [string map {name=INP name=INN name=INN name=INP} [symbol::read_file blocks/strongarm/strongarm.sym]]
-    symbol::write_file build/tests/strongarm_symbol/renamed_symbol/strongarm.sym $text
+    set text [string map {name=INP name=INN name=INN name=INP} [test_files::read blocks/strongarm/strongarm.sym]]
+    test_files::write build/tests/strongarm_symbol/renamed_symbol/strongarm.sym $text
     set netlist [symbol::netlist tests/cases/strongarm_symbol/top.sch build/tests/strongarm_symbol/renamed_symbol build/tests/strongarm_symbol/renamed]
     list [symbol::compare strongarm blocks/strongarm/strongarm.spice $netlist] \
         [symbol::in_order build/tests/strongarm_symbol/renamed_symbol/strongarm.sym strongarm blocks/strongarm/strongarm.spice]
@@ -43,8 +43,8 @@ test strongarm-symbol-no-netlist "xschem writing no netlist fails" -body {
 } -returnCodes error -match glob -result {xschem wrote no netlist *}
 
 test strongarm-symbol-no-dir "a pin without a direction fails" -body {
-    set text [string map {"name=CLK dir=in" name=CLK} [symbol::read_file blocks/strongarm/strongarm.sym]]
-    symbol::write_file build/tests/strongarm_symbol/no_dir/strongarm.sym $text
+    set text [string map {"name=CLK dir=in" name=CLK} [test_files::read blocks/strongarm/strongarm.sym]]
+    test_files::write build/tests/strongarm_symbol/no_dir/strongarm.sym $text
     symbol::pins build/tests/strongarm_symbol/no_dir/strongarm.sym
 } -returnCodes error -match glob -result {*: pin without name or dir: B 5 *name=CLK*}
 

@@ -1,25 +1,12 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval symbol {
     # the program run as xschem; a missing-netlist test puts one that writes nothing here
     variable xschem xschem
 }
 
-proc symbol::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc symbol::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # the ports of .subckt name in the netlist file spice
 proc symbol::subckt_ports {name spice} {
-    if {![regexp -line "^\\.subckt $name (.*)\$" [read_file $spice] -> ports]} {
+    if {![regexp -line "^\\.subckt $name (.*)\$" [test_files::read $spice] -> ports]} {
         error "$spice holds no .subckt $name line"
     }
     return [regexp -all -inline {\S+} $ports]
@@ -29,7 +16,7 @@ proc symbol::subckt_ports {name spice} {
 # of xschem's @pinlist
 proc symbol::pins {path} {
     set pins {}
-    foreach {line attributes} [regexp -all -inline -line {^B 5 [^\{]*\{(.*)\}$} [read_file $path]] {
+    foreach {line attributes} [regexp -all -inline -line {^B 5 [^\{]*\{(.*)\}$} [test_files::read $path]] {
         if {![regexp {(?:^|\s)name=(\S+)} $attributes -> name] || ![regexp {(?:^|\s)dir=(\S+)} $attributes -> dir]} {
             error "$path: pin without name or dir: $line"
         }
@@ -75,7 +62,7 @@ proc symbol::netlist {case library folder} {
     if {$status} {
         error "xschem failed: $message (log [file join $folder xschem.log])"
     }
-    return [read_file $netlist]
+    return [test_files::read $netlist]
 }
 
 # "" if the netlist holds one instance line of name, x1, whose nets are the ports of the

@@ -1,19 +1,7 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 # generator runs and Icarus runs that the tests of the Verilog models share
 namespace eval verilog_models {}
-
-proc verilog_models::read {path} {
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    return $text
-}
-
-proc verilog_models::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # a copy of a snapshot as folder, with each edit a file and the from and to strings of a
 # string map on it
@@ -22,11 +10,11 @@ proc verilog_models::snapshot {source folder args} {
     file mkdir [file dirname $folder]
     file copy $source $folder
     foreach {path from to} $args {
-        set text [read [file join $folder $path]]
+        set text [test_files::read [file join $folder $path]]
         if {[string first $from $text] < 0} {
             error "verilog_models: '$from' is not in $path"
         }
-        write [file join $folder $path] [string map [list $from $to] $text]
+        test_files::write [file join $folder $path] [string map [list $from $to] $text]
     }
     return $folder
 }
@@ -44,7 +32,7 @@ proc verilog_models::generate {script args} {
 # parameters of a model as a dict, with each value as written
 proc verilog_models::parameters {path} {
     set parameters [dict create]
-    foreach {line name value} [regexp -all -inline -line {^\s*parameter real (\w+) = ([^,\s]+),?$} [read $path]] {
+    foreach {line name value} [regexp -all -inline -line {^\s*parameter real (\w+) = ([^,\s]+),?$} [test_files::read $path]] {
         dict set parameters $name $value
     }
     return $parameters
@@ -69,28 +57,28 @@ proc verilog_models::fault {script folder} {
 proc verilog_models::rebuilt {script snapshot committed out} {
     file mkdir [file dirname $out]
     exec [info nameofexecutable] $script $snapshot $out
-    expr {[read $out] eq [read $committed]}
+    expr {[test_files::read $out] eq [test_files::read $committed]}
 }
 
 # a copy of a model with one parameter moved
 proc verilog_models::moved {model parameter offset path} {
     set value [dict get [parameters $model] $parameter]
     set moved [format %.9g [expr {$value + $offset}]]
-    set text [read $model]
+    set text [test_files::read $model]
     if {![regsub -line "^(\\s*parameter real $parameter = )\[^,\\s\]+" $text "\\1$moved" text]} {
         error "verilog_models: no $parameter in $model"
     }
-    write $path $text
+    test_files::write $path $text
     return $path
 }
 
 # a copy of a model with the from and to strings of a string map on it
 proc verilog_models::edited {model path from to} {
-    set text [read $model]
+    set text [test_files::read $model]
     if {[string first $from $text] < 0} {
         error "verilog_models: '$from' is not in $model"
     }
-    write $path [string map [list $from $to] $text]
+    test_files::write $path [string map [list $from $to] $text]
     return $path
 }
 
@@ -108,7 +96,7 @@ proc verilog_models::simulate {bench top model expected names folder name counts
     file mkdir $folder
     exec iverilog -g2012 {*}$args {*}$options -o $folder/$name.vvp $bench $model 2>@1
     set output [exec vvp -n $folder/$name.vvp 2>@1]
-    write $folder/$name.txt $output\n
+    test_files::write $folder/$name.txt $output\n
 
     set printed [dict create]
     foreach {line count value} [regexp -all -inline -line {^(\w+) = (\d+)$} $output] {
