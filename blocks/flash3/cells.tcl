@@ -111,3 +111,38 @@ proc flash3::pullup {} {
     tiq::rail_labels -$margin
     return $cell
 }
+
+# keeper: a weak inverter of series stacks, the n stack from x = 0 and the shorter p stack
+# ending above it, so that both last drains meet in one output column
+proc flash3::keeper {} {
+    variable margin
+    set cell flash3_keeper
+    load $cell -silent
+    set pitch $tiq::pitch
+    set gate_right [lindex $tiq::gate 1]
+    lassign [tiq::gap] low high mid
+    set height [tiq::inverter_height]
+    set n_fingers $flash3::keeper_n_fingers
+    set p_start [expr {$n_fingers - $flash3::keeper_p_fingers}]
+
+    for {set i 0} {$i < $n_fingers} {incr i} {
+        tiq::place_finger n [expr {$i ? "free" : "rail"}] [expr {$i * $pitch}] 0 $height
+        if {$i >= $p_start} {
+            tiq::place_finger p [expr {$i > $p_start ? "free" : "rail"}] [expr {$i * $pitch}] 0 $height
+        }
+    }
+
+    # gate bar over every gate, with the input contact at its left end
+    tiq::paint_um poly -0.9 $low [expr {($n_fingers - 1) * $pitch + $gate_right}] $high
+    tiq::poly_contact -0.72 $mid
+    tiq::label_um a metal1 -0.635 $mid
+
+    set drain [expr {$n_fingers * $pitch}]
+    set right [expr {$drain + 0.29}]
+    tiq::paint_um metal1 $drain [expr {$low - 0.05}] $right [expr {$high + 0.05}]
+    tiq::label_um y metal1 [expr {$drain + 0.145}] $mid
+
+    rails -$margin [expr {$right + $margin}]
+    tiq::rail_labels -$margin
+    return $cell
+}

@@ -1,9 +1,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here cells.tcl]
-source [file join $here rom.tcl]
 
 namespace eval flash3 {
-    variable nor2_x 2.99
+    # x of the s_k inverter, the keeper and the NOR2 in a word slice; the restoring inverter is at 0
+    variable s_x 2.99
+    variable keeper_x 5.98
+    variable nor2_x 16.47
     # c_k tracks on metal 2 left of the rails, c1 outermost, then the supply buses
     variable track_right -2.0
     variable track_pitch 0.8
@@ -11,44 +13,100 @@ namespace eval flash3 {
     variable encoder_vdd_bus {-10.4 -9.4}
 }
 
+source [file join $here rom.tcl]
+
 proc flash3::slice_right {} {
     expr {[output_x 0] + $tiq::width}
 }
 
-# word slice k: restoring inverter, NOR2 (or the w7 inverter), ROM row
+# contact heights of the row that faces the slice below and of the row that faces the one
+# above; odd slices stand upright and even ones are mirrored
+proc flash3::down_y {word} {
+    expr {$word % 2 ? [n_contact_y] : [p_contact_y]}
+}
+
+proc flash3::up_y {word} {
+    expr {$word % 2 ? [p_contact_y] : [n_contact_y]}
+}
+
+# x of the s_k output column, where s_k drops to the slice below
+proc flash3::s_drop_x {} {
+    expr {$flash3::s_x + $tiq::pitch + 0.145}
+}
+
+proc flash3::b_x {} {
+    expr {$flash3::nor2_x + $tiq::pitch + $tiq::width + 0.635}
+}
+
+# word slice k: restoring inverter, s_k inverter, keeper, NOR2 (none for w7), ROM row
 proc flash3::word_slice {devices word} {
+    variable s_x
+    variable keeper_x
     variable nor2_x
     variable word_contact
     variable pad
     set cell flash3_word$word
     set inverter [tiq::inverter_cell 1 1]
+    set keeper [keeper]
     if {$word < 7} {
         set gate [nor2]
-    } else {
-        set gate $inverter
     }
     load $cell -silent
     set mid [lindex [tiq::gap] 2]
+    set half [expr {$pad / 2.0}]
     place_cell $cell $inverter 0
-    place_cell $cell $gate $nor2_x
+    place_cell $cell $inverter $s_x
+    place_cell $cell $keeper $keeper_x
+    if {$word < 7} {
+        place_cell $cell $gate $nor2_x
+    }
 
-    # r_k into the gate's input a, from the restoring inverter's output strap
-    tiq::paint_um metal1 $tiq::pitch [expr {$mid - 0.145}] [expr {$nor2_x - 0.49}] [expr {$mid + 0.145}]
+    # r_k into the s_k inverter, s_k into the keeper, and the keeper's output into the NOR2
+    set keeper_out [expr {$keeper_x + $flash3::keeper_n_fingers * $tiq::pitch}]
+    tiq::paint_um metal1 $tiq::pitch [expr {$mid - 0.145}] [expr {$s_x - 0.49}] [expr {$mid + 0.145}]
+    tiq::paint_um metal1 [expr {$s_x + $tiq::pitch}] [expr {$mid - 0.145}] [expr {$keeper_x - 0.49}] [expr {$mid + 0.145}]
+    if {$word < 7} {
+        tiq::paint_um metal1 $keeper_out [expr {$mid - 0.145}] [expr {$nor2_x - 0.49}] [expr {$mid + 0.145}]
+    }
+
+    # the keeper's output joins r_k over the s_k inverter on metal 2
+    set left [expr {$tiq::pitch + 0.145}]
+    set right [expr {$keeper_out + 0.145}]
+    via_pad $left $mid
+    via_pad $right $mid
+    tiq::paint_um metal2 $left [expr {$mid - $half}] $right [expr {$mid + $half}]
+
+    # s_k leaves on metal 2 through the row that faces the slice below
+    set drop [s_drop_x]
+    set down [down_y $word]
+    if {$word > 1} {
+        via_pad $drop $down
+    }
 
     set contact [expr {$word_contact + 0.085}]
     if {$word < 7} {
-        # input b lands on a via; the word line leaves the NOR2 over the p row on metal 2
-        set right [expr {$nor2_x + $tiq::pitch + $tiq::width}]
-        via_pad [expr {$right + 0.635}] $mid
-        set drain [expr {$nor2_x + 2 * $tiq::pitch + 0.145}]
-        set jump [p_contact_y]
-        via_pad $drain $jump
-        set half [expr {$pad / 2.0}]
-        tiq::paint_um metal2 [expr {$drain - $half}] [expr {$jump - $half}] [expr {$contact + $half}] [expr {$jump + $half}]
-        tiq::paint_um metal2 [expr {$contact - $half}] [expr {$mid - $half}] [expr {$contact + $half}] [expr {$jump + $half}]
+        # s_(k+1) comes in over the row that faces the slice above, to input b
+        set b [b_x]
+        set up [up_y $word]
+        via_pad $b $mid
+        tiq::paint_um metal2 [expr {$drop - $half}] [expr {$up - $half}] [expr {$b + $half}] [expr {$up + $half}]
+        tiq::paint_um metal2 [expr {$b - $half}] [expr {min($up, $mid) - $half}] [expr {$b + $half}] [expr {max($up, $mid) + $half}]
+
+        # the word line leaves the NOR2's drain in the row below over the same row; the n
+        # drain is the shared column of the two parallel n fingers
+        if {$word % 2} {
+            set drain [expr {$nor2_x + $tiq::pitch + 0.145}]
+        } else {
+            set drain [expr {$nor2_x + 2 * $tiq::pitch + 0.145}]
+        }
+        via_pad $drain $down
+        set from $drain
     } else {
-        tiq::paint_um metal1 [expr {$nor2_x + $tiq::pitch}] [expr {$mid - 0.145}] $contact [expr {$mid + 0.145}]
+        # w7 is s_7 itself, taken from its drop via
+        set from $drop
     }
+    tiq::paint_um metal2 [expr {$from - $half}] [expr {$down - $half}] [expr {$contact + $half}] [expr {$down + $half}]
+    tiq::paint_um metal2 [expr {$contact - $half}] [expr {min($down, $mid) - $half}] [expr {$contact + $half}] [expr {max($down, $mid) + $half}]
 
     rom_row $devices $word
     set right [slice_right]
@@ -89,7 +147,7 @@ proc flash3::encoder {} {
     variable pad
     variable encoder_vss_bus
     variable encoder_vdd_bus
-    foreach {type source} {n rail p rail p free} {
+    foreach {type source} {n rail n free p rail p free} {
         tiq::leaf_bbox $type $source
     }
     set devices [rom_devices [read_table $flash3::fixture]]
@@ -105,20 +163,24 @@ proc flash3::encoder {} {
     set half [expr {$pad / 2.0}]
     tiq::stack $cell $slices
 
-    # c_k: a track from slice k down to slice k-1, into the restoring inverter of k
-    # and the NOR2 input b of k-1
-    set b_x [expr {$flash3::nor2_x + $tiq::pitch + $tiq::width + 0.635}]
+    # c_k: a short track in slice k, into the restoring inverter on metal 1
     for {set k 1} {$k <= 7} {incr k} {
         set x [track_x $k]
         set top [tiq::stack_y [expr {$k - 1}] $mid]
-        set bottom [expr {$k > 1 ? [tiq::stack_y [expr {$k - 2}] $mid] : $top - 1.0}]
+        set bottom [expr {$top - 1.0}]
         tiq::paint_um metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
         via_pad $x $top
         tiq::paint_um metal1 $x [expr {$top - 0.145}] -0.49 [expr {$top + 0.145}]
-        if {$k > 1} {
-            tiq::paint_um metal2 $x [expr {$bottom - $half}] $b_x [expr {$bottom + $half}]
-        }
         tiq::label_um c$k metal2 $x [expr {($top + $bottom) / 2.0}]
+    }
+
+    # s_k drops from its via in slice k to the metal 2 that leads to input b in slice k-1
+    set drop [s_drop_x]
+    for {set k 2} {$k <= 7} {incr k} {
+        set y [down_y $k]
+        set from [tiq::stack_y [expr {$k - 1}] $y]
+        set to [tiq::stack_y [expr {$k - 2}] $y]
+        tiq::paint_um metal2 [expr {$drop - $half}] [expr {min($from, $to) - $half}] [expr {$drop + $half}] [expr {max($from, $to) + $half}]
     }
 
     # bit lines, from the lowest ROM finger of each bit to its pull-up

@@ -1,13 +1,13 @@
 namespace eval flash3 {
-    # bit regions of the top row, D2 first: pull-up, then output inverter
-    variable bit_origin {2 4.0 1 14.5 0 25.0}
+    # bit regions of the top row right of the NOR2, D2 first: pull-up, then output inverter
+    variable bit_origin {2 1.01 1 11.51 0 22.01}
     # word-line contact, right of the NOR2 input b
-    variable word_contact 7.715
+    variable word_contact [expr {$nor2_x + 4.725}]
 }
 
 proc flash3::bit_origin {bit} {
     variable bit_origin
-    dict get $bit_origin $bit
+    expr {$flash3::nor2_x + [dict get $bit_origin $bit]}
 }
 
 # the ROM finger of a bit sits under the last pull-up finger, so both drains share one column
