@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. A third review, of the change to the bench method after the first converter sign-off, found T1 to T3 by reading (Design review of the radixquant plan, Third review). A fourth review, of the sense amplifier's plan, found U1 to U5 with schematic offset probes (Design review of the radixquant plan, Fourth review: the sense amplifier), and a probe after the fifth review found U6 (Design review of the radixquant plan, A finding after the fifth review). Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
+The plan of radixquant was read against its specification twice before the converter existed. The first review found R1 to R6 with schematic ngspice runs of the planned converter (Design review of the radixquant plan, sections R1 to R6). The second review found S1 and S2 by reading alone. A third review, of the change to the bench method after the first converter sign-off, found T1 to T3 by reading (Design review of the radixquant plan, Third review). A fourth review, of the sense amplifier's plan, found U1 to U5 with schematic offset probes (Design review of the radixquant plan, Fourth review: the sense amplifier), and a probe after the fifth review found U6 (Design review of the radixquant plan, A finding after the fifth review). Sweeps of the extracted flash3 converter and of its encoder found E1. Each finding is kept here with the test or sign-off run that covers it. A finding whose part is not built yet has a row in ``signoff/pending`` until that part and its test exist.
 
 First review
 ------------
@@ -18,8 +18,8 @@ First review
    * - R1
      - Word lines decoded from the quantizer output ``t_k`` and the balancing output ``c_(k+1)`` switch at inputs up to 15 mV apart, so the decoder holds wrong codes over static windows of 3.7 mV to 15 mV and the code falls five times on a rising input.
      - Blocks rows 1 to 3 at every corner.
-     - Every word line is decoded from balancing-stage outputs through restoring inverters, w_k = NOR2(r_k, c_(k+1)) and w_7 = NOT r_7. Codes are settled codes (held for 1 mV), and ``window_mv`` is held under 0.5 mV by a project goal.
-     - The encoder cell ``flash3_encoder`` decodes every word line from restoring inverters and balancing-stage inputs, and its encoder bench holds the eight codes at every corner on the extracted netlist. The ``ramp`` rows ``missing_codes`` and ``code_reversals`` and the goals on ``window_mv`` hold the extracted converter at every corner and in 40 mismatch samples (flash3 converter description, Results). The test ``ramp-figures-old-decoder-window`` runs the figure script on a recorded sweep of the rejected decoder, which gives five reversals and a 12.54 mV window.
+     - Every word line is decoded from the balancing-stage outputs through restoring inverters, each latched by a keeper: w_k = NOR2(r_k, s_(k+1)) and w_7 = s_7, with s_k = NOT r_k (finding E1). ``window_mv`` is held under 0.5 mV by a project goal.
+     - The encoder cell ``flash3_encoder`` decodes every word line from latched restoring inverters only, and its encoder bench holds the eight codes at every corner on the extracted netlist. The ``ramp`` rows ``missing_codes`` and ``code_reversals`` and the goals on ``window_mv`` hold the extracted converter at every corner and in 40 mismatch samples (flash3 converter description, Results). The test ``ramp-figures-old-decoder-window`` runs the figure script on a recorded sweep of the rejected decoder, which gives five reversals and a 12.54 mV window.
    * - R2
      - A fault built with ``make`` signs off inside the copy that sign-off made for it, which recurses and ends in a failed build rather than a caught fault.
      - Breaks sign-off.
@@ -152,3 +152,21 @@ A finding after the fifth review
      - The systematic-offset goal of 5 mV at every corner on the RC extraction.
      - The input pair and both latch pairs are checkerboards of two rows, A B over B A, whose mirror about the axis swaps the sides. Every other device is placed in mirror pairs, CLK and the tail run on the axis, and in each quad the two nets of a pair cross once, each on the upper metal in one of the two quads that it crosses in.
      - The goal ``systematic_offset_mv`` on the RC extraction, at most 0.55 mV at the six corners, and LVS. ``make strongarm-caps`` reads p at 5.536 fF against q at 5.637 fF and xp at 14.626 fF against xq at 14.546 fF from the extraction (strongarm description, Layout and Extraction).
+
+A finding on the flash3 encoder
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Inside transitions 2 to 7 the code fell to 0 over tens of microvolts, because w_(k-1) read c_k at a lower threshold than w_k.
+     - Row 1 at every corner.
+     - A keeper latches each restoring inverter, and no word line reads a c_k.
+     - The project rows ``wrong_codes`` and ``encoder_wrong_codes``, which count settled wrong codes on staircases of 10 µV and 0.1 mV (flash3 converter description, Benches; flash3 encoder description, Sweep bench).

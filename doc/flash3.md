@@ -2,7 +2,7 @@
 
 `flash3` is a 3-bit flash converter on the 3.3 V devices. Seven threshold-inverter comparators compare the input VIN with seven switching thresholds from 1.05 V to 2.00 V at tt, and the encoder cell `flash3_encoder` turns their thermometer code into the binary code D2 D1 D0. Comparator k is two identical inverters in series. The quantizer turns VIN into t_k, which is high below threshold k, and the balancing stage turns t_k into c_k, which is high above it. Because the balancing stage has the quantizer's own threshold, the comparator switches where the quantizer does, and no second threshold needs correcting. Only c_k leaves the comparator (Design review of the radixquant plan, R1). The encoder is described in its own document (flash3 encoder).
 
-Every device is a leaf finger of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm). The converter holds 98 device lines in its schematic, 28 in the comparators and 70 in the encoder.
+Every device is a leaf finger of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm). The converter holds 166 device lines in its schematic, 28 in the comparators and 138 in the encoder.
 
 ## Ports
 
@@ -44,20 +44,20 @@ Predicted and simulated thresholds are those of the sizing tool at tt, for a lon
 | D2..D0 | metal 1 pads over the encoder's output straps |
 | ports | the labels VDD, VSS, VIN, D2, D1, D0 are Magic ports 1 to 6, in the order of the `.subckt` line; the labels of VDD, VSS and VIN cover the whole bus or track and those of D2..D0 their pads, so the GDS holds pin shapes (68/16 on metal 1, 69/16 on metal 2) |
 
-The cell measures 115.92 µm by 38.45 µm (4457.1 µm², the stretch limit is 20,000 µm²). The widest comparator (k = 7, twenty p fingers a stage) sets the width of the column, so the c_k wires of the narrow comparators are up to 65 µm long. At DC that length costs nothing.
+The cell measures 129.40 µm by 38.45 µm (4975.4 µm², the stretch limit is 20,000 µm²). The widest comparator (k = 7, twenty p fingers a stage) sets the width of the column, so the c_k wires of the narrow comparators are up to 65 µm long. At DC that length costs nothing.
 
 ## Views
 
-**LEF.** `make flash3-build` writes `build/flash3/flash3.lef` in the same Magic run as the GDS, with `lef write -hide` (`flash3::write_lef` in `tile.tcl`), and `blocks/flash3/flash3.lef` is a copy of it. It holds one macro, `flash3`, CLASS BLOCK, with SIZE 115.92 by 38.45 µm and ORIGIN 5.8 0.185: the size of the GDS. The paint ends at y = 0 and 38.08 µm, but the kit's GDS output grows the thick-oxide marker (75/20) 0.185 µm past the tap diffusion of the outer rails, so `tile.tcl` sets the LEF boundary (Magic's FIXED_BBOX) that far below and above the paint. Each pin's DIRECTION and USE come from the class and use of its Magic port, set in `tile.tcl` where the label is made. The places below are in the layout's coordinates, which the LEF's RECTs use too.
+**LEF.** `make flash3-build` writes `build/flash3/flash3.lef` in the same Magic run as the GDS, with `lef write -hide` (`flash3::write_lef` in `tile.tcl`), and `blocks/flash3/flash3.lef` is a copy of it. It holds one macro, `flash3`, CLASS BLOCK, with SIZE 129.40 by 38.45 µm and ORIGIN 5.8 0.185: the size of the GDS. The paint ends at y = 0 and 38.08 µm, but the kit's GDS output grows the thick-oxide marker (75/20) 0.185 µm past the tap diffusion of the outer rails, so `tile.tcl` sets the LEF boundary (Magic's FIXED_BBOX) that far below and above the paint. Each pin's DIRECTION and USE come from the class and use of its Magic port, set in `tile.tcl` where the label is made. The places below are in the layout's coordinates, which the LEF's RECTs use too.
 
 | Pin | DIRECTION | USE | Layer | Shape |
 |---|---|---|---|---|
 | VDD | INOUT | POWER | met2 | the converter's bus, x -5.80 to -4.80 µm, y 0 to 33.32 µm |
 | VSS | INOUT | GROUND | met2 | the converter's bus, x -4.40 to -3.40 µm, y 0 to 33.32 µm |
 | VIN | INPUT | ANALOG | met2 | the input track, x -2.60 to -2.20 µm, y 2.18 to 31.14 µm; ANTENNAGATEAREA 89 µm² |
-| D2, D1, D0 | OUTPUT | SIGNAL | met1 | the output strap under each pad, 0.29 by 1.44 µm at x = 88.50, 99.00 and 109.50 µm, y 34.98 to 36.42 µm; ANTENNADIFFAREA 0.79 µm² |
+| D2, D1, D0 | OUTPUT | SIGNAL | met1 | the output strap under each pad, 0.29 by 1.44 µm at x = 101.98, 112.48 and 122.98 µm, y 34.98 to 36.42 µm; ANTENNADIFFAREA 0.79 µm² |
 
-Everything else lies under OBS: one rectangle each on nwell and li1, metal 1 over the whole cell (x -5.80 to 109.79 µm, y 0 to 38.08 µm) but for 0.28 µm around the three output pins, and metal 2 over the encoder's tracks and buses (x 65.11 to 106.86 µm). Magic's `-hide` obstructs each layer over the extent of the shapes that are left on it, so the metal 2 between the VIN track and the encoder, over the comparator column, where the cell has no metal 2, is open to a router, as are metal 3 and above over the whole cell. Magic writes no date and no path into the file, and two builds give the same bytes. Sign-off's `lef` check holds the LEF to the layout (size, each pin on its own net's metal, all metal under a PIN or OBS), and a `rebuilt` entry compares the committed copy with the built one.
+Everything else lies under OBS: one rectangle each on nwell and li1, metal 1 over the whole cell (x -5.80 to 123.27 µm, y 0 to 38.08 µm) but for 0.28 µm around the three output pins, and metal 2 over the encoder's tracks, buses, straps and bit lines (x 65.11 to 120.34 µm). Magic's `-hide` obstructs each layer over the extent of the shapes that are left on it, so the metal 2 between the VIN track and the encoder, over the comparator column, where the cell has no metal 2, is open to a router, as are metal 3 and above over the whole cell. Magic writes no date and no path into the file, and two builds give the same bytes. Sign-off's `lef` check holds the LEF to the layout (size, each pin on its own net's metal, all metal under a PIN or OBS), and a `rebuilt` entry compares the committed copy with the built one.
 
 **Symbol.** `blocks/flash3/flash3.sym` is an xschem symbol (xschem 3.4.7): `type=subcircuit`, `format="@name @pinlist @symname"`, `template="name=x1"`. Its box holds the name and the pin labels, with VDD at the top, VSS at the bottom, VIN at the left and D2, D1, D0 from the top down at the right. The pins stand in the file in the order of the `.subckt` line, VDD VSS VIN D2 D1 D0, which is the order of `@pinlist`, with the directions inout, inout, in, out, out, out. `spice_primitive=true` makes xschem write only the instance line and take the subcircuit from `blocks/flash3/flash3.spice`, which the deck includes. Without it xschem looks for a schematic `flash3.sch` and writes an empty `.subckt flash3` into the netlist.
 

@@ -1,8 +1,8 @@
 # flash3 encoder
 
-The cell `flash3_encoder` turns the seven balancing-stage outputs c1..c7 of the converter's comparators into the 3-bit code D2 D1 D0. Each c_k is high when the input is above threshold k. A restoring inverter gives r_k = NOT c_k, and word line k is w_k = NOR2(r_k, c_(k+1)) for k = 1 to 6 and w_7 = NOT r_7, so w_k is high only when threshold k is passed and threshold k + 1 is not. The quantizer outputs t_k never reach the decoder, because both edges of every word line must follow the steep c nodes (Design review of the radixquant plan, R1). The word lines drive a NOR ROM of three active-low bit lines with pseudo-NMOS pull-ups, and three output inverters restore D2, D1 and D0 to full CMOS levels.
+The cell `flash3_encoder` turns the seven balancing-stage outputs c1..c7 of the converter's comparators into the 3-bit code D2 D1 D0. Each c_k is high when the input is above threshold k. A restoring inverter gives r_k = NOT c_k and a second inverter s_k = NOT r_k. A weak keeper inverter drives r_k back from s_k, so the pair is a latch that the restoring inverter flips, and r_k and s_k switch together at one level of c_k, with hysteresis. Word line k is w_k = NOR2(r_k, s_(k+1)) for k = 1 to 6, and w_7 is s_7 itself. No c_k reaches a word line, only the latched r_k and s_k, so in every stable state of the cell at most one word line is high, and within transition k it is w_(k-1) or w_k. The quantizer outputs t_k never reach the decoder, because both edges of every word line must follow the steep c nodes (Design review of the radixquant plan, R1). The word lines drive a NOR ROM of three active-low bit lines with pseudo-NMOS pull-ups, and three output inverters restore D2, D1 and D0 to full CMOS levels.
 
-Every device is a leaf finger of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm), and the cell holds 70 of them.
+Every device is a leaf finger of the `tiq` block (`nfet_g5v0d10v5` or `pfet_g5v0d10v5`, W = 1 µm, L = 1 µm), and the cell holds 138 of them.
 
 ## Ports
 
@@ -35,15 +35,35 @@ The table lists t7 first, and a 1 means the input is below that threshold. A row
 | Stage | Devices | Fingers |
 |---|---|---|
 | restoring inverters r1..r7 | one p and one n finger each | 1:1 |
+| inverters s1..s6 and s7 = w7 | one p and one n finger each | 1:1 |
+| keepers, s_k to r_k | two series p fingers from VDD and six series n fingers from VSS, every gate on s_k | 2 and 6 in series |
 | NOR2 w1..w6 | two parallel n fingers, two series p fingers | 1 each |
-| inverter w7 | one p and one n finger | 1:1 |
 | ROM | one n finger for every 1 of the table, source on VSS | 12 |
 | pull-ups | four series p fingers a bit line, gates on VSS | 4 in series |
 | output inverters D2..D0 | one p and one n finger each | 1:1 |
 
-The input r_k of each NOR2 drives the p finger on VDD and c_(k+1) the p finger on the output.
+The input r_k of each NOR2 drives the p finger on VDD and s_(k+1) the p finger on the output.
 
 The pull-up is four series fingers with their gates on VSS. It holds every low level under a twelfth of the output inverter's threshold, and the three pull-ups together draw at most 86.7 µA (Results).
+
+## Keeper
+
+Two static thresholds on one node cannot decode a transition. Before the keeper, w_(k-1) read c_k at the threshold of its NOR2 input and w_k read it through r_k at the restoring inverter's threshold. Between the two thresholds no word line was high and the code was 0, and had they overlapped, both would have been high and the ROM would have given the OR of two codes (3 OR 4 is 7). Where two or three bits change, as from 3 to 4, no static decoder can help, because its outputs cross VDD/2 at different levels of c_k. The latch makes the decode a jump: below its upper threshold the cell holds code k - 1, and above it code k, with no level in between at which a stable state gives another code.
+
+The restoring inverter must overpower the keeper in both directions at every corner. Its n finger pulls r_k down against the keeper's p stack, and its p finger, about three times weaker than an n finger, pulls r_k up against the n stack, which is therefore three times as long. With two and six fingers the lower threshold stays at least 0.54 V above VSS and the upper one at least 1.38 V below VDD at every corner (table below). On the schematic a shorter keeper of two and two held r_k high at tt and never let it fall, and one of four and four put the lower threshold 0.18 V above VSS at sf_cold_low.
+
+The thresholds of c4 below were found with the other inputs at the thermometer code of transition 4, on a transient ramp of c4 from 0 to VDD and back in 66 µs with steps of at most 2 ns, on the RC extraction of the layout at b0a0694 (the netlist of a `signoff sim signoff/flash3.toml encoder` run there).
+
+| Corner | Rising c4 (V) | Falling c4 (V) |
+|---|---|---|
+| tt | 1.728 | 0.948 |
+| ss_cold_low | 1.618 | 0.612 |
+| ss_hot_low | 1.612 | 0.938 |
+| ff_cold_high | 1.848 | 0.989 |
+| sf_cold_low | 1.483 | 0.543 |
+| fs_hot_high | 1.987 | 1.248 |
+
+The comparator's gain of about 1500 V/V from VIN to c_k makes that hysteresis about 1 mV at VIN. A `.dc` sweep or an operating point inside it is ill-posed under the kit's mode, which solves every point afresh, so it can land on either branch or on the unstable state between them. The benches therefore reach every level of a transition by a transient from below it.
 
 ## Layout
 
@@ -51,13 +71,13 @@ The pull-up is four series fingers with their gates on VSS. It holds every low l
 
 | Slice | Contents |
 |---|---|
-| 1 to 6 | restoring inverter r_k, NOR2 `flash3_nor2`, ROM row of word line k |
-| 7 | restoring inverter r_7, inverter w_7, ROM row of word line 7 |
+| 1 to 6 | restoring inverter r_k, inverter s_k, keeper `flash3_keeper`, NOR2 `flash3_nor2`, ROM row of word line k |
+| 7 | restoring inverter r_7, inverter s_7 = w_7, keeper, ROM row of word line 7 |
 | 8 | for each bit, the pull-up `flash3_pullup` and its output inverter |
 
-The restoring and output inverters are the tiq cell `tiq_inv_1_1`. `flash3_nor2` and `flash3_pullup` are drawn by `blocks/flash3/cells.tcl` from the leaf fingers. The upper fingers of a series stack are `tiq_pfinger_free`, a p finger whose source column is left off the rail, and each overlaps the drain column of the finger below it. `blocks/flash3/rom.tcl` places each ROM row from the fixture: a poly word line under the slice's middle runs past all three bit columns, and an n finger with a via to its bit line is placed wherever the fixture sets that bit. The ROM finger of a bit sits under the last pull-up finger, so one straight metal 2 bit line joins all the ROM drains of that bit to the pull-up output in slice 8.
+The restoring, s_k and output inverters are the tiq cell `tiq_inv_1_1`. `flash3_keeper`, `flash3_nor2` and `flash3_pullup` are drawn by `blocks/flash3/cells.tcl` from the leaf fingers. The upper fingers of a series stack are `tiq_pfinger_free` and `tiq_nfinger_free`, fingers whose source column is left off the rail, and each overlaps the drain column of the finger below it. The keeper's six n fingers run from x = 0, and its two p fingers stand over the last two, so that both stacks end in one output column. `blocks/flash3/rom.tcl` places each ROM row from the fixture: a poly word line under the slice's middle runs past all three bit columns, and an n finger with a via to its bit line is placed wherever the fixture sets that bit. The ROM finger of a bit sits under the last pull-up finger, so one straight metal 2 bit line joins all the ROM drains of that bit to the pull-up output in slice 8.
 
-The inputs run on metal 2 tracks left of the slices. Track c_k runs from slice k, where it feeds the restoring inverter on metal 1, down to slice k - 1, where a metal 2 branch reaches the NOR2 input b. Each word line leaves its NOR2 on metal 2 over the p row, because input b sits between the NOR2 output and the ROM. Metal 2 buses at the far left join the VSS and VDD rails.
+Along the middle of a slice, metal 1 takes r_k from the restoring inverter to the s_k inverter, s_k on to the keeper, and the keeper's output on to the NOR2 input a. The keeper's output is r_k too, and a metal 2 strap over the s_k inverter joins it to the restoring inverter's output. Input c_k comes from a short metal 2 track left of the slices, with a via and a metal 1 stub into the restoring inverter. s_k leaves through a via on the s_k inverter's output column in the row that faces slice k - 1, drops on metal 2 into the facing row of that slice and runs along it to the NOR2 input b. Each word line leaves its NOR2 on metal 2 over the other row, because input b sits between the NOR2 output and the ROM, and w_7 runs from its drop via to the ROM row in the same way. Metal 2 buses at the far left join the VSS and VDD rails.
 
 `blocks/flash3/netlist.tcl` writes the schematic netlist `blocks/flash3/flash3_encoder.spice` from the same fixture, with every kit device as `mult=1 m=1`. The netlist is committed, and sign-off compares it with the one rebuilt in `build/flash3/`. The bit lines are labelled `b2`, `b1` and `b0` in the top cell, so benches can probe them as `v(xdut.b0)` on both netlists.
 
