@@ -1,8 +1,10 @@
 encoder of flash3, settled code across each transition: quasi-static ramp of c_k, then a staircase over the wrong-code region
 
 * below the swept input every c_j is at VDD and above it at 0; each output drives 20 fF
-* hold is the time that each staircase level is held after its 1 ns edge
-.param hold=200n
+* hold is the time that each staircase level is held after its 1 ns edge. An encoder whose
+* restoring stages latch can take several hundred ns to leave its fold on the level just
+* past it, and a level that ends inside the edge that follows reads a transit code.
+.param hold=1u
 .csparam hold={hold}
 vdd VDD 0 {vdd}
 vss VSS 0 0
