@@ -11,6 +11,29 @@ proc ramp_case {name {mode dc}} {
     ramp_figures::measure tests/cases/$name $mode
 }
 
+# The recorded transient runs were made before the deck wrote staircases. A copy under
+# build/tests gets a clean staircase for each transition, so that their passes are
+# tested alone.
+proc ramp_recorded {name} {
+    set folder build/tests/ramp_recorded/$name
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy tests/cases/$name $folder
+    foreach k {1 2 3 4 5 6 7} {
+        set start [lindex [ramp_read_transient $folder/ramp_tran_$k.dat] 0 0]
+        set lines [list " time src vin d2 d1 d0 vdd"]
+        foreach level {0 1 2 3} code [list [expr {$k - 1}] [expr {$k - 1}] $k $k] {
+            set src [expr {$start + $level * 1e-5}]
+            set bits [lmap weight {4 2 1} {expr {$code & $weight ? 3.3 : 0.0}}]
+            lappend lines [join [lmap value [list [expr {($level + 1) * 1e-6}] $src $src {*}$bits 3.3] {format %.12e $value}]]
+        }
+        set channel [open $folder/ramp_levels_$k.dat w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return $folder
+}
+
 proc ramp_read {path} {
     ramp_figures::read_data $path {v-sweep vin d2 d1 d0 vdd} vin
 }
@@ -226,12 +249,12 @@ test ramp-figures-probe-column "a column named by its probe rather than its vect
 
 # transient files: the same cases as transient passes give the same figures
 test ramp-figures-tt-transient "the recorded transient tt run has every code in order and these transitions" -body {
-    ramp_pick [ramp_case ramp_tt ramp] {missing_codes code_reversals t1_v t2_v t3_v t4_v t5_v t6_v t7_v span_v window_mv}
+    ramp_pick [ramp_figures::measure [ramp_recorded ramp_tt] ramp] {missing_codes code_reversals t1_v t2_v t3_v t4_v t5_v t6_v t7_v span_v window_mv}
 } -result {0 0 1.04977 1.20182 1.36351 1.53037 1.68371 1.84325 1.9991 0.949326 0.0701704}
 
 test ramp-figures-tt-both "the recorded DC and transient tt runs agree within 0.01 mV in every transition" -body {
     set dc [ramp_case ramp_tt dc]
-    set transient [ramp_case ramp_tt ramp]
+    set transient [ramp_figures::measure [ramp_recorded ramp_tt] ramp]
     lmap k {1 2 3 4 5 6 7} {
         expr {abs([dict get $dc t${k}_v] - [dict get $transient t${k}_v]) <= 1e-5}
     }
@@ -358,15 +381,15 @@ test ramp-figures-old-decoder-window "the old decoder's window_mv is at least 3.
 } -result 1
 
 test ramp-figures-old-decoder-transient "the old decoder's transient pass shows falls of the code and a window past the goal" -body {
-    set figures [ramp_case ramp_old_decoder ramp]
+    set figures [ramp_figures::measure [ramp_recorded ramp_old_decoder] ramp]
     list [dict get $figures code_reversals] [expr {[dict get $figures window_mv] > 0.5}]
 } -result {5 1}
 
 # script
 test ramp-figures-script "the script prints the figures of the transient files of a folder named on the command line" -body {
-    lassign [ramp_script tests/cases/ramp_tt] status output errors
+    lassign [ramp_script [ramp_recorded ramp_tt]] status output errors
     list $status [lindex [split $output \n] 2] [llength [split $output \n]] $errors
-} -result {0 {dnl_lsb = 0.049617} 28 {}}
+} -result {0 {dnl_lsb = 0.049617} 36 {}}
 
 test ramp-figures-script-dc "--dc reads the DC files" -body {
     lassign [ramp_script --dc tests/cases/ramp_tt] status output errors

@@ -11,6 +11,7 @@ namespace eval ramp_figures {
             coarse ramp_tran.dat
             passes {ramp_tran_%d_1.dat ramp_tran_%d_2.dat ramp_tran_%d.dat}
             resolved 1
+            levels ramp_levels_%d.dat
         }
         dc {
             columns {v-sweep vin d2 d1 d0 vdd}
@@ -20,6 +21,7 @@ namespace eval ramp_figures {
             coarse ramp.dat
             passes {ramp_%d.dat}
             resolved 0
+            levels {}
         }
         slow {
             columns {time src vin d2 d1 d0 vdd}
@@ -29,6 +31,7 @@ namespace eval ramp_figures {
             coarse slow_ramp.dat
             passes {}
             resolved 0
+            levels {}
         }
     }
 
@@ -245,9 +248,34 @@ proc ramp_figures::check_resolved {runs finest paths} {
     }
 }
 
+# Wrong codes of the settled staircases, one row a level, for the transitions in ks. A
+# staircase must start at code k - 1 and end at code k, and every other code counts.
+proc ramp_figures::level_figures {folder pattern columns ks} {
+    set figures [dict create]
+    set total 0
+    foreach k $ks {
+        set path [file join $folder [format $pattern $k]]
+        set codes [lmap point [read_data $path $columns src] {lindex $point 2}]
+        set below [expr {$k - 1}]
+        if {[lindex $codes 0] != $below || [lindex $codes end] != $k} {
+            error "ramp_figures: the staircase of transition $k in $path runs from code [lindex $codes 0] to code [lindex $codes end], not from $below to $k"
+        }
+        set wrong 0
+        foreach code $codes {
+            if {$code != $below && $code != $k} {
+                incr wrong
+            }
+        }
+        dict set figures wrong_codes_$k $wrong
+        incr total $wrong
+    }
+    dict merge [dict create wrong_codes $total] $figures
+}
+
 # Figures of the run in one folder. Where a mode asks for resolved transitions, a
 # transition's passes are all there or all absent, and absent only where no transition
-# needs them. Elsewhere every pass file must be there.
+# needs them. Elsewhere every pass file must be there. Where a mode has levels, every
+# transition with passes has its staircase and no other transition has one.
 proc ramp_figures::measure {folder mode} {
     variable modes
     set settings [dict get $modes $mode]
@@ -285,7 +313,28 @@ proc ramp_figures::measure {folder mode} {
         }
         check_resolved [transition_runs [settled $segments $hold $tolerance]] $level $paths
     }
-    figures $segments $hold $tolerance
+    set figures [figures $segments $hold $tolerance]
+
+    # a staircase belongs to the passes of its transition, which may all be absent
+    set pattern [dict get $settings levels]
+    if {$pattern eq ""} {
+        return $figures
+    }
+    set ks [dict keys $level]
+    foreach k {1 2 3 4 5 6 7} {
+        if {$k ni $ks && [file exists [file join $folder [format $pattern $k]]]} {
+            error "ramp_figures: [file join $folder [format $pattern $k]] has no passes of transition $k beside it"
+        }
+    }
+    set notes [dict get $figures notes]
+    dict unset figures notes
+    set levels [level_figures $folder $pattern $columns $ks]
+    if {[llength $ks] < 7} {
+        set absent [lmap k {1 2 3 4 5 6 7} {expr {$k in $ks ? [continue] : $k}}]
+        dict unset levels wrong_codes
+        lappend notes "no staircase for transition [join $absent {, }], so wrong_codes is not printed"
+    }
+    dict merge $figures $levels [dict create notes $notes]
 }
 
 proc ramp_figures::report {figures} {

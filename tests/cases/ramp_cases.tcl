@@ -58,12 +58,26 @@ proc write_transient_file {path points vdd rate} {
     write_lines $path $lines
 }
 
-# the three passes of a transition in the transient format; the made-up coarser passes
-# hold the points of the finest
+# a settled staircase from its first input, one row a level, with the codes given
+proc write_levels {path start codes vdd} {
+    set lines [list [line $::transient_columns]]
+    set level 0
+    foreach code $codes {
+        lappend lines [transient_row [expr {($level + 1) * 1.01e-6}] [expr {$start + $level * 1e-5}] $code $vdd]
+        incr level
+    }
+    write_lines $path $lines
+}
+
+# the three passes of a transition in the transient format and its staircase; the made-up
+# coarser passes hold the points of the finest, and the staircase is clean, so that the
+# passes are tested alone
 proc write_passes {folder k points vdd} {
     foreach name [list ramp_tran_${k}_1.dat ramp_tran_${k}_2.dat ramp_tran_$k.dat] {
         write_transient_file [file join $folder $name] $points $vdd 10
     }
+    set below [expr {$k - 1}]
+    write_levels [file join $folder ramp_levels_$k.dat] [lindex $points 0] [list $below $below $k $k] $vdd
 }
 
 # a clean converter: coarse points between the fine sweeps and three fine points
@@ -233,7 +247,7 @@ write_placed passes_nested {
 set folder [write_case coarse_skips_code 3.3 $even]
 set lines [split [string trim [read_text [file join $folder ramp_tran.dat]]] \n]
 write_lines [file join $folder ramp_tran.dat] [lsearch -all -inline -not $lines "*1.770000000000e+00*"]
-foreach name [glob -directory $folder ramp_tran_5*.dat ramp.dat ramp_?.dat] {
+foreach name [glob -directory $folder ramp_tran_5*.dat ramp_levels_5.dat ramp.dat ramp_?.dat] {
     file delete $name
 }
 
@@ -265,6 +279,56 @@ foreach centre $even k {1 2 3 4 5 6 7} {
     file delete [file join $folder ramp_$k.dat]
 }
 file delete [file join $folder ramp.dat]
+
+# transient folders of the even converter whose staircases are given as {k codes ...},
+# each from 0.01 mV below its transition
+proc write_staircases {name staircases} {
+    set folder [write_case $name 3.3 $::even]
+    foreach name [glob -directory $folder ramp.dat ramp_?.dat] {
+        file delete $name
+    }
+    foreach {k codes} $staircases {
+        write_levels [file join $folder ramp_levels_$k.dat] [expr {[lindex $::even $k-1] - 1e-5}] $codes 3.3
+    }
+    return $folder
+}
+
+write_staircases staircase_clean {4 {3 3 3 3 4 4 4}}
+write_staircases staircase_one_wrong {4 {3 3 0 4 4}}
+write_staircases staircase_two_first {2 {1 0 0 0 2} 6 {5 0 6}}
+write_staircases staircase_two_last {2 {1 0 2} 6 {5 0 0 0 6}}
+write_staircases staircase_starts_wrong {3 {0 2 3 3}}
+write_staircases staircase_ends_wrong {5 {4 4 6}}
+write_staircases staircase_skips_code {4 {3 3 5 5}}
+
+set folder [write_staircases staircase_missing {}]
+file delete [file join $folder ramp_levels_6.dat]
+
+set folder [write_staircases staircase_garbled {}]
+set channel [open [file join $folder ramp_levels_3.dat] a]
+puts $channel "Warning: singular matrix"
+close $channel
+
+set folder [write_staircases staircase_falling {}]
+write_lines [file join $folder ramp_levels_5.dat] [list [line $transient_columns] \
+    [transient_row 1.01e-6 1.68999 4 3.3] [transient_row 2.02e-6 1.69001 5 3.3] [transient_row 3.03e-6 1.69 5 3.3]]
+
+set folder [write_staircases staircase_repeated {}]
+write_lines [file join $folder ramp_levels_5.dat] [list [line $transient_columns] \
+    [transient_row 1.01e-6 1.68999 4 3.3] [transient_row 2.02e-6 1.69001 5 3.3] [transient_row 3.03e-6 1.69001 5 3.3]]
+
+set folder [write_staircases staircase_empty {}]
+close [open [file join $folder ramp_levels_1.dat] w]
+
+# code 7 never comes and transition 7 has no passes, and then a staircase of 7 without them
+set folder [write_case staircase_no_code7 3.3 {1.05 1.21 1.37 1.53 1.69 1.85} {} $even]
+foreach name [glob -directory $folder ramp_tran_7*.dat ramp_levels_7.dat ramp.dat ramp_?.dat] {
+    file delete $name
+}
+set folder [write_case staircase_stray 3.3 {1.05 1.21 1.37 1.53 1.69 1.85} {} $even]
+foreach name [glob -directory $folder ramp_tran_7*.dat ramp.dat ramp_?.dat] {
+    file delete $name
+}
 
 # single transient files, each beside the DC file of the same fault
 proc single {name lines} {
