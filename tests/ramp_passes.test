@@ -51,7 +51,7 @@ test ramp-standin-clean "on the stand-in every transition lies within 0.01 mV of
     set figures [ramp_figures::measure $folder ramp]
     list [ramp_standin_offsets $figures {1.05 1.21 1.37 1.53 1.69 1.85 2.01}] [dict get $figures missing_codes] \
         [expr {[dict get $figures window_mv] < 0.01}] [regexp {does not hold} [bench_files::read_text ramp_standin $folder/ng.log]]
-} -result {{1 1 0 0 1 0 0} 0 1 0}
+} -result {{0 0 1 0 0 0 0} 0 1 0}
 
 test ramp-standin-narrow "a code 4 of 0.3 mV that the coarse pass and pass 1 step over is found by passes 2 and 3" -body {
     set folder [ramp_standin narrow t5=1.5303]
@@ -59,7 +59,26 @@ test ramp-standin-narrow "a code 4 of 0.3 mV that the coarse pass and pass 1 ste
     list [ramp_standin_codes $folder/ramp_tran.dat] [ramp_standin_codes $folder/ramp_tran_4_1.dat] \
         [ramp_standin_codes $folder/ramp_tran_4.dat] \
         [ramp_standin_offsets $figures {1.05 1.21 1.37 1.5303 1.5303 1.85 2.01}] [dict get $figures missing_codes]
-} -result {{0 1 2 3 5 6 7} {3 5} {3 4} {1 1 0 1 1 1 1} 1}
+} -result {{0 1 2 3 5 6 7} {3 5} {3 4} {0 0 1 0 0 0 0} 1}
+
+# largest step between the levels of each staircase, in multiples of 1e-9 V
+proc ramp_standin_spacing {folder} {
+    lmap k {1 2 3 4 5 6 7} {
+        set inputs [lmap point [ramp_figures::read_data $folder/ramp_levels_$k.dat {time src vin d2 d1 d0 vdd} src] {lindex $point 0}]
+        set widest 0
+        foreach low [lrange $inputs 0 end-1] high [lrange $inputs 1 end] {
+            set widest [expr {max($widest, $high - $low)}]
+        }
+        expr {round($widest / 1e-9)}
+    }
+}
+
+test ramp-standin-levels "on the stand-in every staircase runs from code k - 1 to k in levels at most 10 uV apart, with no wrong code" -body {
+    set folder [ramp_standin levels ""]
+    set figures [ramp_figures::measure $folder ramp]
+    list [dict get $figures wrong_codes] [lmap width [ramp_standin_spacing $folder] {expr {$width <= 10000}}] \
+        [ramp_standin_codes $folder/ramp_levels_4.dat] [regexp {staircase does not run} [bench_files::read_text ramp_standin $folder/ng.log]]
+} -result {0 {1 1 1 1 1 1 1} {3 4} 0}
 
 test ramp-standin-edge "r_4 that falls 1 mV after code 4 appears, at the edge of pass 1, still gives T4 within 0.01 mV" -body {
     set figures [ramp_figures::measure [ramp_standin edge lag4=1m] ramp]
