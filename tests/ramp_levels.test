@@ -108,3 +108,10 @@ test ramp-levels-dc "the DC and slow benches read no staircase and print no wron
     list [llength [lsearch -all [dict keys [ramp_figures::measure tests/cases/ramp_tt dc]] wrong_codes*]] \
         [llength [lsearch -all [dict keys [ramp_figures::measure tests/cases/slow_ramp_window_9ns slow]] wrong_codes*]]
 } -result {0 0}
+
+# recorded run of the present encoder
+test ramp-levels-recorded "the recorded tt staircases read code 0 inside transitions 2 to 7 and nowhere at transition 1" -body {
+    set figures [ramp_figures::level_figures tests/cases/ramp_levels_tt ramp_levels_%d.dat {time src vin d2 d1 d0 vdd} {1 2 3 4 5 6 7}]
+    set codes [lmap point [ramp_figures::read_data tests/cases/ramp_levels_tt/ramp_levels_4.dat {time src vin d2 d1 d0 vdd} src] {lindex $point 2}]
+    list {*}[levels_pick $figures] $codes
+} -result {41 {0 5 6 7 6 8 9} {3 0 0 0 0 0 0 0 4}}
