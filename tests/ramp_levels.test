@@ -51,18 +51,26 @@ test ramp-levels-no-code7 "without passes and staircase of transition 7 wrong_co
         [dict exists $figures wrong_codes_7] [dict get $figures notes]
 } -result {0 {0 0 0 0 0 0} 0 {{code 7 never settles up to 2.970 V} {no staircase for transition 7, so wrong_codes is not printed}}}
 
-# staircases that fail
-test ramp-levels-starts-wrong "a staircase of transition 3 that starts at code 0 fails" -body {
-    levels_case starts_wrong
-} -returnCodes error -result {ramp_figures: the staircase of transition 3 in tests/cases/ramp_staircase_starts_wrong/ramp_levels_3.dat runs from code 0 to code 3, not from 2 to 3}
+# staircases that do not run from k - 1 to k
+test ramp-levels-starts-wrong "a staircase of transition 3 that starts at code 0 counts its level of code 0, with a note" -body {
+    set figures [levels_case starts_wrong]
+    list {*}[levels_pick $figures] [dict get $figures notes]
+} -result {1 {0 0 1 0 0 0 0} {{the staircase of transition 3 runs from code 0 to code 3, not from 2 to 3}}}
 
-test ramp-levels-ends-wrong "a staircase of transition 5 that ends at code 6 fails" -body {
-    levels_case ends_wrong
-} -returnCodes error -result {ramp_figures: the staircase of transition 5 in tests/cases/ramp_staircase_ends_wrong/ramp_levels_5.dat runs from code 4 to code 6, not from 4 to 5}
+test ramp-levels-ends-wrong "a staircase of transition 5 that ends at code 6 counts its level of code 6, with a note" -body {
+    set figures [levels_case ends_wrong]
+    list {*}[levels_pick $figures] [dict get $figures notes]
+} -result {1 {0 0 0 0 1 0 0} {{the staircase of transition 5 runs from code 4 to code 6, not from 4 to 5}}}
 
-test ramp-levels-skips-code "a staircase of transition 4 from code 3 to code 5 fails" -body {
-    levels_case skips_code
-} -returnCodes error -result {ramp_figures: the staircase of transition 4 in tests/cases/ramp_staircase_skips_code/ramp_levels_4.dat runs from code 3 to code 5, not from 3 to 4}
+test ramp-levels-skips-code "a staircase of transition 4 from code 3 to code 5 counts both levels of code 5" -body {
+    set figures [levels_case skips_code]
+    list {*}[levels_pick $figures] [dict get $figures notes]
+} -result {2 {0 0 0 2 0 0 0} {{the staircase of transition 4 runs from code 3 to code 5, not from 3 to 4}}}
+
+test ramp-levels-short "a staircase of transition 3 that never leaves code 2 counts one wrong level, with a note" -body {
+    set figures [levels_case short]
+    list {*}[levels_pick $figures] [dict get $figures notes]
+} -result {1 {0 0 1 0 0 0 0} {{the staircase of transition 3 runs from code 2 to code 2, not from 2 to 3}}}
 
 test ramp-levels-stray "a staircase of a transition without passes fails" -body {
     levels_case stray
@@ -100,9 +108,10 @@ test ramp-levels-script-fails "a garbled levels file exits 1 with no figures" -b
     levels_script tests/cases/ramp_staircase_garbled
 } -result {1 {} {ramp_figures: tests/cases/ramp_staircase_garbled/ramp_levels_3.dat line 6 has 3 fields, not 7: Warning: singular matrix}}
 
-test ramp-levels-script-unbracketed "a staircase that skips its code exits 1 with no figures" -body {
-    lrange [levels_script tests/cases/ramp_staircase_skips_code] 0 1
-} -result {1 {}}
+test ramp-levels-script-unbracketed "a staircase that skips its code prints its two wrong levels and a note" -body {
+    lassign [levels_script tests/cases/ramp_staircase_skips_code] status output
+    list $status [lsearch -all -inline -regexp [split $output \n] {^(wrong_codes|note)}]
+} -result {0 {{wrong_codes = 2} {wrong_codes_1 = 0} {wrong_codes_2 = 0} {wrong_codes_3 = 0} {wrong_codes_4 = 2} {wrong_codes_5 = 0} {wrong_codes_6 = 0} {wrong_codes_7 = 0} {note: the staircase of transition 4 runs from code 3 to code 5, not from 3 to 4}}}
 
 test ramp-levels-dc "the DC and slow benches read no staircase and print no wrong_codes" -body {
     list [llength [lsearch -all [dict keys [ramp_figures::measure tests/cases/ramp_tt dc]] wrong_codes*]] \
@@ -111,7 +120,7 @@ test ramp-levels-dc "the DC and slow benches read no staircase and print no wron
 
 # recorded run of the present encoder
 test ramp-levels-recorded "the recorded tt staircases read code 0 inside transitions 2 to 7 and nowhere at transition 1" -body {
-    set figures [ramp_figures::level_figures tests/cases/ramp_levels_tt ramp_levels_%d.dat {time src vin d2 d1 d0 vdd} {1 2 3 4 5 6 7}]
+    set figures [dict get [ramp_figures::level_figures tests/cases/ramp_levels_tt ramp_levels_%d.dat {time src vin d2 d1 d0 vdd} {1 2 3 4 5 6 7}] figures]
     set codes [lmap point [ramp_figures::read_data tests/cases/ramp_levels_tt/ramp_levels_4.dat {time src vin d2 d1 d0 vdd} src] {lindex $point 2}]
     list {*}[levels_pick $figures] $codes
 } -result {41 {0 5 6 7 6 8 9} {3 0 0 0 0 0 0 0 4}}

@@ -248,28 +248,31 @@ proc ramp_figures::check_resolved {runs finest paths} {
     }
 }
 
-# Wrong codes of the settled staircases, one row a level, for the transitions in ks. A
-# staircase must start at code k - 1 and end at code k, and every other code counts.
+# Wrong codes of the settled staircases, one row a level, for the transitions in ks; every
+# code other than k - 1 and k counts. A staircase that does not start at code k - 1 and end
+# at code k has not shown a clean step, so it counts at least one wrong level, with a note.
 proc ramp_figures::level_figures {folder pattern columns ks} {
     set figures [dict create]
+    set notes {}
     set total 0
     foreach k $ks {
         set path [file join $folder [format $pattern $k]]
         set codes [lmap point [read_data $path $columns src] {lindex $point 2}]
         set below [expr {$k - 1}]
-        if {[lindex $codes 0] != $below || [lindex $codes end] != $k} {
-            error "ramp_figures: the staircase of transition $k in $path runs from code [lindex $codes 0] to code [lindex $codes end], not from $below to $k"
-        }
         set wrong 0
         foreach code $codes {
             if {$code != $below && $code != $k} {
                 incr wrong
             }
         }
+        if {[lindex $codes 0] != $below || [lindex $codes end] != $k} {
+            set wrong [expr {max($wrong, 1)}]
+            lappend notes "the staircase of transition $k runs from code [lindex $codes 0] to code [lindex $codes end], not from $below to $k"
+        }
         dict set figures wrong_codes_$k $wrong
         incr total $wrong
     }
-    dict merge [dict create wrong_codes $total] $figures
+    dict create figures [dict merge [dict create wrong_codes $total] $figures] notes $notes
 }
 
 # Figures of the run in one folder. Where a mode asks for resolved transitions, a
@@ -328,7 +331,9 @@ proc ramp_figures::measure {folder mode} {
     }
     set notes [dict get $figures notes]
     dict unset figures notes
-    set levels [level_figures $folder $pattern $columns $ks]
+    set staircases [level_figures $folder $pattern $columns $ks]
+    set levels [dict get $staircases figures]
+    lappend notes {*}[dict get $staircases notes]
     if {[llength $ks] < 7} {
         set absent [lmap k {1 2 3 4 5 6 7} {expr {$k in $ks ? [continue] : $k}}]
         dict unset levels wrong_codes

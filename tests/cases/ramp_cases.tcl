@@ -300,6 +300,7 @@ write_staircases staircase_two_last {2 {1 0 2} 6 {5 0 0 0 6}}
 write_staircases staircase_starts_wrong {3 {0 2 3 3}}
 write_staircases staircase_ends_wrong {5 {4 4 6}}
 write_staircases staircase_skips_code {4 {3 3 5 5}}
+write_staircases staircase_short {3 {2 2 2}}
 
 set folder [write_staircases staircase_missing {}]
 file delete [file join $folder ramp_levels_6.dat]
