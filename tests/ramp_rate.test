@@ -12,6 +12,12 @@ proc ramp_rate_gap {k} {
     expr {abs([dict get $full t${k}_v] - [dict get $half t${k}_v])}
 }
 
+test ramp-runs-measured "a sim whose rows were all measured counts as run, whether met or missed" -body {
+    list [ramp_runs::measured "row dnl, met on the schematic: 0.05 LSB\nrow wrong_codes, missed on the schematic: 34 levels"] \
+        [ramp_runs::measured "row dnl, met: 0.05 LSB\nrow span, not measured: 1 of 1 runs gave no value"] \
+        [ramp_runs::measured "SIGNOFF ERROR: the topics are block"]
+} -result {1 0 0}
+
 test ramp-rate-run "ramp runs at tt on the schematic at 10 mV/us and at 5 mV/us" -body {
     set runs [ramp_runs::rates]
     lmap run {full half} {file isdirectory [dict get $runs $run]}
