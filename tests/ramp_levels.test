@@ -81,6 +81,11 @@ test ramp-levels-missing "a run without ramp_levels_6.dat fails" -body {
     levels_case missing
 } -returnCodes error -result {ramp_figures: cannot read tests/cases/ramp_staircase_missing/ramp_levels_6.dat}
 
+test ramp-levels-none "a run with no staircase at all gives the figures of its passes and no wrong_codes" -body {
+    set figures [levels_case none]
+    list [dict get $figures missing_codes] [lsearch -all -inline [dict keys $figures] wrong_codes*]
+} -result {0 {}}
+
 test ramp-levels-garbled "a line of text in a levels file fails and names the line" -body {
     levels_case garbled
 } -returnCodes error -result {ramp_figures: tests/cases/ramp_staircase_garbled/ramp_levels_3.dat line 6 has 3 fields, not 7: Warning: singular matrix}

@@ -5,7 +5,7 @@ source benches/flash3/ramp_figures.tcl
 
 # the ramp deck on the behavioural stand-in of tests/cases/ramp_standin.sp, with the
 # stand-in's parameters on the instance line, under the kit's simulator mode
-proc ramp_standin {name parameters} {
+proc ramp_standin {name parameters {staircase 0}} {
     set folder build/tests/ramp_standin/$name
     file delete -force $folder
     file mkdir $folder
@@ -16,6 +16,11 @@ proc ramp_standin {name parameters} {
         error "ramp_standin: benches/flash3/ramp.sp has no line '$instance'"
     }
     lset lines $found "$instance $parameters"
+    set found [lsearch -exact $lines ".param staircase=0"]
+    if {$found < 0} {
+        error "ramp_standin: benches/flash3/ramp.sp has no line '.param staircase=0'"
+    }
+    lset lines $found ".param staircase=$staircase"
     set deck [concat [list "flash3 ramp on the stand-in" ".param vdd=3.3" \
         ".include [file normalize tests/cases/ramp_standin.sp]"] [lrange $lines 1 end]]
     set channel [open $folder/deck.sp w]
@@ -74,11 +79,17 @@ proc ramp_standin_spacing {folder} {
 }
 
 test ramp-standin-levels "on the stand-in every staircase runs from code k - 1 to k in levels at most 10 uV apart, with no wrong code" -body {
-    set folder [ramp_standin levels ""]
+    set folder [ramp_standin levels "" 1]
     set figures [ramp_figures::measure $folder ramp]
     list [dict get $figures wrong_codes] [lmap width [ramp_standin_spacing $folder] {expr {$width <= 10000}}] \
         [ramp_standin_codes $folder/ramp_levels_4.dat] [regexp {staircase does not run} [bench_files::read_text ramp_standin $folder/ng.log]]
 } -result {0 {1 1 1 1 1 1 1} {3 4} 0}
+
+test ramp-standin-no-staircase "by default the deck writes no staircase and the script prints no wrong_codes" -body {
+    set folder [ramp_standin plain ""]
+    list [llength [glob -nocomplain -directory $folder ramp_levels_*.dat]] \
+        [llength [lsearch -all [dict keys [ramp_figures::measure $folder ramp]] wrong_codes*]]
+} -result {0 0}
 
 test ramp-standin-edge "r_4 that falls 1 mV after code 4 appears, at the edge of pass 1, still gives T4 within 0.01 mV" -body {
     set figures [ramp_figures::measure [ramp_standin edge lag4=1m] ramp]

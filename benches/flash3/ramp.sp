@@ -1,11 +1,13 @@
-flash3 ramp: transient from 0.1 VDD to 0.9 VDD at 10 mV/us, then three passes around each transition at 1, 0.1 and 0.01 mV/us and a settled staircase across it
+flash3 ramp: transient from 0.1 VDD to 0.9 VDD at 10 mV/us, then three passes around each transition at 1, 0.1 and 0.01 mV/us, and on request a settled staircase across it
 
 * the input is driven through 1 kOhm, and each output drives 20 fF
 * rate is the coarse rate in V/s, and each pass around a transition runs at a tenth of the pass before
-* hold is the time for which the staircase holds each level
+* staircase = 1 adds the settled staircase after pass 3 of each transition, which holds each level for hold
 .param rate=1e4
+.param staircase=0
 .param hold=200n
 .csparam rate={rate}
+.csparam staircase={staircase}
 .csparam hold={hold}
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -154,6 +156,11 @@ foreach k 1 2 3 4 5 6 7
       * pass 3 went from 6 to 7 at once. A staircase that does not start at code k - 1
       * therefore runs again with four times as many levels below the span, and one that
       * does not end at k with four times as many above it, up to three times.
+      setplot const
+      if staircase < 0.5
+        continue
+      end
+      setplot $window
       let left = code ne ($k - 1)
       let away = code ne $k
       let leaves = vecmax(left)

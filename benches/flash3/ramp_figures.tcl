@@ -318,9 +318,10 @@ proc ramp_figures::measure {folder mode} {
     }
     set figures [figures $segments $hold $tolerance]
 
-    # a staircase belongs to the passes of its transition, which may all be absent
+    # the staircases are run on request, and then each belongs to the passes of its
+    # transition, which may all be absent
     set pattern [dict get $settings levels]
-    if {$pattern eq ""} {
+    if {$pattern eq "" || ![llength [glob -nocomplain -directory $folder [string map {%d *} $pattern]]]} {
         return $figures
     }
     set ks [dict keys $level]

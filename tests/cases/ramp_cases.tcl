@@ -305,6 +305,9 @@ write_staircases staircase_short {3 {2 2 2}}
 set folder [write_staircases staircase_missing {}]
 file delete [file join $folder ramp_levels_6.dat]
 
+set folder [write_staircases staircase_none {}]
+file delete {*}[glob -directory $folder ramp_levels_*.dat]
+
 set folder [write_staircases staircase_garbled {}]
 set channel [open [file join $folder ramp_levels_3.dat] a]
 puts $channel "Warning: singular matrix"
