@@ -54,9 +54,10 @@ proc ramp_standin_offsets {figures thresholds} {
 test ramp-standin-clean "on the stand-in every transition lies within 0.01 mV of its threshold, and no pass runs again" -body {
     set folder [ramp_standin clean ""]
     set figures [ramp_figures::measure $folder ramp]
-    list [ramp_standin_offsets $figures {1.05 1.21 1.37 1.53 1.69 1.85 2.01}] [dict get $figures missing_codes] \
-        [expr {[dict get $figures window_mv] < 0.01}] [regexp {does not hold} [bench_files::read_text ramp_standin $folder/ng.log]]
-} -result {{0 0 1 0 0 0 0} 0 1 0}
+    list [lmap offset [ramp_standin_offsets $figures {1.05 1.21 1.37 1.53 1.69 1.85 2.01}] {expr {$offset <= 1}}] \
+        [dict get $figures missing_codes] [expr {[dict get $figures window_mv] < 0.01}] \
+        [regexp {does not hold} [bench_files::read_text ramp_standin $folder/ng.log]]
+} -result {{1 1 1 1 1 1 1} 0 1 0}
 
 test ramp-standin-narrow "a code 4 of 0.3 mV that the coarse pass and pass 1 step over is found by passes 2 and 3" -body {
     set folder [ramp_standin narrow t5=1.5303]
@@ -93,8 +94,8 @@ test ramp-standin-no-staircase "by default the deck writes no staircase and the 
 
 test ramp-standin-edge "r_4 that falls 1 mV after code 4 appears, at the edge of pass 1, still gives T4 within 0.01 mV" -body {
     set figures [ramp_figures::measure [ramp_standin edge lag4=1m] ramp]
-    lindex [ramp_standin_offsets $figures {1.05 1.21 1.37 1.53 1.69 1.85 2.01}] 3
-} -result 0
+    expr {[lindex [ramp_standin_offsets $figures {1.05 1.21 1.37 1.53 1.69 1.85 2.01}] 3] <= 1}
+} -result 1
 
 test ramp-standin-far "r_4 that falls 30 mV after code 4 appears leaves transition 4 without its finer passes, and the run fails" -body {
     ramp_figures::measure [ramp_standin far lag4=30m] ramp

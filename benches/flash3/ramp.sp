@@ -282,34 +282,36 @@ foreach k 1 2 3 4 5 6 7
         break
       end
 
-      * where the code left k - 1, or first reached k where k - 1 never came; every
-      * measure is first shown to have a crossing, because a failed one voids the run
+      * where the code left k - 1, or first reached k where k - 1 never came, midway between
+      * the points around the change as a meas on the 0/1 vector finds it; meas itself found
+      * nothing in a change between the first two points of a pass, which voids the run
       let left = code ne ($k - 1)
       let reached = code ge $k
       let away = code ne $k
       let below = code lt $k
+      let count = length(code)
+      let index = vector(count - 1)
+      let source = v(src)
       let first = -1
       if left[0] < 0.5
-        if vecmax(left) > 0.5
-          meas tran first find v(src) when left=0.5 rise=1
-        end
+        let rises = (1 - left[0,count-2]) * left[1,count-1]
       else
-        if (reached[0] lt 0.5) and (vecmax(reached) gt 0.5)
-          meas tran first find v(src) when reached=0.5 rise=1
-        end
+        let rises = (1 - reached[0,count-2]) * reached[1,count-1]
+      end
+      if vecmax(rises) > 0.5
+        let point = vecmin(index + count * (1 - rises))
+        let first = (source[point] + source[point + 1]) / 2
       end
 
       * where the code last arrived at k, or last rose from below k where k never came
       let last = -1
-      let count = length(code)
       let falls = away[0,count-2] * (1 - away[1,count-1])
-      if vecmax(falls) > 0.5
-        meas tran last find v(src) when away=0.5 fall=last
-      else
+      if vecmax(falls) < 0.5
         let falls = below[0,count-2] * (1 - below[1,count-1])
-        if vecmax(falls) > 0.5
-          meas tran last find v(src) when below=0.5 fall=last
-        end
+      end
+      if vecmax(falls) > 0.5
+        let point = vecmax((index + 1) * falls) - 1
+        let last = (source[point] + source[point + 1]) / 2
       end
 
       setplot const
