@@ -98,6 +98,7 @@ proc datasheet::read_runs {snapshot corners} {
     set order [dict keys $corners]
     set corner_runs [dict create]
     set sample_runs [dict create]
+    set staircase_runs [dict create]
     foreach bench $benches {
         set folder [file join $snapshot $bench]
         if {![file isdirectory $folder]} {
@@ -105,6 +106,15 @@ proc datasheet::read_runs {snapshot corners} {
         }
         foreach path [glob -nocomplain -types d -directory $folder *] {
             set run [file tail $path]
+
+            # the runs of the wrong_codes row, which ask the ramp deck for its staircases
+            if {[regexp {^(.+)_staircase_1$} $run -> corner]} {
+                if {$bench ne "ramp" || ![dict exists $corners $corner]} {
+                    fail "$folder: run $run is not a staircase run of ramp at a corner of the limits"
+                }
+                dict set staircase_runs $corner $run
+                continue
+            }
             lassign [parse_run $run $corners $folder] corner supply sample
             set rank [expr {[lsearch -exact $order $corner] * [llength $supplies] + [lsearch -exact $supplies $supply]}]
             if {$sample eq ""} {
@@ -154,6 +164,18 @@ proc datasheet::read_runs {snapshot corners} {
         }
     }
     dict set posts samples $groups
+
+    # a staircase run beside every corner run at its own supply
+    set runs {}
+    foreach corner [dict get $posts corners ""] {
+        if {![dict exists $staircase_runs $corner]} {
+            fail "[file join $snapshot ramp] has no staircase run at $corner"
+        }
+        set run [dict get $staircase_runs $corner]
+        dict set posts ramp $run [read_post [file join $snapshot ramp $run post.txt]]
+        lappend runs $run
+    }
+    dict set posts staircases $runs
     return $posts
 }
 
@@ -291,6 +313,17 @@ proc datasheet::transitions {data} {
         }
         lappend lines {*}[notes $posts ramp $runs]
     }
+
+    set runs [dict get $posts staircases]
+    lappend lines "" "### Settled codes across each transition" "" \
+        "At each corner's own supply a staircase of held levels at most 10 µV apart crosses every transition, and each level's code is read at its end. A wrong level is one whose code is neither k - 1 nor k across transition k." "" \
+        "| Corner | Wrong levels | T1 to T7 |" [rule 3]
+    foreach run $runs {
+        set corner [regsub {_staircase_1$} $run ""]
+        set parts [lmap k {1 2 3 4 5 6 7} {format %.0f [figure $posts ramp $run wrong_codes_$k]}]
+        lappend lines [row [list $corner [format %.0f [figure $posts ramp $run wrong_codes]] [join $parts " "]]]
+    }
+    lappend lines {*}[notes $posts ramp $runs]
     return $lines
 }
 
