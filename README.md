@@ -5,7 +5,7 @@ radixquant sizes threshold-inverter quantizer (TIQ) comparators for the 3.3 V do
 | Block | Contents | Configuration | State |
 |---|---|---|---|
 | `tiq` | leaf fingers, nine fit inverters from 1:24 to 24:1, 14 proof inverters sized by the sizing tool | `signoff/tiq.toml` | signed off; sizing proof met at tt and, as stretch rows, at every corner |
-| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder, with its LEF (`blocks/flash3/flash3.lef`), xschem symbol (`blocks/flash3/flash3.sym`) and behavioural Verilog model (`blocks/flash3/flash3.v`) | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; datasheet in `doc/flash3_datasheet.md` |
+| `flash3` | 3-bit TIQ flash converter: seven two-stage comparators and a NOR-ROM encoder that decodes its word lines from latched restoring inverters, with its LEF (`blocks/flash3/flash3.lef`), xschem symbol (`blocks/flash3/flash3.sym`) and behavioural Verilog model (`blocks/flash3/flash3.v`) | `signoff/flash3.toml` | signed off; every row met at every corner on the RC extraction, rows 1 to 4 also in 40 mismatch samples; datasheet in `doc/flash3_datasheet.md` |
 | `strongarm` | clocked StrongARM sense amplifier with cross-quad input and latch pairs, dummies and tap rings, drawn from `blocks/strongarm/sizes.csv`, whose input pair the sizing tool picks from its offset prediction, with its LEF (`blocks/strongarm/strongarm.lef`), xschem symbol (`blocks/strongarm/strongarm.sym`) and behavioural Verilog model with an `offset_mv` parameter (`blocks/strongarm/strongarm.v`) | `signoff/strongarm.toml` | signed off on its RC extraction: predicted offset sigma 9.06 mV, 100-sample sigma 8.28 mV, ratio 0.915, offset without mismatch at most 0.55 mV, no wrong decision at 30 mV and 10 MHz at any corner, slowest decision 5.56 ns at 30 mV, guard-ring check passed; datasheet in `doc/strongarm_datasheet.md` |
 
 The block descriptions are in `doc/`, one file a block (`doc/tiq.md`, `doc/flash3.md`, `doc/strongarm.md`) and one for the flash3 encoder cell (`doc/flash3_encoder.md`), with the review findings in `doc/design_review.rst`. The flash3 datasheet (`doc/flash3_datasheet.md`) is written by `make datasheet` from a copy of one sign-off's reports in `doc/flash3_run`, and the strongarm datasheet (`doc/strongarm_datasheet.md`) by `make strongarm-datasheet` from the copy in `doc/strongarm_run`. Their plots are written as SVG by a small Tcl writer (`tools/views/svg.tcl`), so no gnuplot is needed. What is not met or not built yet is listed in `signoff/pending`.

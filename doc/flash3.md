@@ -69,13 +69,13 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `ramp` | a transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs, then three ramps around each transition at 1, 0.1 and 0.01 mV/µs, each with a time step of at most 1 µs | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7` |
+| `ramp` | a transient ramp from 0.1·VDD to 0.9·VDD at 10 mV/µs, then three ramps around each transition at 1, 0.1 and 0.01 mV/µs, each with a time step of at most 1 µs; with `staircase = 1`, a settled staircase across each transition in levels at most 10 µV apart | `missing_codes`, `code_reversals`, `dnl_lsb`, `inl_lsb`, `span_v`, `window_mv`, `t1_v`..`t7_v`, `lsb_mv`, signed `dnl_1`..`dnl_6` and `inl_1`..`inl_7`; with the staircase also `wrong_codes` and `wrong_codes_1`..`wrong_codes_7` |
 | `ramp_dc` | a DC sweep from 0.1·VDD to 0.9·VDD in 1 mV steps, then a 0.01 mV sweep over 2 mV around each transition | the same figures |
 | `slow_ramp` | a transient ramp at 1 mV/µs, then a 0.1 V/µs ramp from T1 - 1 LSB to T7 + 1 LSB of that pass | the same figures |
 | `steps` | a staircase at 10 MS/s (100 ns a level, 1 ns edges) through the code centres, codes 0 1 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, time step at most 1 ns | `delay_ns`, `delay_step`, `glitches`, `delay_1`..`delay_16` |
 | `supply` | a staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LSB/8 (65 levels, 6.5 µs), time step at most 20 ns, then an operating point at each level | `iavg_ma`, `istatic_ma`, `switching_ua` |
 
-`ramp` is the bench of the specification rows. A coarse pass runs from 0.1·VDD to 0.9·VDD at 10 mV/µs, so that it sees every code and places every transition to within one step of 10 mV. Three passes around each transition then find it, at 1, 0.1 and 0.01 mV/µs. Every pass has a time step of at most 1 µs and starts from its own operating point at the foot of its window. The finest pass resolves T_k to 0.01 mV over a window of 0.2 mV to 0.7 mV. The deck parameter `rate` sets the coarse rate in V/s (1e4 by default), and each pass runs at a tenth of the pass before. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.2 µV at 0.01 mV/µs, so the finest pass is quasi-static.
+`ramp` is the bench of the specification rows. A coarse pass runs from 0.1·VDD to 0.9·VDD at 10 mV/µs, so that it sees every code and places every transition to within one step of 10 mV. Three passes around each transition then find it, at 1, 0.1 and 0.01 mV/µs. Every pass has a time step of at most 1 µs. It starts from an operating point at the foot of pass 1's window, 6 mV or more below the coarse crossing, approaches its own foot at 1 mV/µs and keeps its points from there on. An operating point inside the encoder's hysteresis, about 1 mV at VIN (flash3 encoder description, Keeper), could lie on either branch or on the unstable state between them. The finest pass resolves T_k to 0.01 mV over a window of 0.2 mV to 0.7 mV. The deck parameter `rate` sets the coarse rate in V/s (1e4 by default), and each pass runs at a tenth of the pass before. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.2 µV at 0.01 mV/µs, so the finest pass is quasi-static.
 
 | Pass | Rate | Window |
 |---|---|---|
@@ -84,11 +84,15 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 | 2 | 0.1 mV/µs | from where pass 1 left code k - 1 to where it last arrived at code k, widened by 0.55 mV on each side |
 | 3 | 0.01 mV/µs | from where pass 2 left code k - 1 to where it last arrived at code k, widened by 0.1 mV on each side |
 
-r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window, and where that run misses the change too, the finer passes of that transition are left out, so that the figure script fails on their missing files. There are two reasons for that at 5 V. At T1 a pass at 0.1 mV/µs switches 0.07 mV to 0.16 mV below the input at which the 0.01 mV/µs pass switches (in the runs of `make bench-compare` at tt, ss_cold_low, ff_cold_high and sf_cold_low), and in a probe of an earlier form of the deck an operating point 0.12 mV below T7 at sf_cold_low lay on the branch above it. In the run of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 at fs_hot_high at 5 V. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it.
+r_k falls within one coarse step, and its crossing, taken with `meas` on the 0/1 vector of r_k below VDD/2, lies midway between the two points around it. Half a coarse step therefore reaches both points, and 1 mV more covers the lag and the settling of the coarse pass. On passes 2 and 3 the widening is half the step of the pass before and 0.05 mV. Where a pass never holds code k - 1, its left end is where the code first reached k, and where it never holds code k, its right end is where the code last rose from below k. These rules keep every wrong code that the pass before saw inside the next window, and a missing code (two comparators that switch within a few millivolts) places the passes of both transitions on the same change. A pass that does not start below code k and end at k or above runs once more over three times its window, and where that run misses the change too, the finer passes of that transition are left out, so that the figure script fails on their missing files. There are two reasons for that at 5 V. At T1 a pass at 0.1 mV/µs switches 0.07 mV to 0.16 mV below the input at which the 0.01 mV/µs pass switches (in the runs of `make bench-compare` at tt, ss_cold_low, ff_cold_high and sf_cold_low), and in a probe of an earlier form of the deck an operating point 0.12 mV below T7 at sf_cold_low lay on the branch above it. In the run of `make bench-compare` (Benches against the earlier decks) pass 3 of T1 ran again at four of the six corners at 5 V, pass 3 of T7 at ff_cold_high at both supplies, and pass 2 of T7 at fs_hot_high at 5 V. Every `meas` of the deck is first shown to have a crossing, because a failed `meas` voids the run under sign-off. `ramp_dc` is the DC form of the bench with one fine sweep of 2 mV around each transition, which `ramp` replaced (Ramp bench against the DC sweep). No row reads it, and since the encoder latches, its points inside the hysteresis are ill-posed, because the kit's mode solves every `.dc` point afresh.
 
-`benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run. On the transient bench the passes are merged from the coarse pass down: the points of a coarser pass inside the span of a finer one, its ends included, give way to the finer pass's points. The finest pass must resolve every transition, so the first point of the run that sets T_k must lie in a pass 3 past that pass's first point, and the point before it is then a point of pass 3 too. A transition that lies on a coarser point fails the run with the span of its pass 3. The three pass files of a transition must all be there or all be absent, and they may be absent only where no transition needs them, which is where r_k never fell on the coarse pass. `ramp_dc` and `slow_ramp` keep their own files and need every one of them.
+The deck parameter `staircase = 1`, which only the project row `wrong_codes` sets, adds a settled staircase after pass 3 of each transition. It spans pass 3 from its first point off code k - 1 to its last point off code k (the two points around the change where none is off), with one level more on each side, in levels at most 10 µV apart. Each level is reached by a 10 ns edge and held 200 ns (deck parameter `hold`), and its code is read at its end only, so that the transit codes of the latch's regenerative edge are never read. The staircase starts from the operating point at the foot of pass 1's window and approaches its first level at 1 mV/µs. A held level can read otherwise than the ramp of pass 3 at the same input, so a staircase that does not start at code k - 1 runs again with four times as many levels below its span, and one that does not end at k with four times as many above it, up to three times. On the netlists of the keeper, runs with holds of 200 ns, 400 ns, 1 µs and 2 µs read the same codes at tt and fs_hot_high on the schematic. The other 62 `ramp` runs of sign-off run no staircase.
 
-`tests/ramp_figures.test` holds the script to hand-made sweeps, each in both the DC and the transient format (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a transient pass with uneven steps, to recorded runs of the decoder that the review rejected (R1), to a DC and a transient recording of the schematic at tt, and to a hand fit of seven printed transitions. In the made-up transient folders the two coarser passes of a transition hold the points of its finest pass. Seven transient cases test the passes. In the first, pass 2 replaces a wrong code that pass 1 showed inside its span, and a 0.1 mV run of code 7 on pass 2 outside pass 3 becomes the window. Then transition 4 lies on the second point of pass 3 and on its last point, which are resolved, and on a point of pass 2 0.05 mV below pass 3 and 0.3 mV above it, which fail. A coarse pass that steps from code 4 to code 6, with no passes around T5, fails, and so does a transition whose pass 2 file is missing. On the DC recording of the R1 decoder the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV, and on its transient recording, made again with the present bench by the folder's `generate.tcl`, five reversals, a DNL of 1.002 LSB and a `window_mv` of 11.64 mV. The hand fit agrees with the script to 1e-3 LSB.
+`benches/flash3/ramp_figures.tcl` computes the figures of all three benches from their data files (`--dc` for `ramp_dc`, `--slow` for `slow_ramp`). The code of a point is D2 D1 D0, each bit read against half of that point's supply. A code counts once it holds for 1 mV of input. On the transient passes that input is the ideal source node src, which rises strictly with time, and on the DC sweeps it is VIN. T_k is the VIN of the first point at which the counted code is at least k, so a missing code gives two equal transitions and a DNL of -1. The best-fit line T_k = a + b·k gives LSB = b, DNL_k = (T_(k+1) - T_k)/b - 1 and INL_k = (T_k - a - b·k)/b, and `dnl_lsb` and `inl_lsb` are the largest magnitudes. `code_reversals` counts falls of the counted code on the rising input. `window_mv` is the widest run of any code other than k - 1 and k between the midpoints of T_k and its neighbours. Where the run holds staircases, `wrong_codes_k` counts the levels of the staircase of transition k whose code is neither k - 1 nor k, with no hold, and `wrong_codes` is their sum. A staircase that does not run from k - 1 to k counts at least one wrong level, with a `note:` line, so that a missing code still gives every figure. A run without any staircase prints no `wrong_codes`, and one with staircases needs one beside the passes of every transition that has them. A missing, empty or garbled levels file, or a src that repeats or falls in it, fails the run. If a transition never comes, the script prints 99 for DNL and INL and 0 for the span, and a `note:` line that names the code. A file whose ordering input repeats or falls, that lacks a column, holds a line that is not a row of numbers, or is empty, fails the run. On the transient bench the passes are merged from the coarse pass down: the points of a coarser pass inside the span of a finer one, its ends included, give way to the finer pass's points. The finest pass must resolve every transition, so the first point of the run that sets T_k must lie in a pass 3 past that pass's first point, and the point before it is then a point of pass 3 too. A transition that lies on a coarser point fails the run with the span of its pass 3. The three pass files of a transition must all be there or all be absent, and they may be absent only where no transition needs them, which is where r_k never fell on the coarse pass. `ramp_dc` and `slow_ramp` keep their own files and need every one of them.
+
+`tests/ramp_figures.test` holds the script to hand-made sweeps, each in both the DC and the transient format (a missing code, a reversal, wrong-code runs of 1.1 mV and 0.9 mV, transitions above 2.8 V at 5 V, unequal DNL values in both orders, a missing column, an unparsed line, a missing fine sweep), to a transient pass with uneven steps, to recorded runs of the decoder that the review rejected (R1), to a DC and a transient recording of the schematic at tt, and to a hand fit of seven printed transitions. In the made-up transient folders the two coarser passes of a transition hold the points of its finest pass. Seven transient cases test the passes. In the first, pass 2 replaces a wrong code that pass 1 showed inside its span, and a 0.1 mV run of code 7 on pass 2 outside pass 3 becomes the window. Then transition 4 lies on the second point of pass 3 and on its last point, which are resolved, and on a point of pass 2 0.05 mV below pass 3 and 0.3 mV above it, which fail. A coarse pass that steps from code 4 to code 6, with no passes around T5, fails, and so does a transition whose pass 2 file is missing. On the DC recording of the R1 decoder the script reports five reversals, a DNL of 1.004 LSB and a `window_mv` of 12.54 mV, and on its transient recording, made again with the present bench by the folder's `generate.tcl`, five reversals, a DNL of 1.002 LSB and a `window_mv` of 11.64 mV. The hand fit agrees with the script to 1e-3 LSB. The made-up transient folders also hold a clean staircase for each transition, and the two recorded transient runs, which have none, are read through a copy with made-up clean staircases.
+
+`tests/ramp_levels.test` holds the staircase figures to made-up runs (no wrong level, one, wrong levels on two transitions in both orders, staircases that start or end off k - 1 and k, skip a code or never leave k - 1, a staircase without passes, a run without any staircase, a missing, empty or garbled file and a src that falls or repeats) and to the seven staircases of a recorded RC run at tt of the encoder before the keeper (`tests/cases/ramp_levels_tt`), whose 41 wrong levels are code 0 inside transitions 2 to 7.
 
 `tests/ramp_passes.test` runs the deck itself on a behavioural stand-in for the converter (`tests/cases/ramp_standin.sp`), whose comparators switch at given thresholds, smoothed over 2 µV, and whose r_k can fall a given input after its comparator. With thresholds at 1.05 V to 2.01 V every transition lies within 0.01 mV of its threshold and no pass runs again. With a code 4 only 0.3 mV wide the coarse pass and pass 1 step from code 3 to 5, pass 3 finds code 4, and T4 and T5 lie within 0.01 mV of 1.5303 V with one missing code, because 0.3 mV does not settle. With r_4 falling 1 mV after the code, at the edge of pass 1 for the worst step phase, T4 still lies within 0.01 mV of its threshold, and with r_4 falling 30 mV after it, outside pass 1 and its second run, the deck writes no finer passes for T4 and the run fails.
 
@@ -119,7 +123,7 @@ The resistance lowers every transition, by at most 1.79 mV (T2), and raises the 
 
 ## Ramp bench against the DC sweep
 
-`make ramp-compare` runs `ramp` and `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in samples 1 to 5 at tt, and `benches/flash3/ramp_compare.tcl` prints the differences, transient minus DC, in mV. The simulations below are from `taskset -c 5,6,7 make ramp-compare JOBS=3` at 41b3225. Its table step stopped there on the extra run without mismatch that `signoff sim` adds to the transient samples, and the table was printed from the same folders by the script of a5ed16a. The DC sweep reads a transition to its 0.01 mV step, and the transient pass to its own time step, so differences up to 0.01 mV are the DC step.
+`make ramp-compare` runs `ramp` and `ramp_dc` on the capacitance-only extraction at every corner at 3.3 V and 5 V and in samples 1 to 5 at tt, and `benches/flash3/ramp_compare.tcl` prints the differences, transient minus DC, in mV. The simulations below are from `taskset -c 5,6,7 make ramp-compare JOBS=3` at 41b3225, with the encoder before its keeper. With the keeper the DC sweep is ill-posed inside the hysteresis (Benches), and the comparison was not run again. Its table step stopped there on the extra run without mismatch that `signoff sim` adds to the transient samples, and the table was printed from the same folders by the script of a5ed16a. The DC sweep reads a transition to its 0.01 mV step, and the transient pass to its own time step, so differences up to 0.01 mV are the DC step.
 
 | Run | T1 | T2 | T3 | T4 | T5 | T6 | T7 (mV) | Window DC | Window transient | Window (mV) | Within 0.05 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -164,7 +168,7 @@ Every transition agrees within 0.009 mV (T3 of sample 5) and every window within
 
 Every code count, every glitch count, every window and every average current agrees. Three kinds of figure do not.
 
-**T7 in four runs.** The finest pass of T7 leaves code 6 at the same input in both decks, within 0.011 mV in all four runs. T7 is where code 7 first settles, and on the RC extraction the code can pass through a window of code 0 of 0.05 mV to 0.3 mV, or chatter between 0 and 7, before it does (Results). Whether it does so depends on the run and not on the deck. A probe ran one 0.01 mV/µs pass over T7 at tt on the RC extraction of a `signoff sim` at e619261, from operating points 0.1, 0.2, 0.3, 0.5 and 0.75 mV below 1.99898 V, and found the code-0 window from 0.2 mV and from 0.75 mV (where the old fine pass started) and not from the other three.
+**T7 in four runs.** The finest pass of T7 leaves code 6 at the same input in both decks, within 0.011 mV in all four runs. T7 is where code 7 first settles, and on the RC extraction of the encoder before its keeper the code could pass through a window of code 0 of 0.05 mV to 0.3 mV, or chatter between 0 and 7, before it did (Design review findings, E1). Whether it did so depended on the run and not on the deck. A probe ran one 0.01 mV/µs pass over T7 at tt on the RC extraction of a `signoff sim` at e619261, from operating points 0.1, 0.2, 0.3, 0.5 and 0.75 mV below 1.99898 V, and found the code-0 window from 0.2 mV and from 0.75 mV (where the old fine pass started) and not from the other three.
 
 | Run | Leaves code 6, old (V) | Leaves code 6, new (V) | T7 old (V) | T7 new (V) |
 |---|---|---|---|---|
@@ -251,7 +255,7 @@ The flash3 datasheet gives the figures of one sign-off: the margin of every row,
 
 ## Monte Carlo
 
-Row 2 asks a best-fit DNL within 0.5 LSB in 90% of Monte Carlo runs, and sign-off holds all 40 fixed-seed samples at tt. `make mc500` runs `ramp` in 500 samples at tt and at ss_cold_low, the corner with the smallest LSB, and `tools/views/mc500.tcl` writes the flash3 Monte Carlo report (`doc/flash3_mc500.md`) with a DNL histogram. The committed report comes from the two `signoff sim` commands that the target runs, made in a clone at b626d4c under `taskset -c 2-7` with `-j 6` (55 min for tt and 59 min for ss_cold_low, with `.ci/run` and the crossings on the other cores). Every one of the 500 samples meets every ramp row and the window goal at both corners. The worst DNL is 0.206 LSB at tt and 0.350 LSB at ss_cold_low, both in sample 199, and the least span at ss_cold_low is 0.573 V (sample 71).
+Row 2 asks a best-fit DNL within 0.5 LSB in 90% of Monte Carlo runs, and sign-off holds all 40 fixed-seed samples at tt. `make mc500` runs `ramp` in 500 samples at tt and at ss_cold_low, the corner with the smallest LSB, and `tools/views/mc500.tcl` writes the flash3 Monte Carlo report (`doc/flash3_mc500.md`) with a DNL histogram. The committed report comes from the two `signoff sim` commands that the target runs, made in a clone at b626d4c under `taskset -c 2-7` with `-j 6` (55 min for tt and 59 min for ss_cold_low, with `.ci/run` and the crossings on the other cores). That was the encoder before its keeper, and the report has not been made again since. Every one of the 500 samples met every ramp row and the window goal at both corners. The worst DNL was 0.206 LSB at tt and 0.350 LSB at ss_cold_low, both in sample 199, and the least span at ss_cold_low 0.573 V (sample 71).
 
 The report also predicts σ(T_k) at tt from the 40-sample σ(Vm) of the nine extracted fit inverters (tiq block description, Mismatch) with a square-law model of threshold mismatch scaled to each quantizer's finger counts. The fit fixes only r·An² + Ap² (18.92 mV·µm as a root), which sets every prediction. All seven comparators lie within 0.97 to 1.08 of the prediction, against the 30% asked.
 
@@ -267,7 +271,7 @@ Before the corners count as closed, the specification asks that the shortest ben
 
 The script fails on a run without `post.log` or without one of the six figures, a run at a supply other than its corner's, a corner that the configuration lacks, a crossing run twice, a folder without runs, and a missing or garbled `run.txt`. `tests/crossings.test` holds it to hand-made run folders: figures at, just inside and just past every limit, a miss of 0.0001 LSB that the table rounds to a margin of -0.000, unequal figures with every worst on the first and on the last crossing, a tie, a note, and each failure above. It also checks that every crossing has exactly one corner with the right passives and that the two lists of the target hold exactly those corners.
 
-All 28 crossings were run by `taskset -c 7 make crossings JOBS=1` in a clone at e6c0682, in 21 min 4 s on one core, and the flash3 corner crossings report (`doc/flash3_crossings.md`) holds every figure with its margin. Every crossing meets rows 1 to 4 and the window goal. The least margin is that of row 4 at ss_cold_low, 0.585 V against 0.5 V, the corner that the limits keep for it, and the widest window is 0.24 mV at ff, 3.6 V, 125 °C, a crossing that is no corner of the limits.
+All 28 crossings were run, with the encoder before its keeper, by `taskset -c 7 make crossings JOBS=1` in a clone at e6c0682, in 21 min 4 s on one core, and the flash3 corner crossings report (`doc/flash3_crossings.md`) holds every figure with its margin. Every crossing meets rows 1 to 4 and the window goal. The least margin is that of row 4 at ss_cold_low, 0.585 V against 0.5 V, the corner that the limits keep for it, and the widest window is 0.24 mV at ff, 3.6 V, 125 °C, a crossing that is no corner of the limits.
 
 The res and cap corners select only the kit's resistor and capacitor models. The extracted converter holds plain wire resistors and capacitors (Extraction), which no corner scales, so every flipped crossing gave the figures of its unflipped one to all six printed digits. The limits pair the slow corners with high wire resistance and capacitance, and `signoff` does not carry that pairing into the extracted wiring, so `signoff/pending` holds a row for it that begins with 'tool:'. What stands in is the comparison of the two extractions (Extraction): all of the wire resistance moves a transition by at most 1.79 mV and the DNL by 0.004 LSB at tt, so a wire corner of a few tens of percent moves them by a fraction of that.
 

@@ -98,39 +98,58 @@ The cell is 1730.6 µm² with 186.5 fF of extracted wiring and 823 wiring resist
 
 Two project rows in `signoff/flash3.toml` hold the extracted encoder at every corner: `encoder_codes` (`code_errors` at most 0) and `encoder_bitline_low` (`bitline_low_v` at most 0.3 V, a quarter of the lowest threshold of the output inverter). The bubble figures gate nothing.
 
+## Sweep bench
+
+`benches/flash3/encoder_sweep.sp` holds the cell inside each transition. For transition k the inputs below k are at VDD and those above it at 0, and c_k alone is swept over 0 .. VDD, with each output loaded by 20 fF. A quasi-static transient ramp of c_k at 10 V/s with steps of at most 0.09 mV first finds the region from the first point whose code is not k - 1 to the last point whose code is not k. A staircase of 0.1 mV levels then covers that region and one level more on each side. Each level is reached by a 1 ns edge and held 1 µs, and its code is read 1 ns before the next edge, so that a transit code during the latch's regenerative edge is never read. The staircase starts from the operating point at c_k = 0 and approaches its foot at 10 mV/µs, never from an operating point inside the hysteresis. Near its fold the latch can take several hundred nanoseconds to leave after a 0.1 mV level, which sets the hold, and a copy with a 2 µs hold gave the same code at every level at tt and ss_cold_low.
+
+The figure script `benches/flash3/encoder_sweep.tcl` counts every level whose code (each output against half the supply) is neither k - 1 nor k. It prints `wrong_codes`, `wrong_codes_1` .. `wrong_codes_7` and the width `wrong_width_mv_1` .. `wrong_width_mv_7` of c_k over which the settled code is wrong. A missing, empty or garbled file, a c_k that falls or repeats, a ramp short of 0 .. VDD, a ramp or staircase that does not run from code k - 1 to code k, a staircase that does not cover the ramp's region, or an output within 1 µV of half the supply is an error, and then no figure is printed. The project row `encoder_wrong_codes` holds `wrong_codes` at 0 at every corner on the RC extraction. `tests/encoder_sweep.test` holds the script to made-up runs and to transition 4 of a recorded tt run of the encoder before the keeper.
+
+Before the keeper, the row failed at every corner. The settled code was 0 over a band of c_k at each of transitions 2 to 7, and transition 1 was clean (`signoff sim signoff/flash3.toml encoder_sweep --samples 0` at 555cec9, on the RC extraction of the layout of that commit):
+
+| Corner | Wrong levels | Band of code 0 on c_k (V) |
+|---|---|---|
+| tt | 5452 | 1.2914 to 1.3823 |
+| ss_cold_low | 2915 | 1.2364 to 1.2850 |
+| ss_hot_low | 5219 | 1.2014 to 1.2884 |
+| ff_cold_high | 6188 | 1.3722 to 1.4755 |
+| sf_cold_low | 3381 | 1.1232 to 1.1796 |
+| fs_hot_high | 7939 | 1.4637 to 1.5962 |
+
+With the keeper, every level of every transition reads k - 1 or k at every corner (Results).
+
 ## Results
 
-The table was made by `make encoder-table` at commit c2c3c83, which runs `signoff sim signoff/flash3.toml encoder` on the extracted netlist at every corner. The eight valid codes match the fixture at every corner.
+The table was made by `make encoder-table` at commit b0a0694, which runs `signoff sim signoff/flash3.toml encoder` on the extracted netlist at every corner. The eight valid codes match the fixture at every corner.
 
 | Corner | Codes 0 to 7 | code_errors | bitline_low_v (V) | rom_current_ua (µA) | output_margin_v (V) |
 |---|---|---|---|---|---|
-| tt | 01234567 | 0 | 0.0827 | 54.2 | 1.650 |
-| ss_cold_low | 01234567 | 0 | 0.0612 | 45.1 | 1.500 |
+| tt | 01234567 | 0 | 0.0828 | 54.2 | 1.650 |
+| ss_cold_low | 01234567 | 0 | 0.0613 | 45.1 | 1.500 |
 | ss_hot_low | 01234567 | 0 | 0.0827 | 33.4 | 1.500 |
-| ff_cold_high | 01234567 | 0 | 0.0902 | 86.7 | 1.799 |
-| sf_cold_low | 01234567 | 0 | 0.0551 | 45.1 | 1.500 |
-| fs_hot_high | 01234567 | 0 | 0.1228 | 60.0 | 1.800 |
+| ff_cold_high | 01234567 | 0 | 0.0903 | 86.7 | 1.799 |
+| sf_cold_low | 01234567 | 0 | 0.0552 | 45.1 | 1.500 |
+| fs_hot_high | 01234567 | 0 | 0.1229 | 60.0 | 1.799 |
 
 The ROM current is largest at code 7, where all three bit lines are low, so it is about three times the current of one pull-up.
 
 ### Bit-line low level
 
-The worst low level is 0.1228 V at fs_hot_high. The output inverter is the tiq cell `tiq_inv_1_1`, whose extracted threshold `vm_1_1` lies between 1.1795 V (sf_cold_low) and 1.5954 V (fs_hot_high) (`signoff sim signoff/tiq.toml fit`, extracted, every corner, commit ec63231). At every corner the low level is under a twelfth of that threshold.
+The worst low level is 0.1229 V at fs_hot_high. The output inverter is the tiq cell `tiq_inv_1_1`, whose extracted threshold `vm_1_1` lies between 1.1795 V (sf_cold_low) and 1.5954 V (fs_hot_high) (`signoff sim signoff/tiq.toml fit`, extracted, every corner, commit ec63231). At every corner the low level is under a twelfth of that threshold.
 
 | Corner | bitline_low_v (V) | `vm_1_1` (V) | Ratio |
 |---|---|---|---|
-| tt | 0.0827 | 1.3820 | 16.7 |
-| ss_cold_low | 0.0612 | 1.2849 | 21.0 |
+| tt | 0.0828 | 1.3820 | 16.7 |
+| ss_cold_low | 0.0613 | 1.2849 | 21.0 |
 | ss_hot_low | 0.0827 | 1.2880 | 15.6 |
-| ff_cold_high | 0.0902 | 1.4753 | 16.4 |
-| sf_cold_low | 0.0551 | 1.1795 | 21.4 |
-| fs_hot_high | 0.1228 | 1.5954 | 13.0 |
+| ff_cold_high | 0.0903 | 1.4753 | 16.3 |
+| sf_cold_low | 0.0552 | 1.1795 | 21.4 |
+| fs_hot_high | 0.1229 | 1.5954 | 13.0 |
 
 A hand calculation at tt treats the ROM finger as a square-law device in triode and the four-finger stack as one p device of W/L = 1/4 in saturation, with the sizing tool's tt fit (Vtn = 0.7621 V, Vtp = -0.8069 V, r = kn/kp = 3.1404, from the tiq block description, Sizing tool). Setting the two currents equal gives
 
 V_low = (VDD - Vtn) - sqrt((VDD - Vtn)² - (VDD + Vtp)²/(4r)) = 2.5379 - sqrt(6.4409 - 0.4948) = 0.0994 V.
 
-The extracted bench gives 0.0827 V at tt, so the hand calculation is 20% high, inside the 30% allowed. Its parameters were fitted near the switching threshold, where both devices are in saturation, and the calculation was not refined further. The tests `encoder-bench-hand-low` and `encoder-bench-hand-against-extracted` repeat the calculation and the comparison against a recorded extracted tt run.
+The extracted bench gives 0.0828 V at tt (0.0827 V in the recorded run of the encoder before the keeper, which the tests read), so the hand calculation is 20% high, inside the 30% allowed. Its parameters were fitted near the switching threshold, where both devices are in saturation, and the calculation was not refined further. The tests `encoder-bench-hand-low` and `encoder-bench-hand-against-extracted` repeat the calculation and the comparison against a recorded extracted tt run.
 
 ### Single bubbles
 
