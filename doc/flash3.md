@@ -75,7 +75,7 @@ The benches are ngspice decks under `benches/flash3/`. The input is driven throu
 | `steps` | a staircase at 10 MS/s (100 ns a level, 1 ns edges) through the code centres, codes 0 1 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, time step at most 1 ns | `delay_ns`, `delay_step`, `glitches`, `delay_1`..`delay_16` |
 | `supply` | a staircase at 10 MS/s from T1 - 1 LSB to T7 + 1 LSB in steps of LSB/8 (65 levels, 6.5 µs), time step at most 20 ns, then an operating point at each level | `iavg_ma`, `istatic_ma`, `switching_ua` |
 
-`ramp` is the bench of the specification rows. A coarse pass runs from 0.1·VDD to 0.9·VDD at 10 mV/µs, so that it sees every code and places every transition to within one step of 10 mV. Three passes around each transition then find it, at 1, 0.1 and 0.01 mV/µs. Every pass has a time step of at most 1 µs. It starts from an operating point at the foot of pass 1's window, 6 mV or more below the coarse crossing, approaches its own foot at 1 mV/µs and keeps its points from there on. An operating point inside the encoder's hysteresis, about 1 mV at VIN (flash3 encoder description, Keeper), could lie on either branch or on the unstable state between them. The finest pass resolves T_k to 0.01 mV over a window of 0.2 mV to 0.7 mV. The deck parameter `rate` sets the coarse rate in V/s (1e4 by default), and each pass runs at a tenth of the pass before. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.2 µV at 0.01 mV/µs, so the finest pass is quasi-static.
+`ramp` is the bench of the specification rows. A coarse pass runs from 0.1·VDD to 0.9·VDD at 10 mV/µs, so that it sees every code and places every transition to within one step of 10 mV. Three passes around each transition then find it, at 1, 0.1 and 0.01 mV/µs. Every pass has a time step of at most 1 µs. It starts from an operating point at the foot of pass 1's window, 6 mV or more below the coarse crossing, approaches its own foot at 1 mV/µs and keeps its points from there on. An operating point inside the encoder's hysteresis, about 0.6 mV at VIN (flash3 encoder description, Keeper), could lie on either branch or on the unstable state between them. The finest pass resolves T_k to 0.01 mV over a window of 0.2 mV to 0.7 mV. The deck parameter `rate` sets the coarse rate in V/s (1e4 by default), and each pass runs at a tenth of the pass before. The slowest comparator lags a 0.1 V/µs ramp by about 22 ns, which is 0.2 µV at 0.01 mV/µs, so the finest pass is quasi-static.
 
 | Pass | Rate | Window |
 |---|---|---|
@@ -198,58 +198,60 @@ The time steps of the new `supply` staircase (20 ns) were checked against a run 
 
 ## Results
 
-Every row of the specification is met on the RC extraction at every corner, rows 1 to 4 also in all 40 mismatch samples, and both window goals are met. The figures below are from `signoff run signoff/flash3.toml -j 5` at b2f1c07, which ended SIGNOFF PASS. The ramp figures were tabled by `tclsh benches/flash3/ramp_table.tcl` and the staircase figures by `tclsh benches/flash3/staircase_table.tcl` on its output folder (what `make ramp-table` and `make staircase-table` do after `make signoff`). The ramp figures are the same to every printed digit as those of the earlier sign-off at 323f80a, which ended SIGNOFF OPEN with only rows 5 and 6 failing. The sign-off that `make` ran at 9f0963d, after the LEF and symbol were added, also ended SIGNOFF PASS, with the `lef` check passing. Its reports are kept in `doc/flash3_run` and the flash3 datasheet is written from them. Its tables differ from those below only in the window at sf_cold_low (0.04 mV) and in T7 and the window at ff_cold_high at 5 V (3.2900 V and 0.31 mV), the run-to-run chatter described below, and its staircase figures are the same to the printed digits.
-
-With the present decks (Benches), the flash3 sign-off inside `.ci/run` on a clean clone at 69168ff also ended SIGNOFF PASS, with every row met at every corner and in every sample and both window goals met. Against the sign-off at 9f0963d kept in `doc/flash3_run`, its transitions at the corners' own supplies and in the 40 samples differ by at most 0.1 mV (T7) and its windows by at most 0.015 mV. At 5 V, T7 differs by up to 0.26 mV and the window by up to 0.08 mV (sample 3), the chatter at T7 (Benches against the earlier decks). Its ramp rows have the worst cases of the tables below: DNL 0.089 LSB at ff_cold_high, INL 0.068 LSB at ss_hot_low, span 0.585 V at ss_cold_low and window 0.18 mV at fs_hot_high, and in the 40 samples DNL 0.165 LSB (sample 22), INL 0.115 LSB (sample 25), span 0.942 V (sample 30) and window 0.10 mV (sample 22). Its worst delay is 12.76 ns at ss_hot_low (step 10) and its largest average current 0.428 mA at ff_cold_high. The delays at the other corners moved as the comparison of the decks shows (Benches against the earlier decks), for example to 11.86 ns at ss_cold_low and 8.71 ns at tt. In 13 of its 68 `ramp` runs one pass ran again, and every transition of every run was resolved by its finest pass.
+Every row of the specification and every project row is met on the RC extraction at every corner, rows 1 to 4 also in all 40 mismatch samples, and both window goals are met. The figures below are from the sign-off that `make signoff CONFIGS=signoff/flash3.toml` ran at cc99456, whose reports are kept in `doc/flash3_run`. The ramp figures were tabled by `make ramp-table` and the staircase figures by `make staircase-table` on its output folder.
 
 | Corner | T1 | T2 | T3 | T4 | T5 | T6 | T7 (V) | LSB (mV) | DNL | INL (LSB) | Span (V) | Window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0490 | 1.2000 | 1.3623 | 1.5299 | 1.6829 | 1.8426 | 1.9991 | 159.1 | 0.053 | 0.039 | 0.950 | 0.08 |
-| ss_cold_low | 1.0798 | 1.1736 | 1.2729 | 1.3752 | 1.4690 | 1.5673 | 1.6647 | 97.8 | 0.046 | 0.035 | 0.585 | 0.04 |
-| ss_hot_low | 0.9618 | 1.1126 | 1.2692 | 1.4286 | 1.5727 | 1.7208 | 1.8631 | 150.9 | 0.057 | 0.068 | 0.901 | 0.08 |
-| ff_cold_high | 1.1075 | 1.2711 | 1.4528 | 1.6435 | 1.8178 | 1.9992 | 2.1763 | 179.6 | 0.089 | 0.045 | 1.069 | 0.11 |
-| sf_cold_low | 0.9576 | 1.0586 | 1.1664 | 1.2779 | 1.3802 | 1.4875 | 1.5938 | 106.4 | 0.051 | 0.032 | 0.636 | 0.03 |
-| fs_hot_high | 1.1235 | 1.3380 | 1.5675 | 1.8029 | 2.0161 | 2.2366 | 2.4497 | 222.3 | 0.059 | 0.055 | 1.326 | 0.18 |
+| tt | 1.0491 | 1.2002 | 1.3625 | 1.5301 | 1.6831 | 1.8427 | 1.9991 | 159.1 | 0.053 | 0.040 | 0.950 | 0.00 |
+| ss_cold_low | 1.0798 | 1.1737 | 1.2730 | 1.3753 | 1.4690 | 1.5673 | 1.6647 | 97.8 | 0.047 | 0.036 | 0.585 | 0.00 |
+| ss_hot_low | 0.9619 | 1.1127 | 1.2695 | 1.4289 | 1.5730 | 1.7210 | 1.8632 | 150.9 | 0.057 | 0.068 | 0.901 | 0.00 |
+| ff_cold_high | 1.1076 | 1.2712 | 1.4529 | 1.6437 | 1.8180 | 1.9993 | 2.1763 | 179.6 | 0.089 | 0.045 | 1.069 | 0.00 |
+| sf_cold_low | 0.9577 | 1.0587 | 1.1665 | 1.2780 | 1.3803 | 1.4875 | 1.5938 | 106.4 | 0.051 | 0.032 | 0.636 | 0.00 |
+| fs_hot_high | 1.1237 | 1.3384 | 1.5679 | 1.8034 | 2.0166 | 2.2370 | 2.4499 | 222.3 | 0.059 | 0.056 | 1.326 | 0.00 |
 
-No corner has a missing code or a reversal. In the 40 mismatch samples at tt the worst DNL is 0.165 LSB (sample 22), the worst INL 0.115 LSB (sample 25), the least span 0.942 V (sample 30) and the widest window 0.10 mV (sample 38), again with no missing code and no reversal.
+No corner has a missing code or a reversal, and no corner has a window of a wrong code. The staircases of the row `wrong_codes` read only k - 1 and k across every transition at every corner. In the 40 mismatch samples at tt the worst DNL is 0.156 LSB (sample 32), the worst INL 0.114 LSB (sample 14), the least span 0.942 V (sample 9) and the widest window 0.05 mV (sample 23), again with no missing code and no reversal. That window is a single point of the finest pass at T2 that fell inside the latch's regenerative edge and read code 3 for about a nanosecond, and samples run no staircase.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | 1, missing codes | at most 0 | 0 | every corner and sample |
 | 1, reversals | at most 0 | 0 | every corner and sample |
 | 2, DNL | at most 0.5 LSB | 0.089 LSB | ff_cold_high |
-| 2, DNL in 40 samples | at most 0.5 LSB | 0.165 LSB | tt, sample 22 |
+| 2, DNL in 40 samples | at most 0.5 LSB | 0.156 LSB | tt, sample 32 |
 | 3, INL | at most 0.5 LSB | 0.068 LSB | ss_hot_low |
 | 4, span | at least 0.5 V | 0.585 V | ss_cold_low |
-| goal, window | at most 0.5 mV | 0.18 mV | fs_hot_high |
-| goal, window in 40 samples | at most 0.5 mV | 0.10 mV | tt, sample 38 |
-| 5, delay | at most 50 ns | 12.75 ns | ss_hot_low, step 10 |
+| 5, delay | at most 50 ns | 14.41 ns | ss_hot_low, step 10 |
 | 6, supply current | at most 2 mA | 0.428 mA | ff_cold_high |
+| project, `wrong_codes` | at most 0 levels | 0 | every corner |
+| project, `encoder_wrong_codes` | at most 0 levels | 0 | every corner |
+| project, `encoder_codes` | at most 0 codes | 0 | every corner |
+| project, `encoder_bitline_low` | at most 0.3 V | 0.1229 V | fs_hot_high |
+| goal, window | at most 0.5 mV | 0.00 mV | every corner |
+| goal, window in 40 samples | at most 0.5 mV | 0.05 mV | tt, sample 23 |
 
-At 5 V (stretch rows, which gate nothing) every corner and each of the 10 samples at tt has all eight codes in order, with a worst DNL of 0.137 LSB (ff_cold_high), a worst INL of 0.073 LSB (sf_cold_low) and a least span of 1.879 V (ss_cold_low). T7 lies between 3.16 V and 3.55 V there. The window reaches 0.49 mV at ss_hot_low and 0.55 mV at fs_hot_high, both at 5 V, which no goal covers.
+At 5 V (stretch rows, which gate nothing) every corner and each of the 10 samples at tt has all eight codes in order, with a worst DNL of 0.136 LSB (ff_cold_high and sf_cold_low), a worst INL of 0.072 LSB (sf_cold_low) and a least span of 1.879 V (ss_cold_low). T7 lies between 3.16 V and 3.55 V there, and no run has a window of a wrong code.
 
 | Run | Worst delay (ns) | Step | Glitches | Average current (mA) | Static current (mA) | Switching (µA) |
 |---|---|---|---|---|---|---|
-| tt | 8.81 | 10 | 0 | 0.2578 | 0.2578 | 0.024 |
-| ss_cold_low | 11.64 | 10 | 0 | 0.1463 | 0.1467 | -0.398 |
-| ss_hot_low | 12.75 | 10 | 0 | 0.1599 | 0.1596 | 0.343 |
-| ff_cold_high | 5.71 | 10 | 0 | 0.4277 | 0.4273 | 0.355 |
-| sf_cold_low | 10.13 | 10 | 0 | 0.1739 | 0.1736 | 0.234 |
-| fs_hot_high | 8.56 | 10 | 0 | 0.3291 | 0.3288 | 0.243 |
-| tt_vdd_5.0 | 4.66 | 10 | 0 | 0.8826 | 0.8823 | 0.264 |
-| ss_cold_low_vdd_5.0 | 4.43 | 10 | 0 | 0.9094 | 0.9092 | 0.238 |
-| ss_hot_low_vdd_5.0 | 6.29 | 10 | 0 | 0.6971 | 0.6968 | 0.332 |
-| ff_cold_high_vdd_5.0 | 3.94 | 10 | 0 | 1.1056 | 1.1055 | 0.064 |
-| sf_cold_low_vdd_5.0 | 4.12 | 10 | 0 | 0.9970 | 0.9965 | 0.535 |
-| fs_hot_high_vdd_5.0 | 6.03 | 10 | 0 | 0.7738 | 0.7732 | 0.639 |
+| tt | 10.20 | 10 | 1 | 0.2579 | 0.2586 | -0.659 |
+| ss_cold_low | 13.55 | 10 | 2 | 0.1465 | 0.1466 | -0.070 |
+| ss_hot_low | 14.41 | 10 | 1 | 0.1597 | 0.1596 | 0.059 |
+| ff_cold_high | 7.19 | 10 | 2 | 0.4279 | 0.4279 | 0.069 |
+| sf_cold_low | 11.58 | 10 | 2 | 0.1740 | 0.1738 | 0.164 |
+| fs_hot_high | 9.95 | 10 | 1 | 0.3291 | 0.3288 | 0.284 |
+| tt_vdd_5.0 | 6.00 | 10 | 1 | 0.8825 | 0.8821 | 0.397 |
+| ss_cold_low_vdd_5.0 | 5.79 | 10 | 1 | 0.9096 | 0.9109 | -1.319 |
+| ss_hot_low_vdd_5.0 | 7.56 | 10 | 0 | 0.6962 | 0.6956 | 0.629 |
+| ff_cold_high_vdd_5.0 | 5.11 | 10 | 1 | 1.1066 | 1.1067 | -0.075 |
+| sf_cold_low_vdd_5.0 | 5.38 | 10 | 1 | 0.9961 | 0.9960 | 0.089 |
+| fs_hot_high_vdd_5.0 | 7.04 | 10 | 0 | 0.7735 | 0.7729 | 0.627 |
 
-Every step of every run ends its level on the expected code, and no level has a glitch. The slowest step is step 10 (code 7 to 6) at every corner, where the input falls from the centre of code 7 to that of code 6 and comparator 7, with its single n finger in the balancing stage, pulls c_7 down. The delay is longest at ss_hot_low (12.75 ns), a quarter of the 50 ns limit, and shorter at 5 V, where the LSB and with it the overdrive of every step is about twice as large. The supply current is almost all crowbar current of the comparators whose thresholds lie near the input, so it follows the transitions and the supply. It is largest at ff_cold_high (0.428 mA at 3.6 V and 1.106 mA at 5 V).
+Every step of every run ends its level on the expected code. The glitches are on the two full-scale steps, level 8 (code 7 to 0) and level 9 (code 0 to 7), where all seven latches flip within a few nanoseconds of each other, and one output crosses VDD/2 more often than the change needs before the level's delay ends. No other level has a glitch, and before the keeper none did (the sign-off at b2f1c07). The slowest step is step 10 (code 7 to 6) at every corner, where the input falls from the centre of code 7 to that of code 6 and comparator 7, with its single n finger in the balancing stage, pulls c_7 down. The delay is longest at ss_hot_low (14.41 ns, against 12.75 ns before the keeper), under a third of the 50 ns limit, and shorter at 5 V, where the LSB and with it the overdrive of every step is about twice as large. The supply current is almost all crowbar current of the comparators whose thresholds lie near the input, so it follows the transitions and the supply. It is largest at ff_cold_high (0.428 mA at 3.6 V and 1.106 mA at 5 V).
 
-`switching_ua` compares the two current methods of the `supply` run. The staircase crosses the seven transitions once, and each code change charges from VDD the node c_k of its comparator with the gate it drives (about 12 fF of wiring in the extraction and an estimated 10 fF of device capacitance), one output with its 20 fF load, and a word and a bit line of the encoder (about 6 fF each). About 60 fF at VDD for each of the 7 changes over 6.5 µs is C·V·f = 7 × 60 fF × 3.3 V / 6.5 µs = 0.21 µA at 3.3 V and 0.32 µA at 5 V. The measured differences of 0.02 µA to 0.64 µA are of that size. At ss_cold_low the average lies 0.40 µA (0.27%) below the static mean, so `iavg_ma` does not lie above `istatic_ma` at every corner. The levels step by LSB/8 from T1 - 1 LSB, so levels 8 and 56 sit exactly at T1 and T7 of the run, and levels 16 to 48 within a few millivolts of the inner transitions. At such a level the operating point is the comparator near its balanced state, at its peak crowbar current, and the transient, arriving from one side, does not reach it within 100 ns. At ss_cold_low level 56 (T7) draws 179.2 µA as an operating point and 150.5 µA on average in the transient, and level 48 (1.5673 V, where the ramp bench puts T6) 239.9 µA against 214.4 µA. These two levels alone take 0.83 µA from the average, more than the switching charge adds. Every level further from a transition draws in its last 50 ns the current of its operating point within 0.1 µA. Row 6 is met by a factor of 4.7 either way.
+`switching_ua` compares the two current methods of the `supply` run. The staircase crosses the seven transitions once, and each code change charges from VDD the node c_k of its comparator with the gate it drives (about 12 fF of wiring in the extraction and an estimated 10 fF of device capacitance), one output with its 20 fF load, and a word and a bit line of the encoder (about 6 fF each). About 60 fF at VDD for each of the 7 changes over 6.5 µs is C·V·f = 7 × 60 fF × 3.3 V / 6.5 µs = 0.21 µA at 3.3 V and 0.32 µA at 5 V. The measured differences, -1.32 µA to 0.63 µA, are of that size. The average lies below the static mean at four of the twelve runs (by 1.32 µA, 0.15%, at ss_cold_low at 5 V), so `iavg_ma` does not lie above `istatic_ma` at every corner. The levels step by LSB/8 from T1 - 1 LSB, so levels 8 and 56 sit exactly at T1 and T7 of the run, and levels 16 to 48 within a few millivolts of the inner transitions. At such a level the operating point is the comparator near its balanced state, at its peak crowbar current, and the transient, arriving from one side, does not reach it within 100 ns. In the sign-off at b2f1c07, before the keeper, level 56 (T7) at ss_cold_low drew 179.2 µA as an operating point and 150.5 µA on average in the transient, and level 48 (1.5673 V, where the ramp bench put T6) 239.9 µA against 214.4 µA. These two levels alone took 0.83 µA from the average, more than the switching charge adds, and every level further from a transition drew in its last 50 ns the current of its operating point within 0.1 µA. Under the kit's mode an operating point near a transition can also land inside the hysteresis of a latch. Row 6 is met by a factor of 4.7 either way.
 
 The time steps of both staircases were checked once against runs with a step ten times smaller, made at tt on the RC extraction by `signoff sim signoff/flash3.toml steps --corner tt --at tmax=0.1n` and `signoff sim signoff/flash3.toml supply --corner tt --at tmax=0.5n` with the decks of b2f1c07. The worst delay was 8.842 ns at 3.3 V and 5.005 ns at 5 V with the 0.1 ns step, against 8.807 ns and 4.660 ns in the sign-off, and no step delay moved by more than 0.36 ns (step 1 at 3.3 V). `iavg_ma` was 0.257815 mA and 0.882518 mA with the 0.5 ns step, against 0.257831 mA and 0.882566 mA with the bench's 5 ns step.
 
-On the RC extraction the code can chatter at a transition. Near T7 the code falls from 6 or 7 to 0 and back several times within a few tens of microvolts while VIN itself moves by about ±10 µV, presumably through the comparators' current in the rail resistance and their kickback into the 1 kΩ source. Whether it appears depends on the run. Magic numbers the pieces of a net differently from one extraction to the next, so two sign-offs of the same decks and layout solve the same network in a different order. An earlier sign-off (21956cc, stopped in its encoder runs) and the run above differ in T7 by up to 0.08 mV in five of the 40 samples at tt (samples 6, 20, 22, 23 and 30) and by 0.28 mV at ff_cold_high at 5 V, where the earlier run held code 0 for 0.25 mV. No other transition or window moved by more than 0.04 mV. A third sign-off at b9653d7 also ended SIGNOFF OPEN with only rows 5 and 6 failing, and its corner and sample tables match those of 21956cc rather than those above (window 0.05 mV at sf_cold_low, T7 3.2904 V at ff_cold_high at 5 V). The chatter counts in `window_mv` like any other wrong code, and the widest window stayed within the goals in all three runs.
+Before the keeper, the code fell to 0 inside transitions 2 to 7 over tens of microvolts of VIN, because word line k - 1 read c_k at a lower level than word line k did (Design review findings, E1). On the RC extraction the code could also chatter there between 0 and the right code, which the windows of the earlier sign-offs (up to 0.18 mV at the corners and 0.55 mV at 5 V) measured, and which depended on how Magic numbered the pieces of each net. With the keeper no corner at either supply has a window, and the settled staircases read no wrong code.
 
 The flash3 datasheet gives the figures of one sign-off: the margin of every row, the transitions, delay and supply current at every corner at both supplies, the spread over the mismatch samples, the area and plots of the transfer curve and of DNL and INL at tt. `make datasheet` writes it from a copy of that sign-off's reports, and its first line names the commit and date of the sign-off.
 
@@ -284,7 +286,7 @@ The res and cap corners select only the kit's resistor and capacitor models. The
 | T1..T7 | V | `t1_v`..`t7_v` of the `ramp` run at tt |
 | DELAY_NS | ns | the largest `delay_ns` of the six `steps` runs at 3.3 V, the worst case of row 5 |
 
-The code on D2 D1 D0 is the number of transitions at or below VIN. Every change of VIN re-evaluates the code, and the outputs take the new code DELAY_NS later, so an input pulse shorter than the delay still reaches the outputs. The outputs are unknown for the first DELAY_NS of a simulation. The model ignores the supply, the corner, the temperature and mismatch, and it has none of the chatter of the RC extraction at a transition. The committed model is written from the sign-off that `make` ran at 9f0963d, whose reports are kept in `doc/flash3_run`, and carries T1 = 1.049 V to T7 = 1.99906 V and a delay of 12.749 ns (ss_hot_low).
+The code on D2 D1 D0 is the number of transitions at or below VIN. Every change of VIN re-evaluates the code, and the outputs take the new code DELAY_NS later, so an input pulse shorter than the delay still reaches the outputs. The outputs are unknown for the first DELAY_NS of a simulation. The model ignores the supply, the corner, the temperature and mismatch, and it has no hysteresis: its transitions are those of a rising input, and the encoder's latches switch about 0.6 mV lower on a falling one. The committed model is written from the sign-off at cc99456 (Results), whose reports are kept in `doc/flash3_run`, and carries T1 = 1.04908 V to T7 = 1.9991 V and a delay of 14.4068 ns (ss_hot_low).
 
 `make verilog` copies the reports of a sign-off (`build/signoff/flash3`, or the folder given as `SIGNOFF_FOLDER`) into `doc/flash3_run` with `tools/views/snapshot.tcl`, and `tools/views/verilog.tcl` writes the model from that snapshot. The sign-off must have been made by `make signoff`, which writes the `run.txt` that names its commit and date. The first line of the model names both. The script fails if `run.txt` names no clean commit or no date, if a transition is missing or the seven do not rise, if a corner has no delay, or if a report holds a line that is not a figure.
 

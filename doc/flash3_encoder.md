@@ -63,7 +63,7 @@ The thresholds of c4 below were found with the other inputs at the thermometer c
 | sf_cold_low | 1.483 | 0.543 |
 | fs_hot_high | 1.987 | 1.248 |
 
-The comparator's gain of about 1500 V/V from VIN to c_k makes that hysteresis about 1 mV at VIN. A `.dc` sweep or an operating point inside it is ill-posed under the kit's mode, which solves every point afresh, so it can land on either branch or on the unstable state between them. The benches therefore reach every level of a transition by a transient from below it.
+At VIN the hysteresis is 0.57 mV at T4 at tt on the schematic (rising 1.530593 V, falling 1.530025 V, on a transient ramp of 0.1 mV/µs through 1 kΩ up and back). A `.dc` sweep or an operating point inside it is ill-posed under the kit's mode, which solves every point afresh, so it can land on either branch or on the unstable state between them. The benches therefore reach every level of a transition by a transient from below it.
 
 ## Layout
 
@@ -81,7 +81,7 @@ Along the middle of a slice, metal 1 takes r_k from the restoring inverter to th
 
 `blocks/flash3/netlist.tcl` writes the schematic netlist `blocks/flash3/flash3_encoder.spice` from the same fixture, with every kit device as `mult=1 m=1`. The netlist is committed, and sign-off compares it with the one rebuilt in `build/flash3/`. The bit lines are labelled `b2`, `b1` and `b0` in the top cell, so benches can probe them as `v(xdut.b0)` on both netlists.
 
-The cell is 1730.6 µm² with 186.5 fF of extracted wiring and 823 wiring resistors (figures `flash3_encoder.area_um2` and `flash3_encoder.wiring_fF` of `signoff run signoff/flash3.toml`, commit ec63231).
+The cell is 2248.9 µm² with 272.3 fF of extracted wiring and 1,526 wiring resistors (figures `flash3_encoder.area_um2` and `flash3_encoder.wiring_fF` of the sign-off at cc99456, and the resistors of its RC netlist).
 
 ## Encoder bench
 
@@ -96,7 +96,7 @@ The cell is 1730.6 µm² with 186.5 fF of extracted wiring and 823 wiring resist
 | `rom_current_ua` | largest supply current over the valid codes |
 | `output_margin_v` | smallest distance of any output from VDD/2 over the valid codes |
 
-Two project rows in `signoff/flash3.toml` hold the extracted encoder at every corner: `encoder_codes` (`code_errors` at most 0) and `encoder_bitline_low` (`bitline_low_v` at most 0.3 V, a quarter of the lowest threshold of the output inverter). The bubble figures gate nothing.
+Two project rows in `signoff/flash3.toml` hold the extracted encoder at every corner with this bench: `encoder_codes` (`code_errors` at most 0) and `encoder_bitline_low` (`bitline_low_v` at most 0.3 V, a quarter of the lowest threshold of the output inverter). The bubble figures gate nothing. Its words are all at full levels, where the latches have one state each, so a DC sweep serves.
 
 ## Sweep bench
 
@@ -115,7 +115,16 @@ Before the keeper, the row failed at every corner. The settled code was 0 over a
 | sf_cold_low | 3381 | 1.1232 to 1.1796 |
 | fs_hot_high | 7939 | 1.4637 to 1.5962 |
 
-With the keeper, every level of every transition reads k - 1 or k at every corner (Results).
+With the keeper, `wrong_codes` is 0 at all six corners in the sign-off at cc99456: every level of every transition reads k - 1 or k, and at transition 4 the code steps from 3 to 4 between two levels 0.1 mV apart.
+
+| Corner | Last level of code 3 at transition 4 (V) | First level of code 4 (V) |
+|---|---|---|
+| tt | 1.72571 | 1.72581 |
+| ss_cold_low | 1.61519 | 1.61529 |
+| ss_hot_low | 1.60957 | 1.60967 |
+| ff_cold_high | 1.84650 | 1.84660 |
+| sf_cold_low | 1.48168 | 1.48178 |
+| fs_hot_high | 1.98358 | 1.98368 |
 
 ## Results
 
