@@ -306,6 +306,8 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 
 ## Sign-off time
 
+The two rows of settled codes added runs to the sign-off. `make signoff CONFIGS=signoff/flash3.toml` at cc99456 took 925 s for the spec rows and 121 s for the faults on eight cores. The `run.sp` of its tt folders, run again by hand on one core each (`OMP_NUM_THREADS=1`, cores 5 to 7 at once, nothing else simulating), took 23.6 s for `ramp` at tt, 39.2 s for the same run with its staircases (`tt_staircase_1`, a run of the row `wrong_codes`) and 602 s for `encoder_sweep` at tt, whose seven ramps of c_k over 0 .. VDD in 0.09 mV steps are nearly all of its time. Six `encoder_sweep` runs and six staircase runs therefore add about 64 minutes of processor time to the sign-off, and `encoder_sweep` is the costliest bench of the block. The timings below were made before the keeper.
+
 The three staircase and ramp benches were timed side by side with the decks of e619261. The `run.sp` of each tt folder of a `make bench-compare` run at 791ff89, with the decks of 6d19378, was run again with its `.spiceinit`, old and new at once on cores 4 and 5, three times, swapping the cores each time, on an otherwise idle machine.
 
 | Bench | e619261 (s) | 6d19378 (s) | New against old |
