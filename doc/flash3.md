@@ -245,13 +245,13 @@ At 5 V (stretch rows, which gate nothing) every corner and each of the 10 sample
 | sf_cold_low_vdd_5.0 | 5.38 | 10 | 1 | 0.9961 | 0.9960 | 0.089 |
 | fs_hot_high_vdd_5.0 | 7.04 | 10 | 0 | 0.7735 | 0.7729 | 0.627 |
 
-Every step of every run ends its level on the expected code. The glitches are on the two full-scale steps, level 8 (code 7 to 0) and level 9 (code 0 to 7), where all seven latches flip within a few nanoseconds of each other, and one output crosses VDD/2 more often than the change needs before the level's delay ends. No other level has a glitch, and before the keeper none did (the sign-off at b2f1c07). The slowest step is step 10 (code 7 to 6) at every corner, where the input falls from the centre of code 7 to that of code 6 and comparator 7, with its single n finger in the balancing stage, pulls c_7 down. The delay is longest at ss_hot_low (14.41 ns, against 12.75 ns before the keeper), under a third of the 50 ns limit, and shorter at 5 V, where the LSB and with it the overdrive of every step is about twice as large. The supply current is almost all crowbar current of the comparators whose thresholds lie near the input, so it follows the transitions and the supply. It is largest at ff_cold_high (0.428 mA at 3.6 V and 1.106 mA at 5 V).
+Every step of every run ends its level on the expected code. The glitches are on the two full-scale steps, level 8 (code 7 to 0) and level 9 (code 0 to 7), where all seven latches flip within a few nanoseconds of each other, and one output crosses VDD/2 more often than the change needs before the level's delay ends. No other level has a glitch. The slowest step is step 10 (code 7 to 6) at every corner, where the input falls from the centre of code 7 to that of code 6 and comparator 7, with its single n finger in the balancing stage, pulls c_7 down. The delay is longest at ss_hot_low (14.41 ns), under a third of the 50 ns limit, and shorter at 5 V, where the LSB and with it the overdrive of every step is about twice as large. The supply current is almost all crowbar current of the comparators whose thresholds lie near the input, so it follows the transitions and the supply. It is largest at ff_cold_high (0.428 mA at 3.6 V and 1.106 mA at 5 V).
 
 `switching_ua` compares the two current methods of the `supply` run. The staircase crosses the seven transitions once, and each code change charges from VDD the node c_k of its comparator with the gate it drives (about 12 fF of wiring in the extraction and an estimated 10 fF of device capacitance), one output with its 20 fF load, and a word and a bit line of the encoder (about 6 fF each). About 60 fF at VDD for each of the 7 changes over 6.5 µs is C·V·f = 7 × 60 fF × 3.3 V / 6.5 µs = 0.21 µA at 3.3 V and 0.32 µA at 5 V. The measured differences, -1.32 µA to 0.63 µA, are of that size. The average lies below the static mean at four of the twelve runs (by 1.32 µA, 0.15%, at ss_cold_low at 5 V), so `iavg_ma` does not lie above `istatic_ma` at every corner. The levels step by LSB/8 from T1 - 1 LSB, so levels 8 and 56 sit exactly at T1 and T7 of the run, and levels 16 to 48 within a few millivolts of the inner transitions. At such a level the operating point is the comparator near its balanced state, at its peak crowbar current, and the transient, arriving from one side, does not reach it within 100 ns. In the sign-off at b2f1c07, before the keeper, level 56 (T7) at ss_cold_low drew 179.2 µA as an operating point and 150.5 µA on average in the transient, and level 48 (1.5673 V, where the ramp bench put T6) 239.9 µA against 214.4 µA. These two levels alone took 0.83 µA from the average, more than the switching charge adds, and every level further from a transition drew in its last 50 ns the current of its operating point within 0.1 µA. Under the kit's mode an operating point near a transition can also land inside the hysteresis of a latch. Row 6 is met by a factor of 4.7 either way.
 
 The time steps of both staircases were checked once against runs with a step ten times smaller, made at tt on the RC extraction by `signoff sim signoff/flash3.toml steps --corner tt --at tmax=0.1n` and `signoff sim signoff/flash3.toml supply --corner tt --at tmax=0.5n` with the decks of b2f1c07. The worst delay was 8.842 ns at 3.3 V and 5.005 ns at 5 V with the 0.1 ns step, against 8.807 ns and 4.660 ns in the sign-off, and no step delay moved by more than 0.36 ns (step 1 at 3.3 V). `iavg_ma` was 0.257815 mA and 0.882518 mA with the 0.5 ns step, against 0.257831 mA and 0.882566 mA with the bench's 5 ns step.
 
-Before the keeper, the code fell to 0 inside transitions 2 to 7 over tens of microvolts of VIN, because word line k - 1 read c_k at a lower level than word line k did (Design review findings, E1). On the RC extraction the code could also chatter there between 0 and the right code, which the windows of the earlier sign-offs (up to 0.18 mV at the corners and 0.55 mV at 5 V) measured, and which depended on how Magic numbered the pieces of each net. With the keeper no corner at either supply has a window, and the settled staircases read no wrong code.
+No corner at either supply has a window of a wrong code, and the settled staircases read only k - 1 and k. Wrong codes inside a transition, and their cause, are described in the design review (Design review findings, E1).
 
 The flash3 datasheet gives the figures of one sign-off: the margin of every row, the transitions, delay and supply current at every corner at both supplies, the spread over the mismatch samples, the area and plots of the transfer curve and of DNL and INL at tt. `make datasheet` writes it from a copy of that sign-off's reports, and its first line names the commit and date of the sign-off.
 

@@ -48,7 +48,7 @@ The pull-up is four series fingers with their gates on VSS. It holds every low l
 
 ## Keeper
 
-Two static thresholds on one node cannot decode a transition. Before the keeper, w_(k-1) read c_k at the threshold of its NOR2 input and w_k read it through r_k at the restoring inverter's threshold. Between the two thresholds no word line was high and the code was 0, and had they overlapped, both would have been high and the ROM would have given the OR of two codes (3 OR 4 is 7). Where two or three bits change, as from 3 to 4, no static decoder can help, because its outputs cross VDD/2 at different levels of c_k. The latch makes the decode a jump: below its upper threshold the cell holds code k - 1, and above it code k, with no level in between at which a stable state gives another code.
+Two static thresholds on one node cannot decode a transition. If w_(k-1) and w_k read c_k at two different thresholds, no word line is high between them and the code is 0, and where they overlap both are high and the ROM gives the OR of two codes (3 OR 4 is 7). Where two or three bits change, as from 3 to 4, no static decoder can help, because its outputs cross VDD/2 at different levels of c_k. The latch makes the decode a jump: below its upper threshold the cell holds code k - 1, and above it code k, with no level in between at which a stable state gives another code.
 
 The restoring inverter must overpower the keeper in both directions at every corner. Its n finger pulls r_k down against the keeper's p stack, and its p finger, about three times weaker than an n finger, pulls r_k up against the n stack, which is therefore three times as long. With two and six fingers the lower threshold stays at least 0.54 V above VSS and the upper one at least 1.38 V below VDD at every corner (table below). On the schematic a shorter keeper of two and two held r_k high at tt and never let it fall, and one of four and four put the lower threshold 0.18 V above VSS at sf_cold_low.
 
@@ -102,20 +102,9 @@ Two project rows in `signoff/flash3.toml` hold the extracted encoder at every co
 
 `benches/flash3/encoder_sweep.sp` holds the cell inside each transition. For transition k the inputs below k are at VDD and those above it at 0, and c_k alone is swept over 0 .. VDD, with each output loaded by 20 fF. A quasi-static transient ramp of c_k at 10 V/s with steps of at most 0.09 mV first finds the region from the first point whose code is not k - 1 to the last point whose code is not k. A staircase of 0.1 mV levels then covers that region and one level more on each side. Each level is reached by a 1 ns edge and held 1 µs, and its code is read 1 ns before the next edge, so that a transit code during the latch's regenerative edge is never read. The staircase starts from the operating point at c_k = 0 and approaches its foot at 10 mV/µs, never from an operating point inside the hysteresis. Near its fold the latch can take several hundred nanoseconds to leave after a 0.1 mV level, which sets the hold, and a copy with a 2 µs hold gave the same code at every level at tt and ss_cold_low.
 
-The figure script `benches/flash3/encoder_sweep.tcl` counts every level whose code (each output against half the supply) is neither k - 1 nor k. It prints `wrong_codes`, `wrong_codes_1` .. `wrong_codes_7` and the width `wrong_width_mv_1` .. `wrong_width_mv_7` of c_k over which the settled code is wrong. A missing, empty or garbled file, a c_k that falls or repeats, a ramp short of 0 .. VDD, a ramp or staircase that does not run from code k - 1 to code k, a staircase that does not cover the ramp's region, or an output within 1 µV of half the supply is an error, and then no figure is printed. The project row `encoder_wrong_codes` holds `wrong_codes` at 0 at every corner on the RC extraction. `tests/encoder_sweep.test` holds the script to made-up runs and to transition 4 of a recorded tt run of the encoder before the keeper.
+The figure script `benches/flash3/encoder_sweep.tcl` counts every level whose code (each output against half the supply) is neither k - 1 nor k. It prints `wrong_codes`, `wrong_codes_1` .. `wrong_codes_7` and the width `wrong_width_mv_1` .. `wrong_width_mv_7` of c_k over which the settled code is wrong. A missing, empty or garbled file, a c_k that falls or repeats, a ramp short of 0 .. VDD, a ramp or staircase that does not run from code k - 1 to code k, a staircase that does not cover the ramp's region, or an output within 1 µV of half the supply is an error, and then no figure is printed. The project row `encoder_wrong_codes` holds `wrong_codes` at 0 at every corner on the RC extraction. `tests/encoder_sweep.test` holds the script to made-up runs and to transition 4 of a recorded tt run of an encoder that decodes w_(k-1) from c_k directly, in which the settled code is 0 over 90.9 mV of c_k.
 
-Before the keeper, the row failed at every corner. The settled code was 0 over a band of c_k at each of transitions 2 to 7, and transition 1 was clean (`signoff sim signoff/flash3.toml encoder_sweep --samples 0` at 555cec9, on the RC extraction of the layout of that commit):
-
-| Corner | Wrong levels | Band of code 0 on c_k (V) |
-|---|---|---|
-| tt | 5452 | 1.2914 to 1.3823 |
-| ss_cold_low | 2915 | 1.2364 to 1.2850 |
-| ss_hot_low | 5219 | 1.2014 to 1.2884 |
-| ff_cold_high | 6188 | 1.3722 to 1.4755 |
-| sf_cold_low | 3381 | 1.1232 to 1.1796 |
-| fs_hot_high | 7939 | 1.4637 to 1.5962 |
-
-With the keeper, `wrong_codes` is 0 at all six corners in the sign-off at cc99456: every level of every transition reads k - 1 or k, and at transition 4 the code steps from 3 to 4 between two levels 0.1 mV apart.
+`wrong_codes` is 0 at all six corners in the sign-off at cc99456: every level of every transition reads k - 1 or k, and at transition 4 the code steps from 3 to 4 between two levels 0.1 mV apart.
 
 | Corner | Last level of code 3 at transition 4 (V) | First level of code 4 (V) |
 |---|---|---|
