@@ -108,7 +108,7 @@ The deck parameter `staircase = 1`, which only the project row `wrong_codes` set
 
 ## Extraction
 
-The converter and the encoder cell are signed off on Magic's extraction with wire resistance and capacitance (`parasitics = "rc"`). The extracted converter holds 4,205 wire resistors. `[vars] parasitics` in `signoff/flash3.toml` names the converter's extraction, so `-D parasitics=c` gives the capacitance-only one for a comparison.
+The converter is signed off on Magic's extraction with wire resistance and capacitance (`parasitics = "rc"`). The encoder cell is signed off on its capacitance-only extraction (`parasitics = "c"`), because its rows are static and its currents tens of microamperes, and because its `encoder_sweep` run takes 2.6 times longer on the RC extraction. Every row of the converter, the encoder inside it included, is held on the RC extraction. Without the cell's wire resistance its bit-line low levels read 3 mV to 7 mV lower (0.1182 V against 0.1229 V at fs_hot_high, the sign-off of this tree against the one at cc99456), far inside the 0.3 V of the row. Its codes are the same, its settled sweeps again read no wrong level, and the latch's rising threshold on c4 lies within 1.8 mV of the RC one (1.72684 V against 1.72571 V at tt). The extracted converter holds 4,870 wire resistors (the RC extraction of the layout at cc99456). `[vars] parasitics` in `signoff/flash3.toml` names the converter's extraction, so `-D parasitics=c` gives the capacitance-only one for a comparison.
 
 The simulator runs under the HSPICE compatibility mode that `signoff` sets for this kit. In that mode ngspice solves a full operating point at every point of a DC sweep, and the DC form of `ramp` took 14 minutes a run on the RC extraction of 0955a8c. A transient is solved as usual, so `ramp` is a transient. The ramp decks select the KLU solver with `.option klu`. The encoder bench keeps the default solver, because its DC sweep of the extracted encoder with KLU took 3.5 minutes at tt and had not ended after 11 minutes at ss_cold_low, against 5 s at ss_cold_low with the default solver.
 
@@ -306,7 +306,7 @@ No fault of the specification aims at rows 5 and 6. The rule that a step fails w
 
 ## Sign-off time
 
-The two rows of settled codes added runs to the sign-off. `make signoff CONFIGS=signoff/flash3.toml` at cc99456 took 925 s for the spec rows and 121 s for the faults on eight cores. The `run.sp` of its tt folders, run again by hand on one core each (`OMP_NUM_THREADS=1`, cores 5 to 7 at once, nothing else simulating), took 23.6 s for `ramp` at tt, 39.2 s for the same run with its staircases (`tt_staircase_1`, a run of the row `wrong_codes`) and 602 s for `encoder_sweep` at tt, whose seven ramps of c_k over 0 .. VDD in 0.09 mV steps are nearly all of its time. Six `encoder_sweep` runs and six staircase runs therefore add about 64 minutes of processor time to the sign-off, and `encoder_sweep` is the costliest bench of the block. The timings below were made before the keeper.
+The two rows of settled codes added runs to the sign-off. `make signoff CONFIGS=signoff/flash3.toml` at cc99456 took 925 s for the spec rows and 121 s for the faults on eight cores. The `run.sp` of its tt folders, run again by hand on one core each (`OMP_NUM_THREADS=1`, cores 5 to 7 at once, nothing else simulating), took 23.6 s for `ramp` at tt, 39.2 s for the same run with its staircases (`tt_staircase_1`, a run of the row `wrong_codes`) and 602 s for `encoder_sweep` at tt on the RC extraction of the cell, whose seven ramps of c_k over 0 .. VDD in 0.09 mV steps are nearly all of its time. On this machine `.ci/run` at 7993883 then took 75 min 6 s on two cores (flash3 spec 3,321 s), against 17 minutes before the two rows, and its tiq sign-off took 52 s against 27 s, so the machine ran at about half its earlier speed. The encoder cell is therefore signed off on its capacitance-only extraction (Extraction), on which `encoder_sweep` at tt took 236 s, the same way. Six `encoder_sweep` runs and six staircase runs then add about 27 minutes of processor time to the sign-off. The timings below were made before the keeper.
 
 The three staircase and ramp benches were timed side by side with the decks of e619261. The `run.sp` of each tt folder of a `make bench-compare` run at 791ff89, with the decks of 6d19378, was run again with its `.spiceinit`, old and new at once on cores 4 and 5, three times, swapping the cores each time, on an otherwise idle machine.
 

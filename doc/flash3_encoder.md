@@ -100,11 +100,11 @@ Two project rows in `signoff/flash3.toml` hold the extracted encoder at every co
 
 ## Sweep bench
 
-`benches/flash3/encoder_sweep.sp` holds the cell inside each transition. For transition k the inputs below k are at VDD and those above it at 0, and c_k alone is swept over 0 .. VDD, with each output loaded by 20 fF. A quasi-static transient ramp of c_k at 10 V/s with steps of at most 0.09 mV first finds the region from the first point whose code is not k - 1 to the last point whose code is not k. A staircase of 0.1 mV levels then covers that region and one level more on each side. Each level is reached by a 1 ns edge and held 1 µs, and its code is read 1 ns before the next edge, so that a transit code during the latch's regenerative edge is never read. The staircase starts from the operating point at c_k = 0 and approaches its foot at 10 mV/µs, never from an operating point inside the hysteresis. Near its fold the latch can take several hundred nanoseconds to leave after a 0.1 mV level, which sets the hold, and a copy with a 2 µs hold gave the same code at every level at tt and ss_cold_low.
+`benches/flash3/encoder_sweep.sp` holds the cell inside each transition. For transition k the inputs below k are at VDD and those above it at 0, and c_k alone is swept over 0 .. VDD, with each output loaded by 20 fF. A quasi-static transient ramp of c_k at 10 V/s with steps of at most 0.09 mV first finds the region from the first point whose code is not k - 1 to the last point whose code is not k. A staircase of 0.1 mV levels then covers that region and one level more on each side. Each level is reached by a 1 ns edge and held 1 µs, and its code is read 1 ns before the next edge, so that a transit code during the latch's regenerative edge is never read. The staircase starts from the operating point at c_k = 0 and approaches its foot at 10 mV/µs, never from an operating point inside the hysteresis. Near its fold the latch can take several hundred nanoseconds to leave after a 0.1 mV level, which sets the hold, and copies with a 2 µs hold gave the same code at every level, at tt and ss_cold_low on the RC extraction of an encoder without the keeper and at tt and fs_hot_high on the schematic of this one.
 
-The figure script `benches/flash3/encoder_sweep.tcl` counts every level whose code (each output against half the supply) is neither k - 1 nor k. It prints `wrong_codes`, `wrong_codes_1` .. `wrong_codes_7` and the width `wrong_width_mv_1` .. `wrong_width_mv_7` of c_k over which the settled code is wrong. A missing, empty or garbled file, a c_k that falls or repeats, a ramp short of 0 .. VDD, a ramp or staircase that does not run from code k - 1 to code k, a staircase that does not cover the ramp's region, or an output within 1 µV of half the supply is an error, and then no figure is printed. The project row `encoder_wrong_codes` holds `wrong_codes` at 0 at every corner on the RC extraction. `tests/encoder_sweep.test` holds the script to made-up runs and to transition 4 of a recorded tt run of an encoder that decodes w_(k-1) from c_k directly, in which the settled code is 0 over 90.9 mV of c_k.
+The figure script `benches/flash3/encoder_sweep.tcl` counts every level whose code (each output against half the supply) is neither k - 1 nor k. It prints `wrong_codes`, `wrong_codes_1` .. `wrong_codes_7` and the width `wrong_width_mv_1` .. `wrong_width_mv_7` of c_k over which the settled code is wrong. A missing, empty or garbled file, a c_k that falls or repeats, a ramp short of 0 .. VDD, a ramp or staircase that does not run from code k - 1 to code k, a staircase that does not cover the ramp's region, or an output within 1 µV of half the supply is an error, and then no figure is printed. The project row `encoder_wrong_codes` holds `wrong_codes` at 0 at every corner on the cell's capacitance-only extraction, on which all three encoder rows are signed off (flash3 converter description, Extraction). `tests/encoder_sweep.test` holds the script to made-up runs and to transition 4 of a recorded tt run of an encoder that decodes w_(k-1) from c_k directly, in which the settled code is 0 over 90.9 mV of c_k.
 
-`wrong_codes` is 0 at all six corners in the sign-off at cc99456: every level of every transition reads k - 1 or k, and at transition 4 the code steps from 3 to 4 between two levels 0.1 mV apart.
+`wrong_codes` was 0 at all six corners on the RC extraction of the cell in the sign-off at cc99456: every level of every transition reads k - 1 or k, and at transition 4 the code steps from 3 to 4 between two levels 0.1 mV apart.
 
 | Corner | Last level of code 3 at transition 4 (V) | First level of code 4 (V) |
 |---|---|---|
@@ -117,7 +117,7 @@ The figure script `benches/flash3/encoder_sweep.tcl` counts every level whose co
 
 ## Results
 
-The table was made by `make encoder-table` at commit b0a0694, which runs `signoff sim signoff/flash3.toml encoder` on the extracted netlist at every corner. The eight valid codes match the fixture at every corner.
+The table was made by `make encoder-table` at commit b0a0694, on the RC extraction of the cell then, which runs `signoff sim signoff/flash3.toml encoder` on the extracted netlist at every corner. The eight valid codes match the fixture at every corner.
 
 | Corner | Codes 0 to 7 | code_errors | bitline_low_v (V) | rom_current_ua (µA) | output_margin_v (V) |
 |---|---|---|---|---|---|
