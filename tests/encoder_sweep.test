@@ -122,6 +122,10 @@ test encoder-sweep-no-folder "no folder and no SIGNOFF_DIR fails" -body {
     list $status $message
 } -result {1 {encoder_sweep: no folder given and SIGNOFF_DIR is not set}}
 
+test encoder-sweep-usage "an option in place of the folder, or two folders, fails with the usage" -body {
+    list [catch {encoder_sweep::main {--dc}} message] $message [catch {encoder_sweep::main {a b}} message] $message
+} -result {1 {usage: encoder_sweep.tcl ?FOLDER?} 1 {usage: encoder_sweep.tcl ?FOLDER?}}
+
 # transition 4 of the present encoder at tt on the RC extraction: code 0 over about 91 mV of c4
 test encoder-sweep-recorded-tt "recorded tt run, transition 4" -body {
     set result [encoder_sweep::transition tests/cases/encoder_sweep_tt 4]

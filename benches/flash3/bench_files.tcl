@@ -167,3 +167,17 @@ proc bench_files::report {figures} {
     }
     join $lines \n
 }
+
+# the run folder of a figure script: its one argument, or SIGNOFF_DIR under sign-off
+proc bench_files::folder {owner usage argv} {
+    if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
+        error "usage: $usage"
+    }
+    if {[llength $argv] == 1} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "$owner: no folder given and SIGNOFF_DIR is not set"
+}

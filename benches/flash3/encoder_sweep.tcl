@@ -155,17 +155,7 @@ proc encoder_sweep::figures {folder} {
 }
 
 proc encoder_sweep::main {argv} {
-    if {[llength $argv] > 1} {
-        error "usage: encoder_sweep.tcl ?FOLDER?"
-    }
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        error "encoder_sweep: no folder given and SIGNOFF_DIR is not set"
-    }
-    bench_files::report [figures $folder]
+    bench_files::report [figures [bench_files::folder encoder_sweep "encoder_sweep.tcl ?FOLDER?" $argv]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -359,16 +359,7 @@ proc ramp_figures::main {argv} {
             set argv [lrange $argv 1 end]
         }
     }
-    if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: ramp_figures.tcl ?--dc|--slow? ?FOLDER?"
-    }
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        error "ramp_figures: no folder given and SIGNOFF_DIR is not set"
-    }
+    set folder [bench_files::folder ramp_figures "ramp_figures.tcl ?--dc|--slow? ?FOLDER?" $argv]
     report [measure $folder $mode]
 }
 

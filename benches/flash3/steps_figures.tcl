@@ -158,16 +158,7 @@ proc steps_figures::report {figures} {
 }
 
 proc steps_figures::main {argv} {
-    if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: steps_figures.tcl ?FOLDER?"
-    }
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        error "steps_figures: no folder given and SIGNOFF_DIR is not set"
-    }
+    set folder [bench_files::folder steps_figures "steps_figures.tcl ?FOLDER?" $argv]
     report [measure $folder]
 }
 

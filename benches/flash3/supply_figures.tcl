@@ -62,16 +62,7 @@ proc supply_figures::report {figures} {
 }
 
 proc supply_figures::main {argv} {
-    if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: supply_figures.tcl ?FOLDER?"
-    }
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        error "supply_figures: no folder given and SIGNOFF_DIR is not set"
-    }
+    set folder [bench_files::folder supply_figures "supply_figures.tcl ?FOLDER?" $argv]
     report [measure $folder]
 }
 
