@@ -44,6 +44,14 @@ proc flash3::via_pad {x y} {
     tiq::paint_um via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# a straight metal 2 wire one via landing wide between two points on one line
+proc flash3::metal2_wire {x1 y1 x2 y2} {
+    variable pad
+    set half [expr {$pad / 2.0}]
+    tiq::paint_um metal2 [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
 # NOR2: parallel n fingers, series p fingers; input a on the left drives the p finger at VDD
 proc flash3::nor2 {} {
     variable margin

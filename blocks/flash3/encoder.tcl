@@ -50,8 +50,7 @@ proc flash3::keeper_lines {k in out} {
         set source $rail
         for {set i 1} {$i <= $count} {incr i} {
             set drain [expr {$i == $count ? $out : "k${prefix}${k}_$i"}]
-            set bulk [expr {$type eq "pfet" ? "VDD" : "VSS"}]
-            lappend lines [tiqsize::device_line xk${prefix}${k}_$i $drain $in $source $bulk $type 1]
+            lappend lines [tiqsize::device_line xk${prefix}${k}_$i $drain $in $source $rail $type 1]
             set source $drain
         }
     }

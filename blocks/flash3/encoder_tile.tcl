@@ -44,7 +44,6 @@ proc flash3::word_slice {devices word} {
     variable keeper_x
     variable nor2_x
     variable word_contact
-    variable pad
     set cell flash3_word$word
     set inverter [tiq::inverter_cell 1 1]
     set keeper [keeper]
@@ -53,7 +52,6 @@ proc flash3::word_slice {devices word} {
     }
     load $cell -silent
     set mid [lindex [tiq::gap] 2]
-    set half [expr {$pad / 2.0}]
     place_cell $cell $inverter 0
     place_cell $cell $inverter $s_x
     place_cell $cell $keeper $keeper_x
@@ -74,7 +72,7 @@ proc flash3::word_slice {devices word} {
     set right [expr {$keeper_out + 0.145}]
     via_pad $left $mid
     via_pad $right $mid
-    tiq::paint_um metal2 $left [expr {$mid - $half}] $right [expr {$mid + $half}]
+    metal2_wire $left $mid $right $mid
 
     # s_k leaves on metal 2 through the row that faces the slice below
     set drop [s_drop_x]
@@ -89,8 +87,8 @@ proc flash3::word_slice {devices word} {
         set b [b_x]
         set up [up_y $word]
         via_pad $b $mid
-        tiq::paint_um metal2 [expr {$drop - $half}] [expr {$up - $half}] [expr {$b + $half}] [expr {$up + $half}]
-        tiq::paint_um metal2 [expr {$b - $half}] [expr {min($up, $mid) - $half}] [expr {$b + $half}] [expr {max($up, $mid) + $half}]
+        metal2_wire $drop $up $b $up
+        metal2_wire $b $up $b $mid
 
         # the word line leaves the NOR2's drain in the row below over the same row; the n
         # drain is the shared column of the two parallel n fingers
@@ -105,8 +103,8 @@ proc flash3::word_slice {devices word} {
         # w7 is s_7 itself, taken from its drop via
         set from $drop
     }
-    tiq::paint_um metal2 [expr {$from - $half}] [expr {$down - $half}] [expr {$contact + $half}] [expr {$down + $half}]
-    tiq::paint_um metal2 [expr {$contact - $half}] [expr {min($down, $mid) - $half}] [expr {$contact + $half}] [expr {max($down, $mid) + $half}]
+    metal2_wire $from $down $contact $down
+    metal2_wire $contact $down $contact $mid
 
     rom_row $devices $word
     set right [slice_right]
@@ -144,7 +142,6 @@ proc flash3::track_x {k} {
 }
 
 proc flash3::encoder {} {
-    variable pad
     variable encoder_vss_bus
     variable encoder_vdd_bus
     foreach {type source} {n rail n free p rail p free} {
@@ -160,7 +157,6 @@ proc flash3::encoder {} {
     set cell flash3_encoder
     load $cell -silent
     set mid [lindex [tiq::gap] 2]
-    set half [expr {$pad / 2.0}]
     tiq::stack $cell $slices
 
     # c_k: a short track in slice k, into the restoring inverter on metal 1
@@ -168,7 +164,7 @@ proc flash3::encoder {} {
         set x [track_x $k]
         set top [tiq::stack_y [expr {$k - 1}] $mid]
         set bottom [expr {$top - 1.0}]
-        tiq::paint_um metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+        metal2_wire $x $bottom $x $top
         via_pad $x $top
         tiq::paint_um metal1 $x [expr {$top - 0.145}] -0.49 [expr {$top + 0.145}]
         tiq::label_um c$k metal2 $x [expr {($top + $bottom) / 2.0}]
@@ -180,7 +176,7 @@ proc flash3::encoder {} {
         set y [down_y $k]
         set from [tiq::stack_y [expr {$k - 1}] $y]
         set to [tiq::stack_y [expr {$k - 2}] $y]
-        tiq::paint_um metal2 [expr {$drop - $half}] [expr {min($from, $to) - $half}] [expr {$drop + $half}] [expr {max($from, $to) + $half}]
+        metal2_wire $drop $from $drop $to
     }
 
     # bit lines, from the lowest ROM finger of each bit to its pull-up
@@ -192,7 +188,7 @@ proc flash3::encoder {} {
         set low [tiq::stack_y [expr {[tcl::mathfunc::min {*}$words] - 1}] [n_contact_y]]
         set high [tiq::stack_y 7 [p_contact_y]]
         set x [bit_line_x $bit]
-        tiq::paint_um metal2 [expr {$x - $half}] [expr {min($low, $high) - $half}] [expr {$x + $half}] [expr {max($low, $high) + $half}]
+        metal2_wire $x $low $x $high
         tiq::label_um b$bit metal2 $x [expr {($low + $high) / 2.0}]
     }
 
